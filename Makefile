@@ -1,0 +1,46 @@
+# Build and sign-off of kokon-tune; `make` does it all, `make test` runs the tests
+
+PYTHON_EXE ?= python3
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+SIZING := design/cdc.toml
+CELLS := cdac
+NETLISTS := $(CELLS:%=cells/%.spice)
+LAYOUTS := $(CELLS:%=build/gds/%.gds)
+
+.PHONY: all env netlists gds check-layout signoff test clean
+
+all: signoff
+
+env: $(VENV)/installed
+
+$(VENV)/installed: pyproject.toml
+	$(PYTHON_EXE) -m venv --system-site-packages $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test]'
+	touch $@
+
+netlists: $(NETLISTS)
+
+cells/%.spice: $(SIZING) src/kokon_tune/templates/%.spice.j2 src/kokon_tune/netlist.py src/kokon_tune/sizing.py | env
+	$(PYTHON) -m kokon_tune.cli --sizing $(SIZING) build --cell $*
+
+# klayout runs its own Python, so the layout needs no environment
+gds: $(LAYOUTS)
+
+build/gds/%.gds: $(SIZING) src/kokon_tune/layout/%.py src/kokon_tune/placement.py src/kokon_tune/sizing.py
+	klayout -zz -r src/kokon_tune/layout/$*.py -rd sizing=$(SIZING) -rd output=$@
+
+check-layout: build/gds/cdac.gds | env
+	$(PYTHON) -m kokon_tune.cli --sizing $(SIZING) check-layout $<
+
+signoff: netlists gds check-layout
+	signoff run signoff/cdc.toml
+
+test: env
+	$(PYTHON) -m pytest -q
+
+clean:
+	rm -rf build

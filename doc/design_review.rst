@@ -1,0 +1,257 @@
+Design review
+=============
+
+The first review was made before any design work. Three reviewers worked
+concrete cases through the architecture, each with small frame models of their
+own, and the architecture now carries every fix they asked for. Their models are
+not part of the project, so every finding still needs the project's own test or
+run, which is named in the last column. The cases of the second review were
+found by reading the architecture and the specification. No limit has been eased
+anywhere. One locked row was tightened, the comparator offset from 15 mV to
+10 mV (finding 7).
+
+First review
+------------
+
+Where the covering test belongs to a part that is not built yet, the table names
+the pending row that holds it. The capacitor array ``cdac`` is built. Its
+schematic is rendered from ``design/cdc.toml``, its layout is drawn in KLayout,
+and it passes ``drc``, ``lvs`` and ``pex`` in ``signoff``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 12 32 8 24 20
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - VCM dragged by the KREF load
+     - At typical and 500 kS/s with a 3 pF sensor, charging the sensor takes
+       about 7.4 pC from the KREF tap, and on a shared string about half of it
+       comes through VCM, which ends sampling 68 mV (17 LSB) low. The frame
+       models read 204 to 239 for an ideal 223.9 and 97 and 219 for alternating
+       1 pF and 3 pF frames (ideal 74.6 and 223.9), with a DNL of 1.8 LSB and a
+       transfer INL of 2.5 LSB at typical, and a DNL of 3.3 LSB with three
+       missing codes at slow_hot.
+     - Serious
+     - VCM and KREF get separate rppd strings. The comparator's reference equals
+       the VCM value that VX was released at, through its own decoupling first,
+       and through a held reference or a follower of at most 2 kΩ if the convert
+       bench needs it.
+     - The convert bench with repeated frames, frames alternating between 1 pF
+       and 3 pF, and a first frame after a Cx step. Its codes must match the
+       same deck with ideal VCM and KREF within 0.5 LSB at all three corners.
+       Held by ``kokon-tune:bench:convert`` and ``kokon-tune:cell:refgen``.
+   * - 2
+     - KREF remainder is not a fixed gain
+     - The remainder decays with R_K (Cx + C_CXD), so it follows the sensor. At
+       slow_hot the ranging frame at 3.2 pF reaches 0.9986 of kVDD and the
+       conversion frame with 1.7 pF more only 0.9902, so the code reads 111 to
+       112 instead of 115.45, and at 1 MS/s with 200 ns of sampling the
+       end-point INL from this alone is 1.5 LSB at typical and 3.0 LSB at
+       slow_hot.
+     - Serious
+     - Sampling takes most of the frame, 1.2 µs at 500 kS/s and 520 ns at
+       1 MS/s. KREF has its own string, switched on by SAMPLE, and the model
+       screen requires R_K (Cx,max + C_CXD) ≤ T_sample / 9.
+     - The ranging bench at 95 % of the range with the largest ΔC at slow_hot,
+       convert_fast at slow_hot up to full scale, and a unit test of the screen
+       rule with a case just past it. Held by ``cdc:spec:ranging``,
+       ``kokon-tune:bench:convert`` and ``kokon-tune:model:equations``.
+   * - 3
+     - Ranging cancels offsets of one sign only
+     - Ranging bits only add charge, so with no initial capacitance and a
+       comparator offset of -15 mV every ranging trial is rejected and the
+       offset code stays at 0. This leaves 3.9 LSB at 3.3 V and 4.3 LSB at
+       3.0 V against the 2 LSB row, and even -8 mV leaves 2.1 LSB. The ranging
+       row runs without mismatch, so CI never sees this without a forced offset.
+     - Serious
+     - R4, one VX unit worth 16 LSB, is held at VDD during sampling in every
+       frame. The offset code then rests near 16 and cancels either sign up to
+       about 60 mV, and the pedestal cancels exactly because both frames carry
+       it.
+     - The ranging bench at 0 % and 95 % initial capacitance with +10 mV and
+       -10 mV forced in series with the comparator input, at every corner. Held
+       by ``cdc:spec:ranging``, and the pedestal by ``kokon-tune:sar:xspice``.
+   * - 4
+     - Full scale and headroom
+     - The full scale is 255/16 Cu = 2.56 pF, not 2.7 pF, and the kit's MIM
+       model gives Cu of 160.8, 144.9 and 176.7 fF at tt, bcs and wcs. With
+       k = 0.75 a 3 pF sensor reads 224, 249 and 204, which leaves 6 codes at
+       bcs, and the ranging array overflows at its 95 % point at bcs.
+     - Serious
+     - k = 0.70, so the 3 pF sensor reads 209, 232 and 190 and keeps 23 codes
+       of headroom at bcs. The ranging range is stated at the worst corner with
+       the pedestal and a ±10 mV offset included.
+     - The sizing file carries Cu at the three corners, and ``cdac`` is built
+       from its 10.3 µm unit. The model test that the 3 pF code and the ranging
+       range fit at both capacitance corners is held by
+       ``kokon-tune:model:equations``, and the convert bench at fast_cold by
+       ``kokon-tune:bench:convert``.
+   * - 5
+     - Worst-corner score
+     - A candidate that met every binding row but missed the ENOB stretch row
+       of 7.0 ranked below one that failed DNL by a little, because all rows
+       shared one least margin. A NaN figure made Python's ``min`` depend on its
+       position in the list, since ``min`` keeps a NaN only when it comes first.
+     - Serious
+     - Feasibility comes from the binding rows alone, and stretch rows order the
+       feasible candidates or become separate NSGA-II objectives. Every figure
+       passes ``math.isfinite`` first, and a non-finite one makes the candidate
+       infeasible.
+     - Ranking tests with the NaN first and last, and a stretch miss against a
+       binding miss in both orders, held by ``kokon-tune:engine:worst_corner``.
+       The planted fault is held by ``kokon-tune:fault:min_for_max``.
+   * - 6
+     - CI time
+     - The first per-bench caps already added up to 106 of the 120 CPU-minutes
+       of a 2-core hour before DRC, LVS, extraction and tests. A pre-layout 2 µs
+       frame at 0.5 ns steps costs 23.5 s of one core, so a 64-point FFT alone
+       took about 26 CPU-minutes a corner and the whole run about 175.
+     - Serious
+     - A whole run gets at most 90 CPU-minutes. The CI forms of the benches are
+       set from a measured cost a frame, and the full forms move to
+       ``make long`` and ``make mc``.
+     - Partly covered now, since ``.ci/run`` prints its wall time. The table of
+       each bench's measured CPU time in ``doc/ci_budget.rst`` waits for the
+       benches, held by ``kokon-tune:bench:convert``,
+       ``kokon-tune:bench:supply``, ``kokon-tune:bench:comparator``,
+       ``kokon-tune:bench:linearity`` and ``kokon-tune:bench:fft``.
+   * - 7
+     - Offset budget counted at half
+     - 15 mV is 4.13 LSB at 3.0 V and 3.44 LSB at 3.6 V, so the offset alone
+       shifts the code by 0.69 LSB over the supply range, not by 0.37. The
+       residual after ranging is also a gain error of Vos Cx_val / VDD, which is
+       1.36 LSB at 3 pF.
+     - Moderate
+     - The comparator is designed for 5 mV at the 40-sample maximum, and the
+       locked offset row is tightened from 15 mV to 10 mV.
+     - The supply bench with ±10 mV forced at the comparator input, held by
+       ``kokon-tune:bench:supply`` and ``cdc:spec:supply_shift``. The offset
+       itself is held by ``cdc:spec:comparator_offset``.
+   * - 8
+     - 50 pF sensor cases
+     - With 50 pF at VX the LSB at the comparator falls to 0.56 mV, so 800 µV of
+       noise is 1.4 LSB, and at CXD the KREF time constant grows to 0.93 µs and
+       the code falls from about 224 to about 79. In parallel with Cx it needs
+       37.5 pF of ranging weight at k = 0.75 and steps VX to -0.37 V, which
+       forward-biases the switch drain.
+     - Moderate, stretch row
+     - Each placement gets its own mode and is printed as its own figure. These
+       are a low-noise comparator setting with repeated LSB decisions, a
+       stretched sampling phase and a low k tap. A placement that three recorded
+       attempts cannot close stays printed as unmet.
+     - The parasitic bench prints each placement at every corner with the
+       minimum of V(VX). Held by ``kokon-tune:stretch:parasitic_50pf``.
+   * - 9
+     - Common-centroid rule
+     - B4, B0, R4 and R0 are single units, and in an 8 × 8 grid at 12 µm pitch
+       no unit lies within 8.5 µm of the centre. A centroid limit of 0.1 µm for
+       every bit could therefore never pass.
+     - Moderate
+     - Bits of two or more units share the array centre within 0.1 µm. The four
+       single units take the four centre positions, each half a pitch from the
+       centre in both axes.
+     - Covered now by our own layout rule. ``kokon_tune.placement`` checks the
+       placement map of the sizing file, and ``kokon_tune.layout.rule`` checks
+       the drawn GDS, tracing each unit through its wiring. Their tests in
+       ``tests/test_placement.py`` and ``tests/test_layout_rule.py`` run on the
+       drawn array and on a copy with one unit moved.
+
+Second review
+-------------
+
+All five cases concern parts that are not built yet, so no simulation has been
+run for any of them. Each held for the architecture as it stood, and the rule
+below is the one the part will follow when it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 12 36 12 22 14
+
+   * - No.
+     - Case
+     - What goes wrong
+     - Held for the architecture
+     - Rule of the part
+     - Pending row
+   * - 1
+     - ``.noise`` misses the decision noise of the comparator
+     - ``.noise`` linearises around a DC point. With CLK low the input pair is
+       off, with CLK high the latch has regenerated and the input has almost no
+       gain, and a forced balanced point is metastable and leaves out the short
+       integration window that sets the real noise. A comparator with 1.5 mV rms
+       (0.4 LSB) can then report 400 µV and pass the 800 µV row. The transient
+       benches do not catch it, because their trnoise is sized from the same
+       ``.noise`` figure and its test compares with ``.noise`` again.
+     - Yes. The comparator bench took its noise from ``.noise``.
+     - The comparator bench puts trnoise current sources on the comparator's
+       devices and clocks it many times at several small input differences. The
+       rms noise is fitted to the share of high decisions, and the other benches
+       size their noise from that fit.
+     - ``kokon-tune:bench:comparator``, ``kokon-tune:bench:noise`` and
+       ``cdc:spec:comparator_noise``
+   * - 2
+     - VX switch opening before CXD and the bottom plates move
+     - When SAMPLE falls it opens the VX switch and moves CXD from KREF to
+       ground. The SAR logic changes R from the pedestal to the offset code and
+       raises B7 at the first conversion step, which naturally falls on the same
+       edge. Anything that moves while the VX switch still conducts lets charge
+       escape to VCM, and 0.5 V across 1 kΩ for 0.1 ns loses 50 fC, or 1.5 LSB.
+       The loss through CXD grows with Cx, so the end-point line hides it as
+       gain, while the bottom-plate loss differs between ranging and conversion
+       frames and does not cancel. A bench with ideal aligned edges can pass
+       while real logic with other skews fails.
+     - Yes. Nothing in the converter, the ports of ``cdc_core`` or the frame
+       timing ordered these edges.
+     - Inside ``cdc_core``, CXD moves only after the VX switch has opened. The
+       SAR logic changes B and R one master clock (20 ns) after SAMPLE falls.
+       The rule is stated with the ports of ``cdc_core``.
+     - ``kokon-tune:cell:cdc_core`` and ``kokon-tune:sar:xspice``
+   * - 3
+     - Whole codes at code centres hide transfer INL
+     - The convert bench centred its Cx cases on codes and read whole codes. A
+       case centred on code 128 with a true error of +1.4 LSB reads 129.4 and
+       outputs 129, so the bench reports 1.0 LSB and passes while the true INL
+       is 1.4 LSB, and errors of almost 1.5 LSB pass in the same way. The
+       linearity bench does not cover it, since its static weights leave out
+       switch, reference and comparator errors.
+     - Yes. The convert bench read whole codes at code centres.
+     - For each tested code the convert bench runs two Cx values just inside
+       its lower and upper edges. An error above 1 LSB then moves one of the two
+       readings by two codes, and the bench fails on it.
+     - ``kokon-tune:bench:convert`` and ``cdc:spec:transfer_inl``
+   * - 4
+     - Two ranging points miss a wrong ranging bridge
+     - The ranging bench tested only 0 and 95 %. If parasitics on VYR make each
+       of R3 to R0 weigh 0.9 of its value, the four low bits add up to 13.5 LSB
+       and leave a gap of 2.5 LSB below every multiple of 16. With the pedestal
+       and ±10 mV the bench's targets fall near 14, 18, 240 and 246 LSB, where
+       the residual stays below 1 LSB, while a target of 31.9 LSB reaches at
+       most 16 + 13.5 = 29.5 LSB, a residual of 2.4 LSB against the 2.0 LSB
+       row. No other row measures the weights of the ranging array.
+     - Yes. Only the two transient points judged the ranging array.
+     - The linearity run measures every R weight. ``ranging.residual_lsb`` is
+       the largest residual over every offset target together with the two
+       transient cases.
+     - ``kokon-tune:bench:linearity`` and ``cdc:spec:ranging``
+   * - 5
+     - CI budget leaves the binding convert rows one or two codes a corner
+     - A 2 µs frame costs 24 s, so the 25 CPU-minutes for convert,
+       convert_fast, supply and ranging buy 62 frames, about five a bench and
+       corner, and one convert case with its reference frame four times as long
+       costs five. Two codes at each of seven major carries need
+       14 × 5 × 3 = 210 frames (84 minutes), and fft needs 96 frames, which is
+       38 minutes against its 15. Sign-off would then judge rate and
+       transfer_inl on one or two codes, where an end-point line gives zero INL,
+       and the full forms run only in ``make long``, which gates nothing.
+     - Yes. The budget table left room for about five frames a bench and
+       corner.
+     - Each binding row has a fixed minimum list of cases. Expected codes are
+       calculated instead of simulated with four-times frames, and the time
+       step is coarser while sampling, until the list fits the CI limit.
+     - ``kokon-tune:bench:convert`` and ``kokon-tune:bench:fft``
