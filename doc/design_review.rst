@@ -87,8 +87,8 @@ and it passes ``drc``, ``lvs`` and ``pex`` in ``signoff``.
      - k = 0.70, so the 3 pF sensor reads 209, 232 and 190 and keeps 23 codes
        of headroom at bcs. The ranging range is stated at the worst corner with
        the pedestal and a ±10 mV offset included.
-     - The sizing file carries Cu at the three corners, and ``cdac`` is built
-       from its 10.3 µm unit. The model test that the 3 pF code and the ranging
+     - ``cdac`` is built from the 10.3 µm unit of the sizing file, 160.8 fF at
+       typical. The model test that the 3 pF code and the ranging
        range fit at both capacitance corners is held by
        ``kokon-tune:model:equations``, and the convert bench at fast_cold by
        ``kokon-tune:bench:convert``.

@@ -278,18 +278,24 @@ def generate(sizing_path, output):
     draw.wire("TopMetal2", [(ring_x, csr_y), (ring_x, bottom_y), (right_x, bottom_y), b], TOPMETAL2_WIDTH)
     draw.label("TopMetal2.pin", "VYR", ring_x, (rows // 2) * pitch, size=TOPMETAL2_WIDTH)
 
-    # guard ring of four ptap1 bars that abut at the corners
+    # guard ring of four ptap1 bars; the side bars stop short of the corners, and
+    # plain Activ closes the ring there, so contacts of two bars never meet
     outer_x1, outer_y1 = inner_x1 - width, inner_y1 - width
     outer_x2, outer_y2 = inner_x2 + width, inner_y2 + width
+    joint = 0.3
     bars = [
         (outer_x1, outer_y1, outer_x2 - outer_x1, width),
         (outer_x1, inner_y2, outer_x2 - outer_x1, width),
-        (outer_x1, inner_y1, width, inner_y2 - inner_y1),
-        (inner_x2, inner_y1, width, inner_y2 - inner_y1),
+        (outer_x1, inner_y1 + joint, width, inner_y2 - inner_y1 - 2 * joint),
+        (inner_x2, inner_y1 + joint, width, inner_y2 - inner_y1 - 2 * joint),
     ]
     for x, y, w, l in bars:
         bar = layout.create_cell("ptap1", "SG13_dev", {"w": f"{w:.3f}u", "l": f"{l:.3f}u"})
         top.insert(pya.DCellInstArray(bar.cell_index(), pya.DTrans(x, y)))
+    for x in (outer_x1, inner_x2):
+        for y in (inner_y1, inner_y2 - joint):
+            draw.box("Activ", x, y - 0.01, x + width, y + joint + 0.01)
+            draw.box("pSD", x - 0.03, y - 0.01, x + width + 0.03, y + joint + 0.01)
 
     # one Metal1 ring over the bars, so the joints leave no notch
     inset = 0.08

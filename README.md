@@ -1,0 +1,108 @@
+# kokon-tune
+
+kokon-tune sizes an opamp-less charge-redistribution capacitance-to-digital
+converter (CDC) in IHP SG13G2 3.3 V CMOS, for pressure mats that scan many
+sensors. The converter compares the sensor directly against a binary capacitor
+array through a SAR loop, with a ranging array that cancels the sensor's
+initial capacitance and the comparator offset, as in *A 0.026mm²
+Capacitance-to-Digital Converter for Biotelemetry Applications Using a Charge
+Redistribution Technique* (Section II). One sizing file, `design/cdc.toml`,
+drives every netlist and layout, and every block is judged by `signoff` on its
+extracted layout.
+
+## The capacitor array
+
+The first block is `cdac`, the capacitor array. It holds 60 unit capacitors of
+cap_cmim in an 8 × 8 common-centroid placement, a full ring of dummy units, the
+bridge capacitors Cs and Csr above the array and a closed p-tap guard ring.
+
+| Bits | Units | Top plates on | Weight |
+|---|---|---|---|
+| B7 to B4 | 8, 4, 2, 1 | VX | 128 to 16 LSB |
+| B3 to B0 | 8, 4, 2, 1 | VY, through Cs | 8 to 1 LSB |
+| R7 to R4 | 8, 4, 2, 1 | VX | 128 to 16 LSB |
+| R3 to R0 | 8, 4, 2, 1 | VYR, through Csr | 8 to 1 LSB |
+
+| Port | Meaning |
+|---|---|
+| VX | Comparison node, top plates of the VX bits and bottom plates of Cs and Csr |
+| VY, VYR | Low-side nodes of the main and ranging arrays, top plates of Cs and Csr |
+| B7 to B0 | Bottom plates of the main array (B[7:0] of the converter) |
+| R7 to R0 | Bottom plates of the ranging array (R[7:0]) |
+| VSS | Guard ring and both plates of every dummy |
+
+A unit is a 10.3 µm square of cmim at a 12.5 µm pitch. The pitch is wider than
+the 12 µm of the first plan because Metal5 plates over 10 µm wide need 0.6 µm
+between them. The four single-unit bits (B4, B0, R4, R0) take the four centre
+positions, and every other bit is built from pairs that are symmetric about
+the centre. Bottom plates drop through Via4 onto one Metal4 track for each bit
+in a column, and the tracks end on Metal3 buses under the bottom dummy row,
+where the B and R pins sit at the right edge. Neighbouring top plates of one
+node are strapped on TopMetal1. The map cannot join every node by abutment, so
+three TopMetal2 wires finish the job: the upper VY group reaches B0 over the
+row gap at the centre, the two VYR groups join over the left and bottom dummy
+rows, and VX, VY and VYR rise to the bridges.
+
+Cs and Csr are drawn a little smaller than a unit (9.91 µm and 10.18 µm
+squares). The extraction puts 13.9 fF of wiring from VX to VY and 7.9 fF from
+VX to VYR in parallel with them, and the smaller bridges bring a VY or VYR unit
+back to 1/16 of a VX unit.
+
+## Using it
+
+Two commands do all the set-up on a fresh machine.
+
+    make          # environment on first use, netlists, layouts, layout rule, then signoff
+    make test     # the tests
+
+`make` creates `.venv` from `$PYTHON_EXE` (the kit's Python, which has the
+klayout module) on first use, renders `cells/*.spice`, builds `build/gds/*.gds`
+with KLayout and the kit's SG13_dev PCells, runs our own layout rule and then
+`signoff run signoff/cdc.toml`. The machine needs `$PDK_ROOT` with
+ihp-sg13g2, KLayout, Magic, Netgen and ngspice.
+
+`kokon-tune build` renders the netlists, and `kokon-tune check-layout GDS`
+runs the layout rule on a drawn array. The rule traces every unit's plates
+through the drawn wiring to its labelled port, and checks that every bit of two
+or more units has its centroid within 0.1 µm of the array centre, that each
+single-unit bit sits half a pitch from it in both axes, that every edge position
+holds a dummy, that all units are one cell and that the guard ring is closed.
+
+## Sign-off
+
+The project needs `signoff`, the sign-off command installed on the machine. It
+runs the kit's DRC, LVS with Magic and Netgen, extraction, the specification's
+benches over the locked corners and the planted faults. Only a run whose last
+line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
+failed is on `signoff/pending`, the list of rows, cells and faults not built or
+met yet, which CI prints.
+
+The corners and limits are locked in `signoff/cdc.limits.toml` and included
+unchanged by `signoff/cdc.toml`. The planted faults are patches in
+`tests/faults/`, each applied by `signoff` to a copy of the project.
+
+| Fault | Planted | Caught by |
+|---|---|---|
+| `vx_vy_short` | A TopMetal1 strap from a VX unit to the VY unit below it | `lvs` |
+| `cmim_spacing` | A dummy unit moved to 0.5 µm from its neighbour's MIM | `drc` |
+
+## Results
+
+From `signoff run signoff/cdc.toml` on the sizing file as committed, at the
+commit that added this table.
+
+| Figure | Value |
+|---|---|
+| `cdac` DRC, LVS, extraction | pass, 102 devices and 20 ports matched |
+| `cdac.area_um2` | 18,261 µm² |
+| `cdac.wiring_fF` | 871 fF |
+| VY unit weight against 1/16 of a VX unit | 0.9976 |
+| VYR unit weight against 1/16 of a VX unit | 0.9983 |
+
+The two weights are a hand calculation from the extracted netlist, a VY unit
+weighing Cu (Cs + C_VX,VY) / (C_all,VY + Cs + C_VX,VY), where C_all,VY is all
+capacitance on VY except to VX. Nothing in the project computes them yet.
+
+The rows of the specification need benches that are not built yet, so the
+verdict is `SIGNOFF OPEN`. `doc/design_review.rst` lists the findings of the
+design review and where each is covered.
