@@ -51,7 +51,7 @@ def unit_at(top, grid_row, grid_column):
 
 @pytest.fixture(scope="module")
 def moved(gds, tmp_path_factory):
-    # B7 unit of the top array row, half a micrometre off the grid
+    # B7 unit off the grid
     def move(top):
         instance = unit_at(top, 1, 3)
         instance.dcplx_trans = db.DCplxTrans(db.DVector(0.5, 0)) * instance.dcplx_trans
@@ -106,3 +106,9 @@ def test_cli_fails_moved_unit(moved, monkeypatch, capsys):
     monkeypatch.chdir(REPO)
     assert cli.main(["--sizing", "design/cdc.toml", "check-layout", str(moved)]) == 1
     assert "FAIL grid position (1, 3) holds 0 units, not one" in capsys.readouterr().out
+
+
+def test_cli_missing_gds(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(REPO)
+    assert cli.main(["--sizing", "design/cdc.toml", "check-layout", str(tmp_path / "absent.gds")]) == 2
+    assert "no such layout" in capsys.readouterr().err

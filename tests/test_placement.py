@@ -38,7 +38,7 @@ def test_committed_placement_holds():
     assert placement.placement_problems(load(SIZING)) == []
 
 
-# centroid of a bit of two units
+# two-unit bits
 
 @pytest.mark.parametrize("dx, dy, holds", [
     (0.0, 0.0, True),
@@ -57,7 +57,7 @@ def test_pair_centroid(dx, dy, holds):
         assert len(found) == 1 and found[0].startswith("B1: centroid is")
 
 
-# bit of one unit
+# single-unit bits
 
 @pytest.mark.parametrize("dx, dy, holds", [
     (PITCH / 2, -PITCH / 2, True),
@@ -86,7 +86,7 @@ def test_singles_on_distinct_positions():
     assert problems({"B0": single(PITCH / 2, -PITCH / 2), "R0": single(-PITCH / 2, -PITCH / 2)}) == []
 
 
-# the bit that is off, in either order
+# off bit, either order
 
 def test_off_pair_named_in_either_order():
     good, off = pair(), pair(0.11, 0.0)
@@ -104,7 +104,7 @@ def test_off_single_named_in_either_order():
     assert len(first) == 1 and first[0].startswith("R0:")
 
 
-# edges of the grid
+# grid edges
 
 def test_bit_on_edge():
     names = {(row, column): "D" for row in range(3) for column in range(3)}

@@ -75,15 +75,20 @@ def test_garbled_file(tmp_path):
     ('B7 = { node = "VX"', 'B7 = { node = "VSS"', "bits.B7.node"),
     ('top = "VY"', 'top = "VX"', "bridges.Cs"),
     ('kit = "ihp-sg13g2"', 'kit = "nokit"', "kit"),
+    ('B4 = { node = "VX", units = 1 }', 'D = { node = "VX", units = 1 }', "bits.D"),
+    ('R0 = { node = "VYR", units = 1 }', 'X0 = { node = "VYR", units = 1 }', "bits.X0"),
+    ('B3 = { node = "VY"', 'B3 = { node = "VYR"', "bits.B3.node"),
+    ('R3 = { node = "VYR"', 'R3 = { node = "VY"', "bits.R3.node"),
 ], ids=[
     "no-units", "no-w", "no-placement", "units-string", "units-zero", "w-negative", "w-inf", "w-nan",
     "unknown-bit", "count-mismatch", "unequal-rows", "bad-node", "bridge-to-itself", "unknown-kit",
+    "bit-named-dummy", "bit-outside-ports", "main-bit-on-vyr", "ranging-bit-on-vy",
 ])
 def test_bad_sizing(tmp_path, old, new, key):
     fails(variant(tmp_path, (old, new)), key)
 
 
-# pitch
+# least pitch
 
 def test_pitch_just_below_least_fails(tmp_path):
     fails(variant(tmp_path, ("pitch_um = 12.5", f"pitch_um = {LEAST_PITCH_UM - 0.01:.2f}")), "array.pitch_um")

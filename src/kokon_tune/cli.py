@@ -3,6 +3,7 @@
 import argparse
 import sys
 
+from .layout.rule import LayoutRuleError
 from .sizing import SizingError
 
 
@@ -45,7 +46,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         return arguments.run(arguments)
-    except SizingError as error:
+    except (SizingError, LayoutRuleError) as error:
         print(f"kokon-tune: {error}", file=sys.stderr)
         return 2
 

@@ -6,12 +6,16 @@ KLayout's own Python, and checks every key that a generator relies on.
 """
 
 import math
+import re
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 KITS = ("ihp-sg13g2",)
 NODES = ("VX", "VY", "VYR")
+BIT_NAME = re.compile(r"[BR][0-9]+")
+# main bits reach VX or VY, ranging bits VX or VYR
+BIT_NODES = {"B": ("VX", "VY"), "R": ("VX", "VYR")}
 DUMMY = "D"
 
 # cap_cmim Metal5 enclosure of MIM and Metal5 space between plates over 10 um wide
@@ -154,10 +158,15 @@ def load(path):
     bits = []
     for name, entry in bits_table.items():
         prefix = f"bits.{name}"
+        if not BIT_NAME.fullmatch(name):
+            _fail(path, prefix, "a bit is named B or R and its number, such as B7 or R0")
         if not isinstance(entry, dict):
             _fail(path, prefix, "must be a table with node and units")
-        bits.append(Bit(name, _node(path, entry, prefix, "node"),
-                        _integer(path, entry, prefix, "units")))
+        node = _node(path, entry, prefix, "node")
+        if node not in BIT_NODES[name[0]]:
+            _fail(path, f"{prefix}.node", f"a bit of the {'main' if name[0] == 'B' else 'ranging'} array "
+                  f"sits on {' or '.join(BIT_NODES[name[0]])}, not {node}")
+        bits.append(Bit(name, node, _integer(path, entry, prefix, "units")))
 
     # bridges
     bridges_table = _table(path, data, "bridges")
