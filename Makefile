@@ -12,6 +12,7 @@ NETLISTS := $(CELLS:%=cells/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
 .PHONY: all env netlists gds check-layout signoff test clean
+.DELETE_ON_ERROR:
 
 all: signoff
 
@@ -27,11 +28,13 @@ netlists: $(NETLISTS)
 cells/%.spice: $(SIZING) src/kokon_tune/templates/%.spice.j2 src/kokon_tune/netlist.py src/kokon_tune/sizing.py | env
 	$(PYTHON) -m kokon_tune.cli --sizing $(SIZING) build --cell $*
 
-# klayout runs its own Python, so the layout needs no environment
+# klayout runs its own Python, so the layout needs no environment. Each run gets
+# its own TMPDIR because the kit's PCell library writes fixed file names there.
 gds: $(LAYOUTS)
 
 build/gds/%.gds: $(SIZING) src/kokon_tune/layout/%.py src/kokon_tune/placement.py src/kokon_tune/sizing.py
-	klayout -zz -r src/kokon_tune/layout/$*.py -rd sizing=$(SIZING) -rd output=$@
+	mkdir -p build/tmp/$*
+	TMPDIR=$(CURDIR)/build/tmp/$* klayout -zz -r src/kokon_tune/layout/$*.py -rd sizing=$(SIZING) -rd output=$@
 
 check-layout: build/gds/cdac.gds | env
 	$(PYTHON) -m kokon_tune.cli --sizing $(SIZING) check-layout $<

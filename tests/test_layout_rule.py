@@ -23,7 +23,8 @@ def gds(tmp_path_factory):
     if klayout is None or not pdk_root:
         pytest.fail("drawing the array needs klayout on PATH and PDK_ROOT set")
     output = tmp_path_factory.mktemp("gds") / "cdac.gds"
-    env = dict(os.environ, KLAYOUT_PATH=str(Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "klayout"))
+    env = dict(os.environ, KLAYOUT_PATH=str(Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "klayout"),
+               TMPDIR=str(tmp_path_factory.mktemp("klayout")))
     run = subprocess.run(
         [klayout, "-zz", "-r", "src/kokon_tune/layout/cdac.py",
          "-rd", "sizing=design/cdc.toml", "-rd", f"output={output}"],

@@ -37,7 +37,7 @@ def test_committed_file_loads():
         "R3": ("VYR", 8), "R2": ("VYR", 4), "R1": ("VYR", 2), "R0": ("VYR", 1),
     }
     assert [(b.name, b.top, b.bottom) for b in sizing.bridges] == [("Cs", "VY", "VX"), ("Csr", "VYR", "VX")]
-    assert (sizing.unit_w_um, sizing.unit_l_um, sizing.pitch_um) == (10.3, 10.3, 12.5)
+    assert (sizing.unit_w_um, sizing.unit_l_um, sizing.pitch_um) == (10.3, 10.3, 12.1)
     assert (sizing.rows, sizing.columns, sizing.dummy_rings) == (8, 8, 1)
 
 
@@ -91,11 +91,11 @@ def test_bad_sizing(tmp_path, old, new, key):
 # least pitch
 
 def test_pitch_just_below_least_fails(tmp_path):
-    fails(variant(tmp_path, ("pitch_um = 12.5", f"pitch_um = {LEAST_PITCH_UM - 0.01:.2f}")), "array.pitch_um")
+    fails(variant(tmp_path, ("pitch_um = 12.1", f"pitch_um = {LEAST_PITCH_UM - 0.01:.2f}")), "array.pitch_um")
 
 
 def test_least_pitch_loads(tmp_path):
-    sizing = load(variant(tmp_path, ("pitch_um = 12.5", f"pitch_um = {LEAST_PITCH_UM:.2f}")))
+    sizing = load(variant(tmp_path, ("pitch_um = 12.1", f"pitch_um = {LEAST_PITCH_UM:.2f}")))
     assert sizing.pitch_um == pytest.approx(LEAST_PITCH_UM)
 
 

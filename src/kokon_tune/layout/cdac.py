@@ -22,6 +22,10 @@ from kokon_tune import placement  # noqa: E402
 from kokon_tune import sizing as sizing_file  # noqa: E402
 from kokon_tune.sizing import DUMMY  # noqa: E402
 
+class LayoutError(RuntimeError):
+    pass
+
+
 LAYERS = {
     "Activ": (1, 0), "pSD": (14, 0), "Cont": (6, 0),
     "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
@@ -106,6 +110,13 @@ class Drawing:
             self.square("TopVia1", x, y, TOPVIA1)
 
 
+def pcell(layout, name, parameters):
+    cell = layout.create_cell(name, "SG13_dev", parameters)
+    if cell is None:
+        raise LayoutError(f"the SG13_dev library has no {name} PCell; set KLAYOUT_PATH to the kit's klayout folder")
+    return cell
+
+
 def unit_box(sizing, grid_row, grid_column):
     x, y = placement.unit_origin(sizing, grid_row, grid_column)
     return x, y, x + sizing.unit_w_um, y + sizing.unit_l_um
@@ -118,10 +129,10 @@ def node_of(sizing, name):
 def generate(sizing_path, output):
     sizing = sizing_file.load(sizing_path)
     if sizing.dummy_rings != 1:
-        raise SystemExit(f"{sizing_path}: dummy.rings: the generator draws one ring, not {sizing.dummy_rings}")
+        raise LayoutError(f"{sizing_path}: dummy.rings: the generator draws one ring, not {sizing.dummy_rings}")
     problems = placement.placement_problems(sizing)
     if problems:
-        raise SystemExit(f"{sizing_path}: array.placement breaks the layout rule: " + "; ".join(problems))
+        raise LayoutError(f"{sizing_path}: array.placement breaks the layout rule: " + "; ".join(problems))
 
     layout = pya.Layout()
     layout.dbu = 0.001
@@ -135,9 +146,7 @@ def generate(sizing_path, output):
     nodes = {position: node_of(sizing, name) for position, name in names.items()}
 
     # units
-    unit = layout.create_cell("cmim", "SG13_dev", {"w": f"{unit_w}u", "l": f"{unit_l}u"})
-    if unit is None:
-        raise SystemExit("the SG13_dev library has no cmim PCell; set KLAYOUT_PATH to the kit's klayout folder")
+    unit = pcell(layout, "cmim", {"w": f"{unit_w}u", "l": f"{unit_l}u"})
     for (row, column) in names:
         x, y = placement.unit_origin(sizing, row, column)
         top.insert(pya.DCellInstArray(unit.cell_index(), pya.DTrans(x, y)))
@@ -194,19 +203,19 @@ def generate(sizing_path, output):
     bridge_l = max(b.l_um for b in sizing.bridges)
     inner_y2 = bridge_row_y + bridge_l + METAL5_ENCLOSURE + sizing.guard_space_um
     width = sizing.guard_width_um
-    pin_x = inner_x2 + width + 1.5
+    pin_x = inner_x2 + width - BUS_WIDTH / 2
 
-    # buses and their pins beyond the guard ring
+    # buses and their pins at the outer edge of the guard ring
     for name, y in bus_y.items():
         low, _ = bus_span[name]
-        draw.box("Metal3", low - 0.3, y - BUS_WIDTH / 2, pin_x + 0.5, y + BUS_WIDTH / 2)
+        draw.box("Metal3", low - 0.3, y - BUS_WIDTH / 2, pin_x + BUS_WIDTH / 2, y + BUS_WIDTH / 2)
         draw.label("Metal3.pin", name, pin_x, y, size=BUS_WIDTH)
 
     # bridges above the array: Csr over the first column, Cs where VY rises
     bridge_columns = {"Csr": 0, "Cs": 5}
     landing = {}
     for bridge in sizing.bridges:
-        cell = layout.create_cell("cmim", "SG13_dev", {"w": f"{bridge.w_um}u", "l": f"{bridge.l_um}u"})
+        cell = pcell(layout, "cmim", {"w": f"{bridge.w_um}u", "l": f"{bridge.l_um}u"})
         x = bridge_columns[bridge.name] * pitch
         top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, bridge_row_y)))
         cy = bridge_row_y + bridge.l_um / 2
@@ -290,7 +299,7 @@ def generate(sizing_path, output):
         (inner_x2, inner_y1 + joint, width, inner_y2 - inner_y1 - 2 * joint),
     ]
     for x, y, w, l in bars:
-        bar = layout.create_cell("ptap1", "SG13_dev", {"w": f"{w:.3f}u", "l": f"{l:.3f}u"})
+        bar = pcell(layout, "ptap1", {"w": f"{w:.3f}u", "l": f"{l:.3f}u"})
         top.insert(pya.DCellInstArray(bar.cell_index(), pya.DTrans(x, y)))
     for x in (outer_x1, inner_x2):
         for y in (inner_y1, inner_y2 - joint):

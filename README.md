@@ -31,11 +31,12 @@ bridge capacitors Cs and Csr above the array and a closed p-tap guard ring.
 | R7 to R0 | Bottom plates of the ranging array (R[7:0]) |
 | VSS | Guard ring and both plates of every dummy |
 
-A unit is a 10.3 µm square of cmim at a 12.5 µm pitch. The pitch is wider than
-the 12 µm of the first plan because Metal5 plates over 10 µm wide need 0.6 µm
-between them. The four single-unit bits (B4, B0, R4, R0) take the four centre
-positions, and every other bit is built from pairs that are symmetric about
-the centre. Bottom plates drop through Via4 onto one Metal4 track for each bit
+A unit is a 10.3 µm square of cmim at a 12.1 µm pitch. The 12 µm pitch of
+the first plan is 0.1 µm too tight, since Metal5 plates over 10 µm wide need
+0.6 µm between them, and 12.1 µm is the least pitch that the sizing reader
+accepts for this unit. The four single-unit bits (B4, B0, R4, R0) take the four
+centre positions, and every other bit is built from pairs that are symmetric
+about the centre. Bottom plates drop through Via4 onto one Metal4 track for each bit
 in a column, and the tracks end on Metal3 buses under the bottom dummy row,
 where the B and R pins sit at the right edge. Neighbouring top plates of one
 node are strapped on TopMetal1. The map cannot join every node by abutment, so
@@ -43,10 +44,13 @@ three TopMetal2 wires finish the job: the upper VY group reaches B0 over the
 row gap at the centre, the two VYR groups join over the left and bottom dummy
 rows, and VX, VY and VYR rise to the bridges.
 
-Cs and Csr are drawn a little smaller than a unit (9.91 µm and 10.18 µm
-squares). The extraction puts 13.9 fF of wiring from VX to VY and 7.9 fF from
-VX to VYR in parallel with them, and the smaller bridges bring a VY or VYR unit
-back to 1/16 of a VX unit.
+Cs and Csr are drawn smaller than a unit, as 9.78 µm and 10.09 µm squares.
+The extraction puts about 16 fF of wiring from VX to VY and 9 fF from VX to
+VYR in parallel with them, and the bottom plates of the low bits couple a
+little straight onto VX. We trimmed both bridges by hand until every VY and
+VYR bit weighed its share of a VX unit (the results below). The linearity
+bench and the back-annotation of extracted weights, both still on the pending
+list, will make this trim a step of the tool.
 
 ## Using it
 
@@ -88,21 +92,29 @@ unchanged by `signoff/cdc.toml`. The planted faults are patches in
 
 ## Results
 
-From `signoff run signoff/cdc.toml` on the sizing file as committed, at the
-commit that added this table.
+These come from `signoff run signoff/cdc.toml` on the committed sizing file,
+on an 8-core machine, in the commit that added this table.
 
 | Figure | Value |
 |---|---|
-| `cdac` DRC, LVS, extraction | pass, 102 devices and 20 ports matched |
-| `cdac.area_um2` | 18,261 µm² |
-| `cdac.wiring_fF` | 871 fF |
-| VY unit weight against 1/16 of a VX unit | 0.9976 |
-| VYR unit weight against 1/16 of a VX unit | 0.9983 |
+| `cdac` DRC | pass, 6 s |
+| `cdac` LVS | pass, 102 devices and 20 ports matched, 1 s |
+| `cdac` extraction | pass, 1 s |
+| `cdac.area_um2` | 16,970 µm² |
+| `cdac.wiring_fF` | 904 fF |
 
-The two weights are a hand calculation from the extracted netlist, a VY unit
-weighing Cu (Cs + C_VX,VY) / (C_all,VY + Cs + C_VX,VY), where C_all,VY is all
-capacitance on VY except to VX. Nothing in the project computes them yet.
+The bit weights come from one ngspice run of that extracted netlist at the
+typical corner, outside the project. It stepped each bottom plate by 1 V in
+turn with VX, VY and VYR floating and read the step on VX. The LSB is 1/240 of
+the summed steps of B7 to B4.
 
-The rows of the specification need benches that are not built yet, so the
-verdict is `SIGNOFF OPEN`. `doc/design_review.rst` lists the findings of the
-design review and where each is covered.
+| Bits | Weights in LSB |
+|---|---|
+| B7 to B4 | 127.955, 64.032, 32.015, 15.999 |
+| B3 to B0 | 8.008, 4.013, 1.991, 1.006 (sum 15.018) |
+| R7 to R4 | 128.013, 64.027, 32.015, 15.998 |
+| R3 to R0 | 8.004, 3.995, 1.998, 1.010 (sum 15.007) |
+
+No bench of the specification is built yet, so the verdict is `SIGNOFF OPEN`.
+`doc/design_review.rst` lists the findings of the design review and where
+each is covered.
