@@ -32,7 +32,7 @@ cells/%.spice: $(SIZING) src/kokon_tune/templates/%.spice.j2 src/kokon_tune/netl
 # its own TMPDIR because the kit's PCell library writes fixed file names there.
 gds: $(LAYOUTS)
 
-build/gds/%.gds: $(SIZING) src/kokon_tune/layout/%.py src/kokon_tune/placement.py src/kokon_tune/sizing.py
+build/gds/%.gds: $(SIZING) src/kokon_tune/layout/%.py src/kokon_tune/layout/layers.py src/kokon_tune/placement.py src/kokon_tune/sizing.py
 	mkdir -p build/tmp/$*
 	TMPDIR=$(CURDIR)/build/tmp/$* klayout -zz -r src/kokon_tune/layout/$*.py -rd sizing=$(SIZING) -rd output=$@
 

@@ -20,20 +20,13 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 
 from kokon_tune import placement  # noqa: E402
 from kokon_tune import sizing as sizing_file  # noqa: E402
+from kokon_tune.layout.layers import LAYERS  # noqa: E402
 from kokon_tune.sizing import DUMMY  # noqa: E402
+
 
 class LayoutError(RuntimeError):
     pass
 
-
-LAYERS = {
-    "Activ": (1, 0), "pSD": (14, 0), "Cont": (6, 0),
-    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
-    "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
-    "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
-    "TopVia2": (133, 0), "TopMetal2": (134, 0),
-    "Metal1.pin": (8, 2), "Metal3.pin": (30, 2), "TopMetal2.pin": (134, 2),
-}
 
 # cmim PCell geometry around its MIM, for 10.3 um units
 METAL5_ENCLOSURE = 0.6
@@ -122,6 +115,11 @@ def unit_box(sizing, grid_row, grid_column):
     return x, y, x + sizing.unit_w_um, y + sizing.unit_l_um
 
 
+def expect(condition, problem):
+    if not condition:
+        raise LayoutError(f"the TopMetal2 routes no longer fit the placement map: {problem}")
+
+
 def node_of(sizing, name):
     return "VSS" if name == DUMMY else sizing.bit(name).node
 
@@ -179,10 +177,15 @@ def generate(sizing_path, output):
 
     # bottom plates: one Metal4 track for each bit in a column, ending on a Metal3 bus
     bit_names = [bit.name for bit in sizing.bits]
+    plate = unit_w + 2 * METAL5_ENCLOSURE
+    if BUS_START + len(bit_names) * BUS_PITCH > plate:
+        raise LayoutError(f"{len(bit_names)} buses do not fit under a dummy row of {plate:.2f} um")
     bus_y = {name: BUS_START + index * BUS_PITCH + BUS_WIDTH / 2 for index, name in enumerate(bit_names)}
-    bus_span = {}
+    bus_start = {}
     for column in range(columns):
         present = [name for name in bit_names if any(names[(row, column)] == name for row in range(rows))]
+        if TRACK_START + len(present) * TRACK_PITCH > plate:
+            raise LayoutError(f"column {column} needs {len(present)} tracks, more than fit under a unit")
         for slot, name in enumerate(present):
             x = column * pitch - METAL5_ENCLOSURE + TRACK_START + TRACK_WIDTH / 2 + slot * TRACK_PITCH
             centres = [unit_box(sizing, row, column) for row in range(rows) if names[(row, column)] == name]
@@ -192,8 +195,7 @@ def generate(sizing_path, output):
             for box in centres:
                 draw.via_pair("Via4", x, (box[1] + box[3]) / 2)
             draw.square("Via3", x, bus_y[name], VIA)
-            low, high = bus_span.get(name, (x, x))
-            bus_span[name] = (min(low, x), max(high, x))
+            bus_start[name] = min(bus_start.get(name, x), x)
 
     # guard ring outline
     bridge_row_y = rows * pitch
@@ -207,8 +209,7 @@ def generate(sizing_path, output):
 
     # buses and their pins at the outer edge of the guard ring
     for name, y in bus_y.items():
-        low, _ = bus_span[name]
-        draw.box("Metal3", low - 0.3, y - BUS_WIDTH / 2, pin_x + BUS_WIDTH / 2, y + BUS_WIDTH / 2)
+        draw.box("Metal3", bus_start[name] - 0.3, y - BUS_WIDTH / 2, pin_x + BUS_WIDTH / 2, y + BUS_WIDTH / 2)
         draw.label("Metal3.pin", name, pin_x, y, size=BUS_WIDTH)
 
     # bridges above the array: Csr over the first column, Cs where VY rises
@@ -244,7 +245,7 @@ def generate(sizing_path, output):
 
     # VX: from a unit of the top row up to the bridge bottoms
     vx_unit = grid(0, 2)
-    assert nodes[vx_unit] == "VX"
+    expect(nodes[vx_unit] == "VX", f"{vx_unit} is not on VX")
     start = pad_point(*vx_unit, half, half)
     on_pad(start)
     rail_y = landing["Cs"][1]
@@ -254,7 +255,7 @@ def generate(sizing_path, output):
 
     # VY: the upper half joins B0 over the row gap, and rises to the top plate of Cs
     vy_upper, vy_b0 = grid(2, 4), grid(4, 3)
-    assert nodes[vy_upper] == "VY" and names[vy_b0] == "B0"
+    expect(nodes[vy_upper] == "VY" and names[vy_b0] == "B0", f"{vy_upper} is not on VY or {vy_b0} is not B0")
     a = pad_point(*vy_upper, 1.4, 1.4)
     gap_y = placement.unit_origin(sizing, vy_b0[0] - 1, vy_b0[1])[1] - (pitch - unit_l) / 2
     b = pad_point(*vy_b0, unit_w - 2.3, unit_l - 1.7)
@@ -262,7 +263,7 @@ def generate(sizing_path, output):
     on_pad(b)
     draw.wire("TopMetal2", [a, (a[0], gap_y), (b[0], gap_y), b], TOPMETAL2_WIDTH)
     riser = grid(1, 4)
-    assert nodes[riser] == "VY"
+    expect(nodes[riser] == "VY", f"{riser} is not on VY")
     c = pad_point(*riser, half, half)
     on_pad(c)
     cs_x = bridge_columns["Cs"] * pitch + half
@@ -273,7 +274,7 @@ def generate(sizing_path, output):
 
     # VYR: the two halves join over the left and bottom dummy rows, and rise to Csr
     vyr_upper, vyr_lower = grid(1, 0), grid(6, 7)
-    assert nodes[vyr_upper] == "VYR" and nodes[vyr_lower] == "VYR"
+    expect(nodes[vyr_upper] == "VYR" and nodes[vyr_lower] == "VYR", f"{vyr_upper} or {vyr_lower} is not on VYR")
     ring_x = half
     bottom_y = unit_l / 2
     right_x = placement.unit_origin(sizing, 0, vyr_lower[1])[0] + half
@@ -287,8 +288,9 @@ def generate(sizing_path, output):
     draw.wire("TopMetal2", [(ring_x, csr_y), (ring_x, bottom_y), (right_x, bottom_y), b], TOPMETAL2_WIDTH)
     draw.label("TopMetal2.pin", "VYR", ring_x, (rows // 2) * pitch, size=TOPMETAL2_WIDTH)
 
-    # guard ring of four ptap1 bars; the side bars stop short of the corners, and
-    # plain Activ closes the ring there, so contacts of two bars never meet
+    # guard ring of four ptap1 bars
+    # Stop the side bars short of the corners and close the ring with plain Activ,
+    # so that the contacts of two bars never come closer than the contact space.
     outer_x1, outer_y1 = inner_x1 - width, inner_y1 - width
     outer_x2, outer_y2 = inner_x2 + width, inner_y2 + width
     joint = 0.3

@@ -11,17 +11,10 @@ from pathlib import Path
 from .. import placement
 from .. import sizing as sizing_file
 from ..sizing import DUMMY
+from .layers import LAYERS, PINS
 
-LAYERS = {
-    "Activ": (1, 0), "pSD": (14, 0), "Cont": (6, 0), "Metal1": (8, 0),
-    "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
-    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
-    "TopVia1": (125, 0), "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0),
-    "MIM": (36, 0),
-}
 STACK = ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4",
          "Metal5", "TopVia1", "TopMetal1", "TopVia2", "TopMetal2"]
-PINS = {"Metal1": (8, 2), "Metal3": (30, 2), "TopMetal1": (126, 2), "TopMetal2": (134, 2)}
 POSITION_TOLERANCE_UM = 0.005
 
 
