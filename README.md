@@ -40,9 +40,10 @@ about the centre. Bottom plates drop through Via4 onto one Metal4 track for each
 in a column, and the tracks end on Metal3 buses under the bottom dummy row,
 where the B and R pins sit at the right edge. Neighbouring top plates of one
 node are strapped on TopMetal1. The map cannot join every node by abutment, so
-three TopMetal2 wires finish the job: the upper VY group reaches B0 over the
-row gap at the centre, the two VYR groups join over the left and bottom dummy
-rows, and VX, VY and VYR rise to the bridges.
+TopMetal2 finishes the job in three places. The upper VY group reaches B0 over
+R4 and the row gap at the centre, the two VYR groups join over the left and
+bottom dummy rows, and VX, VY and VYR rise to the bridges, VY over one B6
+unit.
 
 Cs and Csr are drawn smaller than a unit, as 9.78 µm and 10.09 µm squares.
 The extraction puts about 16 fF of wiring from VX to VY and 9 fF from VX to
@@ -114,6 +115,10 @@ the summed steps of B7 to B4.
 | B3 to B0 | 8.008, 4.013, 1.991, 1.006 (sum 15.018) |
 | R7 to R4 | 128.013, 64.027, 32.015, 15.998 |
 | R3 to R0 | 8.004, 3.995, 1.998, 1.010 (sum 15.007) |
+
+A hand calculation from the extracted capacitances, taking each low bit
+through its bridge and adding its bottom plate's direct coupling onto VX, gives
+sums of 14.986 and 14.975 LSB, within 0.04 LSB of the run.
 
 No bench of the specification is built yet, so the verdict is `SIGNOFF OPEN`.
 `doc/design_review.rst` lists the findings of the design review and where
