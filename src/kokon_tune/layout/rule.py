@@ -94,8 +94,7 @@ def _guard_ring_problems(db, layout, top, array_box):
     for polygon in taps.each():
         for hole in range(polygon.holes()):
             hole_polygon = db.Polygon(list(polygon.each_point_hole(hole)))
-            if db.Region(hole_polygon).covering(db.Region(inner)).count() or \
-                    (db.Region(inner) - db.Region(hole_polygon)).is_empty():
+            if (db.Region(inner) - db.Region(hole_polygon)).is_empty():
                 return []
     return ["the p-tap guard ring is not closed around the array"]
 

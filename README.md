@@ -48,8 +48,8 @@ unit.
 Cs and Csr are drawn smaller than a unit, as 9.78 µm and 10.09 µm squares.
 The extraction puts about 16 fF of wiring from VX to VY and 9 fF from VX to
 VYR in parallel with them, and the bottom plates of the low bits couple a
-little straight onto VX. We trimmed both bridges by hand until every VY and
-VYR bit weighed its share of a VX unit (the results below). The linearity
+little straight onto VX. Both bridges were trimmed on the extracted netlist, outside the tool, until
+every VY and VYR bit weighed its share of a VX unit (the results below). The linearity
 bench and the back-annotation of extracted weights, both still on the pending
 list, will make this trim a step of the tool.
 
