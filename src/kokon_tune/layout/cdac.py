@@ -29,7 +29,7 @@ class LayoutError(RuntimeError):
 
 
 # cmim PCell geometry around its MIM, for 10.3 um units
-METAL5_ENCLOSURE = 0.6
+METAL5_ENCLOSURE = sizing_file.METAL5_ENCLOSURE_UM
 TOPMETAL1_INSET = 0.11
 
 # wiring
@@ -177,9 +177,10 @@ def generate(sizing_path, output):
 
     # bottom plates: one Metal4 track for each bit in a column, ending on a Metal3 bus
     bit_names = [bit.name for bit in sizing.bits]
+    row_height = unit_l + 2 * METAL5_ENCLOSURE
+    if BUS_START + len(bit_names) * BUS_PITCH > row_height:
+        raise LayoutError(f"{len(bit_names)} buses do not fit under a dummy row of {row_height:.2f} um")
     plate = unit_w + 2 * METAL5_ENCLOSURE
-    if BUS_START + len(bit_names) * BUS_PITCH > plate:
-        raise LayoutError(f"{len(bit_names)} buses do not fit under a dummy row of {plate:.2f} um")
     bus_y = {name: BUS_START + index * BUS_PITCH + BUS_WIDTH / 2 for index, name in enumerate(bit_names)}
     bus_start = {}
     for column in range(columns):
