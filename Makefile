@@ -11,7 +11,7 @@ CELLS := cdac
 NETLISTS := $(CELLS:%=cells/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all env netlists gds check-layout signoff test clean
+.PHONY: all env netlists gds check-layout model signoff test clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -38,6 +38,11 @@ build/gds/%.gds: $(SIZING) src/kokon_tune/layout/%.py src/kokon_tune/layout/laye
 
 check-layout: build/gds/cdac.gds | env
 	$(PYTHON) -m kokon_tune.cli --sizing $(SIZING) check-layout $<
+
+# equation model: code table and screens, then the proof against ngspice
+model: | env
+	$(PYTHON) -m kokon_tune.cli --sizing $(SIZING) model
+	$(PYTHON) -m kokon_tune.cli --sizing $(SIZING) prove
 
 signoff: netlists gds check-layout
 	signoff run signoff/cdc.toml

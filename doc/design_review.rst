@@ -60,8 +60,10 @@ and it passes ``drc``, ``lvs`` and ``pex`` in ``signoff``.
        screen requires R_K (Cx,max + C_CXD) ≤ T_sample / 9.
      - The ranging bench at 95 % of the range with the largest ΔC at slow_hot,
        convert_fast at slow_hot up to full scale, and a unit test of the screen
-       rule with a case just past it. Held by ``cdc:spec:ranging``,
-       ``kokon-tune:bench:convert`` and ``kokon-tune:model:equations``.
+       rule with a case just past it. The screen rule is built
+       (``kokon_tune.model.screens.kref_settling``, tested at 9 time constants
+       and just short of them). The benches are held by ``cdc:spec:ranging``
+       and ``kokon-tune:bench:convert``.
    * - 3
      - Ranging cancels offsets of one sign only
      - Ranging bits only add charge, so with no initial capacitance and a
@@ -88,10 +90,12 @@ and it passes ``drc``, ``lvs`` and ``pex`` in ``signoff``.
        of headroom at bcs. The ranging range is stated at the worst corner with
        the pedestal and a ±10 mV offset included.
      - ``cdac`` is built from the 10.3 µm unit of the sizing file, 160.8 fF at
-       typical. The model test that the 3 pF code and the ranging
-       range fit at both capacitance corners is held by
-       ``kokon-tune:model:equations``, and the convert bench at fast_cold by
-       ``kokon-tune:bench:convert``.
+       typical. The model's headroom screen finds the 3 pF code and the
+       ranging range at all three locked corners with the pedestal and ±10 mV,
+       and its tests cover a k that overflows at fast_cold. With unit bridges
+       the model reads 209, 232 and 191, since the ranging frame leaves almost
+       one LSB of residue on top of 208.98, 231.93 and 190.16. The convert
+       bench at fast_cold is held by ``kokon-tune:bench:convert``.
    * - 5
      - Worst-corner score
      - A candidate that met every binding row but missed the ENOB stretch row
@@ -130,9 +134,12 @@ and it passes ``drc``, ``lvs`` and ``pex`` in ``signoff``.
      - Moderate
      - The comparator is designed for 5 mV at the 40-sample maximum, and the
        locked offset row is tightened from 15 mV to 10 mV.
-     - The supply bench with ±10 mV forced at the comparator input, held by
-       ``kokon-tune:bench:supply`` and ``cdc:spec:supply_shift``. The offset
-       itself is held by ``cdc:spec:comparator_offset``.
+     - The model's offset screen gives the gain error and the supply shift at
+       every corner, and its tests hold both against a hand calculation and
+       against the fast form's codes. The supply bench with ±10 mV forced at
+       the comparator input is held by ``kokon-tune:bench:supply`` and
+       ``cdc:spec:supply_shift``, and the offset itself by
+       ``cdc:spec:comparator_offset``.
    * - 8
      - 50 pF sensor cases
      - With 50 pF at VX the LSB at the comparator falls to 0.56 mV, so 800 µV of

@@ -116,3 +116,23 @@ def test_dummy_units_follow_the_map(tmp_path):
 def test_dummy_units_follow_the_rings(tmp_path):
     sizing = load(variant(tmp_path, ("rings = 1", "rings = 2")))
     assert sizing.dummy_units == (12 * 12 - 8 * 8) + 4
+
+
+# reference tap and pedestal
+
+def test_converter_table(tmp_path):
+    sizing = load(SIZING)
+    assert (sizing.k, sizing.pedestal) == (0.7, "R4")
+    fails(variant(tmp_path, ("[converter]\nk = 0.70\npedestal = \"R4\"\n", "")), "converter")
+
+
+def test_k_just_past_its_limits(tmp_path):
+    assert load(variant(tmp_path, ("k = 0.70", "k = 0.999"))).k == 0.999
+    fails(variant(tmp_path, ("k = 0.70", "k = 1.0")), "converter.k")
+    fails(variant(tmp_path, ("k = 0.70", "k = 0.0")), "converter.k")
+
+
+def test_pedestal_must_be_a_ranging_bit_on_vx(tmp_path):
+    fails(variant(tmp_path, ('pedestal = "R4"', 'pedestal = "B4"')), "converter.pedestal")
+    fails(variant(tmp_path, ('pedestal = "R4"', 'pedestal = "R3"')), "converter.pedestal")
+    fails(variant(tmp_path, ('pedestal = "R4"', 'pedestal = "R9"')), "converter.pedestal")

@@ -4,7 +4,11 @@ import argparse
 import sys
 
 from .layout.rule import LayoutRuleError
+from .limits import LimitsError
+from .model.capacitors import KitError
+from .model.cases import CaseError
 from .sizing import SizingError
+from .spice import SimulationError
 
 
 def _build(arguments):
@@ -29,6 +33,83 @@ def _check_layout(arguments):
     return 0
 
 
+def _model(arguments):
+    from . import limits as limits_file
+    from . import sizing as sizing_file
+    from .model import capacitors, fast, screens
+
+    sizing = sizing_file.load(arguments.sizing)
+    limits = limits_file.load(arguments.limits)
+    offset = limits.row("comparator_offset").limit * 1e-3
+    sensors = arguments.sensor_pf or [0.5, 1.5, 3.0]
+    print(f"model of {sizing.path}, k = {sizing.k:g}, pedestal {sizing.pedestal}, "
+          f"schematic capacitances without extracted wiring")
+
+    # codes at the corners
+    print()
+    print("code and fractional code of each sensor")
+    print(f"{'corner':10s} {'cap':4s} {'Cu fF':>7s} {'LSB fF':>7s}" + "".join(f"{s:g} pF".rjust(15) for s in sensors))
+    for corner in limits.corners:
+        array = capacitors.array(sizing, corner.cap, corner.temp_c)
+        result = fast.convert(array, [s * 1e-12 for s in sensors], sizing.k, vdd=corner.vdd)
+        cells = "".join(f"{c:d} ({f:.2f})".rjust(15) for c, f in zip(result.main.code, result.main.fractional))
+        print(f"{corner.name:10s} {corner.cap:4s} {array.unit * 1e15:7.2f} {array.lsb * 1e15:7.3f}{cells}")
+
+    # comparator LSB and linearity
+    print()
+    print(f"{'corner':10s} {'LSB at VX mV':>13s} {'DNL LSB':>8s} {'INL LSB':>8s}")
+    for corner in limits.corners:
+        array = capacitors.array(sizing, corner.cap, corner.temp_c)
+        lsb_v = array.lsb * corner.vdd / screens.total_capacitance(array, screens.SENSOR_F)
+        linearity = fast.linearity(array)
+        print(f"{corner.name:10s} {lsb_v * 1e3:13.3f} {linearity.dnl_lsb:8.3f} {linearity.inl_lsb:8.3f}")
+    print("LSB at VX with the 3 pF sensor; DNL and INL from the weights")
+
+    # screens
+    headroom = screens.headroom(sizing, limits.corners, offset)
+    effects = screens.offset_effects(sizing, limits.corners, offset, limits.row("supply_shift").limit)
+    code, span, floor = headroom.worst_code, headroom.worst_range, headroom.worst_floor
+    print()
+    print(f"3 pF headroom     {code.headroom_codes:7.2f} codes at {code.corner}, offset {code.offset * 1e3:+g} mV")
+    print(f"ranging range     {span.ranging_range * 1e12:7.3f} pF of initial capacitance at {span.corner}, "
+          f"offset {span.offset * 1e3:+g} mV")
+    print(f"ranging floor     {floor.ranging_floor:7.2f} codes at {floor.corner}, offset {floor.offset * 1e3:+g} mV")
+    gain = max(effects.points, key=lambda p: abs(p.gain_error_lsb))
+    print(f"offset gain error {gain.gain_error_lsb:7.3f} LSB at {gain.corner}, offset {offset * 1e3:+g} mV")
+    print(f"supply shift      {effects.worst.supply_shift_lsb:7.3f} LSB at {effects.worst.corner} "
+          f"(limit {effects.limit_lsb:g})")
+    verdict = headroom.passed and effects.passed
+    print(f"screens: {'pass' if verdict else 'FAIL'}")
+    return 0 if verdict else 1
+
+
+def _prove(arguments):
+    from . import sizing as sizing_file
+    from .model import cases as case_files
+    from .model import proof
+
+    sizing = sizing_file.load(arguments.sizing)
+    cases = case_files.load_folder(arguments.cases, sizing.k)
+    listed = proof.listed_misses(arguments.pending)
+    outcomes = proof.prove(sizing, cases, arguments.runs, workers=arguments.workers)
+    print(f"{'case':20s} {'range':>5s} {'code':>5s} {'model':>10s} {'ngspice':>10s} {'diff LSB':>9s}")
+    for o in outcomes:
+        print(f"{o.case.name:20s} {o.ngspice['ranging_code']:5d} {o.ngspice['code']:5d} "
+              f"{o.model['fractional']:10.4f} {o.ngspice['fractional']:10.4f} {o.difference_lsb:9.5f}"
+              f"{'' if o.passed else '  listed miss' if o.case.name in listed else '  MISS'}")
+    worst = proof.largest(outcomes)
+    misses = [o.case.name for o in outcomes if not o.passed]
+    print(f"largest difference {worst.difference_lsb:.5f} LSB in {worst.case.name}; "
+          f"{len(outcomes) - len(misses)} of {len(outcomes)} cases within {proof.TOLERANCE_LSB} LSB")
+    unlisted = [name for name in misses if name not in listed]
+    stale = [o.case.name for o in outcomes if o.passed and o.case.name in listed]
+    for name in unlisted:
+        print(f"FAIL {name} misses and is not listed as kokon-tune:miss:proof_{name}")
+    for name in stale:
+        print(f"FAIL {name} agrees and is still listed as kokon-tune:miss:proof_{name}")
+    return 1 if unlisted or stale else 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="kokon-tune")
     parser.add_argument("--sizing", default="design/cdc.toml")
@@ -43,10 +124,22 @@ def main(argv=None):
     check.add_argument("gds")
     check.set_defaults(run=_check_layout)
 
+    model = commands.add_parser("model", help="codes, ranging range and screens of the equation model")
+    model.add_argument("--limits", default="signoff/cdc.limits.toml")
+    model.add_argument("--sensor-pf", type=float, action="append")
+    model.set_defaults(run=_model)
+
+    prove = commands.add_parser("prove", help="hold the equation model against an ideal-switch ngspice array")
+    prove.add_argument("--cases", default="tests/cases")
+    prove.add_argument("--runs", default="build/proof")
+    prove.add_argument("--workers", type=int)
+    prove.add_argument("--pending", default="signoff/pending")
+    prove.set_defaults(run=_prove)
+
     arguments = parser.parse_args(argv)
     try:
         return arguments.run(arguments)
-    except (SizingError, LayoutRuleError) as error:
+    except (SizingError, LayoutRuleError, LimitsError, KitError, CaseError, SimulationError, ValueError) as error:
         print(f"kokon-tune: {error}", file=sys.stderr)
         return 2
 

@@ -56,6 +56,8 @@ class Sizing:
     dummy_rings: int
     guard_width_um: float
     guard_space_um: float
+    k: float
+    pedestal: str
 
     def bit(self, name):
         for bit in self.bits:
@@ -212,6 +214,19 @@ def load(path):
     dummy = _table(path, data, "dummy")
     rings = _integer(path, dummy, "dummy", "rings")
     guard = _table(path, data, "guard")
+
+    # reference tap and pedestal
+    converter = _table(path, data, "converter")
+    k = _number(path, converter, "converter", "k")
+    if k >= 1:
+        _fail(path, "converter.k", f"is a tap of VDD, so it lies below 1, not {k!r}")
+    pedestal = converter.get("pedestal")
+    if pedestal is None:
+        _fail(path, "converter.pedestal", "missing")
+    if pedestal not in names or not pedestal.startswith("R"):
+        _fail(path, "converter.pedestal", f"must be a bit of the ranging array, not {pedestal!r}")
+    if next(b for b in bits if b.name == pedestal).node != "VX":
+        _fail(path, "converter.pedestal", f"{pedestal} must sit on VX")
     return Sizing(
         path=str(path),
         kit=kit,
@@ -224,4 +239,6 @@ def load(path):
         dummy_rings=rings,
         guard_width_um=_number(path, guard, "guard", "width_um"),
         guard_space_um=_number(path, guard, "guard", "space_um"),
+        k=k,
+        pedestal=pedestal,
     )

@@ -1,0 +1,169 @@
+"""Screens that reject a candidate before any simulation.
+
+Each screen works from the fast form or the derived charge equations and
+returns its figures with a verdict, so that the optimiser can score a
+candidate infeasible without ngspice and the designer can see why.
+"""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from . import capacitors, derivation, fast
+
+# clean sensor of the binding rows
+SENSOR_F = 3e-12
+
+# KREF must settle in this many time constants of the sampling phase
+KREF_TIME_CONSTANTS = 9
+
+# supplies of the supply row's bench
+SUPPLY_LOW_V = 3.0
+SUPPLY_HIGH_V = 3.6
+
+
+@dataclass(frozen=True)
+class HeadroomPoint:
+    corner: str
+    offset: float
+    fractional: float
+    headroom_codes: float
+    ranging_floor: float
+    ranging_range: float
+
+
+@dataclass(frozen=True)
+class Headroom:
+    points: tuple
+    full_scale: int
+
+    @property
+    def worst_code(self):
+        """The point with the least headroom, first in corner order on a tie."""
+        return min(self.points, key=lambda p: p.headroom_codes)
+
+    @property
+    def worst_range(self):
+        return min(self.points, key=lambda p: p.ranging_range)
+
+    @property
+    def worst_floor(self):
+        return min(self.points, key=lambda p: p.ranging_floor)
+
+    @property
+    def passed(self):
+        return self.worst_code.headroom_codes > 0 and self.worst_floor.ranging_floor > 0
+
+
+def corner_array(sizing, corner):
+    return capacitors.array(sizing, corner.cap, corner.temp_c)
+
+
+def _ranging_range(array, k, vdd, offset, full_scale, high=100e-12, steps=60):
+    """Largest initial capacitance whose ranging code stays below full scale, by bisection."""
+    def fits(initial):
+        result = fast.convert(array, 0.0, k, initial, vdd=vdd, offset=offset)
+        return float(result.ranging.fractional) < full_scale
+
+    if not fits(0.0):
+        return 0.0
+    if fits(high):
+        raise ValueError(f"the ranging array still fits {high * 1e12:g} pF of initial capacitance")
+    low = 0.0
+    for _ in range(steps):
+        middle = (low + high) / 2
+        low, high = (middle, high) if fits(middle) else (low, middle)
+    return low
+
+
+def headroom(sizing, corners, offset_limit, k=None, sensor=SENSOR_F):
+    """The sensor's code and the ranging range at every corner, with the offset at both signs.
+
+    A point passes when the sensor's fractional code stays below full scale and
+    the ranging frame with no initial capacitance keeps a positive code, which
+    the pedestal gives for offsets of either sign.
+    """
+    k = sizing.k if k is None else k
+    points = []
+    for corner in corners:
+        array = corner_array(sizing, corner)
+        full_scale = 2 ** len(array.main) - 1
+        for offset in (-offset_limit, offset_limit):
+            result = fast.convert(array, sensor, k, vdd=corner.vdd, offset=offset)
+            points.append(HeadroomPoint(
+                corner=corner.name,
+                offset=offset,
+                fractional=float(result.main.fractional),
+                headroom_codes=full_scale - float(result.main.fractional),
+                ranging_floor=float(result.ranging.fractional),
+                ranging_range=_ranging_range(array, k, corner.vdd, offset, full_scale),
+            ))
+    return Headroom(points=tuple(points), full_scale=full_scale)
+
+
+@dataclass(frozen=True)
+class KrefSettling:
+    time_constants: float
+    required: float
+
+    @property
+    def passed(self):
+        return self.time_constants >= self.required
+
+
+def kref_settling(r_kref, cx_max, c_cxd, t_sample):
+    """R_K (Cx,max + C_CXD) against T_sample / 9."""
+    values = np.array([r_kref, cx_max, c_cxd, t_sample], dtype=float)
+    if not np.all(np.isfinite(values)) or np.any(values[[0, 1, 3]] <= 0) or c_cxd < 0:
+        raise ValueError("KREF settling needs a positive resistance, sensor and sampling time, "
+                         "and a drive parasitic of zero or more")
+    return KrefSettling(time_constants=t_sample / (r_kref * (cx_max + c_cxd)), required=KREF_TIME_CONSTANTS)
+
+
+@dataclass(frozen=True)
+class OffsetPoint:
+    corner: str
+    gain_error_lsb: float
+    supply_shift_lsb: float
+
+
+@dataclass(frozen=True)
+class OffsetEffects:
+    points: tuple
+    limit_lsb: float
+
+    @property
+    def worst(self):
+        """The point with the largest supply shift, first in corner order on a tie."""
+        return max(self.points, key=lambda p: abs(p.supply_shift_lsb))
+
+    @property
+    def passed(self):
+        return abs(self.worst.supply_shift_lsb) <= self.limit_lsb
+
+
+def total_capacitance(array, sensor, vx_parasitic=0.0):
+    """Everything VX sees, 1/m of equation 4 for the converter."""
+    return float(derivation.numeric()["total"](
+        sensor, 0.0, 1.0, 0.5, array.on_node("VX"), array.on_node("VY"), array.on_node("VYR"),
+        array.cs, array.csr, array.parasitic_vx + vx_parasitic, array.parasitic_vy, array.parasitic_vyr,
+        0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0))
+
+
+def offset_effects(sizing, corners, offset, limit_lsb, k=None, sensor=SENSOR_F, initial=0.0):
+    """The offset's gain error and the code shift it gives between 3.0 V and 3.6 V.
+
+    Ranging cancels Vos times the total capacitance at the initial sensor. The
+    conversion frame carries Cx_val more, which takes Vos Cx_val / VDD off the
+    code, and the part left over scales with 1 / VDD. Both figures are signed
+    code changes: with the offset against without, and at 3.6 V against 3.0 V.
+    """
+    points = []
+    for corner in corners:
+        array = corner_array(sizing, corner)
+        ranging_total = total_capacitance(array, initial)
+        total = total_capacitance(array, initial + sensor)
+        gain = -offset * (total - ranging_total) / corner.vdd / array.lsb
+        shift = offset * total * (1 / SUPPLY_LOW_V - 1 / SUPPLY_HIGH_V) / array.lsb
+        points.append(OffsetPoint(corner=corner.name, gain_error_lsb=gain, supply_shift_lsb=shift))
+    return OffsetEffects(points=tuple(points), limit_lsb=limit_lsb)

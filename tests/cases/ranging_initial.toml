@@ -1,0 +1,10 @@
+# 1.5 pF of variable capacitance on 2.5 pF of initial capacitance, which ranging cancels
+[sensor]
+variable_pf = 1.5
+initial_pf = 2.5
+vx_parasitic_pf = 0.0
+cxd_parasitic_pf = 0.0
+series_ohm = 100.0
+
+[conditions]
+k = 0.7

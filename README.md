@@ -53,15 +53,63 @@ every VY and VYR bit weighed its share of a VX unit (the results below). The lin
 bench and the back-annotation of extracted weights, both still on the pending
 list, will make this trim a step of the tool.
 
+## The equation model
+
+`kokon_tune.model` is the tool's fast screen and the reference that every
+transistor-level figure is held against. It derives equations 1 to 10 of the
+paper (Sections II.B and II.C) from charge conservation at VX and VY with
+sympy, and checks each against its printed form. It then solves our own
+circuit the same way, with the ranging bridge Csr, the pedestal on R4, the
+parasitics on VX, VY and VYR and the charge the switches inject. The
+derivation shows that the pedestal, the injected charge and the initial
+capacitance leave the conversion frame only through the ranging residue, and
+that VDD and VCM drop out of every decision.
+
+The numpy fast form evaluates that solution for a vector of sensor cases. It
+runs the ranging frame and then the conversion frame, and gives the codes,
+the fractional code (the code plus the final residue in steps of the last
+bit), the weight of every bit, and DNL and INL from the weights. Capacitances
+come from the kit's cmim model at the corner's capacitor section and
+temperature. The comparator keeps a bit when VX plus its offset lies more than
+1 µV below VCM. Without that margin, the R4 trial with no offset and no
+initial capacitance would be an exact tie, because it restores the sampled
+charge.
+
+Three screens reject a candidate before any simulation.
+
+| Screen | Passes when |
+|---|---|
+| Headroom | The 3 pF sensor's fractional code stays below 255, and the ranging frame with no initial capacitance keeps a positive code, at every locked corner with the comparator offset row's limit at either sign |
+| KREF settling | R_K (Cx,max + C_CXD) ≤ T_sample / 9 |
+| Offset | The code shift between 3.0 V and 3.6 V from the offset stays within the supply row's limit at every corner (the gain error Vos Cx_val / VDD is printed beside it) |
+
+The proof renders an ngspice deck for each sensor case in `tests/cases/`. It
+holds the cdac netlist with the kit's cmim models, ideal switches, ideal
+sources and a comparator made of the control script's own comparison, which
+is allowed here because the deck is a bench. The script runs every trial of
+both frames as its own transient and prints the fractional codes, and the
+model must agree within 0.25 LSB. A case that misses is listed in
+`signoff/pending` as `kokon-tune:miss:proof_NAME`.
+
+    kokon-tune model     # code table, LSB at VX, DNL and INL, ranging range and screens
+    kokon-tune prove     # the model against ngspice for every case in tests/cases
+
+The model runs on the schematic capacitances. Cs and Csr are drawn small for
+the wiring that the extraction puts beside them, so the schematic array alone
+shows a DNL of 1.4 LSB at the carries into B4 and R4. The back-annotation of
+extracted weights is still pending.
+
 ## Using it
 
-Two commands do all the set-up on a fresh machine.
+These commands do everything on a fresh machine.
 
     make          # environment on first use, netlists, layouts, layout rule, then signoff
     make test     # the tests
+    make model    # the equation model's table and screens, and its proof against ngspice
 
 `make` creates `.venv` from `$PYTHON_EXE` (the kit's Python, which has the
-klayout module) on first use, renders `cells/*.spice`, builds `build/gds/*.gds`
+klayout module) on first use and installs numpy, Jinja2 and sympy into it from
+PyPI. It then renders `cells/*.spice`, builds `build/gds/*.gds`
 with KLayout and the kit's SG13_dev PCells, runs our own layout rule and then
 `signoff run signoff/cdc.toml`. The machine needs `$PDK_ROOT` with
 ihp-sg13g2, KLayout, Magic, Netgen and ngspice.
