@@ -168,6 +168,36 @@ A hand calculation from the extracted capacitances, taking each low bit
 through its bridge and adding its bottom plate's direct coupling onto VX, gives
 sums of 14.986 and 14.975 LSB, within 0.04 LSB of the run.
 
+The equation model's figures come from `make model` in the clean-clone run
+of `.ci/run` on e9cf5a3 (8-core machine, empty HOME). The proof held the model
+against ngspice on all 12 cases of `tests/cases/`, and the largest difference
+was 0.00079 LSB, in `vx_parasitic_50pf`.
+
+| Case | Ranging code | Code | Model | ngspice |
+|---|---|---|---|---|
+| `sensor_0p5pf` | 15 | 36 | 36.8431 | 36.8430 |
+| `sensor_1p5pf` | 15 | 107 | 107.0781 | 107.0781 |
+| `sensor_3pf` | 15 | 210 | 210.8023 | 210.8023 |
+| `ranging_initial` | 190 | 106 | 106.0976 | 106.0977 |
+| `offset_plus_10mv` | 15 | 208 | 208.1093 | 208.1093 |
+| `offset_minus_10mv` | 17 | 210 | 210.7096 | 210.7095 |
+| `vx_parasitic_50pf` | 15 | 210 | 210.8023 | 210.8031 |
+| `injection` | 50 | 140 | 140.8062 | 140.8057 |
+| `cap_bcs_cold` | 15 | 234 | 234.5242 | 234.5241 |
+| `cap_wcs_hot` | 15 | 191 | 193.2788 | 193.2785 |
+| `supply_step` | 15 | 207 | 209.4685 | 209.4683 |
+| `array_parasitics` | 15 | 175 | 177.6374 | 177.6368 |
+
+The same run gave these screen figures for the committed sizing file.
+
+| Screen figure | Value | Where |
+|---|---|---|
+| 3 pF headroom | 20.69 codes | fast_cold, -10 mV |
+| Ranging range | 3.053 pF of initial capacitance | fast_cold, -10 mV |
+| Ranging floor | 14.87 codes | slow_hot, +10 mV |
+| Offset gain error | -0.921 LSB | fast_cold, +10 mV |
+| Supply shift | 0.466 LSB | fast_cold |
+
 No bench of the specification is built yet, so the verdict is `SIGNOFF OPEN`.
 `doc/design_review.rst` lists the findings of the design review and where
 each is covered.
