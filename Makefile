@@ -11,7 +11,7 @@ CELLS := cdac
 NETLISTS := $(CELLS:%=cells/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all env netlists gds check-layout model signoff test clean
+.PHONY: all env netlists gds check-layout model signoff test test-ranking clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -49,6 +49,10 @@ signoff: netlists gds check-layout
 
 test: env
 	$(PYTHON) -m pytest -q
+
+# the ranking tests on this tree's own sources, which the min_for_max fault patches
+test-ranking: | env
+	PYTHONPATH=src $(PYTHON) -m pytest -q -p no:cacheprovider tests/test_ranking.py
 
 clean:
 	rm -rf build

@@ -113,3 +113,12 @@ def test_cli_missing_gds(tmp_path, monkeypatch, capsys):
     monkeypatch.chdir(REPO)
     assert cli.main(["--sizing", "design/cdc.toml", "check-layout", str(tmp_path / "absent.gds")]) == 2
     assert "no such layout" in capsys.readouterr().err
+
+
+def test_area_estimate_is_the_drawn_bounding_box(gds):
+    from kokon_tune.optimise.problem import array_area_um2
+
+    layout = db.Layout()
+    layout.read(str(gds))
+    box = layout.cell("cdac").dbbox()
+    assert array_area_um2(load(SIZING)) == pytest.approx(box.width() * box.height(), abs=0.5)

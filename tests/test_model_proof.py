@@ -58,14 +58,24 @@ def test_deck_holds_the_array_and_no_multiplier(sizing, cases):
     assert ".include cdac.spice" in deck
     assert "Xarray vx vy vyr b7 b6 b5 b4 b3 b2 b1 b0 r7 r6 r5 r4 r3 r2 r1 r0 0 cdac" in deck
     assert not re.search(r"\bm\s*=", deck)
-    assert len(re.findall(r"^tran ", deck, re.M)) == 2 * (8 + 1)
+    assert len(re.findall(r"^tran ", deck, re.M)) == 2 * (8 + 2)
+
+
+def test_signoff_form_leaves_models_and_cells_to_signoff(sizing, cases):
+    runner = proof.render(sizing, cases[0])
+    signoff = proof.render(sizing, cases[0], corner=False)
+    assert signoff.splitlines()[0] == runner.splitlines()[0]
+    for line in (".lib cornerCAP.lib", ".temp", ".include cdac.spice", ".param vdd", ".options seed"):
+        assert line in runner
+        assert line not in signoff
+    assert "Vsupply vdd 0 dc {vdd}" in signoff
 
 
 def test_broken_netlist_fails_the_run(sizing, cases, tmp_path, monkeypatch):
     monkeypatch.setattr(proof.netlist, "render", lambda cell, sizing: "* no array here\n")
     with pytest.raises(spice.SimulationError):
-        proof.simulate(sizing, cases[0], tmp_path / "broken")
-    assert (tmp_path / "broken" / "deck.log").exists()
+        proof.prove(sizing, cases[:1], tmp_path)
+    assert (tmp_path / cases[0].name / "deck.log").exists()
 
 
 def outcome(name, difference):

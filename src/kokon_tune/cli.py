@@ -7,6 +7,7 @@ from .layout.rule import LayoutRuleError
 from .limits import LimitsError
 from .model.capacitors import KitError
 from .model.cases import CaseError
+from .optimise.driver import OptimiseError
 from .sizing import SizingError
 from .spice import SimulationError
 
@@ -110,6 +111,44 @@ def _prove(arguments):
     return 1 if unlisted or stale else 0
 
 
+def _optimise(arguments):
+    from . import limits as limits_file
+    from . import sizing as sizing_file
+    from .optimise import driver, problem, space
+
+    sizing = sizing_file.load(arguments.sizing)
+    design_space, kref = space.load(arguments.sizing)
+    array = problem.Problem(sizing, design_space, kref, limits_file.load(arguments.limits))
+    run = driver.optimise(array, arguments.trials, arguments.seed, arguments.corners, arguments.sampler,
+                          arguments.storage, arguments.study, arguments.batch, arguments.workers,
+                          arguments.runs, progress=not arguments.quiet)
+    feasible = sum(e.score.feasible for e in run.evaluations)
+    screened = sum(e.screened for e in run.evaluations)
+    print(f"study {run.study}: {len(run.evaluations)} trials, {screened} rejected by the model's screens, "
+          f"{feasible} feasible on {run.corners} corners, {run.simulator_runs[-1]} simulator runs")
+    first = run.first_feasible_runs
+    print(f"first feasible candidate after {first} simulator runs" if first is not None
+          else "no feasible candidate")
+    print()
+    print("best candidate at every corner")
+    print(driver.table(run.final, array.rows()))
+    return 0
+
+
+def _study(arguments):
+    from . import limits as limits_file
+    from . import sizing as sizing_file
+    from .optimise import problem, space, study
+
+    sizing = sizing_file.load(arguments.sizing)
+    design_space, kref = space.load(arguments.sizing)
+    array = problem.Problem(sizing, design_space, kref, limits_file.load(arguments.limits))
+    entries = study.side_by_side(array, arguments.trials, arguments.seeds, arguments.runs, arguments.batch,
+                                 arguments.workers)
+    print(study.rst_table(entries))
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="kokon-tune")
     parser.add_argument("--sizing", default="design/cdc.toml")
@@ -136,10 +175,34 @@ def main(argv=None):
     prove.add_argument("--pending", default="signoff/pending")
     prove.set_defaults(run=_prove)
 
+    optimise = commands.add_parser("optimise", help="search the array's design space on its worst corner")
+    optimise.add_argument("--trials", type=int, required=True)
+    optimise.add_argument("--seed", type=int, required=True)
+    optimise.add_argument("--corners", choices=("all", "typical"), default="all")
+    optimise.add_argument("--sampler", choices=("tpe", "random"), default="tpe")
+    optimise.add_argument("--storage")
+    optimise.add_argument("--study")
+    optimise.add_argument("--batch", type=int, default=4)
+    optimise.add_argument("--workers", type=int)
+    optimise.add_argument("--runs", default="runs")
+    optimise.add_argument("--limits", default="signoff/cdc.limits.toml")
+    optimise.add_argument("--quiet", action="store_true")
+    optimise.set_defaults(run=_optimise)
+
+    side = commands.add_parser("study", help="worst-corner TPE, typical-only TPE and random search side by side")
+    side.add_argument("--trials", type=int, required=True)
+    side.add_argument("--seeds", type=int, nargs="+", required=True)
+    side.add_argument("--batch", type=int, default=4)
+    side.add_argument("--workers", type=int)
+    side.add_argument("--runs", default="runs")
+    side.add_argument("--limits", default="signoff/cdc.limits.toml")
+    side.set_defaults(run=_study)
+
     arguments = parser.parse_args(argv)
     try:
         return arguments.run(arguments)
-    except (SizingError, LayoutRuleError, LimitsError, KitError, CaseError, SimulationError, ValueError) as error:
+    except (SizingError, LayoutRuleError, LimitsError, KitError, CaseError, SimulationError, OptimiseError,
+            ValueError) as error:
         print(f"kokon-tune: {error}", file=sys.stderr)
         return 2
 

@@ -1,9 +1,11 @@
-"""Batch ngspice runs, one deck in its own run folder.
+"""Batch ngspice runs, each deck in its own run folder, on a pool of workers.
 
 We write the deck and its included files into the folder, copy the kit's
 .spiceinit beside them and run ngspice in batch mode there. The deck reports
 its results as `name = value` lines, and we read the expected figures back from
 the log. Anything that makes the figures untrustworthy raises SimulationError.
+A bench template renders with a locked corner's model, temperature, supply and
+seed lines for the runner, or without them for signoff, which adds its own.
 """
 
 import math
@@ -11,9 +13,16 @@ import os
 import re
 import shutil
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
 from pathlib import Path
 
+import jinja2
+
 KITS = ("ihp-sg13g2",)
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+SECTIONS = ("typ", "bcs", "wcs")
+TEMPLATES = Path(__file__).parent / "templates"
 
 DECK = "deck.sp"
 LOG = "deck.log"
@@ -140,3 +149,83 @@ def _figures(lines, figures, folder):
             raise SimulationError(folder, f"figure {name} is ambiguous, printed as {shown}")
 
     return {name: found[0] for name, found in values.items()}
+
+
+# decks rendered for the runner or for signoff
+
+def number(value):
+    return format(value, ".10g")
+
+
+def corner_header(corner, seed, cells=()):
+    """Model, temperature, supply and seed lines of a corner, which signoff supplies itself."""
+    if corner.process not in PROCESSES:
+        raise ValueError(f"corner {corner.name}: process {corner.process!r} is not one of {', '.join(PROCESSES)}")
+    for name in ("cap", "res"):
+        if getattr(corner, name) not in SECTIONS:
+            raise ValueError(f"corner {corner.name}: {name} {getattr(corner, name)!r} is not one of {', '.join(SECTIONS)}")
+    lines = [
+        f"* corner {corner.name}: {corner.process}, cap {corner.cap}, res {corner.res}, "
+        f"{number(corner.temp_c)} C, {number(corner.vdd)} V",
+        f".lib cornerMOShv.lib mos_{corner.process}",
+        f".lib cornerCAP.lib cap_{corner.cap}",
+        f".lib cornerRES.lib res_{corner.res}",
+        f".temp {number(corner.temp_c)}",
+        f".param vdd={number(corner.vdd)}",
+        f".options seed={int(seed)}",
+    ]
+    lines += [f".include {cell}.spice" for cell in cells]
+    return "\n".join(lines) + "\n"
+
+
+def render(template, context, corner=None, seed=1, cells=()):
+    """Render a bench template for the runner (with a corner) or for signoff (without).
+
+    The template puts `{{ header }}` after its title line and takes its supply
+    from the parameter {vdd}, so that both forms are one deck.
+    """
+    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
+                                     trim_blocks=True, lstrip_blocks=True, keep_trailing_newline=True)
+    environment.filters["number"] = number
+    header = corner_header(corner, seed, cells) if corner is not None else ""
+    return environment.get_template(template).render(header=header, **context)
+
+
+# pool of runs
+
+@dataclass(frozen=True)
+class Job:
+    deck: str
+    folder: Path
+    figures: tuple
+    files: dict = field(default_factory=dict)
+    timeout_s: float = 600
+
+
+@dataclass(frozen=True)
+class Outcome:
+    job: Job
+    figures: dict = None
+    error: SimulationError = None
+
+    @property
+    def failed(self):
+        return self.error is not None
+
+
+def run_jobs(jobs, workers=None, kit="ihp-sg13g2"):
+    """Every job in its own folder on a pool of workers, outcomes in job order; a failure is kept, not raised."""
+    jobs = list(jobs)
+    folders = [Path(job.folder).resolve() for job in jobs]
+    if len(set(folders)) != len(folders):
+        raise ValueError("two jobs share a run folder")
+    workers = workers or os.cpu_count() or 1
+
+    def one(job):
+        try:
+            return Outcome(job, figures=run(job.deck, job.folder, job.figures, job.files, kit, job.timeout_s))
+        except SimulationError as error:
+            return Outcome(job, error=error)
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(one, jobs))

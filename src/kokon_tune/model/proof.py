@@ -7,33 +7,28 @@ frame one trial at a time and prints both fractional codes, which we hold
 against the fast form for the same case.
 """
 
-import os
 import re
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-import jinja2
 import numpy as np
 
 from .. import netlist, spice
+from ..limits import Corner
 from . import capacitors, fast
 
-TEMPLATES = Path(__file__).resolve().parents[1] / "templates"
 FIGURES = ("ranging_code", "ranging_fractional", "code", "fractional")
-
 RESOLUTION_V = fast.RESOLUTION_V
 
 # agreement of the fractional codes, in LSB
 TOLERANCE_LSB = 0.25
 
-# a proof deck takes about a second; a hung one fails
+# a deck takes well under a second; a hung one fails
 TIMEOUT_S = 120
 
 TIMING = {
     "open": 1.2e-6, "edge": 1e-9, "inject": 1.203e-6, "pulse": 1e-9, "drive": 1.21e-6,
-    "bits": 1.22e-6, "read": 1.27e-6, "toggle": 1.28e-6, "read_toggled": 1.33e-6,
-    "stop": 1.35e-6, "step": 1e-9,
+    "bits": 1.22e-6, "stop": 1.27e-6, "step": 1e-8,
 }
 
 
@@ -60,13 +55,18 @@ class _Timing(dict):
     __getattr__ = dict.__getitem__
 
 
+def case_corner(case):
+    """The case's own conditions as a corner: its capacitor section and temperature, its ranging supply."""
+    return Corner(name=case.name, process="tt", vdd=case.ranging_vdd, temp_c=case.temp_c, res="typ", cap=case.cap)
+
+
 def case_array(sizing, case):
     return capacitors.array(sizing, case.cap, case.temp_c, parasitic_vy=case.vy_parasitic,
                             parasitic_vyr=case.vyr_parasitic)
 
 
 def model(sizing, case):
-    """The fast form's figures for one case, with the proof deck's comparator."""
+    """The fast form's figures for one case, with the deck's comparator."""
     result = fast.convert(case_array(sizing, case), case.variable, case.k, case.initial,
                           case.vx_parasitic, case.vdd, case.ranging_vdd, case.offset,
                           case.injection, resolution=RESOLUTION_V)
@@ -78,56 +78,74 @@ def model(sizing, case):
     }
 
 
-def render(sizing, case):
-    array = case_array(sizing, case)
+def conversion(sizing, initial, variable, offset, prefix="", supply=None):
+    """Ranging frame at the initial capacitance, then the conversion frame with the offset code held."""
+    bits = netlist.cdac_ports(sizing)[3:-1]
+    return {
+        "offset": offset,
+        "frames": [
+            {"title": f"{prefix}ranging frame, main array grounded", "prefix": f"{prefix}ranging_",
+             "bits": [b for b in bits if b.startswith("R")], "supply": None, "sensor": initial},
+            {"title": f"{prefix}conversion frame, offset code held", "prefix": prefix,
+             "bits": [b for b in bits if b.startswith("B")], "supply": supply, "sensor": initial + variable},
+        ],
+    }
+
+
+def context(sizing, title, k, sensor, conversions, weights=None, parasitics=(), injection=(0.0, 0.0, 0.0)):
+    """Everything the array template needs besides the corner."""
     timing = _Timing(TIMING)
+    bits = netlist.cdac_ports(sizing)[3:-1]
     charge_time = timing.pulse + timing.edge
-    injection = [(node, charge / charge_time) for node, charge in zip(("vx", "vy", "vyr"), case.injection)
-                 if charge != 0]
-    frames = [
-        {"title": "ranging frame, main array grounded", "prefix": "ranging_",
-         "bits": array.ranging, "supply": case.ranging_vdd, "sensor": case.initial},
-        {"title": "conversion frame, offset code held", "prefix": "",
-         "bits": array.main, "supply": case.vdd, "sensor": case.initial + case.variable},
-    ]
-    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
-                                     trim_blocks=True, lstrip_blocks=True, keep_trailing_newline=True)
-    environment.filters["number"] = lambda value: format(value, ".10g")
-    parasitics = [(node, value) for node, value in (("vx", case.vx_parasitic), ("vy", case.vy_parasitic),
-                                                    ("vyr", case.vyr_parasitic)) if value > 0]
-    return environment.get_template("proof.spice.j2").render(
-        case=case,
-        t=timing,
-        bits=netlist.cdac_ports(sizing)[3:-1],
-        last=(array.main[-1], array.ranging[-1]),
-        pedestal=sizing.pedestal,
-        parasitics=parasitics,
-        injection=injection,
-        frames=frames,
-        resolution=RESOLUTION_V,
-    )
+    main = [b for b in bits if b.startswith("B")]
+    ranging = [b for b in bits if b.startswith("R")]
+    return {
+        "title": title,
+        "t": timing,
+        "k": k,
+        "sensor": sensor,
+        "parasitics": [(node, value) for node, value in zip(("vx", "vy", "vyr"), parasitics) if value > 0],
+        "injection": [(node, charge / charge_time) for node, charge in zip(("vx", "vy", "vyr"), injection)
+                      if charge != 0],
+        "bits": bits,
+        "last": (main[-1], ranging[-1]),
+        "pedestal": sizing.pedestal,
+        "conversions": conversions,
+        "weights": weights,
+        "resolution": RESOLUTION_V,
+    }
 
 
-def simulate(sizing, case, folder):
-    figures = spice.run(render(sizing, case), folder, FIGURES, files={"cdac.spice": netlist.render("cdac", sizing)},
-                        kit=sizing.kit, timeout_s=TIMEOUT_S)
-    for name in ("ranging_code", "code"):
-        if figures[name] != round(figures[name]):
-            raise spice.SimulationError(folder, f"{name} = {figures[name]} is not a whole code")
-        figures[name] = int(figures[name])
-    return figures
+def render(sizing, case, corner=True):
+    """The proof deck of one case, for the runner, or for signoff with corner=False."""
+    supply = case.vdd if case.vdd != case.ranging_vdd else None
+    values = context(
+        sizing, f"the case {case.name}", case.k,
+        {"initial": case.initial, "cxd_parasitic": case.cxd_parasitic, "series": case.series},
+        [conversion(sizing, case.initial, case.variable, case.offset, supply=supply)],
+        parasitics=(case.vx_parasitic, case.vy_parasitic, case.vyr_parasitic),
+        injection=case.injection)
+    return spice.render("array.spice.j2", values, case_corner(case) if corner else None, cells=("cdac",))
 
 
 def prove(sizing, cases, folder, workers=None):
     """Model and ngspice for every case, one run folder a case, in case order."""
     folder = Path(folder)
-    workers = workers or os.cpu_count() or 1
-
-    def one(case):
-        return Outcome(case=case, model=model(sizing, case), ngspice=simulate(sizing, case, folder / case.name))
-
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        return list(pool.map(one, cases))
+    cell = netlist.render("cdac", sizing)
+    jobs = [spice.Job(render(sizing, case), folder / case.name, FIGURES, {"cdac.spice": cell}, TIMEOUT_S)
+            for case in cases]
+    outcomes = spice.run_jobs(jobs, workers, kit=sizing.kit)
+    results = []
+    for case, outcome in zip(cases, outcomes):
+        if outcome.failed:
+            raise outcome.error
+        figures = dict(outcome.figures)
+        for name in ("ranging_code", "code"):
+            if figures[name] != round(figures[name]):
+                raise spice.SimulationError(outcome.job.folder, f"{name} = {figures[name]} is not a whole code")
+            figures[name] = int(figures[name])
+        results.append(Outcome(case=case, model=model(sizing, case), ngspice=figures))
+    return results
 
 
 def listed_misses(pending):

@@ -1,0 +1,1 @@
+"""Design space, worst-corner ranking and the optimiser drivers."""

@@ -1,0 +1,182 @@
+"""The array's own problem: most codes for a 3 pF sensor at its worst corner.
+
+A candidate sets the unit, k and the two bridges. Its area and KREF settling
+cost nothing, and the equation model screens it for overflow and for the DNL
+and INL of its weights at every corner, so that a bad candidate never reaches
+ngspice. A survivor is simulated on the ideal-switch array deck at each corner
+it is judged on, and scored on its worst one.
+"""
+
+from dataclasses import dataclass
+from pathlib import Path
+
+from .. import analysis, netlist, spice
+from ..limits import Row
+from ..model import fast, proof, screens
+from ..sizing import METAL5_ENCLOSURE_UM
+from . import ranking
+from .space import candidate
+
+# the guard ring's pSD reaches past its Activ at the plain joints
+GUARD_IMPLANT_OVERHANG_UM = 0.03
+
+FIGURES_PER_CORNER = ("overflow", "dnl", "inl", "area", "kref")
+
+
+def array_area_um2(sizing):
+    """Bounding box of the drawn cdac: the array, the bridges above it and the guard ring."""
+    rows = sizing.rows + 2 * sizing.dummy_rings
+    columns = sizing.columns + 2 * sizing.dummy_rings
+    ring = METAL5_ENCLOSURE_UM + sizing.guard_space_um + sizing.guard_width_um + GUARD_IMPLANT_OVERHANG_UM
+    width = (columns - 1) * sizing.pitch_um + sizing.unit_w_um + 2 * ring
+    height = rows * sizing.pitch_um + max(b.l_um for b in sizing.bridges) + 2 * ring
+    return width * height
+
+
+@dataclass(frozen=True)
+class Problem:
+    """Rows and conditions of the array problem, from the locked limits and the sizing file."""
+    sizing: object
+    space: object
+    kref: object
+    limits: object
+    sensor: float = screens.SENSOR_F
+
+    @property
+    def offset(self):
+        return self.limits.row("comparator_offset").limit * 1e-3
+
+    @property
+    def full_scale(self):
+        return 2 ** sum(1 for bit in self.sizing.bits if bit.name.startswith("B")) - 1
+
+    def rows(self):
+        return [
+            Row("overflow", "array.headroom_fractional", self.full_scale, "max", "code", False, 0),
+            self.limits.row("dnl"),
+            self.limits.row("inl"),
+            Row("area", "cdac.area_um2", self.space.array_area_um2, "max", "um2", False, 0),
+            Row("kref", "kref.time_constants", screens.KREF_TIME_CONSTANTS, "min", "", False, 0),
+        ]
+
+    def corners(self, which):
+        if which == "all":
+            return list(self.limits.corners)
+        if which == "typical":
+            return [self.limits.corners[0]]
+        raise ValueError(f"corners must be all or typical, not {which!r}")
+
+
+@dataclass(frozen=True)
+class Evaluation:
+    parameters: dict
+    score: object
+    figures: dict
+    objective: dict
+    screened: bool
+    simulator_runs: int
+
+
+def _rows_by_name(rows):
+    return {row.name: row for row in rows}
+
+
+def _free_figures(problem, sizing):
+    settling = screens.kref_settling(problem.kref.resistance(sizing.k), problem.kref.sensor_max_f,
+                                     problem.kref.drive_parasitic_f, problem.kref.sample_s)
+    return {"area": array_area_um2(sizing), "kref": settling.time_constants}
+
+
+def model_figures(problem, sizing, corners):
+    """The equation model's figures at each corner: overflow at the raising offset, DNL, INL and codes."""
+    figures, objective = {}, {}
+    free = _free_figures(problem, sizing)
+    for corner in corners:
+        array = screens.corner_array(sizing, corner)
+        high = fast.convert(array, problem.sensor, sizing.k, vdd=corner.vdd, offset=-problem.offset)
+        plain = fast.convert(array, problem.sensor, sizing.k, vdd=corner.vdd)
+        linearity = fast.linearity(array)
+        figures[corner.name] = {"overflow": float(high.main.fractional), "dnl": linearity.dnl_lsb,
+                                "inl": linearity.inl_lsb, **free}
+        objective[corner.name] = float(plain.main.fractional)
+    return figures, objective
+
+
+def jobs(problem, sizing, corners, folder, seed):
+    """One array deck a corner: the sensor at both offsets and the weights run."""
+    main = [b.name for b in sizing.bits if b.name.startswith("B")]
+    bits = netlist.cdac_ports(sizing)[3:-1]
+    figures = ("headroom_fractional", "fractional", *[f"weight_{bit.lower()}" for bit in bits])
+    values = proof.context(
+        sizing, "the array problem", sizing.k, {"initial": 0.0, "cxd_parasitic": 0.0, "series": 100.0},
+        [proof.conversion(sizing, 0.0, problem.sensor, -problem.offset, prefix="headroom_"),
+         proof.conversion(sizing, 0.0, problem.sensor, 0.0)],
+        weights=problem.sensor)
+    cell = netlist.render("cdac", sizing)
+    return [spice.Job(spice.render("array.spice.j2", values, corner, seed=seed, cells=("cdac",)),
+                      Path(folder) / corner.name, figures, {"cdac.spice": cell}, proof.TIMEOUT_S)
+            for corner in corners], main
+
+
+def simulated_figures(problem, sizing, corners, outcomes, main):
+    """Figures of the simulated corners; a failed run leaves its corner's figures out."""
+    figures, objective = {}, {}
+    free = _free_figures(problem, sizing)
+    for corner, outcome in zip(corners, outcomes):
+        if outcome.failed:
+            figures[corner.name] = dict(free)
+            continue
+        result = outcome.figures
+        linearity = analysis.linearity([result[f"weight_{bit.lower()}"] for bit in main])
+        figures[corner.name] = {"overflow": result["headroom_fractional"], "dnl": linearity.dnl_lsb,
+                                "inl": linearity.inl_lsb, **free}
+        objective[corner.name] = result["fractional"]
+    return figures, objective
+
+
+class Evaluator:
+    """Screens candidates, simulates the survivors on a pool of workers and scores them."""
+
+    def __init__(self, problem, corners, folder, workers=None, seed=1):
+        self.problem = problem
+        self.corners = problem.corners(corners) if isinstance(corners, str) else list(corners)
+        self.folder = Path(folder)
+        self.workers = workers
+        self.seed = seed
+        self.rows = problem.rows()
+
+    def screen(self, parameters):
+        """The model's score of a candidate at the judged corners."""
+        sizing = candidate(self.problem.sizing, parameters)
+        figures, objective = model_figures(self.problem, sizing, self.corners)
+        return sizing, ranking.score(figures, self.rows, [c.name for c in self.corners], objective), figures, objective
+
+    def evaluate(self, batch, simulate_all=False):
+        """Evaluations of a batch of (label, parameters), with every survivor's corners run together.
+
+        With simulate_all, a candidate that the screens reject is simulated all
+        the same, which is how a search's best is judged at every corner.
+        """
+        prepared, all_jobs = [], []
+        for label, parameters in batch:
+            sizing, score, figures, objective = self.screen(parameters)
+            if not score.feasible and not simulate_all:
+                prepared.append((parameters, sizing, score, figures, objective, None, None))
+                continue
+            corner_jobs, main = jobs(self.problem, sizing, self.corners, self.folder / label, self.seed)
+            prepared.append((parameters, sizing, None, None, None, (len(all_jobs), len(corner_jobs)), main))
+            all_jobs += corner_jobs
+        outcomes = spice.run_jobs(all_jobs, self.workers) if all_jobs else []
+
+        evaluations = []
+        names = [c.name for c in self.corners]
+        for parameters, sizing, score, figures, objective, span, main in prepared:
+            if span is None:
+                evaluations.append(Evaluation(parameters, score, figures, objective, True, 0))
+                continue
+            start, count = span
+            figures, objective = simulated_figures(self.problem, sizing, self.corners,
+                                                   outcomes[start:start + count], main)
+            score = ranking.score(figures, self.rows, names, objective)
+            evaluations.append(Evaluation(parameters, score, figures, objective, False, count))
+        return evaluations

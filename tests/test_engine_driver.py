@@ -1,0 +1,77 @@
+"""The Optuna driver on the array problem, with small budgets."""
+
+import csv
+from pathlib import Path
+
+import pytest
+
+from kokon_tune import limits as limits_file
+from kokon_tune import sizing as sizing_file
+from kokon_tune.cli import main
+from kokon_tune.optimise import driver, problem, space
+
+REPO = Path(__file__).resolve().parents[1]
+SIZING = REPO / "design" / "cdc.toml"
+
+
+@pytest.fixture(scope="module")
+def array_problem():
+    design_space, kref = space.load(SIZING)
+    return problem.Problem(sizing_file.load(SIZING), design_space, kref,
+                           limits_file.load(REPO / "signoff" / "cdc.limits.toml"))
+
+
+def search(array_problem, tmp_path, study, **options):
+    settings = dict(trials=8, seed=3, corners="typical", sampler="random", batch=4)
+    settings.update(options)
+    return driver.optimise(array_problem, storage=f"sqlite:///{tmp_path / 'study.sqlite3'}", study=study,
+                           runs=tmp_path / "runs", build=tmp_path / "build", progress=False, **settings)
+
+
+def test_budget_is_a_count_and_every_run_is_recorded(array_problem, tmp_path):
+    run = search(array_problem, tmp_path, "first")
+    assert len(run.evaluations) == 8
+    assert run.simulator_runs[-1] == sum(e.simulator_runs for e in run.evaluations)
+    assert list(run.final.figures) == ["typical", "slow_hot", "fast_cold"]
+    rows = list(csv.DictReader((tmp_path / "runs" / "optimise.csv").open()))
+    assert len(rows) == 1
+    assert (rows[0]["trials"], rows[0]["seed"], rows[0]["corners"]) == ("8", "3", "typical")
+    assert int(rows[0]["simulator_runs"]) == run.simulator_runs[-1]
+
+
+def test_same_seed_gives_the_same_search(array_problem, tmp_path):
+    one = search(array_problem, tmp_path, "one", trials=6, batch=3)
+    two = search(array_problem, tmp_path, "two", trials=6, batch=3)
+    assert [e.parameters for e in one.evaluations] == [e.parameters for e in two.evaluations]
+
+
+def test_existing_study_is_refused(array_problem, tmp_path):
+    search(array_problem, tmp_path, "taken", trials=1, batch=1)
+    with pytest.raises(driver.OptimiseError, match="already exists"):
+        search(array_problem, tmp_path, "taken", trials=1, batch=1)
+
+
+def test_bad_settings_refused(array_problem, tmp_path):
+    with pytest.raises(driver.OptimiseError, match="sampler"):
+        search(array_problem, tmp_path, "a", sampler="grid")
+    with pytest.raises(driver.OptimiseError, match="corners"):
+        search(array_problem, tmp_path, "b", corners="fast")
+    with pytest.raises(driver.OptimiseError, match="counts"):
+        search(array_problem, tmp_path, "c", trials=0)
+
+
+def test_first_feasible_counts_runs_up_to_it(array_problem, tmp_path):
+    run = search(array_problem, tmp_path, "first_feasible")
+    feasible = [i for i, e in enumerate(run.evaluations) if e.score.feasible]
+    expected = run.simulator_runs[feasible[0]] if feasible else None
+    assert run.first_feasible_runs == expected
+
+
+def test_command_prints_the_best_candidate_at_every_corner(tmp_path, capsys, monkeypatch):
+    monkeypatch.chdir(REPO)
+    code = main(["optimise", "--trials", "4", "--seed", "1", "--sampler", "random", "--runs",
+                 str(tmp_path / "runs"), "--quiet"])
+    assert code == 0
+    out = capsys.readouterr().out
+    for text in ("best candidate at every corner", "typical", "slow_hot", "fast_cold", "worst row", "candidate:"):
+        assert text in out

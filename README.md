@@ -99,6 +99,47 @@ the wiring that the extraction puts beside them, so the schematic array alone
 shows a DNL of 1.4 LSB at the carries into B4 and R4. The back-annotation of
 extracted weights is still pending.
 
+## The optimiser
+
+The engine judges every candidate on its worst corner. `kokon_tune.spice`
+renders a bench template with the model sections, temperature, supply and
+seed of one corner of `signoff/cdc.limits.toml`, or without them for
+`signoff`, which supplies its own, and runs the decks on a pool of workers with
+one run folder each. A crash, an ngspice error, a missing, garbled or
+non-finite figure, or a time-out fails the run and keeps its deck and log.
+
+`kokon_tune.optimise` scores a candidate on its binding rows alone. Each row's
+margin against its limit is normalised by the limit, and the candidate keeps
+the least over corners and then over rows, with its worst row and corner
+named. Stretch rows only order feasible candidates, and a missing or
+non-finite figure makes a candidate infeasible wherever it stands.
+
+The first problem is the array's own. The `[space]` table of
+`design/cdc.toml` bounds the unit, k, Cs and Csr, and a candidate must give
+the 3 pF sensor the most codes at its worst corner.
+
+| Row | Limit | Source |
+|---|---|---|
+| `overflow` | fractional code below 255 with the offset that raises it | the comparator offset row's 10 mV |
+| `dnl`, `inl` | 0.75 and 1.0 LSB, from the simulated weights | the locked rows |
+| `area` | 15,500 µm², the array's share of the area budget | `[space]` |
+| `kref` | 9 time constants of KREF in the sampling phase | `[kref]` estimates |
+
+Area and KREF settling cost nothing, and the equation model screens the rest,
+so a candidate reaches ngspice only when the model finds it feasible. A
+survivor runs one ideal-switch array deck at each judged corner, which
+converts the sensor at both offsets and steps every bottom plate for the
+weights.
+
+    kokon-tune optimise --trials 60 --seed 1            # TPE on all three corners
+    kokon-tune optimise --trials 60 --seed 1 --corners typical --sampler random
+    kokon-tune study --trials 120 --seeds 1 2 3         # the side by side of doc/engine_study.rst
+
+A search asks its trials in batches of four, so a seed gives the same search on
+any number of cores. Its Optuna study lives in `runs/optuna.sqlite3`, which is
+not committed, and every run appends one line to `runs/optimise.csv`, which
+is. The best candidate is always simulated at all three corners at the end.
+
 ## Using it
 
 These commands do everything on a fresh machine.
@@ -108,9 +149,9 @@ These commands do everything on a fresh machine.
     make model    # the equation model's table and screens, and its proof against ngspice
 
 `make` creates `.venv` from `$PYTHON_EXE` (the kit's Python, which has the
-klayout module) on first use and installs numpy, Jinja2 and sympy into it from
-PyPI. It then renders `cells/*.spice`, builds `build/gds/*.gds`
-with KLayout and the kit's SG13_dev PCells, runs our own layout rule and then
+klayout module) on first use and installs numpy, Jinja2, sympy and Optuna into
+it from PyPI. It then renders `cells/*.spice`, builds `build/gds/*.gds` with
+KLayout and the kit's SG13_dev PCells, runs our own layout rule and then
 `signoff run signoff/cdc.toml`. The machine needs `$PDK_ROOT` with
 ihp-sg13g2, KLayout, Magic, Netgen and ngspice.
 
@@ -138,6 +179,7 @@ unchanged by `signoff/cdc.toml`. The planted faults are patches in
 |---|---|---|
 | `vx_vy_short` | A TopMetal1 strap from a VX unit to the VY unit below it | `lvs` |
 | `cmim_spacing` | A dummy unit moved to 0.5 µm from its neighbour's MIM | `drc` |
+| `min_for_max` | The corner aggregation of the ranking takes the greatest margin | `make test-ranking`, the ranking tests |
 
 ## Results
 
