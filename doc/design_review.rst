@@ -107,9 +107,11 @@ and it passes ``drc``, ``lvs`` and ``pex`` in ``signoff``.
        feasible candidates or become separate NSGA-II objectives. Every figure
        passes ``math.isfinite`` first, and a non-finite one makes the candidate
        infeasible.
-     - Ranking tests with the NaN first and last, and a stretch miss against a
-       binding miss in both orders, held by ``kokon-tune:engine:worst_corner``.
-       The planted fault is held by ``kokon-tune:fault:min_for_max``.
+     - Built. ``tests/test_ranking.py`` has the NaN first and last, a stretch
+       miss against a binding miss in both orders and corners with unequal
+       margins in both orders. The planted fault ``min_for_max`` makes the
+       corner aggregation take the greatest margin, and ``signoff`` finds the
+       ranking tests failing on it.
    * - 6
      - CI time
      - The first per-bench caps already added up to 106 of the 120 CPU-minutes

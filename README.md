@@ -240,6 +240,9 @@ The same run gave these screen figures for the committed sizing file.
 | Offset gain error | -0.921 LSB | fast_cold, +10 mV |
 | Supply shift | 0.466 LSB | fast_cold |
 
+`doc/engine_study.rst` compares worst-corner TPE, typical-only TPE and random
+search on the array problem, from one run of `kokon-tune study` at b62c0f3.
+
 No bench of the specification is built yet, so the verdict is `SIGNOFF OPEN`.
 `doc/design_review.rst` lists the findings of the design review and where
 each is covered.
