@@ -211,24 +211,24 @@ through its bridge and adding its bottom plate's direct coupling onto VX, gives
 sums of 14.986 and 14.975 LSB, within 0.04 LSB of the run.
 
 The equation model's figures come from `make model` in the clean-clone run
-of `.ci/run` on e9cf5a3 (8-core machine, empty HOME). The proof held the model
-against ngspice on all 12 cases of `tests/cases/`, and the largest difference
-was 0.00079 LSB, in `vx_parasitic_50pf`.
+of `.ci/run` on 1dad199 (2 cores with taskset, empty HOME). The proof held the
+model against ngspice on all 12 cases of `tests/cases/`, and the largest
+difference was 0.00049 LSB, in `injection`.
 
 | Case | Ranging code | Code | Model | ngspice |
 |---|---|---|---|---|
-| `sensor_0p5pf` | 15 | 36 | 36.8431 | 36.8430 |
+| `sensor_0p5pf` | 15 | 36 | 36.8431 | 36.8431 |
 | `sensor_1p5pf` | 15 | 107 | 107.0781 | 107.0781 |
 | `sensor_3pf` | 15 | 210 | 210.8023 | 210.8023 |
-| `ranging_initial` | 190 | 106 | 106.0976 | 106.0977 |
+| `ranging_initial` | 190 | 106 | 106.0976 | 106.0976 |
 | `offset_plus_10mv` | 15 | 208 | 208.1093 | 208.1093 |
-| `offset_minus_10mv` | 17 | 210 | 210.7096 | 210.7095 |
-| `vx_parasitic_50pf` | 15 | 210 | 210.8023 | 210.8031 |
+| `offset_minus_10mv` | 17 | 210 | 210.7096 | 210.7096 |
+| `vx_parasitic_50pf` | 15 | 210 | 210.8023 | 210.8022 |
 | `injection` | 50 | 140 | 140.8062 | 140.8057 |
-| `cap_bcs_cold` | 15 | 234 | 234.5242 | 234.5241 |
-| `cap_wcs_hot` | 15 | 191 | 193.2788 | 193.2785 |
-| `supply_step` | 15 | 207 | 209.4685 | 209.4683 |
-| `array_parasitics` | 15 | 175 | 177.6374 | 177.6368 |
+| `cap_bcs_cold` | 15 | 234 | 234.5242 | 234.5242 |
+| `cap_wcs_hot` | 15 | 191 | 193.2788 | 193.2788 |
+| `supply_step` | 15 | 207 | 209.4685 | 209.4685 |
+| `array_parasitics` | 15 | 175 | 177.6374 | 177.6374 |
 
 The same run gave these screen figures for the committed sizing file.
 
