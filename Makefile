@@ -47,8 +47,13 @@ model: | env
 signoff: netlists gds check-layout
 	signoff run signoff/cdc.toml
 
+# The worker tests need PostgreSQL: KOKON_TUNE_POSTGRES names a server, or one is started for the run.
 test: env
-	$(PYTHON) -m pytest -q
+	@if [ -n "$$KOKON_TUNE_POSTGRES" ]; then $(PYTHON) -m pytest -q; else \
+	  folder=$$(mktemp -d /tmp/kokon-tune-postgres.XXXXXX) && \
+	  url=$$(scripts/postgres start $$folder 55433) || exit 1; \
+	  KOKON_TUNE_POSTGRES=$$url $(PYTHON) -m pytest -q; status=$$?; \
+	  scripts/postgres stop $$folder; rm -rf $$folder; exit $$status; fi
 
 # the ranking tests on this tree's own sources, which the min_for_max fault patches
 test-ranking: | env

@@ -30,8 +30,8 @@ def search(array_problem, tmp_path, study, **options):
 
 def test_budget_is_a_count_and_every_run_is_recorded(array_problem, tmp_path):
     run = search(array_problem, tmp_path, "first")
-    assert len(run.evaluations) == 8
-    assert run.simulator_runs[-1] == sum(e.simulator_runs for e in run.evaluations)
+    assert [r.number for r in run.records] == list(range(8))
+    assert run.simulator_runs[-1] == sum(r.simulator_runs for r in run.records)
     assert list(run.final.figures) == ["typical", "slow_hot", "fast_cold"]
     rows = list(csv.DictReader((tmp_path / "runs" / "optimise.csv").open()))
     assert len(rows) == 1
@@ -42,13 +42,19 @@ def test_budget_is_a_count_and_every_run_is_recorded(array_problem, tmp_path):
 def test_same_seed_gives_the_same_search(array_problem, tmp_path):
     one = search(array_problem, tmp_path, "one", trials=6, batch=3)
     two = search(array_problem, tmp_path, "two", trials=6, batch=3)
-    assert [e.parameters for e in one.evaluations] == [e.parameters for e in two.evaluations]
+    assert [r.parameters for r in one.records] == [r.parameters for r in two.records]
 
 
-def test_existing_study_is_refused(array_problem, tmp_path):
-    search(array_problem, tmp_path, "taken", trials=1, batch=1)
-    with pytest.raises(driver.OptimiseError, match="already exists"):
-        search(array_problem, tmp_path, "taken", trials=1, batch=1)
+def test_finished_study_runs_nothing_more(array_problem, tmp_path):
+    first = search(array_problem, tmp_path, "taken", trials=3, batch=2)
+    again = search(array_problem, tmp_path, "taken", trials=3, batch=2)
+    assert [r.parameters for r in again.records] == [r.parameters for r in first.records]
+
+
+def test_study_with_other_settings_is_refused(array_problem, tmp_path):
+    search(array_problem, tmp_path, "settings", trials=2, batch=1)
+    with pytest.raises(driver.OptimiseError, match="was started with"):
+        search(array_problem, tmp_path, "settings", trials=2, batch=1, corners="all")
 
 
 def test_bad_settings_refused(array_problem, tmp_path):
@@ -62,7 +68,7 @@ def test_bad_settings_refused(array_problem, tmp_path):
 
 def test_first_feasible_counts_runs_up_to_it(array_problem, tmp_path):
     run = search(array_problem, tmp_path, "first_feasible")
-    feasible = [i for i, e in enumerate(run.evaluations) if e.score.feasible]
+    feasible = [i for i, r in enumerate(run.records) if r.feasible]
     expected = run.simulator_runs[feasible[0]] if feasible else None
     assert run.first_feasible_runs == expected
 

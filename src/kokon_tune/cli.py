@@ -7,7 +7,7 @@ from .layout.rule import LayoutRuleError
 from .limits import LimitsError
 from .model.capacitors import KitError
 from .model.cases import CaseError
-from .optimise.driver import OptimiseError
+from .optimise.records import OptimiseError
 from .sizing import SizingError
 from .spice import SimulationError
 
@@ -114,21 +114,35 @@ def _prove(arguments):
 def _optimise(arguments):
     from . import limits as limits_file
     from . import sizing as sizing_file
-    from .optimise import driver, problem, space
+    from .optimise import driver, nsga2, problem, space
 
     sizing = sizing_file.load(arguments.sizing)
     design_space, kref = space.load(arguments.sizing)
     array = problem.Problem(sizing, design_space, kref, limits_file.load(arguments.limits))
-    run = driver.optimise(array, arguments.trials, arguments.seed, arguments.corners, arguments.sampler,
-                          arguments.storage, arguments.study, arguments.batch, arguments.workers,
-                          arguments.runs, progress=not arguments.quiet)
-    feasible = sum(e.score.feasible for e in run.evaluations)
-    screened = sum(e.screened for e in run.evaluations)
-    print(f"study {run.study}: {len(run.evaluations)} trials, {screened} rejected by the model's screens, "
+    if arguments.driver == "nsga2":
+        if arguments.storage or arguments.worker != "main":
+            raise OptimiseError("the nsga2 driver keeps its study in runs/ and runs as one worker, "
+                                "so it takes no --storage or --worker")
+        run, front = nsga2.optimise(array, arguments.trials, arguments.seed, arguments.corners,
+                                    arguments.population, arguments.study, arguments.workers, arguments.runs,
+                                    progress=not arguments.quiet)
+    else:
+        run = driver.optimise(array, arguments.trials, arguments.seed, arguments.corners, arguments.sampler,
+                              arguments.storage, arguments.study, arguments.batch, arguments.workers,
+                              arguments.runs, progress=not arguments.quiet, worker=arguments.worker)
+    feasible = sum(r.feasible for r in run.records)
+    screened = sum(r.screened for r in run.records)
+    print(f"study {run.study}: {len(run.records)} trials, {screened} rejected by the model's screens, "
           f"{feasible} feasible on {run.corners} corners, {run.simulator_runs[-1]} simulator runs")
     first = run.first_feasible_runs
     print(f"first feasible candidate after {first} simulator runs" if first is not None
           else "no feasible candidate")
+    if arguments.driver == "nsga2":
+        print()
+        print(f"Pareto front of the feasible candidates, {len(front)} points")
+        for r in front:
+            print(f"  {r.objective:7.2f} codes at {r.objective_corner}, {r.area_um2:8.1f} um2, "
+                  f"worst row {r.worst_row} at {r.worst_corner}")
     print()
     print("best candidate at every corner")
     print(driver.table(run.final, array.rows()))
@@ -144,8 +158,10 @@ def _study(arguments):
     design_space, kref = space.load(arguments.sizing)
     array = problem.Problem(sizing, design_space, kref, limits_file.load(arguments.limits))
     entries = study.side_by_side(array, arguments.trials, arguments.seeds, arguments.runs, arguments.batch,
-                                 arguments.workers)
+                                 arguments.population, arguments.workers)
     print(study.rst_table(entries))
+    print()
+    print(study.front_table(entries))
     return 0
 
 
@@ -176,6 +192,7 @@ def main(argv=None):
     prove.set_defaults(run=_prove)
 
     optimise = commands.add_parser("optimise", help="search the array's design space on its worst corner")
+    optimise.add_argument("--driver", choices=("optuna", "nsga2"), default="optuna")
     optimise.add_argument("--trials", type=int, required=True)
     optimise.add_argument("--seed", type=int, required=True)
     optimise.add_argument("--corners", choices=("all", "typical"), default="all")
@@ -183,9 +200,11 @@ def main(argv=None):
     optimise.add_argument("--storage")
     optimise.add_argument("--study")
     optimise.add_argument("--batch", type=int, default=4)
+    optimise.add_argument("--population", type=int, default=20)
     optimise.add_argument("--workers", type=int)
     optimise.add_argument("--runs", default="runs")
     optimise.add_argument("--limits", default="signoff/cdc.limits.toml")
+    optimise.add_argument("--worker", default="main")
     optimise.add_argument("--quiet", action="store_true")
     optimise.set_defaults(run=_optimise)
 
@@ -193,6 +212,7 @@ def main(argv=None):
     side.add_argument("--trials", type=int, required=True)
     side.add_argument("--seeds", type=int, nargs="+", required=True)
     side.add_argument("--batch", type=int, default=4)
+    side.add_argument("--population", type=int, default=20)
     side.add_argument("--workers", type=int)
     side.add_argument("--runs", default="runs")
     side.add_argument("--limits", default="signoff/cdc.limits.toml")

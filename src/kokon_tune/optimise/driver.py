@@ -2,52 +2,28 @@
 
 Trials are asked in batches of a fixed size and every survivor's corners run
 together on the worker pool, so that a seed gives the same search whatever the
-core count. The best candidate is always simulated at all three locked corners
-at the end, and each run leaves one line in runs/optimise.csv.
+core count. Any number of workers may share one study: each counts the study's
+trials and asks new ones under a lock, so together they run the budget exactly.
+A worker started again under its name fails the trials it left running and
+finishes the budget. The best candidate is always simulated at all three
+locked corners at the end, and each run leaves one line in runs/optimise.csv.
 """
 
-import csv
-import subprocess
 import sys
-from dataclasses import dataclass
+import zlib
 from pathlib import Path
 
 import optuna
+from optuna.trial import TrialState
 from tqdm import tqdm
 
-from . import ranking
+from . import records
 from .problem import Evaluator
+from .records import OptimiseError, Record, Run
 from .space import VARIABLES
 
 SAMPLERS = ("tpe", "random")
 CORNERS = ("all", "typical")
-CSV_FIELDS = ("study", "sampler", "corners", "seed", "trials", "simulator_runs", "first_feasible_runs",
-              "feasible", "worst_row", "worst_corner", "margin", "codes_worst_corner", "codes_corner",
-              "unit_um", "k", "cs_um", "csr_um", "commit")
-
-
-class OptimiseError(ValueError):
-    pass
-
-
-@dataclass(frozen=True)
-class Run:
-    study: str
-    sampler: str
-    corners: str
-    seed: int
-    evaluations: list
-    simulator_runs: list
-    best: object
-    final: object
-
-    @property
-    def first_feasible_runs(self):
-        """Simulator runs spent up to and including the first candidate feasible on the judged corners."""
-        for evaluation, runs in zip(self.evaluations, self.simulator_runs):
-            if evaluation.score.feasible:
-                return runs
-        return None
 
 
 def sampler_of(name, seed):
@@ -58,85 +34,101 @@ def sampler_of(name, seed):
     raise OptimiseError(f"sampler must be one of {', '.join(SAMPLERS)}, not {name!r}")
 
 
+def worker_seed(seed, worker):
+    """The seed itself for the main worker; the others draw apart, or they would all ask the same candidates."""
+    return seed if worker == "main" else seed + zlib.crc32(worker.encode()) % 100000
+
+
 def suggest(trial, space):
     return {name: trial.suggest_float(name, *space.bounds[name], step=step) for name, step in VARIABLES.items()}
 
 
-def commit():
-    try:
-        return subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
-                              check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return "none"
-
-
-def optimise(problem, trials, seed, corners="all", sampler="tpe", storage=None, study=None, batch=4,
-             workers=None, runs="runs", build="build/optimise", progress=True, record=True):
-    """Run one search and return its Run, with the best candidate re-simulated at all three corners."""
+def check_settings(trials, batch, corners, sampler):
     if trials < 1 or batch < 1:
         raise OptimiseError("trials and batch are counts of at least 1")
     if corners not in CORNERS:
         raise OptimiseError(f"corners must be one of {', '.join(CORNERS)}, not {corners!r}")
+    if sampler not in SAMPLERS:
+        raise OptimiseError(f"sampler must be one of {', '.join(SAMPLERS)}, not {sampler!r}")
+
+
+def open_study(url, name, settings, sampler):
+    """Create the study, or load it after checking that it was started with the same settings.
+
+    Workers that start together would all create Optuna's tables at once, so
+    the first one creates them under a lock of its own.
+    """
+    with records.budget_lock(url, "kokon-tune storage"):
+        storage = records.storage(url)
+        study = optuna.create_study(study_name=name, storage=storage, sampler=sampler, direction="maximize",
+                                    load_if_exists=True)
+        started = study.user_attrs.get("settings")
+        if started is None:
+            study.set_user_attr("settings", settings)
+    if started is not None and started != settings:
+        raise OptimiseError(f"study {name} in {url} was started with {started}, not {settings}")
+    return study
+
+
+def fail_stale(study, worker):
+    """Fail the trials that this worker, or a worker killed before naming its trial, left running."""
+    for trial in study.get_trials(deepcopy=False, states=(TrialState.RUNNING,)):
+        if trial.user_attrs.get("worker") in (worker, None):
+            study.tell(trial.number, state=TrialState.FAIL)
+
+
+def completed(study):
+    """Records of the study's completed trials, in trial order."""
+    out = []
+    for trial in sorted(study.get_trials(deepcopy=False, states=(TrialState.COMPLETE,)), key=lambda t: t.number):
+        out.append(Record(number=trial.number, parameters=dict(trial.params), **trial.user_attrs["record"]))
+    return out
+
+
+def optimise(problem, trials, seed, corners="all", sampler="tpe", storage=None, study=None, batch=4,
+             workers=None, runs="runs", build="build/optimise", progress=True, record=True, worker="main"):
+    """Run a search, or this worker's share of it, and return the study's Run."""
+    check_settings(trials, batch, corners, sampler)
     runs = Path(runs)
     runs.mkdir(parents=True, exist_ok=True)
-    storage = storage or f"sqlite:///{runs / 'optuna.sqlite3'}"
-    study = study or f"array-{sampler}-{corners}-seed{seed}-trials{trials}"
+    url = storage or f"sqlite:///{runs / 'optuna.sqlite3'}"
+    name = study or f"array-{sampler}-{corners}-seed{seed}-trials{trials}"
+    settings = {"sampler": sampler, "corners": corners, "seed": seed, "trials": trials, "batch": batch}
     optuna.logging.set_verbosity(optuna.logging.WARNING)
-    try:
-        search = optuna.create_study(study_name=study, storage=storage, sampler=sampler_of(sampler, seed),
-                                     direction="maximize")
-    except optuna.exceptions.DuplicatedStudyError:
-        raise OptimiseError(f"study {study} already exists in {storage}; name another with --study") from None
+    search = open_study(url, name, settings, sampler_of(sampler, worker_seed(seed, worker)))
 
-    evaluator = Evaluator(problem, corners, Path(build) / study, workers, seed)
-    evaluations, spent, total = [], [], 0
-    bar = tqdm(total=trials, desc=study, disable=not progress, file=sys.stderr)
-    while len(evaluations) < trials:
-        asked = [search.ask() for _ in range(min(batch, trials - len(evaluations)))]
-        batch_evaluations = evaluator.evaluate(
-            [(f"trial_{t.number}", suggest(t, problem.space)) for t in asked])
-        for trial, evaluation in zip(asked, batch_evaluations):
-            trial.set_user_attr("feasible", evaluation.score.feasible)
-            trial.set_user_attr("worst_row", evaluation.score.worst_row)
-            trial.set_user_attr("worst_corner", evaluation.score.worst_corner)
-            trial.set_user_attr("simulator_runs", evaluation.simulator_runs)
+    evaluator = Evaluator(problem, corners, Path(build) / name, workers, seed)
+    with records.budget_lock(url, name):
+        fail_stale(search, worker)
+        done = records.counted_trials(url, name)
+    bar = tqdm(total=trials, initial=min(done, trials), desc=f"{name} {worker}", disable=not progress,
+               file=sys.stderr)
+    while True:
+        with records.budget_lock(url, name):
+            room = trials - records.counted_trials(url, name)
+            asked = [search.ask() for _ in range(max(0, min(batch, room)))]
+            for trial in asked:
+                trial.set_user_attr("worker", worker)
+        if not asked:
+            break
+        evaluations = evaluator.evaluate([(f"trial_{t.number}", suggest(t, problem.space)) for t in asked])
+        for trial, evaluation in zip(asked, evaluations):
+            trial.set_user_attr("record", Record.of(trial.number, evaluation, worker).attributes())
             search.tell(trial, evaluation.score.value)
-            total += evaluation.simulator_runs
-            evaluations.append(evaluation)
-            spent.append(total)
         bar.update(len(asked))
     bar.close()
 
-    # best candidate, always judged at all three corners
-    best = evaluations[ranking.best([e.score for e in evaluations])]
-    final = best
-    if corners != "all" or best.screened:
-        final = Evaluator(problem, "all", Path(build) / study / "final", workers, seed).evaluate(
-            [("best", best.parameters)], simulate_all=True)[0]
-    result = Run(study, sampler, corners, seed, evaluations, spent, best, final)
+    # best candidate of the whole study, always judged at all three corners
+    done = completed(search)
+    if not done:
+        raise OptimiseError(f"study {name} holds no completed trial")
+    best = max(done, key=lambda r: (r.feasible, r.objective if r.feasible else r.margin))
+    final = Evaluator(problem, "all", Path(build) / name / f"final_{worker}", workers, seed).evaluate(
+        [("best", best.parameters)], simulate_all=True)[0]
+    result = Run(name, "optuna", sampler, corners, seed, worker, done, final)
     if record:
-        append(runs / "optimise.csv", result)
+        records.append(runs / "optimise.csv", result)
     return result
-
-
-def append(path, run):
-    path = Path(path)
-    new = not path.exists()
-    score = run.final.score
-    with path.open("a", newline="") as handle:
-        writer = csv.DictWriter(handle, CSV_FIELDS)
-        if new:
-            writer.writeheader()
-        writer.writerow({
-            "study": run.study, "sampler": run.sampler, "corners": run.corners, "seed": run.seed,
-            "trials": len(run.evaluations), "simulator_runs": run.simulator_runs[-1],
-            "first_feasible_runs": "" if run.first_feasible_runs is None else run.first_feasible_runs,
-            "feasible": score.feasible, "worst_row": score.worst_row, "worst_corner": score.worst_corner,
-            "margin": f"{score.margin:.4f}", "codes_worst_corner": f"{score.objective:.2f}",
-            "codes_corner": score.objective_corner,
-            **{name: f"{run.final.parameters[name]:.4g}" for name in VARIABLES},
-            "commit": commit(),
-        })
 
 
 def table(evaluation, rows):

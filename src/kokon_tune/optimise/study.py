@@ -3,13 +3,14 @@
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import driver
+from . import driver, nsga2
 from .problem import Evaluator
 
 METHODS = (
     ("worst-corner TPE", "tpe", "all"),
     ("typical-only TPE", "tpe", "typical"),
     ("random search", "random", "all"),
+    ("NSGA-II", "nsga2", "all"),
 )
 
 
@@ -20,6 +21,7 @@ class Entry:
     first_trial: int
     first_runs: int
     audit_runs: int
+    front: tuple = ()
 
 
 def first_feasible_everywhere(problem, run, build, workers):
@@ -30,12 +32,10 @@ def first_feasible_everywhere(problem, run, build, workers):
     and those runs are counted apart from the search's own.
     """
     if run.corners == "all":
-        for index, evaluation in enumerate(run.evaluations):
-            if evaluation.score.feasible:
-                return index, run.simulator_runs[index], 0
-        return None, None, 0
+        index = run.first_feasible
+        return index, None if index is None else run.simulator_runs[index], 0
     evaluator = Evaluator(problem, "all", Path(build) / run.study / "audit", workers, run.seed)
-    audit = evaluator.evaluate([(f"trial_{i}", e.parameters) for i, e in enumerate(run.evaluations)])
+    audit = evaluator.evaluate([(f"trial_{r.number}", r.parameters) for r in run.records])
     spent = sum(a.simulator_runs for a in audit)
     for index, evaluation in enumerate(audit):
         if evaluation.score.feasible:
@@ -43,7 +43,8 @@ def first_feasible_everywhere(problem, run, build, workers):
     return None, None, spent
 
 
-def side_by_side(problem, trials, seeds, runs="runs", batch=4, workers=None, build="build/study"):
+def side_by_side(problem, trials, seeds, runs="runs", batch=4, population=20, workers=None, build="build/study"):
+    """Every method with every seed on the same budget, each study started afresh."""
     runs = Path(runs)
     runs.mkdir(parents=True, exist_ok=True)
     database = runs / "engine_study.sqlite3"
@@ -51,11 +52,18 @@ def side_by_side(problem, trials, seeds, runs="runs", batch=4, workers=None, bui
     entries = []
     for method, sampler, corners in METHODS:
         for seed in seeds:
-            run = driver.optimise(problem, trials, seed, corners, sampler, f"sqlite:///{database}",
-                                  f"study-{sampler}-{corners}-seed{seed}-trials{trials}", batch, workers,
-                                  runs, build, progress=False)
+            name = f"study-{sampler}-{corners}-seed{seed}-trials{trials}"
+            front = ()
+            if sampler == "nsga2":
+                for suffix in (".nsga2.jsonl", ".nsga2.pkl"):
+                    (runs / f"{name}{suffix}").unlink(missing_ok=True)
+                run, front = nsga2.optimise(problem, trials, seed, corners, population, name, workers, runs,
+                                            build, progress=False)
+            else:
+                run = driver.optimise(problem, trials, seed, corners, sampler, f"sqlite:///{database}", name,
+                                      batch, workers, runs, build, progress=False)
             trial, spent, audit = first_feasible_everywhere(problem, run, build, workers)
-            entries.append(Entry(method, run, trial, spent, audit))
+            entries.append(Entry(method, run, trial, spent, audit, tuple(front)))
     return entries
 
 
@@ -82,4 +90,35 @@ def rst_table(entries):
         worst = f"{score.worst_row} at {score.worst_corner}, margin {score.margin:+.3f}"
         lines += [f"   * - {entry.method}", f"     - {entry.run.seed}", f"     - {entry.run.simulator_runs[-1]}",
                   f"     - {first}", f"     - {best}", f"     - {worst}"]
+    return "\n".join(lines)
+
+
+def front_table(entries):
+    """Each seed's NSGA-II front against the best worst-corner TPE candidate of the same seed."""
+    lines = [
+        ".. list-table::",
+        "   :header-rows: 1",
+        "",
+        "   * - Seed",
+        "     - Search",
+        "     - Codes at the worst corner",
+        "     - Area (µm²)",
+        "     - Worst row",
+    ]
+    tpe = {e.run.seed: e for e in entries if e.method == "worst-corner TPE"}
+    for entry in (e for e in entries if e.method == "NSGA-II"):
+        points = [("NSGA-II front", r.objective, r.area_um2, f"{r.worst_row} at {r.worst_corner}")
+                  for r in entry.front]
+        best = tpe.get(entry.run.seed)
+        if best is not None and best.run.final.score.feasible:
+            score = best.run.final.score
+            area = next(iter(best.run.final.figures.values()))["area"]
+            points.append(("worst-corner TPE best", score.objective, area,
+                           f"{score.worst_row} at {score.worst_corner}"))
+        if not entry.front:
+            points.insert(0, ("NSGA-II front", float("nan"), float("nan"), "no feasible candidate"))
+        for search, codes, area, worst in points:
+            cells = ("none", "none") if codes != codes else (f"{codes:.2f}", f"{area:,.0f}")
+            lines += [f"   * - {entry.run.seed}", f"     - {search}", f"     - {cells[0]}", f"     - {cells[1]}",
+                      f"     - {worst}"]
     return "\n".join(lines)

@@ -1,0 +1,188 @@
+"""Trial records, the run ledger in runs/optimise.csv and the study storages."""
+
+import csv
+import fcntl
+import subprocess
+import zlib
+from contextlib import contextmanager
+from dataclasses import dataclass
+from pathlib import Path
+
+import sqlalchemy
+
+from .space import VARIABLES
+
+CSV_FIELDS = ("study", "driver", "sampler", "corners", "seed", "worker", "trials", "simulator_runs",
+              "first_feasible_runs", "feasible", "worst_row", "worst_corner", "margin", "codes_worst_corner",
+              "codes_corner", "unit_um", "k", "cs_um", "csr_um", "commit")
+
+
+class OptimiseError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Record:
+    """One completed trial as the ranking saw it."""
+    number: int
+    parameters: dict
+    feasible: bool
+    margin: float
+    worst_row: str
+    worst_corner: str
+    objective: float
+    objective_corner: str
+    area_um2: float
+    simulator_runs: int
+    screened: bool
+    worker: str
+
+    @classmethod
+    def of(cls, number, evaluation, worker):
+        score = evaluation.score
+        area = next((figures["area"] for figures in evaluation.figures.values() if "area" in figures), float("nan"))
+        return cls(number, dict(evaluation.parameters), score.feasible, score.margin, score.worst_row,
+                   score.worst_corner, score.objective, score.objective_corner, area, evaluation.simulator_runs,
+                   evaluation.screened, worker)
+
+    def attributes(self):
+        return {name: getattr(self, name) for name in self.__dataclass_fields__ if name not in ("number", "parameters")}
+
+
+@dataclass(frozen=True)
+class Run:
+    study: str
+    driver: str
+    sampler: str
+    corners: str
+    seed: int
+    worker: str
+    records: list
+    final: object
+
+    @property
+    def simulator_runs(self):
+        """Simulator runs spent up to and including each record, in record order."""
+        total, spent = 0, []
+        for record in self.records:
+            total += record.simulator_runs
+            spent.append(total)
+        return spent
+
+    @property
+    def first_feasible(self):
+        """Index of the first record feasible on the judged corners, or None."""
+        return next((index for index, record in enumerate(self.records) if record.feasible), None)
+
+    @property
+    def first_feasible_runs(self):
+        index = self.first_feasible
+        return None if index is None else self.simulator_runs[index]
+
+
+def commit():
+    try:
+        return subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
+                              check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "none"
+
+
+def append(path, run):
+    """One line for the run in the ledger; the ledger is committed."""
+    path = Path(path)
+    new = not path.exists()
+    score = run.final.score
+    spent = run.simulator_runs
+    with path.open("a", newline="") as handle:
+        writer = csv.DictWriter(handle, CSV_FIELDS)
+        if new:
+            writer.writeheader()
+        writer.writerow({
+            "study": run.study, "driver": run.driver, "sampler": run.sampler, "corners": run.corners,
+            "seed": run.seed, "worker": run.worker, "trials": len(run.records),
+            "simulator_runs": spent[-1] if spent else 0,
+            "first_feasible_runs": "" if run.first_feasible_runs is None else run.first_feasible_runs,
+            "feasible": score.feasible, "worst_row": score.worst_row, "worst_corner": score.worst_corner,
+            "margin": f"{score.margin:.4f}", "codes_worst_corner": f"{score.objective:.2f}",
+            "codes_corner": score.objective_corner,
+            **{name: f"{run.final.parameters[name]:.4g}" for name in VARIABLES},
+            "commit": commit(),
+        })
+
+
+# study storages
+
+def storage_kind(url):
+    if url.startswith("sqlite:///"):
+        return "sqlite"
+    if url.split("://", 1)[0] in ("postgresql", "postgresql+psycopg"):
+        return "postgresql"
+    raise OptimiseError(f"storage {url!r} is neither sqlite:///PATH nor postgresql://...")
+
+
+def storage(url):
+    """Optuna's storage for a URL, reached once here so that a bad URL fails before any study is touched."""
+    import optuna
+
+    kind = storage_kind(url)
+    options = {"connect_args": {"connect_timeout": 10}} if kind == "postgresql" else {}
+    if kind == "sqlite":
+        Path(url[len("sqlite:///"):]).parent.mkdir(parents=True, exist_ok=True)
+    try:
+        return optuna.storages.RDBStorage(url, engine_kwargs=options)
+    except Exception as error:
+        raise OptimiseError(f"cannot reach the study storage {url}: {str(error).splitlines()[0]}") from None
+
+
+_engines = {}
+
+
+def _engine(url):
+    if url not in _engines:
+        options = {"connect_args": {"connect_timeout": 10}} if storage_kind(url) == "postgresql" else {}
+        _engines[url] = sqlalchemy.create_engine(url, **options)
+    return _engines[url]
+
+
+def counted_trials(url, study):
+    """Trials of a study that hold a place in its budget: running, waiting or complete.
+
+    Count them with one query on Optuna's tables, since loading every trial
+    through Optuna inside the budget lock makes the lock the bottleneck.
+    """
+    query = sqlalchemy.text(
+        "SELECT count(*) FROM trials JOIN studies ON trials.study_id = studies.study_id "
+        "WHERE studies.study_name = :study AND trials.state IN ('RUNNING', 'WAITING', 'COMPLETE')")
+    with _engine(url).connect() as connection:
+        return connection.execute(query, {"study": study}).scalar_one()
+
+
+@contextmanager
+def budget_lock(url, study):
+    """Held while a worker counts a study's trials and asks new ones, so the budget is never overrun.
+
+    SQLite takes a file lock beside the database and PostgreSQL an advisory
+    lock on the study's name. Both go with the process, so a killed worker
+    never leaves one behind.
+    """
+    if storage_kind(url) == "sqlite":
+        with open(url[len("sqlite:///"):] + ".lock", "a") as handle:
+            fcntl.flock(handle, fcntl.LOCK_EX)
+            try:
+                yield
+            finally:
+                fcntl.flock(handle, fcntl.LOCK_UN)
+        return
+    key = zlib.crc32(study.encode())
+    try:
+        connection = _engine(url).connect()
+    except Exception as error:
+        raise OptimiseError(f"cannot reach the study storage {url}: {str(error).splitlines()[0]}") from None
+    with connection:
+        connection.execute(sqlalchemy.text("SELECT pg_advisory_lock(:key)"), {"key": key})
+        try:
+            yield
+        finally:
+            connection.execute(sqlalchemy.text("SELECT pg_advisory_unlock(:key)"), {"key": key})
+            connection.commit()

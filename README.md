@@ -140,6 +140,32 @@ any number of cores. Its Optuna study lives in `runs/optuna.sqlite3`, which is
 not committed, and every run appends one line to `runs/optimise.csv`, which
 is. The best candidate is always simulated at all three corners at the end.
 
+Several workers can share one study. Give each the same command with a
+PostgreSQL URL and a name of its own, on one machine or several. Each worker
+counts the study's trials and asks new ones under a lock, an advisory lock in
+PostgreSQL or a file lock beside an SQLite database, so together they run
+exactly the budget. A worker that is killed and started again with the same
+command fails the trials it left running and finishes the budget. A resumed
+TPE search starts its sampler from the seed again, so it is not the search an
+uninterrupted run would have made.
+
+    kokon-tune optimise --trials 200 --seed 1 --storage postgresql://HOST/DB --worker a
+    kokon-tune optimise --trials 200 --seed 1 --storage postgresql://HOST/DB --worker b
+
+`--driver nsga2` runs pymoo's NSGA-II on the same space and figures. It raises
+the codes at the worst corner and cuts the area, with the least worst-corner
+margin as its one constraint, and takes the budget in generations of
+`--population` candidates. It keeps a journal and a checkpoint in `runs/`, so
+that a killed run started again with the same command keeps every completed
+candidate and fails the ones in flight. Its Pareto front of feasible
+candidates goes to `runs/STUDY-front.csv`, with each point's worst corner, and
+to a plot in `build/`.
+
+`scripts/postgres start FOLDER PORT` starts a throwaway PostgreSQL server on
+127.0.0.1 and prints its URL, and `make test` starts one for the worker tests
+when `KOKON_TUNE_POSTGRES` names none. `benchmarks/workers.py` measures trials a
+minute with 1, 2 and 4 workers on one study.
+
 ## Using it
 
 These commands do everything on a fresh machine.
@@ -149,11 +175,11 @@ These commands do everything on a fresh machine.
     make model    # the equation model's table and screens, and its proof against ngspice
 
 `make` creates `.venv` from `$PYTHON_EXE` (the kit's Python, which has the
-klayout module) on first use and installs numpy, Jinja2, sympy and Optuna into
-it from PyPI. It then renders `cells/*.spice`, builds `build/gds/*.gds` with
+klayout module) on first use and installs numpy, Jinja2, sympy, Optuna, pymoo,
+matplotlib and psycopg into it from PyPI. It then renders `cells/*.spice`, builds `build/gds/*.gds` with
 KLayout and the kit's SG13_dev PCells, runs our own layout rule and then
 `signoff run signoff/cdc.toml`. The machine needs `$PDK_ROOT` with
-ihp-sg13g2, KLayout, Magic, Netgen and ngspice.
+ihp-sg13g2, KLayout, Magic, Netgen, ngspice and PostgreSQL.
 
 `kokon-tune build` renders the netlists, and `kokon-tune check-layout GDS`
 runs the layout rule on a drawn array. The rule traces every unit's plates
