@@ -176,8 +176,8 @@ These commands do everything on a fresh machine.
 
 `make` creates `.venv` from `$PYTHON_EXE` (the kit's Python, which has the
 klayout module) on first use and installs numpy, Jinja2, sympy, Optuna, pymoo,
-matplotlib and psycopg into it from PyPI. It then renders `cells/*.spice`, builds `build/gds/*.gds` with
-KLayout and the kit's SG13_dev PCells, runs our own layout rule and then
+matplotlib and psycopg into it from PyPI. It then renders `cells/*.spice`,
+builds `build/gds/*.gds` with KLayout and the kit's SG13_dev PCells, runs our own layout rule and then
 `signoff run signoff/cdc.toml`. The machine needs `$PDK_ROOT` with
 ihp-sg13g2, KLayout, Magic, Netgen, ngspice and PostgreSQL.
 
@@ -266,8 +266,9 @@ The same run gave these screen figures for the committed sizing file.
 | Offset gain error | -0.921 LSB | fast_cold, +10 mV |
 | Supply shift | 0.466 LSB | fast_cold |
 
-`doc/engine_study.rst` compares worst-corner TPE, typical-only TPE and random
-search on the array problem, from one run of `kokon-tune study` at b62c0f3.
+`doc/engine_study.rst` compares worst-corner TPE, typical-only TPE, random
+search and NSGA-II on the array problem, from one run of `kokon-tune study` at
+88572dc, and gives the worker benchmark's ratios.
 
 No bench of the specification is built yet, so the verdict is `SIGNOFF OPEN`.
 `doc/design_review.rst` lists the findings of the design review and where
