@@ -99,7 +99,8 @@ def resume(storage, tmp_path):
     assert {n: (after[n].params, after[n].value) for n in kept} == kept
     assert all(after[n].state == TrialState.FAIL for n in in_flight)
     assert len(after) == 24 + len(in_flight)
-    return len(kept), len(in_flight)
+    print(f"{storage.split(':')[0]}: {len(kept)} completed before the kill, {len(in_flight)} in flight, "
+          f"{len(complete)} completed after the restart")
 
 
 def test_resume_after_a_kill_on_sqlite(tmp_path):
@@ -134,6 +135,8 @@ def test_nsga2_resumes_from_its_checkpoint(tmp_path):
     assert {n: after.told[n] for n in kept} == kept
     assert in_flight <= after.failed
     assert (runs / f"{study}-front.csv").exists()
+    print(f"nsga2: {len(kept)} completed before the kill, {len(in_flight)} in flight, "
+          f"{len(after.told)} completed after the restart")
 
 
 # bad input stops before any simulation
