@@ -9,9 +9,11 @@ export KLAYOUT_PATH
 SIZING := design/cdc.toml
 CELLS := cdac
 NETLISTS := $(CELLS:%=cells/%.spice)
+BENCHES := linearity
+BENCH_DECKS := $(BENCHES:%=benches/%.sp)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all env netlists gds check-layout model signoff test test-ranking clean
+.PHONY: all env netlists gds check-layout model trim-check signoff test test-ranking clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -23,9 +25,12 @@ $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test]'
 	touch $@
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) $(BENCH_DECKS)
 
 cells/%.spice: $(SIZING) src/kokon_tune/templates/%.spice.j2 src/kokon_tune/netlist.py src/kokon_tune/sizing.py | env
+	$(PYTHON) -m kokon_tune.cli --sizing $(SIZING) build --cell $*
+
+benches/%.sp: $(SIZING) src/kokon_tune/templates/%.spice.j2 src/kokon_tune/netlist.py src/kokon_tune/spice.py src/kokon_tune/sizing.py | env
 	$(PYTHON) -m kokon_tune.cli --sizing $(SIZING) build --cell $*
 
 # klayout runs its own Python, so the layout needs no environment. Each run gets
@@ -43,6 +48,10 @@ check-layout: build/gds/cdac.gds | env
 model: | env
 	$(PYTHON) -m kokon_tune.cli --sizing $(SIZING) model
 	$(PYTHON) -m kokon_tune.cli --sizing $(SIZING) prove
+
+# the committed bridges must be the trim's fixed point on the extracted array
+trim-check: netlists gds | env
+	$(PYTHON) -m kokon_tune.cli --sizing $(SIZING) trim --check
 
 signoff: netlists gds check-layout
 	signoff run signoff/cdc.toml

@@ -122,11 +122,11 @@ and it passes ``drc``, ``lvs`` and ``pex`` in ``signoff``.
      - A whole run gets at most 90 CPU-minutes. The CI forms of the benches are
        set from a measured cost a frame, and the full forms move to
        ``make long`` and ``make mc``.
-     - Partly covered now, since ``.ci/run`` prints its wall time. The table of
-       each bench's measured CPU time in ``doc/ci_budget.rst`` waits for the
-       benches, held by ``kokon-tune:bench:convert``,
-       ``kokon-tune:bench:supply``, ``kokon-tune:bench:comparator``,
-       ``kokon-tune:bench:linearity`` and ``kokon-tune:bench:fft``.
+     - Partly covered now. ``.ci/run`` prints its wall time, and
+       ``doc/ci_budget.rst`` lists the measured CPU time of the linearity
+       bench. The other benches' lines wait for them, held by
+       ``kokon-tune:bench:convert``, ``kokon-tune:bench:supply``,
+       ``kokon-tune:bench:comparator`` and ``kokon-tune:bench:fft``.
    * - 7
      - Offset budget counted at half
      - 15 mV is 4.13 LSB at 3.0 V and 3.44 LSB at 3.6 V, so the offset alone
@@ -244,9 +244,10 @@ below is the one the part will follow when it is built.
        most 16 + 13.5 = 29.5 LSB, a residual of 2.4 LSB against the 2.0 LSB
        row. No other row measures the weights of the ranging array.
      - Yes. Only the two transient points judged the ranging array.
-     - The linearity run measures every R weight. ``ranging.residual_lsb`` is
-       the largest residual over every offset target together with the two
-       transient cases.
+     - The linearity bench measures every R weight and prints the largest
+       residual over every offset target as ``linearity.ranging_gap_lsb``.
+       ``ranging.residual_lsb`` will take it together with the two transient
+       cases once the ranging bench exists.
      - ``kokon-tune:bench:linearity`` and ``cdc:spec:ranging``
    * - 5
      - CI budget leaves the binding convert rows one or two codes a corner

@@ -136,3 +136,16 @@ def test_pedestal_must_be_a_ranging_bit_on_vx(tmp_path):
     fails(variant(tmp_path, ('pedestal = "R4"', 'pedestal = "B4"')), "converter.pedestal")
     fails(variant(tmp_path, ('pedestal = "R4"', 'pedestal = "R3"')), "converter.pedestal")
     fails(variant(tmp_path, ('pedestal = "R4"', 'pedestal = "R9"')), "converter.pedestal")
+
+
+# bench loads
+
+def test_loads_of_the_benches(tmp_path):
+    assert load(SIZING).load["vy_switch_ff"] == 10
+    fails(variant(tmp_path, ("vy_switch_ff = 10\n", "")), "load.vy_switch_ff")
+    fails(variant(tmp_path, ("vy_switch_ff = 10", "vy_switch_ff = 0")), "load.vy_switch_ff")
+
+
+def test_sides_keep_to_the_ten_nanometre_grid(tmp_path):
+    fails(variant(tmp_path, ("w_um = 9.79", "w_um = 9.795")), "bridges.Cs.w_um")
+    fails(variant(tmp_path, ("w_um = 10.3", "w_um = 10.305")), "unit.w_um")

@@ -125,3 +125,14 @@ def linearity(weights):
         inl_code=inl_index + 1,
         missing_codes=missing,
     )
+
+
+def largest_residual(weights):
+    """Largest input a SAR over these weights leaves unconverted, for any input from 0 to their sum.
+
+    An input just under the next code's edge leaves the whole width of its code,
+    so this is the widest code below full scale, in the unit of the weights.
+    """
+    weights = _validated(weights)
+    edges = np.concatenate(([0.0], _edges(weights)))
+    return float(np.max(np.diff(edges)))

@@ -10,13 +10,17 @@ from .model.cases import CaseError
 from .optimise.records import OptimiseError
 from .sizing import SizingError
 from .spice import SimulationError
+from .trim import TrimError
 
 
 def _build(arguments):
     from . import netlist
 
-    for cell in arguments.cell or netlist.CELLS:
-        path = netlist.write(cell, arguments.sizing, f"{arguments.cells}/{cell}.spice")
+    for cell in arguments.cell or netlist.CELLS + netlist.BENCHES:
+        if cell in netlist.BENCHES:
+            path = netlist.write(cell, arguments.sizing, f"{arguments.benches}/{cell}.sp")
+        else:
+            path = netlist.write(cell, arguments.sizing, f"{arguments.cells}/{cell}.spice")
         print(f"wrote {path}")
     return 0
 
@@ -165,14 +169,49 @@ def _study(arguments):
     return 0
 
 
+def _trim(arguments):
+    from pathlib import Path
+
+    from . import limits as limits_file
+    from . import sizing as sizing_file
+    from . import trim
+
+    corners = limits_file.load(arguments.limits).corners
+    path = Path(arguments.sizing)
+    for number in range(trim.MAX_ITERATIONS):
+        sizing = sizing_file.load(path)
+        text = trim.extract(arguments.config, path)
+        iteration = trim.iterate(number, sizing, corners, text, Path("build/trim") / str(number), arguments.workers)
+        sums = ", ".join(f"{bridge} {corner} {value:.3f}" for (bridge, corner), value in iteration.sums.items())
+        print(f"iteration {number}: Cs {iteration.sides['Cs']:g} um, Csr {iteration.sides['Csr']:g} um; "
+              f"worst {iteration.worst_error_lsb:+.3f} LSB at {iteration.worst_corner}")
+        print(f"  sums in LSB: {sums}")
+        if not arguments.check:
+            trim.record(Path(arguments.runs) / "trim.csv", iteration, corners)
+        if iteration.converged:
+            print("converged: the next move is below the layout grid")
+            return 0
+        if arguments.check:
+            print(f"FAIL not converged: Cs would move to {iteration.next_sides['Cs']:g} um and Csr to "
+                  f"{iteration.next_sides['Csr']:g} um")
+            return 1
+        text = path.read_text()
+        for bridge, side in iteration.next_sides.items():
+            text = trim.set_bridge(text, bridge, side)
+        path.write_text(text)
+    print(f"FAIL no convergence in {trim.MAX_ITERATIONS} iterations")
+    return 1
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="kokon-tune")
     parser.add_argument("--sizing", default="design/cdc.toml")
     commands = parser.add_subparsers(dest="command", required=True)
 
-    build = commands.add_parser("build", help="render cell netlists from the sizing file")
+    build = commands.add_parser("build", help="render cell netlists and bench decks from the sizing file")
     build.add_argument("--cell", action="append")
     build.add_argument("--cells", default="cells")
+    build.add_argument("--benches", default="benches")
     build.set_defaults(run=_build)
 
     check = commands.add_parser("check-layout", help="run the array layout rule on a GDS")
@@ -218,11 +257,19 @@ def main(argv=None):
     side.add_argument("--limits", default="signoff/cdc.limits.toml")
     side.set_defaults(run=_study)
 
+    trimming = commands.add_parser("trim", help="trim Cs and Csr on the extracted array at every corner")
+    trimming.add_argument("--check", action="store_true", help="measure once and fail unless converged")
+    trimming.add_argument("--config", default="signoff/cdc.toml")
+    trimming.add_argument("--limits", default="signoff/cdc.limits.toml")
+    trimming.add_argument("--runs", default="runs")
+    trimming.add_argument("--workers", type=int)
+    trimming.set_defaults(run=_trim)
+
     arguments = parser.parse_args(argv)
     try:
         return arguments.run(arguments)
     except (SizingError, LayoutRuleError, LimitsError, KitError, CaseError, SimulationError, OptimiseError,
-            ValueError) as error:
+            TrimError, ValueError) as error:
         print(f"kokon-tune: {error}", file=sys.stderr)
         return 2
 

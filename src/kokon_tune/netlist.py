@@ -8,6 +8,10 @@ from . import sizing as sizing_file
 
 TEMPLATES = Path(__file__).parent / "templates"
 CELLS = ("cdac",)
+BENCHES = ("linearity",)
+
+# linearity bench timing, in seconds
+LINEARITY_TIMING = {"open": 100e-9, "edge": 1e-9, "first": 200e-9, "slot": 60e-9, "settle": 5e-9, "step": 5e-9}
 
 
 def _metres(um):
@@ -41,7 +45,48 @@ def render(cell, sizing):
     )
 
 
+class _Attributes(dict):
+    __getattr__ = dict.__getitem__
+
+
+def linearity_context(sizing):
+    """Everything the linearity template needs: slots for every bit, and the loads of the sizing file."""
+    timing = _Attributes(LINEARITY_TIMING)
+    bits = cdac_ports(sizing)[3:-1]
+    slots = {}
+    for index, bit in enumerate(bits):
+        up = timing.first + index * timing.slot
+        slots[bit] = _Attributes(up=up, down=up + timing.slot / 2)
+    timing["stop"] = timing.first + len(bits) * timing.slot
+    load = sizing.load
+    return {
+        "source": sizing.path,
+        "bits": bits,
+        "slots": slots,
+        "t": timing,
+        "load": _Attributes(sensor=load["sensor_pf"] * 1e-12, vx_switch=load["vx_switch_ff"] * 1e-15,
+                            vx_comparator=load["vx_comparator_ff"] * 1e-15, vy_switch=load["vy_switch_ff"] * 1e-15,
+                            vyr_switch=load["vyr_switch_ff"] * 1e-15),
+    }
+
+
+def render_bench(bench, sizing, corner=None, seed=1):
+    """A bench deck, for signoff without a corner, or for the runner with one and the cdac netlist included."""
+    from . import spice
+
+    if bench not in BENCHES:
+        raise ValueError(f"no template for bench {bench!r}; benches are {', '.join(BENCHES)}")
+    cells = ("cdac",) if corner is not None else ()
+    return spice.render(f"{bench}.spice.j2", linearity_context(sizing), corner, seed=seed, cells=cells)
+
+
 def write(cell, sizing_path, output):
+    if cell in BENCHES:
+        text = render_bench(cell, sizing_file.load(sizing_path))
+        output = Path(output)
+        output.parent.mkdir(parents=True, exist_ok=True)
+        output.write_text(text)
+        return output
     text = render(cell, sizing_file.load(sizing_path))
     output = Path(output)
     output.parent.mkdir(parents=True, exist_ok=True)

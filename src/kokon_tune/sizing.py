@@ -18,6 +18,9 @@ BIT_NAME = re.compile(r"[BR][0-9]+")
 BIT_NODES = {"B": ("VX", "VY"), "R": ("VX", "VYR")}
 DUMMY = "D"
 
+# The generator centres wiring on units and bridges, so their sides keep to twice the 5 nm drawing grid
+SIDE_GRID_UM = 0.01
+
 # cap_cmim Metal5 enclosure of MIM and Metal5 space between plates over 10 um wide
 METAL5_ENCLOSURE_UM = 0.6
 WIDE_METAL5_SPACE_UM = 0.6
@@ -58,6 +61,7 @@ class Sizing:
     guard_space_um: float
     k: float
     pedestal: str
+    load: dict
 
     def bit(self, name):
         for bit in self.bits:
@@ -110,6 +114,13 @@ def _number(path, table, prefix, name, minimum=0.0):
     return float(value)
 
 
+def _side(path, table, prefix, name):
+    value = _number(path, table, prefix, name)
+    if abs(value / SIDE_GRID_UM - round(value / SIDE_GRID_UM)) > 1e-6:
+        _fail(path, f"{prefix}.{name}", f"{value} is off the {SIDE_GRID_UM} um grid of sides")
+    return value
+
+
 def _integer(path, table, prefix, name, minimum=1):
     key = f"{prefix}.{name}"
     if name not in table:
@@ -150,8 +161,8 @@ def load(path):
 
     # unit capacitor
     unit = _table(path, data, "unit")
-    unit_w = _number(path, unit, "unit", "w_um")
-    unit_l = _number(path, unit, "unit", "l_um")
+    unit_w = _side(path, unit, "unit", "w_um")
+    unit_l = _side(path, unit, "unit", "l_um")
 
     # bits
     bits_table = _table(path, data, "bits")
@@ -180,8 +191,8 @@ def load(path):
         bottom = _node(path, entry, prefix, "bottom")
         if top == bottom:
             _fail(path, prefix, "joins a node to itself")
-        bridges.append(Bridge(name, top, bottom, _number(path, entry, prefix, "w_um"),
-                              _number(path, entry, prefix, "l_um")))
+        bridges.append(Bridge(name, top, bottom, _side(path, entry, prefix, "w_um"),
+                              _side(path, entry, prefix, "l_um")))
     extra = sorted(set(bridges_table) - {"Cs", "Csr"})
     if extra:
         _fail(path, f"bridges.{extra[0]}", "unknown bridge")
@@ -227,6 +238,11 @@ def load(path):
         _fail(path, "converter.pedestal", f"must be a bit of the ranging array, not {pedestal!r}")
     if next(b for b in bits if b.name == pedestal).node != "VX":
         _fail(path, "converter.pedestal", f"{pedestal} must sit on VX")
+
+    # loads that the benches put on the array
+    load_table = _table(path, data, "load")
+    load = {name: _number(path, load_table, "load", name)
+            for name in ("sensor_pf", "vx_switch_ff", "vx_comparator_ff", "vy_switch_ff", "vyr_switch_ff")}
     return Sizing(
         path=str(path),
         kit=kit,
@@ -241,4 +257,5 @@ def load(path):
         guard_space_um=_number(path, guard, "guard", "space_um"),
         k=k,
         pedestal=pedestal,
+        load=load,
     )

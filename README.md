@@ -45,13 +45,42 @@ R4 and the row gap at the centre, the two VYR groups join over the left and
 bottom dummy rows, and VX, VY and VYR rise to the bridges, VY over one B6
 unit.
 
-Cs and Csr are drawn smaller than a unit, as 9.78 µm and 10.09 µm squares.
+Cs and Csr are drawn smaller than a unit, as 9.79 µm and 10.11 µm squares.
 The extraction puts about 16 fF of wiring from VX to VY and 9 fF from VX to
 VYR in parallel with them, and the bottom plates of the low bits couple a
-little straight onto VX. Both bridges were trimmed on the extracted netlist, outside the tool, until
-every VY and VYR bit weighed its share of a VX unit (the results below). The linearity
-bench and the back-annotation of extracted weights, both still on the pending
-list, will make this trim a step of the tool.
+little straight onto VX. `kokon-tune trim` sizes both bridges on the extracted
+array, as described under the linearity bench below.
+
+## The linearity bench
+
+`benches/linearity.sp` holds `cdac` loaded as in the converter. The 3 pF
+sensor runs from VX to its drive node, held at ground as in conversion, and the
+switches and the comparator, which are not built yet, stand as capacitors named
+as estimates in the `[load]` table of the sizing file. After ideal switches
+release VX, VY and VYR, every bottom plate steps up to the supply and back down
+in a slot of its own. The post script `benches/linearity.py` takes the LSB as
+one 240th of the summed steps of B7 to B4, runs the SAR over the weights for
+every code and prints the figures below. `signoff` runs the bench on the
+extracted array at the three locked corners and for 40 mismatch samples.
+
+| Figure | Meaning |
+|---|---|
+| `dnl_lsb`, `inl_lsb` | Largest DNL and end-point INL of the main array, the worse of the two directions |
+| `weight_BIT_lsb` | Every bit's weight, the mean of its two steps |
+| `vy_sum_lsb`, `vyr_sum_lsb` | Sums of B3 to B0 and of R3 to R0, 15 for a right bridge |
+| `full_scale_lsb` | Sum of the main array's weights |
+| `ranging_gap_lsb` | Largest residual that the ranging weights leave over every offset target up to their full scale |
+| `direction_error_lsb` | Largest difference between a bit's up and down steps |
+
+The wiring beside each bridge does not scale with the capacitor corner, so the
+low-bit sums spread over the corners and no bridge is right at all three.
+`kokon-tune trim` builds the layout, extracts it with `signoff extract`, runs
+the bench at the three corners through the runner and moves each bridge so
+that its worst two corners err by equal amounts in opposite senses. It repeats
+until the move rounds to nothing on the 10 nm grid that the sizing reader
+holds every side to, writes the sizes into `design/cdc.toml` and records each
+iteration in `runs/trim.csv`. CI runs `kokon-tune trim --check`, which fails
+unless the committed bridges are already that fixed point.
 
 ## The equation model
 
