@@ -208,8 +208,8 @@ random and the band holds a few percent of the space. A larger population or
 more generations would give it a real front, and a start from the screened
 survivors of a TPE run would get there sooner.
 
-The committed sizing file is not in the feasible set. Its unit of 10.3 µm
-gives 16,970 µm² against the share of 15,500 µm², and its bridges are drawn
+The sizing file committed at 88572dc is not in the feasible set. Its unit of
+10.3 µm gives 16,970 µm² against the share of 15,500 µm², and its bridges are drawn
 small for the extracted wiring, which the ideal-switch deck does not hold, so
 the schematic array misses DNL. The searches therefore start from the design
 space, not from the committed point. Feeding the extracted weights back into

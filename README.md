@@ -238,32 +238,61 @@ unchanged by `signoff/cdc.toml`. The planted faults are patches in
 
 ## Results
 
-These come from `signoff run signoff/cdc.toml` on the committed sizing file,
-on an 8-core machine, in the commit that added this table.
+These come from `signoff run signoff/cdc.toml` in the clean-clone run of
+`.ci/run` on a8a8fd7, pinned to two cores with an empty HOME.
 
 | Figure | Value |
 |---|---|
-| `cdac` DRC | pass, 6 s |
-| `cdac` LVS | pass, 102 devices and 20 ports matched, 1 s |
+| `cdac` DRC | pass, 9 s |
+| `cdac` LVS | pass, 1 s |
 | `cdac` extraction | pass, 1 s |
-| `cdac.area_um2` | 16,970 µm² |
+| `cdac.area_um2` | 16,973 µm² |
 | `cdac.wiring_fF` | 904 fF |
+| `dnl` | 0.232 LSB at fast_cold (limit 0.75) |
+| `inl` | 0.131 LSB at fast_cold (limit 1.0) |
+| `dnl_mc` | 0.195 LSB over 40 samples (limit 0.75) |
+| `inl_mc` | 0.134 LSB over 40 samples (limit 1.0) |
 
-The bit weights come from one ngspice run of that extracted netlist at the
-typical corner, outside the project. It stepped each bottom plate by 1 V in
-turn with VX, VY and VYR floating and read the step on VX. The LSB is 1/240 of
-the summed steps of B7 to B4.
+The linearity bench printed these weights in LSB on the extracted array in the
+same run.
 
-| Bits | Weights in LSB |
-|---|---|
-| B7 to B4 | 127.955, 64.032, 32.015, 15.999 |
-| B3 to B0 | 8.008, 4.013, 1.991, 1.006 (sum 15.018) |
-| R7 to R4 | 128.013, 64.027, 32.015, 15.998 |
-| R3 to R0 | 8.004, 3.995, 1.998, 1.010 (sum 15.007) |
+| Bit | typical | slow_hot | fast_cold |
+|---|---|---|---|
+| B7 | 127.955 | 127.959 | 127.950 |
+| B6 | 64.032 | 64.029 | 64.035 |
+| B5 | 32.015 | 32.013 | 32.016 |
+| B4 | 15.999 | 15.999 | 15.999 |
+| B3 | 7.991 | 7.928 | 8.069 |
+| B2 | 4.004 | 3.972 | 4.044 |
+| B1 | 1.987 | 1.972 | 2.005 |
+| B0 | 1.004 | 0.995 | 1.014 |
+| B3 to B0 | 14.986 | 14.866 | 15.132 |
+| R7 | 128.013 | 128.012 | 128.014 |
+| R6 | 64.027 | 64.025 | 64.030 |
+| R5 | 32.015 | 32.013 | 32.016 |
+| R4 | 15.998 | 15.998 | 15.998 |
+| R3 | 8.001 | 7.977 | 8.031 |
+| R2 | 3.994 | 3.982 | 4.008 |
+| R1 | 1.997 | 1.991 | 2.004 |
+| R0 | 1.009 | 1.006 | 1.014 |
+| R3 to R0 | 15.002 | 14.956 | 15.057 |
+| DNL | 0.076 | 0.151 | 0.232 |
+| INL | 0.061 | 0.126 | 0.131 |
+| Ranging gap | 1.015 | 1.059 | 1.014 |
 
-A hand calculation from the extracted capacitances, taking each low bit
-through its bridge and adding its bottom plate's direct coupling onto VX, gives
-sums of 14.986 and 14.975 LSB, within 0.04 LSB of the run.
+The trim that set these bridges is in `runs/trim.csv`. It started from
+9.78 µm and 10.09 µm, where the worst low-bit sum erred by -0.159 LSB at
+slow_hot, and one iteration to 9.79 µm and 10.11 µm brought that to -0.134 LSB
+against +0.132 LSB at fast_cold. The worst DNL rose from 0.207 to 0.232 LSB in
+the same step, since the trim centres the sums and not the DNL. The figures
+before the trim are from `signoff sim signoff/cdc.toml linearity` on the tree
+that became a8a8fd7, with the old bridges.
+
+A second calculation holds the bench: `tests/test_trim.py` solves every bit's
+weight by nodal charge from the capacitances of the extracted netlist at
+typical, and each agrees with the bench within 0.05 LSB. In one run of that
+comparison on the tree that became a8a8fd7, the largest difference was
+2e-5 LSB, on B7.
 
 The equation model's figures come from `make model` in the clean-clone run
 of `.ci/run` on 1dad199 (2 cores with taskset, empty HOME). The proof held the
