@@ -1,9 +1,10 @@
 """Reader of the locked corners and rows in signoff/cdc.limits.toml."""
 
 import math
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
+
+from .sizing import read_toml
 
 DEFAULT = Path("signoff/cdc.limits.toml")
 SECTIONS = ("typ", "bcs", "wcs")
@@ -71,12 +72,7 @@ def _finite(path, key, value):
 
 def load(path=DEFAULT):
     path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except OSError as error:
-        raise LimitsError(f"{path}: cannot be read: {error.strerror}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise LimitsError(f"{path}: not valid TOML: {error}") from None
+    data = read_toml(path, LimitsError)
 
     # corners
     corners = []

@@ -141,16 +141,20 @@ def _node(path, table, prefix, name):
     return value
 
 
+def read_toml(path, error=None):
+    """A TOML file as a dict; an unreadable or garbled file raises `error`, SizingError by default."""
+    error = error or SizingError
+    try:
+        return tomllib.loads(Path(path).read_text())
+    except OSError as problem:
+        raise error(f"{path}: cannot be read: {problem.strerror}") from None
+    except tomllib.TOMLDecodeError as problem:
+        raise error(f"{path}: not valid TOML: {problem}") from None
+
+
 def load(path):
     path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise SizingError(f"{path}: cannot be read: {error.strerror}") from None
-    try:
-        data = tomllib.loads(text)
-    except tomllib.TOMLDecodeError as error:
-        raise SizingError(f"{path}: not valid TOML: {error}") from None
+    data = read_toml(path)
 
     # process kit
     kit = data.get("kit")

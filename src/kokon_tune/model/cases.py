@@ -1,10 +1,10 @@
 """Sensor cases of tests/cases, one TOML file a sensor."""
 
 import math
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from ..sizing import read_toml
 from .capacitors import CAP_CORNERS, NOMINAL_TEMP_C
 
 SENSOR_KEYS = ("variable_pf", "initial_pf", "vx_parasitic_pf", "cxd_parasitic_pf", "series_ohm")
@@ -73,12 +73,7 @@ def _table(path, data, key, keys, required):
 
 def load(path, default_k):
     path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except OSError as error:
-        raise CaseError(f"{path}: cannot be read: {error.strerror}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise CaseError(f"{path}: not valid TOML: {error}") from None
+    data = read_toml(path, CaseError)
     unknown = sorted(set(data) - {"sensor", "conditions", "array"})
     if unknown:
         _fail(path, unknown[0], "unknown table")

@@ -113,7 +113,7 @@ class _ArrayProblem(PymooProblem):
 
 
 class _Search:
-    def __init__(self, problem, name, corners, seed, workers, runs, build, progress):
+    def __init__(self, problem, name, corners, seed, workers, runs, build):
         self.problem = problem
         self.name = name
         self.evaluator = Evaluator(problem, corners, Path(build) / name, workers, seed)
@@ -122,7 +122,6 @@ class _Search:
         self.generation = 0
         self.next_number = max(self.journal.asked, default=-1) + 1
         self.bar = None
-        self.progress = progress
 
     def evaluate_generation(self, candidates):
         reuse = self.journal.completed(self.generation)
@@ -210,7 +209,7 @@ def optimise(problem, trials, seed, corners="all", population=20, study=None, wo
     except BlockingIOError:
         raise OptimiseError(f"study {name} is being run by another process") from None
 
-    search = _Search(problem, name, corners, seed, workers, runs, build, progress)
+    search = _Search(problem, name, corners, seed, workers, runs, build)
     search.journal.fail_in_flight()
     pymoo_problem = _ArrayProblem(search)
     settings = {"corners": corners, "seed": seed, "trials": trials, "population": population}

@@ -77,10 +77,6 @@ class Evaluation:
     simulator_runs: int
 
 
-def _rows_by_name(rows):
-    return {row.name: row for row in rows}
-
-
 def _free_figures(problem, sizing):
     settling = screens.kref_settling(problem.kref.resistance(sizing.k), problem.kref.sensor_max_f,
                                      problem.kref.drive_parasitic_f, problem.kref.sample_s)
@@ -104,7 +100,6 @@ def model_figures(problem, sizing, corners):
 
 def jobs(problem, sizing, corners, folder, seed):
     """One array deck a corner: the sensor at both offsets and the weights run."""
-    main = [b.name for b in sizing.bits if b.name.startswith("B")]
     bits = netlist.cdac_ports(sizing)[3:-1]
     figures = ("headroom_fractional", "fractional", *[f"weight_{bit.lower()}" for bit in bits])
     values = proof.context(
@@ -115,11 +110,12 @@ def jobs(problem, sizing, corners, folder, seed):
     cell = netlist.render("cdac", sizing)
     return [spice.Job(spice.render("array.spice.j2", values, corner, seed=seed, cells=("cdac",)),
                       Path(folder) / corner.name, figures, {"cdac.spice": cell}, proof.TIMEOUT_S)
-            for corner in corners], main
+            for corner in corners]
 
 
-def simulated_figures(problem, sizing, corners, outcomes, main):
+def simulated_figures(problem, sizing, corners, outcomes):
     """Figures of the simulated corners; a failed run leaves its corner's figures out."""
+    main = [b.name for b in sizing.bits if b.name.startswith("B")]
     figures, objective = {}, {}
     free = _free_figures(problem, sizing)
     for corner, outcome in zip(corners, outcomes):
@@ -161,22 +157,22 @@ class Evaluator:
         for label, parameters in batch:
             sizing, score, figures, objective = self.screen(parameters)
             if not score.feasible and not simulate_all:
-                prepared.append((parameters, sizing, score, figures, objective, None, None))
+                prepared.append((parameters, sizing, score, figures, objective, None))
                 continue
-            corner_jobs, main = jobs(self.problem, sizing, self.corners, self.folder / label, self.seed)
-            prepared.append((parameters, sizing, None, None, None, (len(all_jobs), len(corner_jobs)), main))
+            corner_jobs = jobs(self.problem, sizing, self.corners, self.folder / label, self.seed)
+            prepared.append((parameters, sizing, None, None, None, (len(all_jobs), len(corner_jobs))))
             all_jobs += corner_jobs
         outcomes = spice.run_jobs(all_jobs, self.workers) if all_jobs else []
 
         evaluations = []
         names = [c.name for c in self.corners]
-        for parameters, sizing, score, figures, objective, span, main in prepared:
+        for parameters, sizing, score, figures, objective, span in prepared:
             if span is None:
                 evaluations.append(Evaluation(parameters, score, figures, objective, True, 0))
                 continue
             start, count = span
             figures, objective = simulated_figures(self.problem, sizing, self.corners,
-                                                   outcomes[start:start + count], main)
+                                                   outcomes[start:start + count])
             score = ranking.score(figures, self.rows, names, objective)
             evaluations.append(Evaluation(parameters, score, figures, objective, False, count))
         return evaluations

@@ -121,16 +121,22 @@ def storage_kind(url):
     raise OptimiseError(f"storage {url!r} is neither sqlite:///PATH nor postgresql://...")
 
 
+def _options(url):
+    return {"connect_args": {"connect_timeout": 10}} if storage_kind(url) == "postgresql" else {}
+
+
+def _sqlite_path(url):
+    return url[len("sqlite:///"):]
+
+
 def storage(url):
     """Optuna's storage for a URL, reached once here so that a bad URL fails before any study is touched."""
     import optuna
 
-    kind = storage_kind(url)
-    options = {"connect_args": {"connect_timeout": 10}} if kind == "postgresql" else {}
-    if kind == "sqlite":
-        Path(url[len("sqlite:///"):]).parent.mkdir(parents=True, exist_ok=True)
+    if storage_kind(url) == "sqlite":
+        Path(_sqlite_path(url)).parent.mkdir(parents=True, exist_ok=True)
     try:
-        return optuna.storages.RDBStorage(url, engine_kwargs=options)
+        return optuna.storages.RDBStorage(url, engine_kwargs=_options(url))
     except Exception as error:
         raise OptimiseError(f"cannot reach the study storage {url}: {str(error).splitlines()[0]}") from None
 
@@ -140,8 +146,7 @@ _engines = {}
 
 def _engine(url):
     if url not in _engines:
-        options = {"connect_args": {"connect_timeout": 10}} if storage_kind(url) == "postgresql" else {}
-        _engines[url] = sqlalchemy.create_engine(url, **options)
+        _engines[url] = sqlalchemy.create_engine(url, **_options(url))
     return _engines[url]
 
 
@@ -167,7 +172,7 @@ def budget_lock(url, study):
     never leaves one behind.
     """
     if storage_kind(url) == "sqlite":
-        with open(url[len("sqlite:///"):] + ".lock", "a") as handle:
+        with open(_sqlite_path(url) + ".lock", "a") as handle:
             fcntl.flock(handle, fcntl.LOCK_EX)
             try:
                 yield

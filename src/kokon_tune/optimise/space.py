@@ -2,11 +2,10 @@
 
 import dataclasses
 import math
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from ..sizing import METAL5_ENCLOSURE_UM, WIDE_METAL5_SPACE_UM, SizingError
+from ..sizing import METAL5_ENCLOSURE_UM, WIDE_METAL5_SPACE_UM, SizingError, read_toml
 
 # variables, their suggestion step and the sizing field each moves
 VARIABLES = {
@@ -48,12 +47,7 @@ def _positive(path, table, prefix, name):
 
 def load(path):
     path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except OSError as error:
-        raise SizingError(f"{path}: cannot be read: {error.strerror}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise SizingError(f"{path}: not valid TOML: {error}") from None
+    data = read_toml(path)
 
     # design space
     table = data.get("space")
