@@ -81,3 +81,9 @@ def test_command_prints_the_best_candidate_at_every_corner(tmp_path, capsys, mon
     out = capsys.readouterr().out
     for text in ("best candidate at every corner", "typical", "slow_hot", "fast_cold", "worst row", "candidate:"):
         assert text in out
+
+
+def test_sqlite_study_in_a_new_folder(array_problem, tmp_path):
+    run = driver.optimise(array_problem, 1, 3, "typical", "random", f"sqlite:///{tmp_path / 'new' / 'deep' / 's.sqlite3'}",
+                          "fresh", 1, runs=tmp_path / "runs", build=tmp_path / "build", progress=False)
+    assert len(run.records) == 1

@@ -126,7 +126,10 @@ def _options(url):
 
 
 def _sqlite_path(url):
-    return url[len("sqlite:///"):]
+    """The database file of an SQLite URL, with its folder made, since the budget lock opens a file beside it."""
+    path = Path(url[len("sqlite:///"):])
+    path.parent.mkdir(parents=True, exist_ok=True)
+    return str(path)
 
 
 def storage(url):
@@ -134,7 +137,7 @@ def storage(url):
     import optuna
 
     if storage_kind(url) == "sqlite":
-        Path(_sqlite_path(url)).parent.mkdir(parents=True, exist_ok=True)
+        _sqlite_path(url)
     try:
         return optuna.storages.RDBStorage(url, engine_kwargs=_options(url))
     except Exception as error:
