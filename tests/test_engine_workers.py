@@ -36,23 +36,34 @@ def command(storage, study, runs, trials, worker="main", driver="optuna"):
     return arguments
 
 
+def study_name(kind, tmp_path):
+    # A server outlives a pytest session, and tmp_path's name repeats from one session to the next.
+    return f"{kind}-{os.getpid()}-{tmp_path.name}"
+
+
 def trials_of(storage, study):
     optuna.logging.set_verbosity(optuna.logging.WARNING)
     return optuna.load_study(study_name=study, storage=storage).get_trials(deepcopy=False)
 
 
 def kill_when(process, ready):
-    """SIGKILL the process as soon as ready() holds, checked by count of polls."""
+    """SIGKILL the process once ready() holds while it is stopped, checked by count of polls."""
     for _ in range(POLLS):
         if process.poll() is not None:
             pytest.fail("the run ended before it could be killed")
+
+        # Freeze the run before judging it, so that the state we read is the state it dies in;
+        # a batch can finish between an unfrozen read and the kill.
+        os.kill(process.pid, signal.SIGSTOP)
         try:
-            if ready():
-                os.kill(process.pid, signal.SIGKILL)
-                process.wait()
-                return
+            held = ready()
         except Exception:
-            pass
+            held = False
+        if held:
+            os.kill(process.pid, signal.SIGKILL)
+            process.wait()
+            return
+        os.kill(process.pid, signal.SIGCONT)
         time.sleep(0.01)
     process.kill()
     pytest.fail("the run never reached the kill point")
@@ -61,7 +72,7 @@ def kill_when(process, ready):
 # many workers
 
 def test_three_workers_share_one_budget(postgres, tmp_path):
-    study = f"workers-{tmp_path.name}"
+    study = study_name("workers", tmp_path)
     processes = [subprocess.Popen(command(postgres, study, tmp_path / "runs", 24, worker=f"w{n}"), cwd=REPO,
                                   stdout=subprocess.DEVNULL, stderr=subprocess.PIPE) for n in range(3)]
     for process in processes:
@@ -78,7 +89,7 @@ def test_three_workers_share_one_budget(postgres, tmp_path):
 # resume after a kill
 
 def resume(storage, tmp_path):
-    study = f"resume-{tmp_path.name}"
+    study = study_name("resume", tmp_path)
     arguments = command(storage, study, tmp_path / "runs", 24)
     process = subprocess.Popen(arguments, cwd=REPO, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
 
@@ -114,7 +125,7 @@ def test_resume_after_a_kill_on_postgresql(postgres, tmp_path):
 def test_nsga2_resumes_from_its_checkpoint(tmp_path):
     from kokon_tune.optimise.nsga2 import Journal
 
-    study = f"nsga2-{tmp_path.name}"
+    study = study_name("nsga2", tmp_path)
     runs = tmp_path / "runs"
     arguments = command(None, study, runs, 32, driver="nsga2")
     journal = runs / f"{study}.nsga2.jsonl"
