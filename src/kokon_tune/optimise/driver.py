@@ -22,16 +22,11 @@ from .problem import Evaluator
 from .records import OptimiseError, Record, Run
 from .space import VARIABLES
 
-SAMPLERS = ("tpe", "random")
+SAMPLERS = {
+    "tpe": lambda seed: optuna.samplers.TPESampler(seed=seed, multivariate=True),
+    "random": lambda seed: optuna.samplers.RandomSampler(seed=seed),
+}
 CORNERS = ("all", "typical")
-
-
-def sampler_of(name, seed):
-    if name == "tpe":
-        return optuna.samplers.TPESampler(seed=seed, multivariate=True)
-    if name == "random":
-        return optuna.samplers.RandomSampler(seed=seed)
-    raise OptimiseError(f"sampler must be one of {', '.join(SAMPLERS)}, not {name!r}")
 
 
 def worker_seed(seed, worker):
@@ -95,7 +90,7 @@ def optimise(problem, trials, seed, corners="all", sampler="tpe", storage=None, 
     name = study or f"array-{sampler}-{corners}-seed{seed}-trials{trials}"
     settings = {"sampler": sampler, "corners": corners, "seed": seed, "trials": trials, "batch": batch}
     optuna.logging.set_verbosity(optuna.logging.WARNING)
-    search = open_study(url, name, settings, sampler_of(sampler, worker_seed(seed, worker)))
+    search = open_study(url, name, settings, SAMPLERS[sampler](worker_seed(seed, worker)))
 
     evaluator = Evaluator(problem, corners, Path(build) / name, workers, seed)
     with records.budget_lock(url, name):
