@@ -28,3 +28,21 @@ def test_model_refuses_a_missing_limits_file(tmp_path, capsys, monkeypatch):
     monkeypatch.chdir(REPO)
     assert main(["model", "--limits", str(tmp_path / "absent.toml")]) == 2
     assert "cannot be read" in capsys.readouterr().err
+
+
+def test_model_fails_the_seed_41_candidate_on_its_zero_offset_overflow(tmp_path, capsys, monkeypatch):
+    # unit 9.57 um, k 0.66, Cs 9.54 um, Csr 9.07 um reads 255.68 at fast_cold with 0 mV
+    monkeypatch.chdir(REPO)
+    text = (REPO / "design" / "cdc.toml").read_text()
+    for old, new in (("w_um = 10.3\nl_um = 10.3", "w_um = 9.57\nl_um = 9.57"),
+                     ("w_um = 9.79\nl_um = 9.79", "w_um = 9.54\nl_um = 9.54"),
+                     ("w_um = 10.11\nl_um = 10.11", "w_um = 9.07\nl_um = 9.07"),
+                     ("k = 0.70", "k = 0.66"), ("pitch_um = 12.1", "pitch_um = 11.37")):
+        assert old in text
+        text = text.replace(old, new)
+    sizing = tmp_path / "seed_41.toml"
+    sizing.write_text(text)
+    assert main(["--sizing", str(sizing), "model"]) == 1
+    out = capsys.readouterr().out
+    assert "3 pF highest code  255.68 at fast_cold" in out
+    assert "screens: FAIL" in out

@@ -87,3 +87,44 @@ def test_sqlite_study_in_a_new_folder(array_problem, tmp_path):
     run = driver.optimise(array_problem, 1, 3, "typical", "random", f"sqlite:///{tmp_path / 'new' / 'deep' / 's.sqlite3'}",
                           "fresh", 1, runs=tmp_path / "runs", build=tmp_path / "build", progress=False)
     assert len(run.records) == 1
+
+
+# the first trial and the seed 43 search
+
+def test_every_search_starts_from_the_committed_point(array_problem, tmp_path):
+    start = space.parameters_of(array_problem.sizing)
+    for sampler in ("tpe", "random"):
+        run = search(array_problem, tmp_path, f"start_{sampler}", trials=2, batch=2, sampler=sampler)
+        assert run.records[0].parameters == pytest.approx(start)
+
+
+def test_worst_corner_tpe_with_seed_43_finds_a_feasible_candidate(array_problem, tmp_path):
+    # before it started from the committed point, all 120 trials of this search were rejected by the screens
+    run = search(array_problem, tmp_path, "seed_43", trials=120, seed=43, corners="all", sampler="tpe")
+    assert run.first_feasible is not None
+
+
+# refused settings
+
+def test_zero_workers_refused_before_anything_runs(tmp_path, capsys, monkeypatch):
+    monkeypatch.chdir(REPO)
+    runs = tmp_path / "runs"
+    for driver_name in ("optuna", "nsga2"):
+        code = main(["optimise", "--driver", driver_name, "--trials", "20", "--seed", "1", "--workers", "0",
+                     "--runs", str(runs), "--quiet"])
+        assert code == 2
+        assert "workers" in capsys.readouterr().err
+    assert main(["study", "--trials", "20", "--seeds", "1", "--workers", "0", "--runs", str(runs)]) == 2
+    assert not (runs / "optimise.csv").exists()
+
+
+def test_sqlite_url_without_a_path_is_one_clear_line(tmp_path, capsys, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    for url in ("sqlite:///", "sqlite:////"):
+        code = main(["--sizing", str(SIZING), "optimise", "--trials", "2", "--seed", "1", "--storage", url,
+                     "--limits", str(REPO / "signoff" / "cdc.limits.toml"), "--runs", str(tmp_path / "runs"),
+                     "--quiet"])
+        error = capsys.readouterr().err
+        assert code == 2
+        assert error.count("\n") == 1 and "Traceback" not in error and "sqlite" in error
+    assert not list(tmp_path.iterdir())

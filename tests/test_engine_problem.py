@@ -73,7 +73,7 @@ def test_committed_sizing_misses_on_area_and_schematic_dnl(array_problem, tmp_pa
 
 def test_feasible_candidate_is_simulated_at_every_corner(array_problem, tmp_path):
     evaluator = problem.Evaluator(array_problem, "all", tmp_path)
-    _, model_score, _, model_objective = evaluator.screen(GOOD)
+    _, model_score, _, model_objective, _ = evaluator.screen(GOOD)
     evaluation = evaluator.evaluate([("good", GOOD)])[0]
     assert not evaluation.screened and evaluation.simulator_runs == 3
     assert evaluation.score.feasible
@@ -110,3 +110,31 @@ def test_simulate_all_runs_a_rejected_candidate(array_problem, tmp_path):
         [("overflow", dict(GOOD, k=0.75))], simulate_all=True)[0]
     assert evaluation.simulator_runs == 3
     assert evaluation.figures["fast_cold"]["overflow"] > 255
+
+
+# overflow over the whole offset interval
+
+SEED_41_BEST = {"unit_um": 9.57, "k": 0.66, "cs_um": 9.54, "csr_um": 9.07}
+
+
+def test_overflow_at_zero_offset_makes_the_candidate_infeasible(array_problem, tmp_path):
+    # the best worst-corner TPE candidate of seed 41 reads 255.676 at fast_cold with 0 mV
+    evaluator = problem.Evaluator(array_problem, "all", tmp_path)
+    model = evaluator.screen(SEED_41_BEST)[1]
+    assert not model.feasible and (model.worst_row, model.worst_corner) == ("overflow", "fast_cold")
+    evaluation = evaluator.evaluate([("seed_41", SEED_41_BEST)], simulate_all=True)[0]
+    assert not evaluation.score.feasible
+    assert evaluation.figures["fast_cold"]["overflow"] == pytest.approx(255.676, abs=0.002)
+
+
+# screened candidates
+
+def test_screened_candidate_lies_below_every_simulated_one(array_problem, tmp_path, monkeypatch):
+    # the committed point misses area and schematic DNL in the model, the good one
+    # passes the model and its simulation fails, which is the lowest a simulated candidate scores
+    monkeypatch.setattr(problem.netlist, "render", lambda cell, sizing: "* no array here\n")
+    rejected, failed = problem.Evaluator(array_problem, "all", tmp_path).evaluate(
+        [("committed", space.parameters_of(array_problem.sizing)), ("broken", GOOD)])
+    assert rejected.screened and not failed.screened
+    assert rejected.score.margin > failed.score.margin
+    assert rejected.score.value < failed.score.value

@@ -75,3 +75,8 @@ def test_three_picofarads_at_fast_cold_by_hand(tmp_path, limits):
     lsb = (1.35e-15 * 10.3 ** 2 + 0.04e-15 * 41.2) / 16
     assert figures["code"] == 232
     assert figures["fractional"] == pytest.approx(0.7 * 3e-12 / lsb + 1, abs=0.1)
+
+
+def test_pool_refuses_zero_workers(tmp_path):
+    with pytest.raises(ValueError, match="workers"):
+        spice.run_jobs([spice.Job(divider("vout"), tmp_path / "none", ("vout",))], workers=0)

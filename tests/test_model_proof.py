@@ -78,9 +78,12 @@ def test_broken_netlist_fails_the_run(sizing, cases, tmp_path, monkeypatch):
     assert (tmp_path / cases[0].name / "deck.log").exists()
 
 
-def outcome(name, difference):
+def outcome(name, difference, model_codes=(15, 100), ngspice_codes=(15, 100), closest_v=1e-3, held=None):
     case = case_files.Case(name, 3e-12, 0, 0, 0, 0, 0.7, 3.3, 3.3, "typ", 27, 0, (0, 0, 0), 0, 0)
-    return proof.Outcome(case, {"fractional": 100.0}, {"fractional": 100.0 + difference})
+    model = {"ranging_code": model_codes[0], "code": model_codes[1], "fractional": 100.5,
+             "ranging_closest_v": closest_v, "closest_v": closest_v}
+    ngspice = {"ranging_code": ngspice_codes[0], "code": ngspice_codes[1], "fractional": 100.5 + difference}
+    return proof.Outcome(case, model, ngspice, held)
 
 
 def test_largest_difference_in_both_orders():
@@ -109,3 +112,44 @@ def test_listed_misses(tmp_path):
 def test_tolerance_just_past_a_quarter_lsb():
     assert outcome("a", 0.2499).passed
     assert not outcome("a", 0.2501).passed
+
+
+# codes and ties
+
+def test_a_code_that_differs_misses_even_when_the_fractions_agree():
+    assert not outcome("code", 0.002, model_codes=(15, 100), ngspice_codes=(15, 101)).passed
+    assert not outcome("ranging", 0.002, model_codes=(15, 100), ngspice_codes=(16, 100)).passed
+    assert outcome("same", 0.002).verdict == "agrees"
+
+
+def test_a_code_that_differs_at_an_exact_tie_is_named_a_tie():
+    # the R4 trial with no offset restores the sampled charge, so the comparator sees zero
+    held = {"code": 99, "fractional": 99.5}
+    tie = outcome("tie", -1.0, model_codes=(15, 100), ngspice_codes=(16, 99), closest_v=0.0, held=held)
+    assert tie.verdict == "tie" and tie.passed
+    just_past = outcome("near", -1.0, model_codes=(15, 100), ngspice_codes=(16, 99),
+                        closest_v=proof.TIE_V * 1.01, held=held)
+    assert just_past.verdict == "miss" and not just_past.passed
+
+
+def test_a_ranging_tie_must_explain_the_whole_difference():
+    wrong = {"code": 98, "fractional": 98.5}
+    assert outcome("held", -1.0, model_codes=(15, 100), ngspice_codes=(16, 99), closest_v=0.0,
+                   held=wrong).verdict == "miss"
+    assert outcome("unheld", -1.0, model_codes=(15, 100), ngspice_codes=(16, 99), closest_v=0.0).verdict == "miss"
+
+
+def test_a_main_tie_keeps_the_fractional_code():
+    assert outcome("main", 0.001, model_codes=(15, 100), ngspice_codes=(15, 101), closest_v=0.0).verdict == "tie"
+    assert outcome("main", 0.3, model_codes=(15, 100), ngspice_codes=(15, 101), closest_v=0.0).verdict == "miss"
+
+
+def test_held_offset_code_in_the_model(sizing, cases):
+    # holding the code that the ranging frame finds changes nothing
+    case = next(c for c in cases if c.name == "ranging_initial")
+    free = proof.model(sizing, case)
+    held = proof.model(sizing, case, offset_code=free["ranging_code"])
+    assert (held["ranging_code"], held["code"]) == (free["ranging_code"], free["code"])
+    assert held["fractional"] == pytest.approx(free["fractional"], abs=1e-9)
+    lower = proof.model(sizing, case, offset_code=free["ranging_code"] - 1)
+    assert lower["fractional"] == pytest.approx(free["fractional"] + 1, abs=0.1)

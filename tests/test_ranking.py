@@ -56,7 +56,7 @@ def test_nan_first_and_last():
         assert not result.feasible
         assert (result.worst_row, result.worst_corner) == ("dnl", CORNERS[position])
     values = figures()
-    values["fast_cold"]["enob"] = math.inf
+    values["fast_cold"]["rate"] = math.inf
     assert not score(values).feasible
 
 
@@ -111,3 +111,45 @@ def test_no_rows_or_zero_limit_refused():
         ranking.score(figures(), [Row("zero", "x", 0.0, "max", "", False, 0)], CORNERS)
     with pytest.raises(ValueError):
         ranking.best([])
+
+
+# stretch figures that are not known
+
+def test_nan_or_missing_stretch_figure_keeps_the_candidate_feasible():
+    for position in (0, 2):
+        values = figures()
+        values[CORNERS[position]]["enob"] = math.nan
+        assert score(values).feasible
+    values = figures()
+    del values["slow_hot"]["enob"]
+    assert score(values).feasible
+
+
+def test_unknown_stretch_ranks_below_every_known_one_in_both_orders():
+    values = figures()
+    values["fast_cold"]["enob"] = math.nan
+    unknown = score(values, objective={c: 250.0 for c in CORNERS})
+    known = score(figures(enob=(6.0,) * 3), objective={c: 200.0 for c in CORNERS})
+    infeasible = score(figures(dnl=(0.76, 0.3, 0.3)), objective={c: 250.0 for c in CORNERS})
+    assert ranking.best([unknown, known]) == 1
+    assert ranking.best([known, unknown]) == 0
+    assert ranking.best([infeasible, unknown]) == 1
+    assert ranking.best([unknown, infeasible]) == 0
+
+
+# screened candidates
+
+def test_screened_value_lies_below_every_simulated_one():
+    screened = ranking.sampler_value(False, True, -0.001, 0.0)
+    failed = ranking.sampler_value(False, False, ranking.FAILED_MARGIN, 0.0)
+    assert screened < failed < ranking.sampler_value(False, False, -0.5, 0.0)
+    assert ranking.sampler_value(False, True, -0.5, 0.0) < screened
+    assert ranking.order(False, True, -0.001, 0.0, 0.0) < ranking.order(False, False, -0.5, 0.0, 0.0)
+    assert ranking.order(False, False, -0.5, 0.0, 0.0) < ranking.order(True, False, 0.0, 0.0, ranking.UNKNOWN_STRETCH)
+
+
+def test_constraint_is_worse_for_a_screened_candidate():
+    assert ranking.constraint(True, False, 0.2) == -0.2
+    assert ranking.constraint(False, False, -0.2) == pytest.approx(0.2)
+    assert ranking.constraint(False, True, -0.001) > ranking.constraint(False, False, ranking.FAILED_MARGIN)
+    assert ranking.constraint(False, True, -0.5) > ranking.constraint(False, True, -0.001)

@@ -84,6 +84,16 @@ FAILURES = {
     "failed meas": (control("op", 'echo "vout = $&v(out)"', "tran 1n 10n", "meas tran tx when v(out)=5"),
                     "Error: measure  tx"),
     "exit status": (control("op", 'echo "vout = $&v(out)"', "quit 3"), "status 3"),
+    "broken resistor": (control("op", 'echo "vout = $&v(out)"',
+                                netlist="V1 in 0 3.3\nR1 in out 1k\nR2 out 0 2k\nR3 out\n"),
+                        "not a valid resistor instance line, ignored"),
+    "broken capacitor": (control("op", 'echo "vout = $&v(out)"',
+                                 netlist="V1 in 0 3.3\nR1 in out 1k\nR2 out 0 2k\nC1 out 0\n"),
+                         "not a valid capacitor instance line, ignored"),
+    "redefined cell": (control("op", 'echo "vout = $&v(out)"',
+                               netlist=(".subckt half a b\nR1 a b 1k\n.ends\n.subckt half a b\nR1 a b 2k\n.ends\n"
+                                        "V1 in 0 3.3\nR1 in out 1k\nX2 out 0 half\n")),
+                       "redefinition of .subckt half, ignored"),
 }
 
 

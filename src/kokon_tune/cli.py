@@ -73,12 +73,19 @@ def _model(arguments):
     # screens
     headroom = screens.headroom(sizing, limits.corners, offset)
     effects = screens.offset_effects(sizing, limits.corners, offset, limits.row("supply_shift").limit)
-    code, span, floor = headroom.worst_code, headroom.worst_range, headroom.worst_floor
+    code, low, span, floor = headroom.worst_code, headroom.worst_low, headroom.worst_range, headroom.worst_floor
+    highest, lowest, floor_point = code.span.highest, low.span.lowest, floor.span.ranging_floor
     print()
-    print(f"3 pF headroom     {code.headroom_codes:7.2f} codes at {code.corner}, offset {code.offset * 1e3:+g} mV")
+    print(f"offsets from {-offset * 1e3:+g} to {offset * 1e3:+g} mV, each code at the worst ranging residue")
+    print(f"3 pF highest code {highest.fractional:7.2f} at {code.corner}, offset {highest.offset * 1e3:+.4f} mV, "
+          f"ranging code {highest.ranging_code}")
+    print(f"3 pF headroom     {code.headroom_codes:7.2f} codes at {code.corner}")
+    print(f"3 pF lowest code  {lowest.fractional:7.2f} at {low.corner}, offset {lowest.offset * 1e3:+.4f} mV, "
+          f"ranging code {lowest.ranging_code}")
     print(f"ranging range     {span.ranging_range * 1e12:7.3f} pF of initial capacitance at {span.corner}, "
-          f"offset {span.offset * 1e3:+g} mV")
-    print(f"ranging floor     {floor.ranging_floor:7.2f} codes at {floor.corner}, offset {floor.offset * 1e3:+g} mV")
+          f"offset {span.range_offset * 1e3:+g} mV")
+    print(f"ranging floor     {floor.ranging_floor:7.2f} codes at {floor.corner}, "
+          f"offset {floor_point.offset * 1e3:+.4f} mV")
     gain = max(effects.points, key=lambda p: abs(p.gain_error_lsb))
     print(f"offset gain error {gain.gain_error_lsb:7.3f} LSB at {gain.corner}, offset {offset * 1e3:+g} mV")
     print(f"supply shift      {effects.worst.supply_shift_lsb:7.3f} LSB at {effects.worst.corner} "
@@ -97,15 +104,20 @@ def _prove(arguments):
     cases = case_files.load_folder(arguments.cases, sizing.k)
     listed = proof.listed_misses(arguments.pending)
     outcomes = proof.prove(sizing, cases, arguments.runs, workers=arguments.workers)
-    print(f"{'case':20s} {'range':>5s} {'code':>5s} {'model':>10s} {'ngspice':>10s} {'diff LSB':>9s}")
+    print("codes as model/ngspice, fractional codes of the conversion frame")
+    print(f"{'case':20s} {'range':>9s} {'code':>9s} {'model':>10s} {'ngspice':>10s} {'diff LSB':>9s}")
     for o in outcomes:
-        print(f"{o.case.name:20s} {o.ngspice['ranging_code']:5d} {o.ngspice['code']:5d} "
-              f"{o.model['fractional']:10.4f} {o.ngspice['fractional']:10.4f} {o.difference_lsb:9.5f}"
-              f"{'' if o.passed else '  listed miss' if o.case.name in listed else '  MISS'}")
+        ranges = f"{o.model['ranging_code']}/{o.ngspice['ranging_code']}"
+        codes = f"{o.model['code']}/{o.ngspice['code']}"
+        mark = {"agrees": "", "tie": "  tie"}.get(o.verdict, "  listed miss" if o.case.name in listed else "  MISS")
+        print(f"{o.case.name:20s} {ranges:>9s} {codes:>9s} {o.model['fractional']:10.4f} "
+              f"{o.ngspice['fractional']:10.4f} {o.difference_lsb:9.5f}{mark}")
     worst = proof.largest(outcomes)
     misses = [o.case.name for o in outcomes if not o.passed]
+    ties = [o.case.name for o in outcomes if o.verdict == "tie"]
     print(f"largest difference {worst.difference_lsb:.5f} LSB in {worst.case.name}; "
-          f"{len(outcomes) - len(misses)} of {len(outcomes)} cases within {proof.TOLERANCE_LSB} LSB")
+          f"{len(outcomes) - len(misses) - len(ties)} of {len(outcomes)} cases with equal codes and within "
+          f"{proof.TOLERANCE_LSB} LSB, {len(ties)} ties ({', '.join(ties) or 'none'}), {len(misses)} misses")
     unlisted = [name for name in misses if name not in listed]
     stale = [o.case.name for o in outcomes if o.passed and o.case.name in listed]
     for name in unlisted:
@@ -163,6 +175,11 @@ def _study(arguments):
     array = problem.Problem(sizing, design_space, kref, limits_file.load(arguments.limits))
     entries = study.side_by_side(array, arguments.trials, arguments.seeds, arguments.runs, arguments.batch,
                                  arguments.population, arguments.workers)
+    print(study.summary(entries, arguments.trials))
+    print()
+    ratio = study.trial_ratio(entries)
+    print(f"median trials to the first feasible candidate, random search over worst-corner TPE: {ratio:.2f}")
+    print()
     print(study.rst_table(entries))
     print()
     print(study.front_table(entries))
@@ -201,6 +218,53 @@ def _trim(arguments):
         path.write_text(text)
     print(f"FAIL no convergence in {trim.MAX_ITERATIONS} iterations")
     return 1
+
+
+def _mc(arguments):
+    import resource
+    import time
+    from pathlib import Path
+
+    from . import limits as limits_file
+    from . import mc
+    from . import sizing as sizing_file
+    from . import trim
+
+    mc.check_counts(arguments.samples, arguments.workers)
+    limits = limits_file.load(arguments.limits)
+    corners = mc.extremes(limits)
+    rows = [limits.row("dnl_mc"), limits.row("inl_mc")]
+    sizing = sizing_file.load(arguments.sizing)
+    text = trim.extract(arguments.config, arguments.sizing)
+
+    # samples, timed on the pool alone
+    started = time.perf_counter()
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    samples = mc.simulate(sizing, corners, text, arguments.samples, arguments.seed, workers=arguments.workers)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    wall = time.perf_counter() - started
+    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+
+    # report
+    path = mc.write_csv(Path(arguments.runs) / "mc.csv", samples)
+    summaries = [mc.summarise(samples[corner.name]) for corner in corners]
+    print(f"linearity of the extracted cdac under mismatch, seeds {arguments.seed} to "
+          f"{arguments.seed + arguments.samples - 1} at each corner")
+    print(mc.table(summaries, corners))
+    print(f"{arguments.samples * len(corners)} runs in {wall:.1f} s wall and {cpu:.1f} s of ngspice CPU; "
+          f"every sample in {path}")
+
+    # held to the mismatch rows
+    misses = 0
+    for row in rows:
+        figure = row.figure.split(".")[-1]
+        for summary in summaries:
+            spread = summary.spreads[figure]
+            if spread.worst > row.limit:
+                misses += 1
+                print(f"FAIL {row.name}: {spread.worst:.4f} {row.unit} at {summary.corner} with seed "
+                      f"{spread.worst_seed}, limit {row.limit:g}")
+    return 1 if misses else 0
 
 
 def main(argv=None):
@@ -264,6 +328,15 @@ def main(argv=None):
     trimming.add_argument("--runs", default="runs")
     trimming.add_argument("--workers", type=int)
     trimming.set_defaults(run=_trim)
+
+    mismatch = commands.add_parser("mc", help="linearity bench under mismatch at the capacitance extremes")
+    mismatch.add_argument("--samples", type=int, required=True)
+    mismatch.add_argument("--seed", type=int, required=True)
+    mismatch.add_argument("--workers", type=int)
+    mismatch.add_argument("--config", default="signoff/cdc.toml")
+    mismatch.add_argument("--limits", default="signoff/cdc.limits.toml")
+    mismatch.add_argument("--runs", default="runs")
+    mismatch.set_defaults(run=_mc)
 
     arguments = parser.parse_args(argv)
     try:

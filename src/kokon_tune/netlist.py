@@ -70,14 +70,15 @@ def linearity_context(sizing):
     }
 
 
-def render_bench(bench, sizing, corner=None, seed=1):
+def render_bench(bench, sizing, corner=None, seed=1, mismatch=False):
     """A bench deck, for signoff without a corner, or for the runner with one and the cdac netlist included."""
     from . import spice
 
     if bench not in BENCHES:
         raise ValueError(f"no template for bench {bench!r}; benches are {', '.join(BENCHES)}")
     cells = ("cdac",) if corner is not None else ()
-    return spice.render(f"{bench}.spice.j2", linearity_context(sizing), corner, seed=seed, cells=cells)
+    return spice.render(f"{bench}.spice.j2", linearity_context(sizing), corner, seed=seed, cells=cells,
+                        mismatch=mismatch)
 
 
 def write(cell, sizing_path, output):

@@ -41,6 +41,14 @@ ERROR = re.compile(
     re.IGNORECASE,
 )
 
+# ngspice drops a broken element line, or a second cell of one name, with a
+# warning and runs on without it, as in "Warning: 'r3 out' is not a valid
+# resistor instance line, ignored!"
+IGNORED = re.compile(
+    r"instance\b.*\bignored|\bignored\b.*\binstance|unrecognized parameter.*ignored|redefinition of \.subckt",
+    re.IGNORECASE,
+)
+
 
 class SimulationError(RuntimeError):
     """A run that gave no trustworthy figures."""
@@ -120,6 +128,8 @@ def run(deck, folder, figures, files=None, kit="ihp-sg13g2", timeout_s=600):
     for line in lines:
         if FIGURE.match(line) is None and ERROR.search(line):
             raise SimulationError(folder, f"ngspice reported an error: {line.strip()!r}")
+        if FIGURE.match(line) is None and IGNORED.search(line):
+            raise SimulationError(folder, f"ngspice left part of the deck out: {line.strip()!r}")
     if status > 0:
         raise SimulationError(folder, f"ngspice exited with status {status}")
 
@@ -157,19 +167,24 @@ def number(value):
     return format(value, ".10g")
 
 
-def corner_header(corner, seed, cells=()):
-    """Model, temperature, supply and seed lines of a corner, which signoff supplies itself."""
+def corner_header(corner, seed, cells=(), mismatch=False):
+    """Model, temperature, supply and seed lines of a corner, which signoff supplies itself.
+
+    With `mismatch`, every model comes from the kit's mismatch section of the
+    same corner, and the seed draws the sample.
+    """
     if corner.process not in PROCESSES:
         raise ValueError(f"corner {corner.name}: process {corner.process!r} is not one of {', '.join(PROCESSES)}")
     for name in ("cap", "res"):
         if getattr(corner, name) not in SECTIONS:
             raise ValueError(f"corner {corner.name}: {name} {getattr(corner, name)!r} is not one of {', '.join(SECTIONS)}")
+    end = "_mismatch" if mismatch else ""
     lines = [
         f"* corner {corner.name}: {corner.process}, cap {corner.cap}, res {corner.res}, "
-        f"{number(corner.temp_c)} C, {number(corner.vdd)} V",
-        f".lib cornerMOShv.lib mos_{corner.process}",
-        f".lib cornerCAP.lib cap_{corner.cap}",
-        f".lib cornerRES.lib res_{corner.res}",
+        f"{number(corner.temp_c)} C, {number(corner.vdd)} V" + (", mismatch" if mismatch else ""),
+        f".lib cornerMOShv.lib mos_{corner.process}{end}",
+        f".lib cornerCAP.lib cap_{corner.cap}{end}",
+        f".lib cornerRES.lib res_{corner.res}{end}",
         f".temp {number(corner.temp_c)}",
         f".param vdd={number(corner.vdd)}",
         f".options seed={int(seed)}",
@@ -178,16 +193,18 @@ def corner_header(corner, seed, cells=()):
     return "\n".join(lines) + "\n"
 
 
-def render(template, context, corner=None, seed=1, cells=()):
+def render(template, context, corner=None, seed=1, cells=(), mismatch=False):
     """Render a bench template for the runner (with a corner) or for signoff (without).
 
     The template puts `{{ header }}` after its title line and takes its supply
     from the parameter {vdd}, so that both forms are one deck.
     """
+    if mismatch and corner is None:
+        raise ValueError("a mismatch deck needs a corner, since the deck for signoff carries no model lines")
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
                                      trim_blocks=True, lstrip_blocks=True, keep_trailing_newline=True)
     environment.filters["number"] = number
-    header = corner_header(corner, seed, cells) if corner is not None else ""
+    header = corner_header(corner, seed, cells, mismatch) if corner is not None else ""
     return environment.get_template(template).render(header=header, **context)
 
 
@@ -219,6 +236,8 @@ def run_jobs(jobs, workers=None, kit="ihp-sg13g2"):
     folders = [Path(job.folder).resolve() for job in jobs]
     if len(set(folders)) != len(folders):
         raise ValueError("two jobs share a run folder")
+    if workers is not None and workers < 1:
+        raise ValueError(f"workers is a count of at least 1, not {workers}")
     workers = workers or os.cpu_count() or 1
 
     def one(job):

@@ -23,11 +23,16 @@ RESOLUTION_V = 1e-6
 
 @dataclass(frozen=True, eq=False)
 class Frame:
-    """One SAR frame for every case: its code, and the residue as a fraction of the last bit's step."""
+    """One SAR frame for every case: its code, and the residue as a fraction of the last bit's step.
+
+    closest_v is the least distance of the comparator's input from zero over the
+    frame's decisions, so that a decision within the resolution shows as a tie.
+    """
     code: np.ndarray
     fractional: np.ndarray
     residue_v: np.ndarray
     step_v: np.ndarray
+    closest_v: np.ndarray
 
 
 @dataclass(frozen=True, eq=False)
@@ -64,9 +69,14 @@ def _on(array, bits, kept):
     return on
 
 
-def _frame(array, bits, fixed, sensor, k, vdd, vx_parasitic, offset, injection, resolution):
-    """SAR over bits, MSB first, with the bits of fixed held from the start of the frame."""
-    shape = np.broadcast(sensor, k, vdd, vx_parasitic, offset, *injection).shape
+def _frame(array, bits, fixed, sensor, k, vdd, vx_parasitic, offset, injection, resolution, held=None):
+    """SAR over bits, MSB first, with the bits of fixed held from the start of the frame.
+
+    With held, a code for every case, the frame takes that code without deciding
+    a bit, and its fractional code tells where the code lies against its input.
+    """
+    shape = np.broadcast(sensor, k, vdd, vx_parasitic, offset, *injection,
+                         0 if held is None else held).shape
     kept = {name: np.broadcast_to(value, shape).astype(float) for name, value in fixed.items()}
     kept.update({name: np.zeros(shape) for name in bits})
     every = list(fixed) + list(bits)
@@ -74,12 +84,21 @@ def _frame(array, bits, fixed, sensor, k, vdd, vx_parasitic, offset, injection, 
     def vx(state):
         return _vx(array, sensor, k, vdd, vx_parasitic, _on(array, every, state), injection)
 
-    # successive approximation
-    for name in bits:
-        trial = dict(kept)
-        trial[name] = np.ones(shape)
-        keep = vx(trial) + offset < -resolution
-        kept[name] = keep.astype(float)
+    # successive approximation, or the held code
+    closest = np.full(shape, np.inf)
+    if held is None:
+        for name in bits:
+            trial = dict(kept)
+            trial[name] = np.ones(shape)
+            input_v = vx(trial) + offset
+            closest = np.minimum(closest, np.abs(input_v))
+            kept[name] = (input_v < -resolution).astype(float)
+    else:
+        held = np.broadcast_to(np.asarray(held), shape).astype(int)
+        if np.any(held < 0) or np.any(held >= 2 ** len(bits)):
+            raise ValueError(f"a held code lies outside 0 to {2 ** len(bits) - 1}")
+        for index, name in enumerate(bits):
+            kept[name] = ((held >> (len(bits) - 1 - index)) & 1).astype(float)
 
     code = np.zeros(shape, dtype=int)
     for name in bits:
@@ -91,31 +110,43 @@ def _frame(array, bits, fixed, sensor, k, vdd, vx_parasitic, offset, injection, 
     toggled[bits[-1]] = 1.0 - kept[bits[-1]]
     step = np.abs(vx(toggled) - residue)
     fractional = code + (-offset - residue) / step
-    return Frame(code=code, fractional=fractional, residue_v=residue, step_v=step), kept
+    return Frame(code=code, fractional=fractional, residue_v=residue, step_v=step, closest_v=closest), kept
+
+
+def _inputs(values):
+    if not all(np.all(np.isfinite(np.asarray(v, dtype=float))) for v in values):
+        raise ValueError("a sensor case holds a value that is not finite")
+    return [np.asarray(v, dtype=float) for v in values]
+
+
+def ranging(array, initial, k, vdd=3.3, offset=0.0, vx_parasitic=0.0, injection=(0.0, 0.0, 0.0),
+            resolution=RESOLUTION_V):
+    """The ranging frame alone, at the initial capacitance."""
+    initial, k, vdd, offset, vx_parasitic, *injection = _inputs([initial, k, vdd, offset, vx_parasitic, *injection])
+    frame, _ = _frame(array, array.ranging, {}, initial, k, vdd, vx_parasitic, offset, tuple(injection), resolution)
+    return frame
 
 
 def convert(array, variable, k, initial=0.0, vx_parasitic=0.0, vdd=3.3, ranging_vdd=None,
-            offset=0.0, injection=(0.0, 0.0, 0.0), resolution=RESOLUTION_V):
+            offset=0.0, injection=(0.0, 0.0, 0.0), resolution=RESOLUTION_V, offset_code=None):
     """Ranging frame at the initial capacitance, then the conversion frame.
 
     Capacitances in farads, supplies and the comparator offset in volts, the
     charges injected on VX, VY and VYR as the switches open in coulombs. The
     comparator keeps a bit when VX plus the offset lies more than `resolution`
-    below VCM.
+    below VCM. An offset_code holds the ranging array at that code in place of
+    the ranging decisions.
     """
     ranging_vdd = vdd if ranging_vdd is None else ranging_vdd
-    values = [variable, k, initial, vx_parasitic, vdd, ranging_vdd, offset, *injection]
-    if not all(np.all(np.isfinite(np.asarray(v, dtype=float))) for v in values):
-        raise ValueError("a sensor case holds a value that is not finite")
-    variable, k, initial, vx_parasitic, vdd, ranging_vdd, offset = (
-        np.asarray(v, dtype=float) for v in values[:7])
-    injection = tuple(np.asarray(q, dtype=float) for q in injection)
+    values = _inputs([variable, k, initial, vx_parasitic, vdd, ranging_vdd, offset, *injection])
+    variable, k, initial, vx_parasitic, vdd, ranging_vdd, offset = values[:7]
+    injection = tuple(values[7:])
 
-    ranging, offset_code = _frame(array, array.ranging, {}, initial, k, ranging_vdd, vx_parasitic,
-                                  offset, injection, resolution)
-    main, _ = _frame(array, array.main, offset_code, initial + variable, k, vdd, vx_parasitic,
+    ranging_frame, offset_bits = _frame(array, array.ranging, {}, initial, k, ranging_vdd, vx_parasitic,
+                                        offset, injection, resolution, offset_code)
+    main, _ = _frame(array, array.main, offset_bits, initial + variable, k, vdd, vx_parasitic,
                      offset, injection, resolution)
-    return Conversion(ranging=ranging, main=main)
+    return Conversion(ranging=ranging_frame, main=main)
 
 
 def weights(array, bits=None):

@@ -23,6 +23,10 @@ RESOLUTION_V = fast.RESOLUTION_V
 # agreement of the fractional codes, in LSB
 TOLERANCE_LSB = 0.25
 
+# A decision whose comparator input lies this close to zero is a tie that
+# either side may take, such as the R4 trial with no offset.
+TIE_V = 2 * RESOLUTION_V
+
 # a deck takes well under a second; a hung one fails
 TIMEOUT_S = 120
 
@@ -37,6 +41,7 @@ class Outcome:
     case: object
     model: dict
     ngspice: dict
+    held: dict = None
 
     @property
     def difference_lsb(self):
@@ -47,8 +52,29 @@ class Outcome:
         return abs(self.model["ranging_fractional"] - self.ngspice["ranging_fractional"])
 
     @property
+    def verdict(self):
+        """agrees, tie or miss.
+
+        A tie is a code that differs at a decision within TIE_V of zero and
+        nowhere else. At a ranging tie the model, with the offset code held
+        at ngspice's, must then give ngspice's code and fractional code.
+        """
+        if self.model["ranging_code"] != self.ngspice["ranging_code"]:
+            held = self.held
+            if (self.model["ranging_closest_v"] <= TIE_V and held is not None
+                    and held["code"] == self.ngspice["code"]
+                    and abs(held["fractional"] - self.ngspice["fractional"]) <= TOLERANCE_LSB):
+                return "tie"
+            return "miss"
+        if self.difference_lsb > TOLERANCE_LSB:
+            return "miss"
+        if self.model["code"] != self.ngspice["code"]:
+            return "tie" if self.model["closest_v"] <= TIE_V else "miss"
+        return "agrees"
+
+    @property
     def passed(self):
-        return self.difference_lsb <= TOLERANCE_LSB
+        return self.verdict != "miss"
 
 
 class _Timing(dict):
@@ -65,29 +91,44 @@ def case_array(sizing, case):
                             parasitic_vyr=case.vyr_parasitic)
 
 
-def model(sizing, case):
-    """The fast form's figures for one case, with the deck's comparator."""
+def model(sizing, case, offset_code=None):
+    """The fast form's figures for one case, with the deck's comparator, or with the offset code held."""
     result = fast.convert(case_array(sizing, case), case.variable, case.k, case.initial,
                           case.vx_parasitic, case.vdd, case.ranging_vdd, case.offset,
-                          case.injection, resolution=RESOLUTION_V)
+                          case.injection, resolution=RESOLUTION_V, offset_code=offset_code)
     return {
         "ranging_code": int(result.ranging.code),
         "ranging_fractional": float(result.ranging.fractional),
+        "ranging_closest_v": float(result.ranging.closest_v),
         "code": int(result.main.code),
         "fractional": float(result.main.fractional),
+        "closest_v": float(result.main.closest_v),
     }
 
 
-def conversion(sizing, initial, variable, offset, prefix="", supply=None):
-    """Ranging frame at the initial capacitance, then the conversion frame with the offset code held."""
+def conversion(sizing, initial, variable, offset, prefix="", supply=None, offset_code=None):
+    """Ranging frame at the initial capacitance, then the conversion frame with the offset code held.
+
+    With offset_code the ranging frame takes that code in place of its
+    decisions and only reads its residue.
+    """
     bits = netlist.cdac_ports(sizing)[3:-1]
+    ranging = [b for b in bits if b.startswith("R")]
+    if offset_code is None:
+        held, title = None, f"{prefix}ranging frame, main array grounded"
+    else:
+        if not 0 <= offset_code < 2 ** len(ranging):
+            raise ValueError(f"offset code {offset_code} lies outside 0 to {2 ** len(ranging) - 1}")
+        held = {bit: (offset_code >> (len(ranging) - 1 - index)) & 1 for index, bit in enumerate(ranging)}
+        title = f"{prefix}ranging frame held at code {offset_code}, main array grounded"
     return {
         "offset": offset,
         "frames": [
-            {"title": f"{prefix}ranging frame, main array grounded", "prefix": f"{prefix}ranging_",
-             "bits": [b for b in bits if b.startswith("R")], "supply": None, "sensor": initial},
+            {"title": title, "prefix": f"{prefix}ranging_", "bits": ranging, "supply": None, "sensor": initial,
+             "held": held},
             {"title": f"{prefix}conversion frame, offset code held", "prefix": prefix,
-             "bits": [b for b in bits if b.startswith("B")], "supply": supply, "sensor": initial + variable},
+             "bits": [b for b in bits if b.startswith("B")], "supply": supply, "sensor": initial + variable,
+             "held": None},
         ],
     }
 
@@ -144,7 +185,11 @@ def prove(sizing, cases, folder, workers=None):
             if figures[name] != round(figures[name]):
                 raise spice.SimulationError(outcome.job.folder, f"{name} = {figures[name]} is not a whole code")
             figures[name] = int(figures[name])
-        results.append(Outcome(case=case, model=model(sizing, case), ngspice=figures))
+        predicted = model(sizing, case)
+        held = None
+        if predicted["ranging_code"] != figures["ranging_code"]:
+            held = model(sizing, case, offset_code=figures["ranging_code"])
+        results.append(Outcome(case=case, model=predicted, ngspice=figures, held=held))
     return results
 
 

@@ -22,14 +22,78 @@ SUPPLY_LOW_V = 3.0
 SUPPLY_HIGH_V = 3.6
 
 
+# comparator offsets on the grid, and the rounds that narrow each change of the
+# ranging code, each to a 64th, which takes 100 uV below 0.1 pV in five
+OFFSET_POINTS = 201
+NARROWING = 64
+ROUNDS = 5
+
+
+@dataclass(frozen=True)
+class SpanPoint:
+    offset: float
+    ranging_code: int
+    ranging_fractional: float
+    fractional: float
+
+
+@dataclass(frozen=True)
+class OffsetSpan:
+    highest: SpanPoint
+    lowest: SpanPoint
+    ranging_floor: SpanPoint
+
+
+def offset_span(array, sensor, k, vdd, offset_limit, initial=0.0, points=OFFSET_POINTS):
+    """Highest and lowest conversion of a sensor over comparator offsets from -limit to +limit.
+
+    Between two changes of the ranging code the conversion moves linearly with
+    the offset, and at a change it jumps by about one LSB, the ranging residue.
+    Its extremes therefore lie at the ends, at 0 mV or on either side of a
+    change. We find every change on a grid, narrow it down to well under a
+    nanovolt and evaluate both sides, so the residue is taken at its worst.
+    """
+    if not (np.isfinite(offset_limit) and offset_limit >= 0) or points < 2:
+        raise ValueError(f"an offset span needs a finite limit of 0 or more and two points, "
+                         f"not {offset_limit!r} and {points!r}")
+    grid = np.union1d(np.linspace(-offset_limit, offset_limit, points), [0.0])
+    codes = fast.ranging(array, initial, k, vdd, grid).code
+
+    # both sides of every change of the ranging code
+    change = np.flatnonzero(codes[1:] != codes[:-1])
+    low, high = grid[change], grid[change + 1]
+    fractions = np.linspace(0.0, 1.0, NARROWING + 1)
+    for _ in range(ROUNDS if change.size else 0):
+        inside = low[:, None] + (high - low)[:, None] * fractions[None, :]
+        moved = fast.ranging(array, initial, k, vdd, inside).code != codes[change][:, None]
+        moved[:, -1] = True
+        first = np.argmax(moved, axis=1)
+        rows = np.arange(change.size)
+        low, high = inside[rows, first - 1], inside[rows, first]
+
+    offsets = np.concatenate([grid, low, high])
+    result = fast.convert(array, sensor, k, initial, vdd=vdd, offset=offsets)
+
+    def point(index):
+        return SpanPoint(float(offsets[index]), int(result.ranging.code[index]),
+                         float(result.ranging.fractional[index]), float(result.main.fractional[index]))
+
+    return OffsetSpan(highest=point(int(np.argmax(result.main.fractional))),
+                      lowest=point(int(np.argmin(result.main.fractional))),
+                      ranging_floor=point(int(np.argmin(result.ranging.fractional))))
+
+
 @dataclass(frozen=True)
 class HeadroomPoint:
     corner: str
-    offset: float
-    fractional: float
+    span: OffsetSpan
     headroom_codes: float
-    ranging_floor: float
+    range_offset: float
     ranging_range: float
+
+    @property
+    def ranging_floor(self):
+        return self.span.ranging_floor.ranging_fractional
 
 
 @dataclass(frozen=True)
@@ -39,8 +103,12 @@ class Headroom:
 
     @property
     def worst_code(self):
-        """The point with the least headroom, first in corner order on a tie."""
+        """The corner with the least headroom, first in corner order on a tie."""
         return min(self.points, key=lambda p: p.headroom_codes)
+
+    @property
+    def worst_low(self):
+        return min(self.points, key=lambda p: p.span.lowest.fractional)
 
     @property
     def worst_range(self):
@@ -52,7 +120,8 @@ class Headroom:
 
     @property
     def passed(self):
-        return self.worst_code.headroom_codes > 0 and self.worst_floor.ranging_floor > 0
+        return (self.worst_code.headroom_codes > 0 and self.worst_low.span.lowest.fractional > 0
+                and self.worst_floor.ranging_floor > 0)
 
 
 def corner_array(sizing, corner):
@@ -77,27 +146,25 @@ def _ranging_range(array, k, vdd, offset, full_scale, high=100e-12, steps=60):
 
 
 def headroom(sizing, corners, offset_limit, k=None, sensor=SENSOR_F):
-    """The sensor's code and the ranging range at every corner, with the offset at both signs.
+    """The sensor's highest and lowest code and the ranging range at every corner, over the offset row.
 
-    A point passes when the sensor's fractional code stays below full scale and
-    the ranging frame with no initial capacitance keeps a positive code, which
-    the pedestal gives for offsets of either sign.
+    A corner passes when the sensor's highest fractional code stays below full
+    scale and its lowest above zero, and the ranging frame with no initial
+    capacitance keeps a positive code, which the pedestal gives for offsets of
+    either sign. The ranging range is taken at both ends of the row and at 0 mV.
     """
     k = sizing.k if k is None else k
     points = []
     for corner in corners:
         array = corner_array(sizing, corner)
         full_scale = 2 ** len(array.main) - 1
-        for offset in (-offset_limit, offset_limit):
-            result = fast.convert(array, sensor, k, vdd=corner.vdd, offset=offset)
-            points.append(HeadroomPoint(
-                corner=corner.name,
-                offset=offset,
-                fractional=float(result.main.fractional),
-                headroom_codes=full_scale - float(result.main.fractional),
-                ranging_floor=float(result.ranging.fractional),
-                ranging_range=_ranging_range(array, k, corner.vdd, offset, full_scale),
-            ))
+        span = offset_span(array, sensor, k, corner.vdd, offset_limit)
+        ranges = {offset: _ranging_range(array, k, corner.vdd, offset, full_scale)
+                  for offset in (-offset_limit, 0.0, offset_limit)}
+        range_offset = min(ranges, key=lambda offset: ranges[offset])
+        points.append(HeadroomPoint(corner=corner.name, span=span,
+                                    headroom_codes=full_scale - span.highest.fractional,
+                                    range_offset=range_offset, ranging_range=ranges[range_offset]))
     return Headroom(points=tuple(points), full_scale=full_scale)
 
 

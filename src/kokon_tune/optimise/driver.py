@@ -5,8 +5,9 @@ together on the worker pool, so that a seed gives the same search whatever the
 core count. Any number of workers may share one study: each counts the study's
 trials and asks new ones under a lock, so together they run the budget exactly.
 A worker started again under its name fails the trials it left running and
-finishes the budget. The best candidate is always simulated at all three
-locked corners at the end, and each run leaves one line in runs/optimise.csv.
+finishes the budget. The first trial of a study is the committed sizing, and
+its best candidate is always simulated at all three locked corners at the end.
+Each run leaves one line in runs/optimise.csv.
 """
 
 import sys
@@ -20,7 +21,7 @@ from tqdm import tqdm
 from . import records
 from .problem import Evaluator
 from .records import OptimiseError, Record, Run
-from .space import VARIABLES
+from .space import VARIABLES, start
 
 SAMPLERS = {
     "tpe": lambda seed: optuna.samplers.TPESampler(seed=seed, multivariate=True),
@@ -38,9 +39,11 @@ def suggest(trial, space):
     return {name: trial.suggest_float(name, *space.bounds[name], step=step) for name, step in VARIABLES.items()}
 
 
-def check_settings(trials, batch, corners, sampler):
+def check_settings(trials, batch, corners, sampler, workers=None):
     if trials < 1 or batch < 1:
         raise OptimiseError("trials and batch are counts of at least 1")
+    if workers is not None and workers < 1:
+        raise OptimiseError(f"workers is a count of at least 1, not {workers}")
     if corners not in CORNERS:
         raise OptimiseError(f"corners must be one of {', '.join(CORNERS)}, not {corners!r}")
     if sampler not in SAMPLERS:
@@ -83,10 +86,11 @@ def completed(study):
 def optimise(problem, trials, seed, corners="all", sampler="tpe", storage=None, study=None, batch=4,
              workers=None, runs="runs", build="build/optimise", progress=True, record=True, worker="main"):
     """Run a search, or this worker's share of it, and return the study's Run."""
-    check_settings(trials, batch, corners, sampler)
+    check_settings(trials, batch, corners, sampler, workers)
     runs = Path(runs)
-    runs.mkdir(parents=True, exist_ok=True)
     url = storage or f"sqlite:///{runs / 'optuna.sqlite3'}"
+    records.storage_kind(url)
+    runs.mkdir(parents=True, exist_ok=True)
     name = study or f"array-{sampler}-{corners}-seed{seed}-trials{trials}"
     settings = {"sampler": sampler, "corners": corners, "seed": seed, "trials": trials, "batch": batch}
     optuna.logging.set_verbosity(optuna.logging.WARNING)
@@ -95,6 +99,8 @@ def optimise(problem, trials, seed, corners="all", sampler="tpe", storage=None, 
     evaluator = Evaluator(problem, corners, Path(build) / name, workers, seed)
     with records.budget_lock(url, name):
         fail_stale(search, worker)
+        if not search.get_trials(deepcopy=False):
+            search.enqueue_trial(start(problem.space, problem.sizing))
         done = records.counted_trials(url, name)
     bar = tqdm(total=trials, initial=min(done, trials), desc=f"{name} {worker}", disable=not progress,
                file=sys.stderr)
@@ -117,7 +123,7 @@ def optimise(problem, trials, seed, corners="all", sampler="tpe", storage=None, 
     done = completed(search)
     if not done:
         raise OptimiseError(f"study {name} holds no completed trial")
-    best = max(done, key=lambda r: (r.feasible, r.objective if r.feasible else r.margin))
+    best = max(done, key=lambda r: r.key)
     final = Evaluator(problem, "all", Path(build) / name / f"final_{worker}", workers, seed).evaluate(
         [("best", best.parameters)], simulate_all=True)[0]
     result = Run(name, "optuna", sampler, corners, seed, worker, done, final)

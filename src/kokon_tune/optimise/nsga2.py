@@ -2,8 +2,9 @@
 
 The objectives are the codes of the 3 pF sensor at its worst corner, to be
 raised, and the array's area, to be cut. Feasibility is one constraint, the
-least worst-corner margin of the binding rows. Every candidate goes to a
-journal in runs/ as it is asked and as it completes, and the algorithm with
+least worst-corner margin of the binding rows, and the first generation holds
+the committed sizing. Every candidate goes to a journal in runs/ as it is
+asked and as it completes, and the algorithm with
 its random state is pickled there after each generation. A run started again
 with the same command fails the candidates that were in flight, reuses the
 completed ones of the interrupted generation and finishes the budget.
@@ -21,9 +22,10 @@ from pymoo.algorithms.moo.nsga2 import NSGA2
 from pymoo.core.problem import Problem as PymooProblem
 from tqdm import tqdm
 
-from . import records
+from . import ranking, records
 from .problem import Evaluator
 from .records import OptimiseError, Record, Run
+from . import space as space_module
 from .space import VARIABLES
 
 FRONT_FIELDS = ("number", "codes_worst_corner", "codes_corner", "area_um2", "margin", "worst_row",
@@ -32,12 +34,7 @@ FRONT_FIELDS = ("number", "codes_worst_corner", "codes_corner", "area_um2", "mar
 
 def on_grid(space, x):
     """A pymoo point rounded onto the suggestion steps, inside the bounds."""
-    parameters = {}
-    for value, (name, step) in zip(x, VARIABLES.items()):
-        low, high = space.bounds[name]
-        value = low + round((float(value) - low) / step) * step
-        parameters[name] = round(min(max(value, low), high), 6)
-    return parameters
+    return space_module.on_grid(space, dict(zip(VARIABLES, x)))
 
 
 def _key(parameters):
@@ -109,7 +106,7 @@ class _ArrayProblem(PymooProblem):
     def _evaluate(self, X, out, *args, **kwargs):
         chosen = self.run.evaluate_generation([on_grid(self.run.problem.space, x) for x in X])
         out["F"] = np.array([[-r.objective, r.area_um2 if np.isfinite(r.area_um2) else 1e12] for r in chosen])
-        out["G"] = np.array([[-r.margin] for r in chosen])
+        out["G"] = np.array([[ranking.constraint(r.feasible, r.screened, r.margin)] for r in chosen])
 
 
 class _Search:
@@ -143,6 +140,15 @@ class _Search:
         if self.bar is not None:
             self.bar.update(len(candidates))
         return [fresh[item] if isinstance(item, int) else item for item in chosen]
+
+
+def first_generation(problem, population, seed):
+    """The committed sizing, or the nearest point of the space, and random points after it."""
+    low = np.array([problem.space.bounds[name][0] for name in VARIABLES])
+    high = np.array([problem.space.bounds[name][1] for name in VARIABLES])
+    first = space_module.start(problem.space, problem.sizing)
+    rows = np.random.default_rng(seed).uniform(low, high, size=(population - 1, len(VARIABLES)))
+    return np.vstack([[first[name] for name in VARIABLES], rows])
 
 
 def pareto_front(found):
@@ -197,6 +203,8 @@ def optimise(problem, trials, seed, corners="all", population=20, study=None, wo
         raise OptimiseError(f"trials must be a whole number of generations of {population}, not {trials}")
     if corners not in ("all", "typical"):
         raise OptimiseError(f"corners must be all or typical, not {corners!r}")
+    if workers is not None and workers < 1:
+        raise OptimiseError(f"workers is a count of at least 1, not {workers}")
     runs = Path(runs)
     runs.mkdir(parents=True, exist_ok=True)
     name = study or f"array-nsga2-{corners}-seed{seed}-trials{trials}"
@@ -223,7 +231,7 @@ def optimise(problem, trials, seed, corners="all", population=20, study=None, wo
         search.generation = saved["generation"]
     else:
         # a run killed in its first generation starts again from the seed and reuses what completed
-        algorithm = NSGA2(pop_size=population)
+        algorithm = NSGA2(pop_size=population, sampling=first_generation(problem, population, seed))
         algorithm.setup(pymoo_problem, termination=("n_gen", generations), seed=seed)
 
     search.bar = tqdm(total=trials, initial=search.generation * population, desc=name, disable=not progress,
@@ -248,7 +256,7 @@ def optimise(problem, trials, seed, corners="all", population=20, study=None, wo
     front = pareto_front(done)
     write_front(runs / f"{name}-front.csv", front)
     plot_front(Path(build) / f"{name}-front.png", front, name)
-    best = max(front, key=lambda r: r.objective) if front else max(done, key=lambda r: r.margin)
+    best = max(front, key=lambda r: r.objective) if front else max(done, key=lambda r: r.key)
     final = Evaluator(problem, "all", Path(build) / name / "final", workers, seed).evaluate(
         [("best", best.parameters)], simulate_all=True)[0]
     result = Run(name, "nsga2", "nsga2", corners, seed, "main", done, final)

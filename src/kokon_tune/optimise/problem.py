@@ -1,12 +1,14 @@
-"""The array's own problem: most codes for a 3 pF sensor at its worst corner.
+"""The array's own problem: most codes for a 3 pF sensor at its worst corner and offset.
 
 A candidate sets the unit, k and the two bridges. Its area and KREF settling
-cost nothing, and the equation model screens it for overflow and for the DNL
-and INL of its weights at every corner, so that a bad candidate never reaches
-ngspice. A survivor is simulated on the ideal-switch array deck at each corner
-it is judged on, and scored on its worst one.
+cost nothing, and the equation model screens it for overflow over the whole
+offset row and for the DNL and INL of its weights at every corner, so that a
+bad candidate never reaches ngspice. A survivor is simulated on the
+ideal-switch array deck at each corner it is judged on, at the offsets where
+the model puts its highest and lowest code, and scored on its worst corner.
 """
 
+import dataclasses
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -52,7 +54,7 @@ class Problem:
 
     def rows(self):
         return [
-            Row("overflow", "array.headroom_fractional", self.full_scale, "max", "code", False, 0),
+            Row("overflow", "array.highest_fractional", self.full_scale, "max", "code", False, 0),
             self.limits.row("dnl"),
             self.limits.row("inl"),
             Row("area", "cdac.area_um2", self.space.array_area_um2, "max", "um2", False, 0),
@@ -84,33 +86,49 @@ def _free_figures(problem, sizing):
 
 
 def model_figures(problem, sizing, corners):
-    """The equation model's figures at each corner: overflow at the raising offset, DNL, INL and codes."""
-    figures, objective = {}, {}
+    """The equation model's figures at each corner, with the offset span of the sensor's code.
+
+    The overflow row takes the highest code over the offset row and the
+    objective the lowest, the codes that the sensor keeps at any offset.
+    """
+    figures, objective, spans = {}, {}, {}
     free = _free_figures(problem, sizing)
     for corner in corners:
         array = screens.corner_array(sizing, corner)
-        high = fast.convert(array, problem.sensor, sizing.k, vdd=corner.vdd, offset=-problem.offset)
-        plain = fast.convert(array, problem.sensor, sizing.k, vdd=corner.vdd)
+        span = screens.offset_span(array, problem.sensor, sizing.k, corner.vdd, problem.offset)
         linearity = fast.linearity(array)
-        figures[corner.name] = {"overflow": float(high.main.fractional), "dnl": linearity.dnl_lsb,
+        figures[corner.name] = {"overflow": span.highest.fractional, "dnl": linearity.dnl_lsb,
                                 "inl": linearity.inl_lsb, **free}
-        objective[corner.name] = float(plain.main.fractional)
-    return figures, objective
+        objective[corner.name] = span.lowest.fractional
+        spans[corner.name] = span
+    return figures, objective, spans
 
 
-def jobs(problem, sizing, corners, folder, seed):
-    """One array deck a corner: the sensor at both offsets and the weights run."""
+SIMULATED = ("highest_ranging_fractional", "highest_fractional", "lowest_ranging_fractional", "lowest_fractional")
+
+
+def jobs(problem, sizing, corners, spans, folder, seed):
+    """One array deck a corner: the sensor at its highest and lowest point, and the weights run.
+
+    Each point holds the ranging code that the model found there. The highest
+    and lowest codes mostly lie within a picovolt of a change of that code,
+    where ngspice and the model could decide the ranging trial apart.
+    """
     bits = netlist.cdac_ports(sizing)[3:-1]
-    figures = ("headroom_fractional", "fractional", *[f"weight_{bit.lower()}" for bit in bits])
-    values = proof.context(
-        sizing, "the array problem", sizing.k, {"initial": 0.0, "cxd_parasitic": 0.0, "series": 100.0},
-        [proof.conversion(sizing, 0.0, problem.sensor, -problem.offset, prefix="headroom_"),
-         proof.conversion(sizing, 0.0, problem.sensor, 0.0)],
-        weights=problem.sensor)
+    figures = (*SIMULATED, *[f"weight_{bit.lower()}" for bit in bits])
     cell = netlist.render("cdac", sizing)
-    return [spice.Job(spice.render("array.spice.j2", values, corner, seed=seed, cells=("cdac",)),
-                      Path(folder) / corner.name, figures, {"cdac.spice": cell}, proof.TIMEOUT_S)
-            for corner in corners]
+    out = []
+    for corner in corners:
+        span = spans[corner.name]
+        values = proof.context(
+            sizing, "the array problem", sizing.k, {"initial": 0.0, "cxd_parasitic": 0.0, "series": 100.0},
+            [proof.conversion(sizing, 0.0, problem.sensor, point.offset, prefix=f"{name}_",
+                              offset_code=point.ranging_code)
+             for name, point in (("highest", span.highest), ("lowest", span.lowest))],
+            weights=problem.sensor)
+        out.append(spice.Job(spice.render("array.spice.j2", values, corner, seed=seed, cells=("cdac",)),
+                             Path(folder) / corner.name, figures, {"cdac.spice": cell}, proof.TIMEOUT_S))
+    return out
 
 
 def simulated_figures(problem, sizing, corners, outcomes):
@@ -124,9 +142,9 @@ def simulated_figures(problem, sizing, corners, outcomes):
             continue
         result = outcome.figures
         linearity = analysis.linearity([result[f"weight_{bit.lower()}"] for bit in main])
-        figures[corner.name] = {"overflow": result["headroom_fractional"], "dnl": linearity.dnl_lsb,
+        figures[corner.name] = {"overflow": result["highest_fractional"], "dnl": linearity.dnl_lsb,
                                 "inl": linearity.inl_lsb, **free}
-        objective[corner.name] = result["fractional"]
+        objective[corner.name] = result["lowest_fractional"]
     return figures, objective
 
 
@@ -144,8 +162,9 @@ class Evaluator:
     def screen(self, parameters):
         """The model's score of a candidate at the judged corners."""
         sizing = candidate(self.problem.sizing, parameters)
-        figures, objective = model_figures(self.problem, sizing, self.corners)
-        return sizing, ranking.score(figures, self.rows, [c.name for c in self.corners], objective), figures, objective
+        figures, objective, spans = model_figures(self.problem, sizing, self.corners)
+        score = ranking.score(figures, self.rows, [c.name for c in self.corners], objective)
+        return sizing, score, figures, objective, spans
 
     def evaluate(self, batch, simulate_all=False):
         """Evaluations of a batch of (label, parameters), with every survivor's corners run together.
@@ -155,11 +174,12 @@ class Evaluator:
         """
         prepared, all_jobs = [], []
         for label, parameters in batch:
-            sizing, score, figures, objective = self.screen(parameters)
+            sizing, score, figures, objective, spans = self.screen(parameters)
             if not score.feasible and not simulate_all:
-                prepared.append((parameters, sizing, score, figures, objective, None))
+                prepared.append((parameters, sizing, dataclasses.replace(score, screened=True), figures, objective,
+                                 None))
                 continue
-            corner_jobs = jobs(self.problem, sizing, self.corners, self.folder / label, self.seed)
+            corner_jobs = jobs(self.problem, sizing, self.corners, spans, self.folder / label, self.seed)
             prepared.append((parameters, sizing, None, None, None, (len(all_jobs), len(corner_jobs))))
             all_jobs += corner_jobs
         outcomes = spice.run_jobs(all_jobs, self.workers) if all_jobs else []

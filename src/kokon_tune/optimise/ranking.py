@@ -2,9 +2,12 @@
 
 Every row's margin is taken against its limit and normalised by it, at every
 corner. A row keeps its least margin over the corners and the candidate keeps
-its least over the binding rows. Stretch rows never make a candidate
-infeasible, they only order the feasible ones, and a missing or non-finite
-figure makes the candidate infeasible wherever it stands.
+its least over the binding rows. A missing or non-finite figure of a binding
+row makes the candidate infeasible wherever it stands. Stretch rows never
+decide feasibility. They order the feasible candidates, and one with a stretch
+figure missing or non-finite comes after every one whose stretch figures are
+all known. A candidate that the model's screens reject is scored on the
+model's margin, below every simulated candidate.
 """
 
 import math
@@ -12,6 +15,39 @@ from dataclasses import dataclass
 
 # a missing or non-finite figure, kept finite so that samplers can order it
 FAILED_MARGIN = -1e6
+
+# a screened candidate's value lies this far down, below every simulated one's
+SCREENED_FLOOR = 2 * FAILED_MARGIN
+
+# stretch margin of a candidate with a stretch figure missing or non-finite
+UNKNOWN_STRETCH = -math.inf
+
+
+def order(feasible, screened, margin, objective, stretch_margin):
+    """Sort key, greatest best.
+
+    Feasible candidates come first, those with every stretch figure known
+    ahead, each by objective and then stretch margin. Simulated infeasible
+    candidates follow by margin, and screened ones last by the model's margin.
+    """
+    if feasible:
+        return (2, stretch_margin != UNKNOWN_STRETCH, objective, stretch_margin)
+    return (0 if screened else 1, margin, 0.0, 0.0)
+
+
+def sampler_value(feasible, screened, margin, objective):
+    """One number for a sampler: the objective when feasible, below -1 when not, and lower still when screened."""
+    if feasible:
+        return objective
+    floor = -1.0 + (SCREENED_FLOOR if screened else 0.0)
+    return floor + max(margin, FAILED_MARGIN)
+
+
+def constraint(feasible, screened, margin):
+    """NSGA-II's constraint, at most zero when feasible, and larger when screened than when simulated."""
+    if feasible:
+        return -margin
+    return -(sampler_value(False, screened, margin, 0.0) + 1.0)
 
 
 @dataclass(frozen=True)
@@ -23,20 +59,15 @@ class Score:
     stretch_margin: float
     objective: float
     objective_corner: str
+    screened: bool = False
 
     @property
     def key(self):
-        """Sort key, greatest best: feasible first, then the objective, then the stretch rows."""
-        if self.feasible:
-            return (1, self.objective, self.stretch_margin)
-        return (0, self.margin, 0.0)
+        return order(self.feasible, self.screened, self.margin, self.objective, self.stretch_margin)
 
     @property
     def value(self):
-        """One number for a sampler: the objective when feasible, below -1 when not."""
-        if self.feasible:
-            return self.objective
-        return -1.0 + max(self.margin, FAILED_MARGIN)
+        return sampler_value(self.feasible, self.screened, self.margin, self.objective)
 
 
 def least_over_corners(margins):
@@ -60,13 +91,15 @@ def score(figures, rows, corners, objective=None):
     if not corners or not rows:
         raise ValueError("a score needs at least one corner and one row")
 
-    # every figure present and finite first
+    # every binding figure present and finite first
     for row in rows:
         if row.limit == 0 or not math.isfinite(row.limit):
             raise ValueError(f"row {row.name}: a limit of {row.limit} cannot normalise a margin")
+    binding = [row for row in rows if not row.stretch]
+    stretch = [row for row in rows if row.stretch]
+    for row in binding:
         for corner in corners:
-            value = figures.get(corner, {}).get(row.name)
-            if not _finite(value):
+            if not _finite(figures.get(corner, {}).get(row.name)):
                 return Score(False, FAILED_MARGIN, row.name, corner, FAILED_MARGIN, FAILED_MARGIN, corner)
     if objective is not None:
         for corner in corners:
@@ -74,17 +107,19 @@ def score(figures, rows, corners, objective=None):
                 return Score(False, FAILED_MARGIN, "objective", corner, FAILED_MARGIN, FAILED_MARGIN, corner)
 
     # least over corners, then over rows
-    least = {}
-    for row in rows:
-        least[row.name] = least_over_corners({c: row.margin(figures[c][row.name]) for c in corners})
-    binding = [row.name for row in rows if not row.stretch]
-    stretch = [row.name for row in rows if row.stretch]
+    least = {row.name: least_over_corners({c: row.margin(figures[c][row.name]) for c in corners})
+             for row in binding}
     if binding:
-        worst_row = min(binding, key=lambda name: least[name][0])
+        worst_row = min(least, key=lambda name: least[name][0])
         margin, worst_corner = least[worst_row]
     else:
         worst_row, margin, worst_corner = "", math.inf, ""
-    stretch_margin = min((least[name][0] for name in stretch), default=math.inf)
+    known = all(_finite(figures.get(c, {}).get(row.name)) for row in stretch for c in corners)
+    if known:
+        stretch_margin = min((least_over_corners({c: row.margin(figures[c][row.name]) for c in corners})[0]
+                              for row in stretch), default=math.inf)
+    else:
+        stretch_margin = UNKNOWN_STRETCH
 
     if objective is not None:
         objective_value, objective_corner = least_over_corners({c: objective[c] for c in corners})

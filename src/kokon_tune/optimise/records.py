@@ -2,6 +2,7 @@
 
 import csv
 import fcntl
+import math
 import subprocess
 import zlib
 from contextlib import contextmanager
@@ -10,6 +11,7 @@ from pathlib import Path
 
 import sqlalchemy
 
+from . import ranking
 from .space import VARIABLES
 
 CSV_FIELDS = ("study", "driver", "sampler", "corners", "seed", "worker", "trials", "simulator_runs",
@@ -36,6 +38,7 @@ class Record:
     simulator_runs: int
     screened: bool
     worker: str
+    stretch_margin: float = math.inf
 
     @classmethod
     def of(cls, number, evaluation, worker):
@@ -43,7 +46,11 @@ class Record:
         area = next((figures["area"] for figures in evaluation.figures.values() if "area" in figures), float("nan"))
         return cls(number, dict(evaluation.parameters), score.feasible, score.margin, score.worst_row,
                    score.worst_corner, score.objective, score.objective_corner, area, evaluation.simulator_runs,
-                   evaluation.screened, worker)
+                   evaluation.screened, worker, score.stretch_margin)
+
+    @property
+    def key(self):
+        return ranking.order(self.feasible, self.screened, self.margin, self.objective, self.stretch_margin)
 
     def attributes(self):
         return {name: getattr(self, name) for name in self.__dataclass_fields__ if name not in ("number", "parameters")}
@@ -81,11 +88,15 @@ class Run:
 
 
 def commit():
+    """The commit that a run stands on, marked dirty when the tree holds changes."""
     try:
-        return subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
                               check=True).stdout.strip()
+        changes = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
+                                 text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
         return "none"
+    return f"{head}-dirty" if changes else head
 
 
 def append(path, run):
@@ -114,7 +125,11 @@ def append(path, run):
 # study storages
 
 def storage_kind(url):
+    """sqlite or postgresql; an SQLite URL must name a database file, or SQLAlchemy takes it for memory."""
     if url.startswith("sqlite:///"):
+        path = url[len("sqlite:///"):]
+        if not path or path.endswith("/") or Path(path).is_dir():
+            raise OptimiseError(f"storage {url!r} names no database file; give sqlite:///PATH")
         return "sqlite"
     if url.split("://", 1)[0] in ("postgresql", "postgresql+psycopg"):
         return "postgresql"
@@ -154,14 +169,15 @@ def _engine(url):
 
 
 def counted_trials(url, study):
-    """Trials of a study that hold a place in its budget: running, waiting or complete.
+    """Trials of a study that hold a place in its budget: running or complete.
 
-    Count them with one query on Optuna's tables, since loading every trial
-    through Optuna inside the budget lock makes the lock the bottleneck.
+    The one waiting trial, the committed sizing, takes its place when it is
+    asked. Count them with one query on Optuna's tables, since loading every
+    trial through Optuna inside the budget lock makes the lock the bottleneck.
     """
     query = sqlalchemy.text(
         "SELECT count(*) FROM trials JOIN studies ON trials.study_id = studies.study_id "
-        "WHERE studies.study_name = :study AND trials.state IN ('RUNNING', 'WAITING', 'COMPLETE')")
+        "WHERE studies.study_name = :study AND trials.state IN ('RUNNING', 'COMPLETE')")
     with _engine(url).connect() as connection:
         return connection.execute(query, {"study": study}).scalar_one()
 

@@ -104,3 +104,18 @@ def parameters_of(sizing):
     """The committed sizing as a point of the space."""
     bridges = {bridge.name: bridge.w_um for bridge in sizing.bridges}
     return {"unit_um": sizing.unit_w_um, "k": sizing.k, "cs_um": bridges["Cs"], "csr_um": bridges["Csr"]}
+
+
+def on_grid(space, parameters):
+    """The point of the space nearest to parameters, on the suggestion steps counted from each low bound."""
+    point = {}
+    for name, step in VARIABLES.items():
+        low, high = space.bounds[name]
+        value = low + round((float(parameters[name]) - low) / step) * step
+        point[name] = round(min(max(value, low), high), 6)
+    return point
+
+
+def start(space, sizing):
+    """Every search's first trial: the committed sizing, or the nearest point of the space."""
+    return on_grid(space, parameters_of(sizing))

@@ -1,10 +1,13 @@
-"""Side by side of worst-corner TPE, typical-only TPE and random search on the array problem."""
+"""Side by side of worst-corner TPE, typical-only TPE, random search and NSGA-II on the array problem."""
 
+import math
+import statistics
 from dataclasses import dataclass
 from pathlib import Path
 
 from . import driver, nsga2
 from .problem import Evaluator
+from .records import OptimiseError
 
 METHODS = (
     ("worst-corner TPE", "tpe", "all"),
@@ -45,6 +48,8 @@ def first_feasible_everywhere(problem, run, build, workers):
 
 def side_by_side(problem, trials, seeds, runs="runs", batch=4, population=20, workers=None, build="build/study"):
     """Every method with every seed on the same budget, each study started afresh."""
+    if workers is not None and workers < 1:
+        raise OptimiseError(f"workers is a count of at least 1, not {workers}")
     runs = Path(runs)
     runs.mkdir(parents=True, exist_ok=True)
     database = runs / "engine_study.sqlite3"
@@ -68,7 +73,7 @@ def side_by_side(problem, trials, seeds, runs="runs", batch=4, population=20, wo
 
 
 def rst_table(entries):
-    """The side by side as a reStructuredText list table."""
+    """The side by side as a reStructuredText list table, a line for every search and seed."""
     lines = [
         ".. list-table::",
         "   :header-rows: 1",
@@ -76,13 +81,13 @@ def rst_table(entries):
         "   * - Search",
         "     - Seed",
         "     - Simulator runs",
-        "     - First feasible at all corners (trial, runs)",
+        "     - First feasible at all corners (trials, runs)",
         "     - Best at the end, judged at all corners",
         "     - Its worst row",
     ]
     for entry in entries:
         score = entry.run.final.score
-        first = "none" if entry.first_trial is None else f"trial {entry.first_trial}, {entry.first_runs} runs"
+        first = "none" if entry.first_trial is None else f"{entry.first_trial + 1} trials, {entry.first_runs} runs"
         if entry.audit_runs:
             first += f" (audit {entry.audit_runs} runs)"
         best = (f"{score.objective:.2f} codes at {score.objective_corner}" if score.feasible
@@ -91,6 +96,64 @@ def rst_table(entries):
         lines += [f"   * - {entry.method}", f"     - {entry.run.seed}", f"     - {entry.run.simulator_runs[-1]}",
                   f"     - {first}", f"     - {best}", f"     - {worst}"]
     return "\n".join(lines)
+
+
+def censored_median(values):
+    """Median of counts where None is a search that found nothing, counted as beyond every count; inf if so."""
+    if not values:
+        raise ValueError("no value to take the median of")
+    return statistics.median(math.inf if v is None else v for v in values)
+
+
+def _median_text(value, budget):
+    return f"over {budget}" if math.isinf(value) else f"{value:g}"
+
+
+def _range_text(values):
+    found = [v for v in values if v is not None]
+    return f"{min(found):g} to {max(found):g}" if found else "none"
+
+
+def summary(entries, budget):
+    """A line a search over all its seeds: feasible seeds, trials and runs to the first, best codes."""
+    lines = [
+        ".. list-table::",
+        "   :header-rows: 1",
+        "",
+        "   * - Search",
+        "     - Seeds feasible at every corner",
+        "     - Trials to the first, median (range)",
+        "     - Simulator runs to the first, median (range)",
+        "     - Feasible bests",
+        "     - Codes of the feasible bests, median (range)",
+    ]
+    for method, _, _ in METHODS:
+        own = [e for e in entries if e.method == method]
+        if not own:
+            continue
+        trials = [None if e.first_trial is None else e.first_trial + 1 for e in own]
+        runs = [e.first_runs for e in own]
+        codes = [e.run.final.score.objective for e in own if e.run.final.score.feasible]
+        best = f"{statistics.median(codes):.2f} ({min(codes):.2f} to {max(codes):.2f})" if codes else "none"
+        lines += [f"   * - {method}",
+                  f"     - {sum(t is not None for t in trials)} of {len(own)}",
+                  f"     - {_median_text(censored_median(trials), budget)} ({_range_text(trials)})",
+                  f"     - {_median_text(censored_median(runs), budget)} ({_range_text(runs)})",
+                  f"     - {len(codes)} of {len(own)}",
+                  f"     - {best}"]
+    return "\n".join(lines)
+
+
+def trial_ratio(entries, method="random search", reference="worst-corner TPE"):
+    """Median trials to the first feasible candidate of one search over another's, inf or nan where undefined."""
+    def median(name):
+        own = [e for e in entries if e.method == name]
+        return censored_median([None if e.first_trial is None else e.first_trial + 1 for e in own])
+
+    top, bottom = median(method), median(reference)
+    if math.isinf(bottom):
+        return math.nan
+    return top / bottom
 
 
 def front_table(entries):
@@ -110,11 +173,12 @@ def front_table(entries):
         points = [("NSGA-II front", r.objective, r.area_um2, f"{r.worst_row} at {r.worst_corner}")
                   for r in entry.front]
         best = tpe.get(entry.run.seed)
-        if best is not None and best.run.final.score.feasible:
+        if best is not None:
             score = best.run.final.score
             area = next(iter(best.run.final.figures.values()))["area"]
+            verdict = "" if score.feasible else "infeasible, "
             points.append(("worst-corner TPE best", score.objective, area,
-                           f"{score.worst_row} at {score.worst_corner}"))
+                           f"{verdict}{score.worst_row} at {score.worst_corner}"))
         if not entry.front:
             points.insert(0, ("NSGA-II front", float("nan"), float("nan"), "no feasible candidate"))
         for search, codes, area, worst in points:
