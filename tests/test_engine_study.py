@@ -34,7 +34,7 @@ def test_summary_counts_feasible_seeds_and_keeps_every_search():
                entry("random search", 1, None, 190.0, feasible=False), entry("random search", 2, 39, 188.0)]
     table = study.summary(entries, 120)
     assert "   * - worst-corner TPE\n     - 2 of 2\n     - 7.5 (5 to 10)" in table
-    assert "   * - random search\n     - 1 of 2\n     - over 120 (40 to 40)" in table
+    assert "   * - random search\n     - 1 of 2\n     - over 120 (40 to 40)\n     - not reached (120 to 120)" in table
     assert "     - 207.50 (205.00 to 210.00)" in table
 
 
@@ -42,10 +42,14 @@ def test_trial_ratio_by_hand():
     entries = [entry("worst-corner TPE", seed, 4, 205.0) for seed in (1, 2, 3)]
     entries += [entry("random search", 1, 9, 190.0), entry("random search", 2, 19, 190.0),
                 entry("random search", 3, None, 190.0, feasible=False)]
-    assert study.trial_ratio(entries) == pytest.approx(20 / 5)
-    assert study.trial_ratio(entries, "worst-corner TPE", "random search") == pytest.approx(5 / 20)
-    none = [entry("worst-corner TPE", 1, None, 200.0, feasible=False), entry("random search", 1, 3, 190.0)]
-    assert math.isnan(study.trial_ratio(none))
+    assert study.trial_ratio(entries, 120).startswith("4.00 (random search 20 trials, worst-corner TPE 5)")
+    assert study.trial_ratio(entries, 120, "worst-corner TPE", "random search").startswith("0.25 ")
+
+
+def test_trial_ratio_beyond_the_budget_is_a_bound():
+    entries = [entry("worst-corner TPE", 1, 39, 205.0), entry("random search", 1, None, 190.0, feasible=False)]
+    assert study.trial_ratio(entries, 120).startswith("over 3.00 ")
+    assert study.trial_ratio(entries, 120, "worst-corner TPE", "random search").startswith("undefined")
 
 
 def test_infeasible_tpe_best_keeps_its_line_in_the_front_table():

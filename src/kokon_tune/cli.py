@@ -177,8 +177,8 @@ def _study(arguments):
                                  arguments.population, arguments.workers)
     print(study.summary(entries, arguments.trials))
     print()
-    ratio = study.trial_ratio(entries)
-    print(f"median trials to the first feasible candidate, random search over worst-corner TPE: {ratio:.2f}")
+    print("median trials to the first feasible candidate, random search over worst-corner TPE: "
+          f"{study.trial_ratio(entries, arguments.trials)}")
     print()
     print(study.rst_table(entries))
     print()

@@ -105,8 +105,8 @@ def censored_median(values):
     return statistics.median(math.inf if v is None else v for v in values)
 
 
-def _median_text(value, budget):
-    return f"over {budget}" if math.isinf(value) else f"{value:g}"
+def _median_text(value, beyond):
+    return beyond if math.isinf(value) else f"{value:g}"
 
 
 def _range_text(values):
@@ -137,23 +137,31 @@ def summary(entries, budget):
         best = f"{statistics.median(codes):.2f} ({min(codes):.2f} to {max(codes):.2f})" if codes else "none"
         lines += [f"   * - {method}",
                   f"     - {sum(t is not None for t in trials)} of {len(own)}",
-                  f"     - {_median_text(censored_median(trials), budget)} ({_range_text(trials)})",
-                  f"     - {_median_text(censored_median(runs), budget)} ({_range_text(runs)})",
+                  f"     - {_median_text(censored_median(trials), f'over {budget}')} ({_range_text(trials)})",
+                  f"     - {_median_text(censored_median(runs), 'not reached')} ({_range_text(runs)})",
                   f"     - {len(codes)} of {len(own)}",
                   f"     - {best}"]
     return "\n".join(lines)
 
 
-def trial_ratio(entries, method="random search", reference="worst-corner TPE"):
-    """Median trials to the first feasible candidate of one search over another's, inf or nan where undefined."""
-    def median(name):
-        own = [e for e in entries if e.method == name]
-        return censored_median([None if e.first_trial is None else e.first_trial + 1 for e in own])
+def median_trials(entries, method):
+    """Median trials to a search's first feasible candidate over its seeds, inf when most found none."""
+    return censored_median([None if e.first_trial is None else e.first_trial + 1
+                            for e in entries if e.method == method])
 
-    top, bottom = median(method), median(reference)
+
+def trial_ratio(entries, budget, method="random search", reference="worst-corner TPE"):
+    """The ratio of two searches' median trials to the first feasible candidate, as text.
+
+    A median beyond the budget gives a bound, since those seeds would need more
+    than the budget.
+    """
+    top, bottom = median_trials(entries, method), median_trials(entries, reference)
     if math.isinf(bottom):
-        return math.nan
-    return top / bottom
+        return f"undefined, {reference} found no feasible candidate in most seeds"
+    if math.isinf(top):
+        return f"over {budget / bottom:.2f} ({method} over {budget} trials, {reference} {bottom:g})"
+    return f"{top / bottom:.2f} ({method} {top:g} trials, {reference} {bottom:g})"
 
 
 def front_table(entries):
