@@ -1,6 +1,7 @@
 """The Optuna driver on the array problem, with small budgets."""
 
 import csv
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -8,7 +9,7 @@ import pytest
 from kokon_tune import limits as limits_file
 from kokon_tune import sizing as sizing_file
 from kokon_tune.cli import main
-from kokon_tune.optimise import driver, problem, space
+from kokon_tune.optimise import driver, problem, records, space
 
 REPO = Path(__file__).resolve().parents[1]
 SIZING = REPO / "design" / "cdc.toml"
@@ -128,3 +129,22 @@ def test_sqlite_url_without_a_path_is_one_clear_line(tmp_path, capsys, monkeypat
         assert code == 2
         assert error.count("\n") == 1 and "Traceback" not in error and "sqlite" in error
     assert not list(tmp_path.iterdir())
+
+
+def test_commit_is_dirty_for_changes_outside_the_ledgers(tmp_path):
+    def git(*arguments):
+        subprocess.run(["git", *arguments], cwd=tmp_path, check=True, capture_output=True)
+
+    git("init", "-q")
+    (tmp_path / "runs").mkdir()
+    (tmp_path / "runs" / "optimise.csv").write_text("study\n")
+    (tmp_path / "design.toml").write_text("k = 0.7\n")
+    git("add", ".")
+    git("-c", "user.name=ci", "-c", "user.email=ci@localhost", "commit", "-q", "-m", "first")
+    head = records.commit(tmp_path)
+    assert head != "none" and not head.endswith("-dirty")
+    (tmp_path / "runs" / "optimise.csv").write_text("study\nanother\n")
+    assert records.commit(tmp_path) == head
+    (tmp_path / "design.toml").write_text("k = 0.6\n")
+    assert records.commit(tmp_path) == f"{head}-dirty"
+    assert records.commit(tmp_path / "absent") == "none"

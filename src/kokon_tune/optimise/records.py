@@ -87,13 +87,16 @@ class Run:
         return None if index is None else self.simulator_runs[index]
 
 
-def commit():
-    """The commit that a run stands on, marked dirty when the tree holds changes."""
+def commit(folder="."):
+    """The commit that a run stands on, marked dirty when tracked files outside runs/ hold changes.
+
+    The ledgers in runs/ are left out, since a study writes them as it goes.
+    """
     try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
-                              check=True).stdout.strip()
-        changes = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
-                                 text=True, check=True).stdout.strip()
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=folder, capture_output=True,
+                              text=True, check=True).stdout.strip()
+        changes = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".", ":!runs"],
+                                 cwd=folder, capture_output=True, text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
         return "none"
     return f"{head}-dirty" if changes else head
