@@ -90,9 +90,10 @@ and it passes ``drc``, ``lvs`` and ``pex`` in ``signoff``.
        of headroom at bcs. The ranging range is stated at the worst corner with
        the pedestal and a ±10 mV offset included.
      - ``cdac`` is built from the 10.3 µm unit of the sizing file, 160.8 fF at
-       typical. The model's headroom screen finds the 3 pF code and the
-       ranging range at all three locked corners with the pedestal and ±10 mV,
-       and its tests cover a k that overflows at fast_cold. With unit bridges
+       typical. The model's headroom screen finds the highest and lowest
+       3 pF code and the ranging range at all three locked corners with the
+       pedestal and every offset within ±10 mV, and its tests cover a k that
+       overflows at fast_cold. With unit bridges
        the model reads 209, 232 and 191, since the ranging frame leaves almost
        one LSB of residue on top of 208.98, 231.93 and 190.16. The convert
        bench at fast_cold is held by ``kokon-tune:bench:convert``.
@@ -105,13 +106,15 @@ and it passes ``drc``, ``lvs`` and ``pex`` in ``signoff``.
      - Serious
      - Feasibility comes from the binding rows alone, and stretch rows order the
        feasible candidates or become separate NSGA-II objectives. Every figure
-       passes ``math.isfinite`` first, and a non-finite one makes the candidate
-       infeasible.
+       passes ``math.isfinite`` first. A non-finite binding figure makes the
+       candidate infeasible, and a non-finite stretch figure puts it after
+       every feasible candidate whose stretch figures are all known (case 2 of
+       the review of the engine).
      - Built. ``tests/test_ranking.py`` has the NaN first and last, a stretch
-       miss against a binding miss in both orders and corners with unequal
-       margins in both orders. The planted fault ``min_for_max`` makes the
-       corner aggregation take the greatest margin, and ``signoff`` finds the
-       ranking tests failing on it.
+       miss against a binding miss in both orders, corners with unequal
+       margins in both orders and a NaN or missing stretch figure. The planted
+       fault ``min_for_max`` makes the corner aggregation take the greatest
+       margin, and ``signoff`` finds the ranking tests failing on it.
    * - 6
      - CI time
      - The first per-bench caps already added up to 106 of the 120 CPU-minutes
@@ -265,3 +268,137 @@ below is the one the part will follow when it is built.
        calculated instead of simulated with four-times frames, and the time
        step is coarser while sampling, until the list fits the CI limit.
      - ``kokon-tune:bench:convert`` and ``kokon-tune:bench:fft``
+
+Review of the engine
+--------------------
+
+A later review held the engine, the equation model and the linearity bench
+against cases of its own. The model agreed with an independent
+charge-conservation calculation on every case but two exact ties, and the
+linearity bench agreed with a second simulation within 7e-5 LSB. The engine
+did not hold up as well. Each case below was written as a test before its fix,
+and we ran every one of those tests on the tree before the fix (cbca2de) and
+saw it fail there. All of them pass from 8083ceb on.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 30 30 22
+
+   * - No.
+     - Case
+     - What went wrong
+     - Fix
+     - Covered by
+   * - 1
+     - Overflow judged at two offsets only
+     - The overflow row and the headroom screen took the 3 pF code at -10 mV
+       and +10 mV. At 0 mV the R4 ranging trial is an exact tie, the ranging
+       code rests one count low and the main code reads one count high. The
+       best worst-corner TPE candidate of seed 41 (unit 9.57 µm, k 0.66,
+       Cs 9.54 µm, Csr 9.07 µm) reads 255.676 at fast_cold with 0 mV, yet the
+       engine scored it feasible with a margin of +0.0007 and the screen
+       passed it. The best of seed 3 in the old engine study reads 256.22.
+     - ``screens.offset_span`` finds every change of the ranging code over
+       the offset row, narrows each to well under a nanovolt and evaluates
+       both sides, so the ranging residue is taken at its worst. The overflow
+       row and the screen hold the highest code to the full scale, and the
+       objective is the lowest code. The ngspice deck converts the sensor at
+       the model's highest and lowest points with the offset code held at the
+       model's, since those points lie on a tie of the ranging trial.
+     - ``test_overflow_at_zero_offset_fails_the_screen`` and
+       ``test_offset_span_by_hand`` in ``tests/test_model_screens.py``,
+       ``test_overflow_at_zero_offset_makes_the_candidate_infeasible`` in
+       ``tests/test_engine_problem.py`` (255.676 in ngspice at fast_cold) and
+       ``test_model_fails_the_seed_41_candidate_on_its_zero_offset_overflow``
+       in ``tests/test_cli_model.py``.
+   * - 2
+     - Stretch figures decided feasibility
+     - ``optimise/ranking.py`` checked every figure for finiteness before it
+       set the stretch rows aside, so a NaN or missing stretch figure made a
+       candidate infeasible.
+     - Only binding figures are checked for feasibility. A candidate with a
+       stretch figure missing or non-finite stays feasible and is ordered
+       after every feasible candidate whose stretch figures are known.
+     - ``test_nan_or_missing_stretch_figure_keeps_the_candidate_feasible`` and
+       ``test_unknown_stretch_ranks_below_every_known_one_in_both_orders`` in
+       ``tests/test_ranking.py``.
+   * - 3
+     - Screens gave TPE nothing to climb
+     - A fresh worst-corner TPE study with seed 43 had all 120 trials rejected
+       by the screens and found nothing feasible, while random search with the
+       same seed found a feasible candidate at trial 35. A screened candidate
+       was already scored on the model's margin, but that score could lie
+       above a simulated infeasible candidate's.
+     - A screened candidate keeps the model's margin, normalised like a row's,
+       and lies below every simulated candidate for the samplers, for the
+       choice of the best and in NSGA-II's constraint. Every search, NSGA-II
+       included, starts from the committed sizing (or the nearest point of
+       the space). In a run on the tree that became 8083ceb the seed 43
+       search reached a feasible candidate at its 42nd trial. A second run on
+       that tree with the start alone, screened candidates scored as before,
+       reached one at the same trial, so the start is what made the
+       difference there.
+     - ``test_screened_candidate_lies_below_every_simulated_one`` in
+       ``tests/test_engine_problem.py``,
+       ``test_every_search_starts_from_the_committed_point`` and
+       ``test_worst_corner_tpe_with_seed_43_finds_a_feasible_candidate`` in
+       ``tests/test_engine_driver.py``, and the ranking tests of the value and
+       constraint in ``tests/test_ranking.py``.
+   * - 4
+     - The engine study rested on three seeds
+     - Seeds 41 to 43 contradicted two of its conclusions. Worst-corner TPE
+       found nothing in one seed, and random search found a feasible
+       candidate in two.
+     - ``doc/engine_study.rst`` is rewritten from one run of ten seeds for
+       every search, with counts over the seeds, and a search keeps its line
+       when its best is infeasible.
+     - ``tests/test_engine_study.py``, which holds the tables and the median
+       against made-up runs, and the run named in the study.
+   * - 5
+     - Zero workers accepted
+     - ``--workers 0`` ran on every core and appended a CSV line.
+     - The drivers, the study and the runner's pool refuse it like
+       ``--trials 0``, before anything runs.
+     - ``test_zero_workers_refused_before_anything_runs`` in
+       ``tests/test_engine_driver.py`` and ``test_pool_refuses_zero_workers``
+       in ``tests/test_engine_runner.py``.
+   * - 6
+     - SQLite URL without a path
+     - ``--storage sqlite:///`` gave a raw traceback and left a lock file
+       named ``..lock`` in the working folder. SQLAlchemy takes such a URL for
+       a database in memory.
+     - An SQLite URL must name a file. Anything else is one line and exit 2,
+       before any folder or lock file is made.
+     - ``test_sqlite_url_without_a_path_is_one_clear_line`` in
+       ``tests/test_engine_driver.py``.
+   * - 7
+     - ngspice left a broken line out and the run passed
+     - ngspice only warns on a broken element line (``... is not a valid
+       resistor instance line, ignored!``) and simulates without it.
+     - The runner fails a run on every warning that ngspice gives when it
+       leaves an instance or an instance parameter out, and on a second
+       ``.subckt`` of one name, which ngspice also ignores.
+     - The cases ``broken resistor``, ``broken capacitor`` and
+       ``redefined cell`` of ``test_failure`` in ``tests/test_spice.py``.
+   * - 8
+     - ``kokon-tune prove`` compared fractional codes only
+     - Two runs whose fractional codes agree could still give different codes.
+     - The proof compares the ranging code and the code as well. A case whose
+       codes differ only at a decision within 2 µV of zero is named a tie,
+       and at a ranging tie the model must give ngspice's code once the
+       offset code is held at ngspice's. Any other difference is a miss.
+     - ``test_a_code_that_differs_misses_even_when_the_fractions_agree``,
+       ``test_a_code_that_differs_at_an_exact_tie_is_named_a_tie`` and the
+       tie tests after them in ``tests/test_model_proof.py``.
+   * - 9
+     - Linearity under mismatch at typical only
+     - ``signoff`` draws its 40 mismatch samples at typical. A second
+       simulation with ``cap_bcs_mismatch`` at -40 °C and seeds 1 to 40 gave a
+       worst DNL of 0.351 LSB and INL of 0.193 LSB, above the 0.195 and 0.134
+       that signoff printed.
+     - ``make mc`` runs the linearity bench on the extracted array at both
+       capacitance extremes with 200 samples each, outside CI. Its figures are
+       in the README.
+     - ``tests/test_mc.py`` holds the mismatch sections, the reduction of the
+       samples and the spread of B7 against the cmim model, and the run named
+       in the README.

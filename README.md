@@ -61,7 +61,13 @@ release VX, VY and VYR, every bottom plate steps up to the supply and back down
 in a slot of its own. The post script `benches/linearity.py` takes the LSB as
 one 240th of the summed steps of B7 to B4, runs the SAR over the weights for
 every code and prints the figures below. `signoff` runs the bench on the
-extracted array at the three locked corners and for 40 mismatch samples.
+extracted array at the three locked corners and for 40 mismatch samples at
+typical. `make mc` runs it outside CI at the two capacitance extremes, slow_hot
+with cap wcs and fast_cold with cap bcs, with the kit's mismatch sections and
+200 samples each. Sample i takes seed 1001 + i at both corners, so the two
+corners see the same dies. The command prints the worst DNL and INL with the
+seed that gave each, their mean and spread, fails on a worst figure over the
+`dnl_mc` or `inl_mc` limit, and writes every sample to `runs/mc.csv`.
 
 | Figure | Meaning |
 |---|---|
@@ -104,11 +110,22 @@ temperature. The comparator keeps a bit when VX plus its offset lies more than
 initial capacitance would be an exact tie, because it restores the sampled
 charge.
 
+The code is not monotonic in the comparator offset. Between two changes of
+the ranging code it moves linearly with the offset, and where the ranging code
+drops by one the main code jumps up by the ranging residue, about one LSB. The
+headroom screen and the optimiser therefore take the highest and the lowest
+code over the whole offset row. `screens.offset_span` finds every change of the
+ranging code on a grid of 201 offsets and 0 mV, narrows each to under a
+picovolt and evaluates both sides of it, so that the ranging residue is taken
+at its worst. At 0 mV the R4 trial is the exact tie above, and the ranging
+code rests one count low with a full residue, which is often the highest code
+of all.
+
 Three screens reject a candidate before any simulation.
 
 | Screen | Passes when |
 |---|---|
-| Headroom | The 3 pF sensor's fractional code stays below 255, and the ranging frame with no initial capacitance keeps a positive code, at every locked corner with the comparator offset row's limit at either sign |
+| Headroom | At every locked corner and every comparator offset within the offset row's limit, 0 mV included, the 3 pF sensor's fractional code stays between 0 and 255, and the ranging frame with no initial capacitance keeps a positive code |
 | KREF settling | R_K (Cx,max + C_CXD) ≤ T_sample / 9 |
 | Offset | The code shift between 3.0 V and 3.6 V from the offset stays within the supply row's limit at every corner (the gain error Vos Cx_val / VDD is printed beside it) |
 
@@ -116,9 +133,13 @@ The proof renders an ngspice deck for each sensor case in `tests/cases/`. It
 holds the cdac netlist with the kit's cmim models, ideal switches, ideal
 sources and a comparator made of the control script's own comparison, which
 is allowed here because the deck is a bench. The script runs every trial of
-both frames as its own transient and prints the fractional codes, and the
-model must agree within 0.25 LSB. A case that misses is listed in
-`signoff/pending` as `kokon-tune:miss:proof_NAME`.
+both frames as its own transient and prints the codes and the fractional
+codes. The model must give the same ranging code and code, and a fractional
+code within 0.25 LSB. A case whose codes differ only at a decision that lies
+within 2 µV of zero is printed as a tie, since either side may take an exact
+tie. At a ranging tie the model must then give ngspice's code and fractional
+code once its offset code is held at ngspice's. Any other case that misses is
+listed in `signoff/pending` as `kokon-tune:miss:proof_NAME`.
 
     kokon-tune model     # code table, LSB at VX, DNL and INL, ranging range and screens
     kokon-tune prove     # the model against ngspice for every case in tests/cases
@@ -135,21 +156,34 @@ renders a bench template with the model sections, temperature, supply and
 seed of one corner of `signoff/cdc.limits.toml`, or without them for
 `signoff`, which supplies its own, and runs the decks on a pool of workers with
 one run folder each. A crash, an ngspice error, a missing, garbled or
-non-finite figure, or a time-out fails the run and keeps its deck and log.
+non-finite figure, or a time-out fails the run and keeps its deck and log. So
+does every warning with which ngspice leaves part of the deck out, such as
+`... is not a valid resistor instance line, ignored!` or a second `.subckt` of
+one name, since ngspice simulates on without it.
 
 `kokon_tune.optimise` scores a candidate on its binding rows alone. Each row's
 margin against its limit is normalised by the limit, and the candidate keeps
 the least over corners and then over rows, with its worst row and corner
-named. Stretch rows only order feasible candidates, and a missing or
-non-finite figure makes a candidate infeasible wherever it stands.
+named. A missing or non-finite figure of a binding row makes a candidate
+infeasible wherever it stands. Stretch rows never decide feasibility. They
+order the feasible candidates, and a candidate with a stretch figure missing or
+non-finite comes after every feasible candidate whose stretch figures are all
+known.
+
+A candidate that the equation model's screens reject is scored on the model's
+margin, normalised like a row's, and placed below every simulated candidate,
+a failed simulation included. This holds for the value that the samplers see,
+for the choice of a search's best and for NSGA-II's constraint.
 
 The first problem is the array's own. The `[space]` table of
 `design/cdc.toml` bounds the unit, k, Cs and Csr, and a candidate must give
-the 3 pF sensor the most codes at its worst corner.
+the 3 pF sensor the most codes at its worst corner. Its codes at a corner are
+its lowest fractional code over the offset row, the codes it keeps whatever
+the comparator's offset.
 
 | Row | Limit | Source |
 |---|---|---|
-| `overflow` | fractional code below 255 with the offset that raises it | the comparator offset row's 10 mV |
+| `overflow` | highest fractional code below 255 over every offset within ±10 mV | the comparator offset row's 10 mV |
 | `dnl`, `inl` | 0.75 and 1.0 LSB, from the simulated weights | the locked rows |
 | `area` | 15,500 µm², the array's share of the area budget | `[space]` |
 | `kref` | 9 time constants of KREF in the sampling phase | `[kref]` estimates |
@@ -157,17 +191,24 @@ the 3 pF sensor the most codes at its worst corner.
 Area and KREF settling cost nothing, and the equation model screens the rest,
 so a candidate reaches ngspice only when the model finds it feasible. A
 survivor runs one ideal-switch array deck at each judged corner, which
-converts the sensor at both offsets and steps every bottom plate for the
-weights.
+converts the sensor at the model's highest and lowest points and steps every
+bottom plate for the weights. Those points mostly lie on a change of the
+ranging code, where ngspice and the model could decide the ranging trial
+apart, so the deck holds the offset code that the model found there and reads
+the ranging residue it leaves.
 
     kokon-tune optimise --trials 60 --seed 1            # TPE on all three corners
     kokon-tune optimise --trials 60 --seed 1 --corners typical --sampler random
-    kokon-tune study --trials 120 --seeds 1 2 3         # the side by side of doc/engine_study.rst
+    kokon-tune study --trials 120 --seeds 1 2 3 4 5 6 7 8 9 10   # the side by side of doc/engine_study.rst
 
 A search asks its trials in batches of four, so a seed gives the same search on
 any number of cores. Its Optuna study lives in `runs/optuna.sqlite3`, which is
 not committed, and every run appends one line to `runs/optimise.csv`, which
-is. The best candidate is always simulated at all three corners at the end.
+is. Every search, NSGA-II's included, takes the committed sizing (or the
+nearest point of the space) as its first trial. The best candidate is always
+simulated at all three corners at the end. A count below 1 for the trials,
+the batch or the workers, or an SQLite URL that names no file, is refused with
+one line before anything runs.
 
 Several workers can share one study. Give each the same command with a
 PostgreSQL URL and a name of its own, on one machine or several. Each worker
@@ -202,6 +243,7 @@ These commands do everything on a fresh machine.
     make          # environment on first use, netlists, layouts, layout rule, then signoff
     make test     # the tests
     make model    # the equation model's table and screens, and its proof against ngspice
+    make mc       # the linearity bench under mismatch at both capacitance extremes, outside CI
 
 `make` creates `.venv` from `$PYTHON_EXE` (the kit's Python, which has the
 klayout module) on first use and installs numpy, Jinja2, sympy, Optuna, pymoo,
@@ -288,6 +330,22 @@ the same step, since the trim centres the sums and not the DNL. The figures
 before the trim are from `signoff sim signoff/cdc.toml linearity` on the tree
 that became a8a8fd7, with the old bridges.
 
+`make mc` at 94a6ac9 gave these figures for the extracted array, 200 samples
+at each capacitance extreme with seeds 1001 to 1200, in 9.3 s of wall time and
+36 s of ngspice CPU on 8 cores. Every sample is in `runs/mc.csv`.
+
+| Corner | Worst DNL (seed) | Mean DNL | Sigma | Worst INL (seed) | Mean INL | Sigma |
+|---|---|---|---|---|---|---|
+| slow_hot, cap wcs | 0.266 LSB (1013) | 0.174 | 0.028 | 0.179 LSB (1085) | 0.133 | 0.015 |
+| fast_cold, cap bcs | 0.376 LSB (1079) | 0.233 | 0.055 | 0.214 LSB (1170) | 0.149 | 0.022 |
+
+Both worst figures lie above signoff's 40 samples at typical (0.195 and
+0.134 LSB) and inside the limits of 0.75 and 1.0 LSB. At fast_cold the mean
+DNL is close to the 0.232 LSB that signoff reads there without mismatch, and
+the worst sample adds 0.144 LSB to it. `tests/test_mc.py` holds the spread of B7's weight over 30 samples
+on the schematic array against the kit's cmim mismatch, 1 % over the square
+root of the area in µm² per unit, within 35 %.
+
 A second calculation holds the bench: `tests/test_trim.py` solves every bit's
 weight by nodal charge from the capacitances of the extracted netlist at
 typical, and each agrees with the bench within 0.05 LSB. In one run of that
@@ -325,8 +383,11 @@ The same run gave these screen figures for the committed sizing file.
 | Supply shift | 0.466 LSB | fast_cold |
 
 `doc/engine_study.rst` compares worst-corner TPE, typical-only TPE, random
-search and NSGA-II on the array problem, from one run of `kokon-tune study` at
-88572dc, and gives the worker benchmark's ratios.
+search and NSGA-II on the array problem over ten seeds, from one run of
+`kokon-tune study` at 94a6ac9, and gives the worker benchmark's ratios.
+Worst-corner TPE reached a candidate feasible at every corner in 8 of 10
+seeds, after a median of 40 trials, typical-only TPE tried one in 8 seeds but
+ended on one in 1, random search reached one in 3 and NSGA-II in 4.
 
 No bench of the specification is built yet, so the verdict is `SIGNOFF OPEN`.
 `doc/design_review.rst` lists the findings of the design review and where
