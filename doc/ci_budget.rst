@@ -48,6 +48,12 @@ group, which holds only this bench so far.
 Whole run
 ---------
 
-That same run took 160 s of wall time on two cores, with the tests (82 s), the
-builds, the model's proof, the trim check and ``signoff run`` with its three
-faults.
+The clean-clone run of ``.ci/run`` on 574ab50, pinned to two cores with an
+empty HOME, took 296 s of wall time. Of that, the tests took 219 s, and
+signoff reported 16 s for the ``spec`` group and 15 s for its three faults.
+The builds, the model's proof and the trim check took the rest. The engine
+tests grew with the review of the engine, among them a 120-trial TPE search
+with seed 43. The same run on a8a8fd7 took 160 s, with 82 s of tests.
+
+``make mc`` is not part of CI. Its 400 runs of the linearity bench took 36 s
+of ngspice CPU at 94a6ac9, about 0.09 s a run.

@@ -353,32 +353,38 @@ comparison on the tree that became a8a8fd7, the largest difference was
 2e-5 LSB, on B7.
 
 The equation model's figures come from `make model` in the clean-clone run
-of `.ci/run` on 1dad199 (2 cores with taskset, empty HOME). The proof held the
-model against ngspice on all 12 cases of `tests/cases/`, and the largest
-difference was 0.00049 LSB, in `injection`.
+of `.ci/run` on 574ab50 (2 cores with taskset, empty HOME). The proof held the
+model against ngspice on all 12 cases of `tests/cases/`. Every case gave the
+same ranging code and code in both, none was a tie, and the largest
+difference of the fractional codes was 0.00049 LSB, in `injection`. The
+figures differ from those of the first proof at 1dad199 because the bridges
+have been trimmed since.
 
 | Case | Ranging code | Code | Model | ngspice |
 |---|---|---|---|---|
-| `sensor_0p5pf` | 15 | 36 | 36.8431 | 36.8431 |
-| `sensor_1p5pf` | 15 | 107 | 107.0781 | 107.0781 |
-| `sensor_3pf` | 15 | 210 | 210.8023 | 210.8023 |
-| `ranging_initial` | 190 | 106 | 106.0976 | 106.0976 |
-| `offset_plus_10mv` | 15 | 208 | 208.1093 | 208.1093 |
-| `offset_minus_10mv` | 17 | 210 | 210.7096 | 210.7096 |
-| `vx_parasitic_50pf` | 15 | 210 | 210.8023 | 210.8022 |
-| `injection` | 50 | 140 | 140.8062 | 140.8057 |
-| `cap_bcs_cold` | 15 | 234 | 234.5242 | 234.5242 |
-| `cap_wcs_hot` | 15 | 191 | 193.2788 | 193.2788 |
-| `supply_step` | 15 | 207 | 209.4685 | 209.4685 |
-| `array_parasitics` | 15 | 175 | 177.6374 | 177.6374 |
+| `sensor_0p5pf` | 15 | 36 | 36.7749 | 36.7749 |
+| `sensor_1p5pf` | 15 | 106 | 106.9980 | 106.9980 |
+| `sensor_3pf` | 15 | 210 | 210.7381 | 210.7381 |
+| `ranging_initial` | 190 | 106 | 106.0233 | 106.0233 |
+| `offset_plus_10mv` | 14 | 209 | 209.1121 | 209.1121 |
+| `offset_minus_10mv` | 17 | 210 | 210.7007 | 210.7007 |
+| `vx_parasitic_50pf` | 15 | 210 | 210.7381 | 210.7379 |
+| `injection` | 50 | 140 | 140.7738 | 140.7734 |
+| `cap_bcs_cold` | 15 | 234 | 234.4452 | 234.4452 |
+| `cap_wcs_hot` | 15 | 191 | 193.1868 | 193.1868 |
+| `supply_step` | 14 | 208 | 208.8433 | 208.8433 |
+| `array_parasitics` | 15 | 175 | 177.5447 | 177.5447 |
 
-The same run gave these screen figures for the committed sizing file.
+The same run gave these screen figures for the committed sizing file. The
+highest and lowest codes are over every offset within ±10 mV.
 
 | Screen figure | Value | Where |
 |---|---|---|
-| 3 pF headroom | 20.69 codes | fast_cold, -10 mV |
-| Ranging range | 3.053 pF of initial capacitance | fast_cold, -10 mV |
-| Ranging floor | 14.87 codes | slow_hot, +10 mV |
+| 3 pF highest code | 234.54, ranging code 16 | fast_cold, -6.8438 mV |
+| 3 pF headroom | 20.46 codes | fast_cold |
+| 3 pF lowest code | 190.63, ranging code 15 | slow_hot, +8.9307 mV |
+| Ranging range | 3.054 pF of initial capacitance | fast_cold, -10 mV |
+| Ranging floor | 14.81 codes | slow_hot, +10 mV |
 | Offset gain error | -0.921 LSB | fast_cold, +10 mV |
 | Supply shift | 0.466 LSB | fast_cold |
 
