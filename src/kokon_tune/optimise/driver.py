@@ -42,8 +42,7 @@ def suggest(trial, space):
 def check_settings(trials, batch, corners, sampler, workers=None):
     if trials < 1 or batch < 1:
         raise OptimiseError("trials and batch are counts of at least 1")
-    if workers is not None and workers < 1:
-        raise OptimiseError(f"workers is a count of at least 1, not {workers}")
+    records.check_workers(workers)
     if corners not in CORNERS:
         raise OptimiseError(f"corners must be one of {', '.join(CORNERS)}, not {corners!r}")
     if sampler not in SAMPLERS:

@@ -23,9 +23,9 @@ from pymoo.core.problem import Problem as PymooProblem
 from tqdm import tqdm
 
 from . import ranking, records
+from . import space as space_module
 from .problem import Evaluator
 from .records import OptimiseError, Record, Run
-from . import space as space_module
 from .space import VARIABLES
 
 FRONT_FIELDS = ("number", "codes_worst_corner", "codes_corner", "area_um2", "margin", "worst_row",
@@ -203,8 +203,7 @@ def optimise(problem, trials, seed, corners="all", population=20, study=None, wo
         raise OptimiseError(f"trials must be a whole number of generations of {population}, not {trials}")
     if corners not in ("all", "typical"):
         raise OptimiseError(f"corners must be all or typical, not {corners!r}")
-    if workers is not None and workers < 1:
-        raise OptimiseError(f"workers is a count of at least 1, not {workers}")
+    records.check_workers(workers)
     runs = Path(runs)
     runs.mkdir(parents=True, exist_ok=True)
     name = study or f"array-nsga2-{corners}-seed{seed}-trials{trials}"

@@ -23,6 +23,12 @@ class OptimiseError(ValueError):
     pass
 
 
+def check_workers(workers):
+    """None takes every core; any other count must be at least 1."""
+    if workers is not None and workers < 1:
+        raise OptimiseError(f"workers is a count of at least 1, not {workers}")
+
+
 @dataclass(frozen=True)
 class Record:
     """One completed trial as the ranking saw it."""

@@ -5,9 +5,8 @@ import statistics
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import driver, nsga2
+from . import driver, nsga2, records
 from .problem import Evaluator
-from .records import OptimiseError
 
 METHODS = (
     ("worst-corner TPE", "tpe", "all"),
@@ -48,8 +47,7 @@ def first_feasible_everywhere(problem, run, build, workers):
 
 def side_by_side(problem, trials, seeds, runs="runs", batch=4, population=20, workers=None, build="build/study"):
     """Every method with every seed on the same budget, each study started afresh."""
-    if workers is not None and workers < 1:
-        raise OptimiseError(f"workers is a count of at least 1, not {workers}")
+    records.check_workers(workers)
     runs = Path(runs)
     runs.mkdir(parents=True, exist_ok=True)
     database = runs / "engine_study.sqlite3"
