@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from kokon_tune import cli, mc, netlist, spice
+from kokon_tune import cli, linearity, mc, netlist, spice
 from kokon_tune import limits as limits_file
 from kokon_tune import sizing as sizing_file
 
@@ -136,7 +136,7 @@ def test_b7_spread_against_the_cmim_model(sizing, limits, tmp_path):
     corner = limits.corner("typical")
     schematic = netlist.render("cdac", sizing)
     jobs = [spice.Job(netlist.render_bench("linearity", sizing, corner, seed=seed, mismatch=True),
-                      tmp_path / str(seed), mc.WEIGHTS, {"cdac.spice": schematic}) for seed in range(1, 31)]
+                      tmp_path / str(seed), linearity.STEPS, {"cdac.spice": schematic}) for seed in range(1, 31)]
     weights = []
     for outcome in spice.run_jobs(jobs):
         if outcome.failed:

@@ -18,8 +18,17 @@ WEIGHT = re.compile(r"^\s*weight_(up|down)_([br][0-7])\s*=\s*(\S+)\s*$")
 VX_UNITS = 15
 
 
+# the deck's figures, each bit's step in both directions
+STEPS = tuple(f"weight_{direction}_{bit}" for bit in MAIN + RANGING for direction in DIRECTIONS)
+
+
 class WeightError(ValueError):
     pass
+
+
+def steps(figures):
+    """Weights by (direction, bit) from the runner's figures named in STEPS."""
+    return {(name.split("_")[1], name.split("_")[2]): value for name, value in figures.items()}
 
 
 def read_weights(text):

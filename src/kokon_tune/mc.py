@@ -15,8 +15,6 @@ from . import linearity, netlist, spice
 from .optimise.records import commit
 
 FOLDER = Path("build/mc")
-WEIGHTS = tuple(f"weight_{direction}_{bit}" for bit in linearity.MAIN + linearity.RANGING
-                for direction in linearity.DIRECTIONS)
 SPREAD = ("dnl_lsb", "inl_lsb")
 CSV_FIGURES = ("dnl_lsb", "inl_lsb", "vy_sum_lsb", "vyr_sum_lsb", "full_scale_lsb", "ranging_gap_lsb",
                "direction_error_lsb")
@@ -77,7 +75,7 @@ def simulate(sizing, corners, extracted_text, samples, seed, folder=FOLDER, work
     for corner in corners:
         for index in range(samples):
             deck = netlist.render_bench("linearity", sizing, corner, seed=seed + index, mismatch=True)
-            jobs.append(spice.Job(deck, Path(folder) / corner.name / f"sample_{index:03d}", WEIGHTS,
+            jobs.append(spice.Job(deck, Path(folder) / corner.name / f"sample_{index:03d}", linearity.STEPS,
                                   {"cdac.spice": extracted_text}))
             plan.append((corner.name, index, seed + index))
     outcomes = spice.run_jobs(jobs, workers, kit=sizing.kit)
@@ -92,9 +90,8 @@ def simulate(sizing, corners, extracted_text, samples, seed, folder=FOLDER, work
     # figures of every sample
     out = {corner.name: [] for corner in corners}
     for (name, index, sample_seed), outcome in zip(plan, outcomes):
-        weights = {(key.split("_")[1], key.split("_")[2]): value for key, value in outcome.figures.items()}
         try:
-            figures = linearity.figures(weights)
+            figures = linearity.figures(linearity.steps(outcome.figures))
         except linearity.WeightError as error:
             raise MonteCarloError(f"{name} with seed {sample_seed}: {error}") from None
         out[name].append(Sample(name, index, sample_seed, figures))

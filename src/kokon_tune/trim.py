@@ -31,16 +31,13 @@ class TrimError(RuntimeError):
 
 def measure(sizing, corners, extracted_text, folder, workers=None):
     """The linearity bench's figures at every corner, on the extracted netlist."""
-    bits = netlist.cdac_ports(sizing)[3:-1]
-    names = tuple(f"weight_{direction}_{bit.lower()}" for bit in bits for direction in ("up", "down"))
-    jobs = [spice.Job(netlist.render_bench("linearity", sizing, corner), Path(folder) / corner.name, names,
-                      {"cdac.spice": extracted_text}) for corner in corners]
+    jobs = [spice.Job(netlist.render_bench("linearity", sizing, corner), Path(folder) / corner.name,
+                      linearity.STEPS, {"cdac.spice": extracted_text}) for corner in corners]
     out = {}
     for corner, outcome in zip(corners, spice.run_jobs(jobs, workers, kit=sizing.kit)):
         if outcome.failed:
             raise outcome.error
-        weights = {(name.split("_")[1], name.split("_")[2]): value for name, value in outcome.figures.items()}
-        out[corner.name] = linearity.figures(weights)
+        out[corner.name] = linearity.figures(linearity.steps(outcome.figures))
     return out
 
 
