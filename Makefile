@@ -7,7 +7,7 @@ KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
 SIZING := design/cdc.toml
-CELLS := cdac
+CELLS := cdac switches drivers
 NETLISTS := $(CELLS:%=cells/%.spice)
 BENCHES := linearity
 BENCH_DECKS := $(BENCHES:%=benches/%.sp)
@@ -27,7 +27,7 @@ $(VENV)/installed: pyproject.toml
 
 netlists: $(NETLISTS) $(BENCH_DECKS)
 
-cells/%.spice: $(SIZING) src/kokon_tune/templates/%.spice.j2 src/kokon_tune/netlist.py src/kokon_tune/sizing.py | env
+cells/%.spice: $(SIZING) src/kokon_tune/templates/%.spice.j2 src/kokon_tune/netlist.py src/kokon_tune/sizing.py src/kokon_tune/blocks.py | env
 	$(PYTHON) -m kokon_tune.cli --sizing $(SIZING) build --cell $*
 
 benches/%.sp: $(SIZING) src/kokon_tune/templates/%.spice.j2 src/kokon_tune/netlist.py src/kokon_tune/spice.py src/kokon_tune/sizing.py | env
@@ -37,7 +37,7 @@ benches/%.sp: $(SIZING) src/kokon_tune/templates/%.spice.j2 src/kokon_tune/netli
 # its own TMPDIR because the kit's PCell library writes fixed file names there.
 gds: $(LAYOUTS)
 
-build/gds/%.gds: $(SIZING) src/kokon_tune/layout/%.py src/kokon_tune/layout/layers.py src/kokon_tune/placement.py src/kokon_tune/sizing.py
+build/gds/%.gds: $(SIZING) src/kokon_tune/layout/%.py src/kokon_tune/layout/layers.py src/kokon_tune/placement.py src/kokon_tune/sizing.py src/kokon_tune/blocks.py
 	mkdir -p build/tmp/$*
 	TMPDIR=$(CURDIR)/build/tmp/$* klayout -zz -r src/kokon_tune/layout/$*.py -rd sizing=$(SIZING) -rd output=$@
 

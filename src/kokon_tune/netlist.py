@@ -4,14 +4,20 @@ from pathlib import Path
 
 import jinja2
 
+from . import blocks
 from . import sizing as sizing_file
 
 TEMPLATES = Path(__file__).parent / "templates"
-CELLS = ("cdac",)
+CELLS = ("cdac", "switches", "drivers")
 BENCHES = ("linearity",)
+SWITCH_PORTS = ("VX", "VR", "VCM", "VY", "VYR", "CXD", "KREF", "SAMPLE", "CHARGE", "VDD", "VSS")
 
 # linearity bench timing, in seconds
 LINEARITY_TIMING = {"open": 100e-9, "edge": 1e-9, "first": 200e-9, "slot": 60e-9, "settle": 5e-9, "step": 5e-9}
+
+
+class _Attributes(dict):
+    __getattr__ = dict.__getitem__
 
 
 def _metres(um):
@@ -24,7 +30,46 @@ def cdac_ports(sizing):
     return ["VX", "VY", "VYR", *main, *ranging, "VSS"]
 
 
-def render(cell, sizing):
+def driver_ports(sizing):
+    bits = cdac_ports(sizing)[3:-1]
+    return [*[f"{bit}_N" for bit in bits], "SAMPLE", *bits, "VDD", "VSS"]
+
+
+def ports(cell, sizing):
+    if cell == "cdac":
+        return cdac_ports(sizing)
+    if cell == "switches":
+        return list(SWITCH_PORTS)
+    if cell == "drivers":
+        return driver_ports(sizing)
+    raise ValueError(f"no cell {cell!r}; cells are {', '.join(CELLS)}")
+
+
+def _mos(device):
+    return _Attributes(w=_metres(device.w_um), l=_metres(device.l_um), ng=device.fingers)
+
+
+def _switch_context(switches):
+    def device(name, drain, gate, source, bulk, instance=None):
+        model = "sg13_hv_nmos" if name.endswith("_n") else "sg13_hv_pmos"
+        size = _mos(switches[name])
+        return (f"XM{instance or name} {drain} {gate} {source} {bulk} {model} "
+                f"w={size.w} l={size.l} ng={size.ng}")
+
+    hold = switches.hold
+    return {"device": device, "hold": _Attributes(count=hold.count, w=_metres(hold.w_um), l=_metres(hold.l_um))}
+
+
+def _driver_context(drivers):
+    return {
+        "inverter": _Attributes(n=_mos(drivers["inverter_n"]), p=_mos(drivers["inverter_p"])),
+        "drivers": [_Attributes(bit=d.bit, units=d.units, pedestal=d.pedestal, n=_mos(d.n), p=_mos(d.p))
+                    for d in drivers.drivers()],
+    }
+
+
+def render(cell, sizing, switches=None, drivers=None):
+    """A cell's netlist; a block's sizes come from the sizing file unless a candidate's are given."""
     if cell not in CELLS:
         raise ValueError(f"no template for cell {cell!r}; cells are {', '.join(CELLS)}")
     environment = jinja2.Environment(
@@ -33,6 +78,12 @@ def render(cell, sizing):
         keep_trailing_newline=True,
     )
     template = environment.get_template(f"{cell}.spice.j2")
+    if cell == "switches":
+        return template.render(source=sizing.path, ports=ports(cell, sizing),
+                               **_switch_context(switches or blocks.load_switches(sizing.path)))
+    if cell == "drivers":
+        return template.render(source=sizing.path, ports=ports(cell, sizing),
+                               **_driver_context(drivers or blocks.load_drivers(sizing.path, sizing)))
     return template.render(
         source=sizing.path,
         ports=cdac_ports(sizing),
@@ -43,10 +94,6 @@ def render(cell, sizing):
                   "w": _metres(b.w_um), "l": _metres(b.l_um)} for b in sizing.bridges],
         dummies=sizing.dummy_units,
     )
-
-
-class _Attributes(dict):
-    __getattr__ = dict.__getitem__
 
 
 def linearity_context(sizing):
