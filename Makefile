@@ -9,7 +9,7 @@ export KLAYOUT_PATH
 SIZING := design/cdc.toml
 CELLS := cdac switches drivers
 NETLISTS := $(CELLS:%=cells/%.spice)
-BENCHES := linearity
+BENCHES := linearity switches drivers
 BENCH_DECKS := $(BENCHES:%=benches/%.sp)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
@@ -30,8 +30,8 @@ netlists: $(NETLISTS) $(BENCH_DECKS)
 cells/%.spice: $(SIZING) src/kokon_tune/templates/%.spice.j2 src/kokon_tune/netlist.py src/kokon_tune/sizing.py src/kokon_tune/blocks.py | env
 	$(PYTHON) -m kokon_tune.cli --sizing $(SIZING) build --cell $*
 
-benches/%.sp: $(SIZING) src/kokon_tune/templates/%.spice.j2 src/kokon_tune/netlist.py src/kokon_tune/spice.py src/kokon_tune/sizing.py | env
-	$(PYTHON) -m kokon_tune.cli --sizing $(SIZING) build --cell $*
+benches/%.sp: $(SIZING) src/kokon_tune/templates/benches/%.spice.j2 src/kokon_tune/netlist.py src/kokon_tune/spice.py src/kokon_tune/sizing.py src/kokon_tune/switch_bench.py src/kokon_tune/driver_bench.py | env
+	$(PYTHON) -m kokon_tune.cli --sizing $(SIZING) build --bench $*
 
 # klayout runs its own Python, so the layout needs no environment. Each run gets
 # its own TMPDIR because the kit's PCell library writes fixed file names there.

@@ -78,6 +78,9 @@ def test_mismatch_deck_without_a_corner_refused(sizing):
         netlist.render_bench("linearity", sizing, mismatch=True)
 
 
+CELLS = {"cdac": "* cdac\n", "switches": "* switches\n"}
+
+
 def test_extremes_are_the_corners_off_typical_capacitance(limits):
     assert [corner.name for corner in mc.extremes(limits)] == ["slow_hot", "fast_cold"]
 
@@ -86,7 +89,7 @@ def test_extremes_are_the_corners_off_typical_capacitance(limits):
 
 def test_one_folder_and_seed_a_sample(fake_ngspice, sizing, limits, tmp_path):
     corners = mc.extremes(limits)
-    samples = mc.simulate(sizing, corners, "* cdac\n", 3, 1001, tmp_path / "mc", workers=2)
+    samples = mc.simulate(sizing, corners, CELLS, 3, 1001, tmp_path / "mc", workers=2)
     assert [s.seed for s in samples["fast_cold"]] == [1001, 1002, 1003]
     deck = (tmp_path / "mc" / "fast_cold" / "sample_002" / "deck.sp").read_text()
     assert ".options seed=1003" in deck and ".lib cornerCAP.lib cap_bcs_mismatch" in deck
@@ -101,13 +104,13 @@ def test_one_folder_and_seed_a_sample(fake_ngspice, sizing, limits, tmp_path):
 def test_spoiled_figure_in_one_sample_fails_the_set(fake_ngspice, sizing, limits, tmp_path, monkeypatch, fault):
     monkeypatch.setenv("FAULT", f"{fault}:1002")
     with pytest.raises(mc.MonteCarloError, match=rf"1 of 3 .* seed 1002: .*weight_down_r0 is {fault}"):
-        mc.simulate(sizing, [limits.corner("fast_cold")], "* cdac\n", 3, 1001, tmp_path, workers=2)
+        mc.simulate(sizing, [limits.corner("fast_cold")], CELLS, 3, 1001, tmp_path, workers=2)
 
 
 def test_samples_that_all_agree_fail_the_set(fake_ngspice, sizing, limits, tmp_path, monkeypatch):
     monkeypatch.setenv("FAULT", "same:0")
     with pytest.raises(mc.MonteCarloError, match="did not act"):
-        mc.simulate(sizing, [limits.corner("slow_hot")], "* cdac\n", 2, 1001, tmp_path)
+        mc.simulate(sizing, [limits.corner("slow_hot")], CELLS, 2, 1001, tmp_path)
 
 
 def test_worst_of_samples_in_both_orders():
@@ -134,9 +137,9 @@ def test_zero_samples_or_workers_refused(option, capsys):
 
 def test_b7_spread_against_the_cmim_model(sizing, limits, tmp_path):
     corner = limits.corner("typical")
-    schematic = netlist.render("cdac", sizing)
+    schematic = {f"{cell}.spice": netlist.render(cell, sizing) for cell in netlist.BENCH_CELLS["linearity"]}
     jobs = [spice.Job(netlist.render_bench("linearity", sizing, corner, seed=seed, mismatch=True),
-                      tmp_path / str(seed), linearity.STEPS, {"cdac.spice": schematic}) for seed in range(1, 31)]
+                      tmp_path / str(seed), linearity.STEPS, schematic) for seed in range(1, 31)]
     weights = []
     for outcome in spice.run_jobs(jobs):
         if outcome.failed:

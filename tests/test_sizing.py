@@ -141,9 +141,9 @@ def test_pedestal_must_be_a_ranging_bit_on_vx(tmp_path):
 # bench loads
 
 def test_loads_of_the_benches(tmp_path):
-    assert load(SIZING).load["vy_switch_ff"] == 10
-    fails(variant(tmp_path, ("vy_switch_ff = 10\n", "")), "load.vy_switch_ff")
-    fails(variant(tmp_path, ("vy_switch_ff = 10", "vy_switch_ff = 0")), "load.vy_switch_ff")
+    assert load(SIZING).load["vx_comparator_ff"] == 20
+    fails(variant(tmp_path, ("vx_comparator_ff = 20\n", "")), "load.vx_comparator_ff")
+    fails(variant(tmp_path, ("vx_comparator_ff = 20", "vx_comparator_ff = 0")), "load.vx_comparator_ff")
 
 
 def test_sides_keep_to_the_ten_nanometre_grid(tmp_path):

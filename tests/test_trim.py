@@ -103,19 +103,33 @@ def test_nodal_weights_of_a_hand_ladder():
     assert weights["B0"] == pytest.approx(vy * 1.0 / (1.0 + vx_load), rel=1e-12)
 
 
+def switch_wiring(text):
+    """The extracted switches' wiring capacitors from VX, VY or VYR to held nets, as loads to ground."""
+    loads = []
+    for line in text.splitlines():
+        match = extracted.CAPACITOR.match(line.strip())
+        if match is None:
+            continue
+        ends = [net for net in match.group(1, 2) if net in extracted.FLOATING]
+        if len(ends) == 1:
+            loads.append((ends[0], float(match.group(3))))
+    return loads
+
+
 def test_bench_weights_against_nodal_charge(tmp_path, monkeypatch):
     monkeypatch.chdir(REPO)
     sizing = sizing_file.load(SIZING)
-    text = trim.extract("signoff/cdc.toml", "design/cdc.toml")
+    cells = trim.extract("signoff/cdc.toml", "design/cdc.toml")
     typical = limits_file.load("signoff/cdc.limits.toml").corner("typical")
-    bench = trim.measure(sizing, [typical], text, tmp_path)["typical"]
+    bench = trim.measure(sizing, [typical], cells, tmp_path)["typical"]
 
+    # The switches' wiring counts, their devices' junctions do not: a few femtofarads
+    # on VY and VYR, which move B3, the largest bit there, by under 0.01 LSB.
     load = sizing.load
-    loads = [("VX", load["sensor_pf"] * 1e-12), ("VX", load["vx_switch_ff"] * 1e-15),
-             ("VX", load["vx_comparator_ff"] * 1e-15), ("VY", load["vy_switch_ff"] * 1e-15),
-             ("VYR", load["vyr_switch_ff"] * 1e-15)]
+    loads = [("VX", load["sensor_pf"] * 1e-12), ("VX", load["vx_comparator_ff"] * 1e-15),
+             *switch_wiring(cells["switches"])]
     bits = netlist.cdac_ports(sizing)[3:-1]
-    weights = extracted.weights(extracted.capacitors(text, capacitors.cmim("typ")), bits, loads)
+    weights = extracted.weights(extracted.capacitors(cells["cdac"], capacitors.cmim("typ")), bits, loads)
     lsb = sum(weights[bit] for bit in bits[:4]) / 240
     for bit in bits:
         assert weights[bit] / lsb == pytest.approx(bench[f"weight_{bit.lower()}_lsb"], abs=0.05), bit

@@ -12,16 +12,20 @@ from .sizing import SizingError
 from .spice import SimulationError
 from .trim import TrimError
 
+# kept here so that the parser needs no import of the netlist renderer
+CELL_NAMES = ("cdac", "switches", "drivers")
+BENCH_NAMES = ("linearity", "switches", "drivers")
+PROBLEM_NAMES = ("array", "switches", "drivers")
+
 
 def _build(arguments):
     from . import netlist
 
-    for cell in arguments.cell or netlist.CELLS + netlist.BENCHES:
-        if cell in netlist.BENCHES:
-            path = netlist.write(cell, arguments.sizing, f"{arguments.benches}/{cell}.sp")
-        else:
-            path = netlist.write(cell, arguments.sizing, f"{arguments.cells}/{cell}.spice")
-        print(f"wrote {path}")
+    everything = not arguments.cell and not arguments.bench
+    for cell in netlist.CELLS if everything else arguments.cell or ():
+        print(f"wrote {netlist.write(cell, arguments.sizing, f'{arguments.cells}/{cell}.spice')}")
+    for bench in netlist.BENCHES if everything else arguments.bench or ():
+        print(f"wrote {netlist.write_bench(bench, arguments.sizing, f'{arguments.benches}/{bench}.sp')}")
     return 0
 
 
@@ -127,29 +131,40 @@ def _prove(arguments):
     return 1 if unlisted or stale else 0
 
 
-def _optimise(arguments):
+def _problem(arguments):
     from . import limits as limits_file
     from . import sizing as sizing_file
-    from .optimise import driver, nsga2, problem, space
+    from .optimise import block, problem, space
 
     sizing = sizing_file.load(arguments.sizing)
-    design_space, kref = space.load(arguments.sizing)
-    array = problem.Problem(sizing, design_space, kref, limits_file.load(arguments.limits))
+    limits = limits_file.load(arguments.limits)
+    if arguments.problem == "array":
+        design_space, kref = space.load(arguments.sizing)
+        return problem.Problem(sizing, design_space, kref, limits)
+    return block.BlockProblem(arguments.problem, sizing, limits, arguments.config)
+
+
+def _optimise(arguments):
+    from pathlib import Path
+
+    from .optimise import driver, nsga2, records
+
+    chosen = _problem(arguments)
     if arguments.driver == "nsga2":
         if arguments.storage or arguments.worker != "main":
             raise OptimiseError("the nsga2 driver keeps its study in runs/ and runs as one worker, "
                                 "so it takes no --storage or --worker")
-        run, front = nsga2.optimise(array, arguments.trials, arguments.seed, arguments.corners,
+        run, front = nsga2.optimise(chosen, arguments.trials, arguments.seed, arguments.corners,
                                     arguments.population, arguments.study, arguments.workers, arguments.runs,
                                     progress=not arguments.quiet)
     else:
-        run = driver.optimise(array, arguments.trials, arguments.seed, arguments.corners, arguments.sampler,
+        run = driver.optimise(chosen, arguments.trials, arguments.seed, arguments.corners, arguments.sampler,
                               arguments.storage, arguments.study, arguments.batch, arguments.workers,
                               arguments.runs, progress=not arguments.quiet, worker=arguments.worker)
     feasible = sum(r.feasible for r in run.records)
     screened = sum(r.screened for r in run.records)
-    print(f"study {run.study}: {len(run.records)} trials, {screened} rejected by the model's screens, "
-          f"{feasible} feasible on {run.corners} corners, {run.simulator_runs[-1]} simulator runs")
+    print(f"study {run.study} of the {chosen.name} problem: {len(run.records)} trials, {screened} rejected by the "
+          f"model's screens, {feasible} feasible on {run.corners} corners, {run.simulator_runs[-1]} simulator runs")
     first = run.first_feasible_runs
     print(f"first feasible candidate after {first} simulator runs" if first is not None
           else "no feasible candidate")
@@ -161,7 +176,17 @@ def _optimise(arguments):
                   f"worst row {r.worst_row} at {r.worst_corner}")
     print()
     print("best candidate at every corner")
-    print(driver.table(run.final, array.rows()))
+    print(driver.table(run.final, chosen.rows(), chosen.objective_label))
+
+    # the best, into the sizing file
+    if arguments.write:
+        if not run.final.score.feasible:
+            print(f"not written: the best candidate of {run.study} is not feasible at every corner")
+            return 1
+        path = Path(arguments.sizing)
+        note = f"study {run.study}, {len(run.records)} trials, at commit {records.commit()}"
+        path.write_text(chosen.write(path.read_text(), run.final.parameters, note))
+        print(f"wrote the best candidate into {path}")
     return 0
 
 
@@ -197,8 +222,9 @@ def _trim(arguments):
     path = Path(arguments.sizing)
     for number in range(trim.MAX_ITERATIONS):
         sizing = sizing_file.load(path)
-        text = trim.extract(arguments.config, path)
-        iteration = trim.iterate(number, sizing, corners, text, Path("build/trim") / str(number), arguments.workers)
+        extracted = trim.extract(arguments.config, path)
+        iteration = trim.iterate(number, sizing, corners, extracted, Path("build/trim") / str(number),
+                                 arguments.workers)
         sums = ", ".join(f"{bridge} {corner} {value:.3f}" for (bridge, corner), value in iteration.sums.items())
         print(f"iteration {number}: Cs {iteration.sides['Cs']:g} um, Csr {iteration.sides['Csr']:g} um; "
               f"worst {iteration.worst_error_lsb:+.3f} LSB at {iteration.worst_corner}")
@@ -235,12 +261,12 @@ def _mc(arguments):
     corners = mc.extremes(limits)
     rows = [limits.row("dnl_mc"), limits.row("inl_mc")]
     sizing = sizing_file.load(arguments.sizing)
-    text = trim.extract(arguments.config, arguments.sizing)
+    extracted = trim.extract(arguments.config, arguments.sizing)
 
     # samples, timed on the pool alone
     started = time.perf_counter()
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    samples = mc.simulate(sizing, corners, text, arguments.samples, arguments.seed, workers=arguments.workers)
+    samples = mc.simulate(sizing, corners, extracted, arguments.samples, arguments.seed, workers=arguments.workers)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     wall = time.perf_counter() - started
     cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
@@ -273,7 +299,8 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
 
     build = commands.add_parser("build", help="render cell netlists and bench decks from the sizing file")
-    build.add_argument("--cell", action="append")
+    build.add_argument("--cell", action="append", choices=CELL_NAMES)
+    build.add_argument("--bench", action="append", choices=BENCH_NAMES)
     build.add_argument("--cells", default="cells")
     build.add_argument("--benches", default="benches")
     build.set_defaults(run=_build)
@@ -294,7 +321,10 @@ def main(argv=None):
     prove.add_argument("--pending", default="signoff/pending")
     prove.set_defaults(run=_prove)
 
-    optimise = commands.add_parser("optimise", help="search the array's design space on its worst corner")
+    optimise = commands.add_parser("optimise", help="search a problem's design space on its worst corner")
+    optimise.add_argument("--problem", choices=PROBLEM_NAMES, default="array")
+    optimise.add_argument("--write", action="store_true", help="put the best feasible candidate into the sizing file")
+    optimise.add_argument("--config", default="signoff/cdc.toml")
     optimise.add_argument("--driver", choices=("optuna", "nsga2"), default="optuna")
     optimise.add_argument("--trials", type=int, required=True)
     optimise.add_argument("--seed", type=int, required=True)

@@ -90,7 +90,19 @@ def load(path=DEFAULT):
     if not corners:
         _fail(path, "corner", "holds no corner")
 
-    # rows
+    return Limits(str(path), tuple(corners), _rows(path, data))
+
+
+def own_rows(path, bench):
+    """The project's own rows on a bench's figures, from a sign-off configuration that adds them."""
+    path = Path(path)
+    rows = [row for row in _rows(path, read_toml(path, LimitsError)) if row.figure.startswith(f"{bench}.")]
+    if not rows:
+        _fail(path, "spec", f"holds no row on a figure of the {bench} bench")
+    return tuple(rows)
+
+
+def _rows(path, data):
     rows = []
     for index, entry in enumerate(data.get("spec", [])):
         key = f"spec[{index}]"
@@ -103,4 +115,4 @@ def load(path=DEFAULT):
         rows.append(Row(entry["name"], entry["figure"], _finite(path, f"{key}.{senses[0]}", entry[senses[0]]),
                         senses[0], entry.get("unit", ""), bool(entry.get("stretch", False)),
                         int(entry.get("samples", 0))))
-    return Limits(str(path), tuple(corners), tuple(rows))
+    return tuple(rows)

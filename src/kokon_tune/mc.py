@@ -63,9 +63,10 @@ def extremes(limits):
     return corners
 
 
-def simulate(sizing, corners, extracted_text, samples, seed, folder=FOLDER, workers=None):
+def simulate(sizing, corners, extracted, samples, seed, folder=FOLDER, workers=None):
     """Every sample at every corner on one pool, as lists of samples by corner name.
 
+    `extracted` holds the extracted netlist of each cell that the bench holds.
     Sample i runs with seed + i, so both corners draw the same mismatch.
     """
     check_counts(samples, workers)
@@ -76,7 +77,7 @@ def simulate(sizing, corners, extracted_text, samples, seed, folder=FOLDER, work
         for index in range(samples):
             deck = netlist.render_bench("linearity", sizing, corner, seed=seed + index, mismatch=True)
             jobs.append(spice.Job(deck, Path(folder) / corner.name / f"sample_{index:03d}", linearity.STEPS,
-                                  {"cdac.spice": extracted_text}))
+                                  {f"{cell}.spice": text for cell, text in extracted.items()}))
             plan.append((corner.name, index, seed + index))
     outcomes = spice.run_jobs(jobs, workers, kit=sizing.kit)
 

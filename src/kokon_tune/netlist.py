@@ -9,7 +9,7 @@ from . import sizing as sizing_file
 
 TEMPLATES = Path(__file__).parent / "templates"
 CELLS = ("cdac", "switches", "drivers")
-BENCHES = ("linearity",)
+BENCHES = ("linearity", "switches", "drivers")
 SWITCH_PORTS = ("VX", "VR", "VCM", "VY", "VYR", "CXD", "KREF", "SAMPLE", "CHARGE", "VDD", "VSS")
 
 # linearity bench timing, in seconds
@@ -111,32 +111,46 @@ def linearity_context(sizing):
         "bits": bits,
         "slots": slots,
         "t": timing,
-        "load": _Attributes(sensor=load["sensor_pf"] * 1e-12, vx_switch=load["vx_switch_ff"] * 1e-15,
-                            vx_comparator=load["vx_comparator_ff"] * 1e-15, vy_switch=load["vy_switch_ff"] * 1e-15,
-                            vyr_switch=load["vyr_switch_ff"] * 1e-15),
+        "k": sizing.k,
+        "load": _Attributes(sensor=load["sensor_pf"] * 1e-12, vx_comparator=load["vx_comparator_ff"] * 1e-15),
     }
 
 
+def _bench_context(bench, sizing):
+    from . import driver_bench, switch_bench
+
+    if bench == "linearity":
+        return linearity_context(sizing)
+    if bench == "switches":
+        return switch_bench.context(sizing)
+    return driver_bench.context(sizing)
+
+
+# the cells that each bench holds
+BENCH_CELLS = {"linearity": ("cdac", "switches"), "switches": ("switches", "cdac"), "drivers": ("drivers", "cdac")}
+
+
 def render_bench(bench, sizing, corner=None, seed=1, mismatch=False):
-    """A bench deck, for signoff without a corner, or for the runner with one and the cdac netlist included."""
+    """A bench deck, for signoff without a corner, or for the runner with one and its cells included."""
     from . import spice
 
     if bench not in BENCHES:
         raise ValueError(f"no template for bench {bench!r}; benches are {', '.join(BENCHES)}")
-    cells = ("cdac",) if corner is not None else ()
-    return spice.render(f"{bench}.spice.j2", linearity_context(sizing), corner, seed=seed, cells=cells,
+    cells = BENCH_CELLS[bench] if corner is not None else ()
+    return spice.render(f"benches/{bench}.spice.j2", _bench_context(bench, sizing), corner, seed=seed, cells=cells,
                         mismatch=mismatch)
 
 
-def write(cell, sizing_path, output):
-    if cell in BENCHES:
-        text = render_bench(cell, sizing_file.load(sizing_path))
-        output = Path(output)
-        output.parent.mkdir(parents=True, exist_ok=True)
-        output.write_text(text)
-        return output
-    text = render(cell, sizing_file.load(sizing_path))
+def _write(text, output):
     output = Path(output)
     output.parent.mkdir(parents=True, exist_ok=True)
     output.write_text(text)
     return output
+
+
+def write(cell, sizing_path, output):
+    return _write(render(cell, sizing_file.load(sizing_path)), output)
+
+
+def write_bench(bench, sizing_path, output):
+    return _write(render_bench(bench, sizing_file.load(sizing_path)), output)

@@ -246,7 +246,7 @@ def load(path):
     # loads that the benches put on the array
     load_table = _table(path, data, "load")
     load = {name: _number(path, load_table, "load", name)
-            for name in ("sensor_pf", "vx_switch_ff", "vx_comparator_ff", "vy_switch_ff", "vyr_switch_ff")}
+            for name in ("sensor_pf", "vx_comparator_ff")}
     return Sizing(
         path=str(path),
         kit=kit,

@@ -22,17 +22,20 @@ TARGET_SUM_LSB = 15.0
 GRID_UM = 0.01
 MAX_ITERATIONS = 6
 SUMS = {"Cs": "vy_sum_lsb", "Csr": "vyr_sum_lsb"}
-EXTRACTED = Path("build/extracted/cdac.spice")
+EXTRACTED = Path("build/extracted")
+# the cells that the linearity bench holds, each extracted
+CELLS = ("cdac", "switches")
 
 
 class TrimError(RuntimeError):
     pass
 
 
-def measure(sizing, corners, extracted_text, folder, workers=None):
-    """The linearity bench's figures at every corner, on the extracted netlist."""
+def measure(sizing, corners, extracted, folder, workers=None):
+    """The linearity bench's figures at every corner, on the extracted netlists of its cells."""
+    files = {f"{cell}.spice": extracted[cell] for cell in CELLS}
     jobs = [spice.Job(netlist.render_bench("linearity", sizing, corner), Path(folder) / corner.name,
-                      linearity.STEPS, {"cdac.spice": extracted_text}) for corner in corners]
+                      linearity.STEPS, files) for corner in corners]
     out = {}
     for corner, outcome in zip(corners, spice.run_jobs(jobs, workers, kit=sizing.kit)):
         if outcome.failed:
@@ -79,14 +82,21 @@ def set_bridge(text, name, side):
 
 
 def extract(config, sizing_path):
-    """Build the netlists and the layout from the sizing file, and extract the array with signoff."""
-    for command in (["make", "netlists", "gds", f"SIZING={sizing_path}"], ["signoff", "extract", config, "cdac"]):
+    """Build the netlists and layouts from the sizing file, and extract the bench's cells with signoff.
+
+    Returns each cell's extracted netlist by name.
+    """
+    for command in (["make", "netlists", "gds", f"SIZING={sizing_path}"], ["signoff", "extract", config, *CELLS]):
         run = subprocess.run(command, capture_output=True, text=True)
         if run.returncode != 0:
             raise TrimError(f"{' '.join(command)} failed: {(run.stdout + run.stderr).strip()[-400:]}")
-    if not EXTRACTED.is_file():
-        raise TrimError(f"signoff extract left no {EXTRACTED}")
-    return EXTRACTED.read_text()
+    out = {}
+    for cell in CELLS:
+        path = EXTRACTED / f"{cell}.spice"
+        if not path.is_file():
+            raise TrimError(f"signoff extract left no {path}")
+        out[cell] = path.read_text()
+    return out
 
 
 @dataclasses.dataclass(frozen=True)
@@ -103,8 +113,8 @@ class Iteration:
         return self.next_sides == self.sides
 
 
-def iterate(number, sizing, corners, extracted_text, folder, workers=None):
-    figures = measure(sizing, corners, extracted_text, folder, workers)
+def iterate(number, sizing, corners, extracted, folder, workers=None):
+    figures = measure(sizing, corners, extracted, folder, workers)
     sides = {b.name: b.w_um for b in sizing.bridges}
     sums = {(bridge, corner): figures[corner][key] for bridge, key in SUMS.items() for corner in figures}
     worst = max(sums, key=lambda pair: abs(sums[pair] - TARGET_SUM_LSB))

@@ -1,4 +1,4 @@
-"""Optuna driver of the array problem.
+"""Optuna driver of every problem, the array's and the blocks'.
 
 Trials are asked in batches of a fixed size and every survivor's corners run
 together on the worker pool, so that a seed gives the same search whatever the
@@ -21,7 +21,6 @@ from tqdm import tqdm
 from . import records
 from .problem import Evaluator
 from .records import OptimiseError, Record, Run
-from .space import VARIABLES, start
 
 SAMPLERS = {
     "tpe": lambda seed: optuna.samplers.TPESampler(seed=seed, multivariate=True),
@@ -35,8 +34,9 @@ def worker_seed(seed, worker):
     return seed if worker == "main" else seed + zlib.crc32(worker.encode()) % 100000
 
 
-def suggest(trial, space):
-    return {name: trial.suggest_float(name, *space.bounds[name], step=step) for name, step in VARIABLES.items()}
+def suggest(trial, problem):
+    return {name: trial.suggest_float(name, *problem.space.bounds[name], step=step)
+            for name, step in problem.variables.items()}
 
 
 def check_settings(trials, batch, corners, sampler, workers=None):
@@ -90,7 +90,7 @@ def optimise(problem, trials, seed, corners="all", sampler="tpe", storage=None, 
     url = storage or f"sqlite:///{runs / 'optuna.sqlite3'}"
     records.storage_kind(url)
     runs.mkdir(parents=True, exist_ok=True)
-    name = study or f"array-{sampler}-{corners}-seed{seed}-trials{trials}"
+    name = study or f"{problem.name}-{sampler}-{corners}-seed{seed}-trials{trials}"
     settings = {"sampler": sampler, "corners": corners, "seed": seed, "trials": trials, "batch": batch}
     optuna.logging.set_verbosity(optuna.logging.WARNING)
     search = open_study(url, name, settings, SAMPLERS[sampler](worker_seed(seed, worker)))
@@ -99,7 +99,7 @@ def optimise(problem, trials, seed, corners="all", sampler="tpe", storage=None, 
     with records.budget_lock(url, name):
         fail_stale(search, worker)
         if not search.get_trials(deepcopy=False):
-            search.enqueue_trial(start(problem.space, problem.sizing))
+            search.enqueue_trial(problem.start())
         done = records.counted_trials(url, name)
     bar = tqdm(total=trials, initial=min(done, trials), desc=f"{name} {worker}", disable=not progress,
                file=sys.stderr)
@@ -111,7 +111,7 @@ def optimise(problem, trials, seed, corners="all", sampler="tpe", storage=None, 
                 trial.set_user_attr("worker", worker)
         if not asked:
             break
-        evaluations = evaluator.evaluate([(f"trial_{t.number}", suggest(t, problem.space)) for t in asked])
+        evaluations = evaluator.evaluate([(f"trial_{t.number}", suggest(t, problem)) for t in asked])
         for trial, evaluation in zip(asked, evaluations):
             trial.set_user_attr("record", Record.of(trial.number, evaluation, worker).attributes())
             search.tell(trial, evaluation.score.value)
@@ -125,27 +125,34 @@ def optimise(problem, trials, seed, corners="all", sampler="tpe", storage=None, 
     best = max(done, key=lambda r: r.key)
     final = Evaluator(problem, "all", Path(build) / name / f"final_{worker}", workers, seed).evaluate(
         [("best", best.parameters)], simulate_all=True)[0]
-    result = Run(name, "optuna", sampler, corners, seed, worker, done, final)
+    result = Run(name, "optuna", sampler, corners, seed, worker, done, final, problem.name)
     if record:
         records.append(runs / "optimise.csv", result)
     return result
 
 
-def table(evaluation, rows):
-    """The candidate's figures at every corner, with its worst row and corner named."""
+def table(evaluation, rows, label="codes"):
+    """The candidate's figures at every corner, with its worst row and corner named.
+
+    A block's objective is its gate area negated, so that more is better, and
+    is printed as the area itself.
+    """
     corners = list(evaluation.figures)
-    lines = [f"{'figure':10s}" + "".join(f"{c:>12s}" for c in corners) + f"{'limit':>12s}"]
+    width = max(10, *(len(row.name) + 2 for row in rows))
+    lines = [f"{'figure':{width}s}" + "".join(f"{c:>12s}" for c in corners) + f"{'limit':>12s}"]
     for row in rows:
         values = [evaluation.figures[c].get(row.name) for c in corners]
-        cells = "".join(f"{v:12.3f}" if v is not None else f"{'failed':>12s}" for v in values)
-        lines.append(f"{row.name:10s}{cells}{row.sense:>6s} {row.limit:<5g}")
-    codes = "".join(f"{evaluation.objective[c]:12.2f}" if c in evaluation.objective else f"{'failed':>12s}"
-                    for c in corners)
-    lines.append(f"{'codes':10s}{codes}{'most':>12s}")
+        cells = "".join(f"{v:12.4f}" if v is not None else f"{'failed':>12s}" for v in values)
+        lines.append(f"{row.name:{width}s}{cells}{row.sense:>6s} {row.limit:<5g}" + (" stretch" if row.stretch else ""))
+    sign, sense = (1, "most") if label == "codes" else (-1, "least")
+    objective = "".join(f"{sign * evaluation.objective[c]:12.2f}" if c in evaluation.objective
+                        else f"{'failed':>12s}" for c in corners)
+    lines.append(f"{label:{width}s}{objective}{sense:>12s}")
     score = evaluation.score
     verdict = "feasible" if score.feasible else "infeasible"
     lines.append(f"{verdict}, worst row {score.worst_row} at {score.worst_corner} (margin {score.margin:+.4f}), "
-                 f"fewest codes {score.objective:.2f} at {score.objective_corner}")
+                 + (f"fewest codes {score.objective:.2f} at {score.objective_corner}" if label == "codes"
+                    else f"{label} {-score.objective:.2f} um2"))
     parameters = ", ".join(f"{name} {value:g}" for name, value in evaluation.parameters.items())
     lines.append(f"candidate: {parameters}")
     return "\n".join(lines)

@@ -197,6 +197,9 @@ def plot_front(path, front, title):
 def optimise(problem, trials, seed, corners="all", population=20, study=None, workers=None, runs="runs",
              build="build/optimise", progress=True, record=True):
     """Run NSGA-II for trials evaluations, in generations of population candidates."""
+    if problem.name != "array":
+        raise OptimiseError(f"NSGA-II trades the array's codes against its area, so it runs the array problem, "
+                            f"not {problem.name}")
     if population < 4 or population % 2:
         raise OptimiseError("the population is an even count of at least 4")
     if trials < population or trials % population:

@@ -1,4 +1,4 @@
-"""The array's own problem: most codes for a 3 pF sensor at its worst corner and offset.
+"""The array's problem, the most codes for a 3 pF sensor at its worst corner and offset, and the shared evaluator.
 
 A candidate sets the unit, k and the two bridges. Its area and KREF settling
 cost nothing, and the equation model screens it for overflow over the whole
@@ -17,7 +17,7 @@ from ..limits import Row
 from ..model import fast, proof, screens
 from ..sizing import METAL5_ENCLOSURE_UM
 from . import ranking
-from .space import candidate
+from . import space as space_module
 
 # the guard ring's pSD reaches past its Activ at the plain joints
 GUARD_IMPLANT_OVERHANG_UM = 0.03
@@ -44,6 +44,10 @@ class Problem:
     limits: object
     sensor: float = screens.SENSOR_F
 
+    name = "array"
+    variables = space_module.VARIABLES
+    objective_label = "codes"
+
     @property
     def offset(self):
         return self.limits.row("comparator_offset").limit * 1e-3
@@ -62,11 +66,36 @@ class Problem:
         ]
 
     def corners(self, which):
-        if which == "all":
-            return list(self.limits.corners)
-        if which == "typical":
-            return [self.limits.corners[0]]
-        raise ValueError(f"corners must be all or typical, not {which!r}")
+        return corners_of(self.limits, which)
+
+    def start(self):
+        return space_module.start(self.space, self.sizing)
+
+    def on_grid(self, parameters):
+        return space_module.on_grid(self.space, parameters)
+
+    def candidate(self, parameters):
+        return space_module.candidate(self.sizing, parameters)
+
+    def screen(self, sizing, corners):
+        return model_figures(self, sizing, corners)
+
+    def jobs(self, sizing, corners, context, folder, seed):
+        return jobs(self, sizing, corners, context, folder, seed)
+
+    def simulated(self, sizing, corners, outcomes):
+        return simulated_figures(self, sizing, corners, outcomes)
+
+    def write(self, text, parameters, note):
+        return space_module.write(text, self.candidate(parameters), note)
+
+
+def corners_of(limits, which):
+    if which == "all":
+        return list(limits.corners)
+    if which == "typical":
+        return [limits.corners[0]]
+    raise ValueError(f"corners must be all or typical, not {which!r}")
 
 
 @dataclass(frozen=True)
@@ -149,7 +178,11 @@ def simulated_figures(problem, sizing, corners, outcomes):
 
 
 class Evaluator:
-    """Screens candidates, simulates the survivors on a pool of workers and scores them."""
+    """Screens candidates, simulates the survivors on a pool of workers and scores them.
+
+    A problem's screen gives figures that decide a candidate without ngspice,
+    or None where the problem has no screen and every candidate is simulated.
+    """
 
     def __init__(self, problem, corners, folder, workers=None, seed=1):
         self.problem = problem
@@ -160,11 +193,13 @@ class Evaluator:
         self.rows = problem.rows()
 
     def screen(self, parameters):
-        """The model's score of a candidate at the judged corners."""
-        sizing = candidate(self.problem.sizing, parameters)
-        figures, objective, spans = model_figures(self.problem, sizing, self.corners)
+        """The screen's score of a candidate at the judged corners, or None without a screen."""
+        sizing = self.problem.candidate(parameters)
+        figures, objective, context = self.problem.screen(sizing, self.corners)
+        if figures is None:
+            return sizing, None, None, None, context
         score = ranking.score(figures, self.rows, [c.name for c in self.corners], objective)
-        return sizing, score, figures, objective, spans
+        return sizing, score, figures, objective, context
 
     def evaluate(self, batch, simulate_all=False):
         """Evaluations of a batch of (label, parameters), with every survivor's corners run together.
@@ -174,12 +209,12 @@ class Evaluator:
         """
         prepared, all_jobs = [], []
         for label, parameters in batch:
-            sizing, score, figures, objective, spans = self.screen(parameters)
-            if not score.feasible and not simulate_all:
+            sizing, score, figures, objective, context = self.screen(parameters)
+            if score is not None and not score.feasible and not simulate_all:
                 prepared.append((parameters, sizing, dataclasses.replace(score, screened=True), figures, objective,
                                  None))
                 continue
-            corner_jobs = jobs(self.problem, sizing, self.corners, spans, self.folder / label, self.seed)
+            corner_jobs = self.problem.jobs(sizing, self.corners, context, self.folder / label, self.seed)
             prepared.append((parameters, sizing, None, None, None, (len(all_jobs), len(corner_jobs))))
             all_jobs += corner_jobs
         outcomes = spice.run_jobs(all_jobs, self.workers) if all_jobs else []
@@ -191,8 +226,7 @@ class Evaluator:
                 evaluations.append(Evaluation(parameters, score, figures, objective, True, 0))
                 continue
             start, count = span
-            figures, objective = simulated_figures(self.problem, sizing, self.corners,
-                                                   outcomes[start:start + count])
+            figures, objective = self.problem.simulated(sizing, self.corners, outcomes[start:start + count])
             score = ranking.score(figures, self.rows, names, objective)
             evaluations.append(Evaluation(parameters, score, figures, objective, False, count))
         return evaluations

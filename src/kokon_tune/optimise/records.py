@@ -12,11 +12,12 @@ from pathlib import Path
 import sqlalchemy
 
 from . import ranking
-from .space import VARIABLES
 
-CSV_FIELDS = ("study", "driver", "sampler", "corners", "seed", "worker", "trials", "simulator_runs",
-              "first_feasible_runs", "feasible", "worst_row", "worst_corner", "margin", "codes_worst_corner",
-              "codes_corner", "unit_um", "k", "cs_um", "csr_um", "commit")
+# The objective is the array's codes of the 3 pF sensor, or a block's gate area
+# negated, each at its worst corner. The candidate is its variables as name=value.
+CSV_FIELDS = ("study", "problem", "driver", "sampler", "corners", "seed", "worker", "trials", "simulator_runs",
+              "first_feasible_runs", "feasible", "worst_row", "worst_corner", "margin", "objective",
+              "objective_corner", "candidate", "commit")
 
 
 class OptimiseError(ValueError):
@@ -72,6 +73,7 @@ class Run:
     worker: str
     records: list
     final: object
+    problem: str = "array"
 
     @property
     def simulator_runs(self):
@@ -119,14 +121,14 @@ def append(path, run):
         if new:
             writer.writeheader()
         writer.writerow({
-            "study": run.study, "driver": run.driver, "sampler": run.sampler, "corners": run.corners,
+            "study": run.study, "problem": run.problem, "driver": run.driver, "sampler": run.sampler, "corners": run.corners,
             "seed": run.seed, "worker": run.worker, "trials": len(run.records),
             "simulator_runs": spent[-1] if spent else 0,
             "first_feasible_runs": "" if run.first_feasible_runs is None else run.first_feasible_runs,
             "feasible": score.feasible, "worst_row": score.worst_row, "worst_corner": score.worst_corner,
-            "margin": f"{score.margin:.4f}", "codes_worst_corner": f"{score.objective:.2f}",
-            "codes_corner": score.objective_corner,
-            **{name: f"{run.final.parameters[name]:.4g}" for name in VARIABLES},
+            "margin": f"{score.margin:.4f}", "objective": f"{score.objective:.2f}",
+            "objective_corner": score.objective_corner,
+            "candidate": " ".join(f"{name}={value:.4g}" for name, value in run.final.parameters.items()),
             "commit": commit(),
         })
 

@@ -53,7 +53,9 @@ def load(path):
     table = data.get("space")
     if not isinstance(table, dict):
         _fail(path, "space", "missing")
-    unknown = sorted(set(table) - set(VARIABLES) - {"array_area_um2"})
+    # a sub-table is a block's own space
+    unknown = sorted(name for name in set(table) - set(VARIABLES) - {"array_area_um2"}
+                     if not isinstance(table[name], dict))
     if unknown:
         _fail(path, f"space.{unknown[0]}", "not a variable of the array problem")
     bounds = {}
@@ -119,3 +121,17 @@ def on_grid(space, parameters):
 def start(space, sizing):
     """Every search's first trial: the committed sizing, or the nearest point of the space."""
     return on_grid(space, parameters_of(sizing))
+
+
+def write(text, sizing, note):
+    """The sizing file's text with the array candidate `sizing` in it, marked with the run that found it."""
+    from . import writing
+
+    unit = writing.number(sizing.unit_w_um)
+    text = writing.set_keys(text, "unit", {"w_um": unit, "l_um": unit})
+    text = writing.set_keys(text, "array", {"pitch_um": writing.number(sizing.pitch_um)})
+    text = writing.set_keys(text, "converter", {"k": writing.number(sizing.k)})
+    for bridge in sizing.bridges:
+        side = writing.number(bridge.w_um)
+        text = writing.set_keys(text, f"bridges.{bridge.name}", {"w_um": side, "l_um": side})
+    return writing.mark(text, "unit", note)

@@ -1,0 +1,114 @@
+"""The drivers bench: its deck's edges, and its figures from what the deck prints.
+
+The drivers hold the array's bottom plates with the 3 pF sensor on VX, which
+floats after a hold at VCM. B7 and R7 each step up and back down, and the deck
+prints VX before each edge, at fixed times after it and once it has settled.
+We give the largest error at 40 ns, the same at 20 ns for 1 MS/s, and the time
+constant of the MSB's rising and falling steps.
+"""
+
+import math
+import re
+
+HOLD = 100e-9
+EDGE = 1e-9
+EDGES = {"b7_up": 200e-9, "b7_down": 600e-9, "r7_up": 1000e-9, "r7_down": 1400e-9}
+STOP = 1800e-9
+SETTLED = 380e-9
+POINTS = {"before": -EDGE, "at20": 20e-9, "at40": 40e-9, "final": SETTLED}
+# the MSB's time constant from the times at which VX has made 90 % and 99 % of its step
+CROSSINGS = {"t90": 0.9, "t99": 0.99}
+TIMED = ("b7_up", "b7_down")
+MSB_UNITS = 8
+LSB_PER_UNIT = 16
+VALUE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
+
+
+class BenchError(ValueError):
+    pass
+
+
+def names():
+    return (*[f"vx_{edge}_{point}" for edge in EDGES for point in POINTS],
+            *[f"{crossing}_{edge}" for edge in TIMED for crossing in CROSSINGS])
+
+
+def _pwl(changes):
+    points = [(0.0, changes[0][1])]
+    for time, level in changes[1:]:
+        points += [(time, points[-1][1]), (time + EDGE, level)]
+    return " ".join(f"{time:.10g} {level}" for time, level in points)
+
+
+def context(sizing):
+    """Input levels of every driver: every plate low but the pedestal, and the two MSBs stepped."""
+    inputs = {}
+    for bit in sizing.bits:
+        high = 1 if bit.name == sizing.pedestal else 0
+        changes = [(0.0, 1 - high)]
+        name = bit.name.lower()
+        if f"{name}_up" in EDGES:
+            changes += [(EDGES[f"{name}_up"], 0), (EDGES[f"{name}_down"], 1)]
+        inputs[bit.name] = _pwl(changes)
+    return {
+        "source": sizing.path,
+        "sensor": sizing.load["sensor_pf"] * 1e-12,
+        "bits": [b.name for b in sizing.bits],
+        "inputs": inputs,
+        "hold": HOLD, "edge": EDGE, "stop": STOP,
+        "times": {f"vx_{edge}_{point}": time + offset for edge, time in EDGES.items()
+                  for point, offset in POINTS.items()},
+        "crossings": {edge: EDGES[edge] for edge in TIMED},
+        "levels": CROSSINGS,
+    }
+
+
+def read(text):
+    """The deck's values from its log; a missing, repeated-unequal or garbled value fails."""
+    wanted = set(names())
+    values = {}
+    for line in text.splitlines():
+        match = VALUE.match(line)
+        if match is None or match[1] not in wanted:
+            continue
+        try:
+            number = float(match[2])
+        except ValueError:
+            raise BenchError(f"garbled value line: {line.strip()!r}") from None
+        if not math.isfinite(number):
+            raise BenchError(f"{match[1]} is not finite: {line.strip()!r}")
+        if values.get(match[1], number) != number:
+            raise BenchError(f"{match[1]} printed twice with different values")
+        values[match[1]] = number
+    missing = [name for name in names() if name not in values]
+    if missing:
+        raise BenchError(f"no value for {', '.join(missing)}")
+    return values
+
+
+def _tau(values, edge):
+    """Time constant from the last decade of the step, where the output device is in its linear region."""
+    early, late = values[f"t90_{edge}"], values[f"t99_{edge}"]
+    if not EDGES[edge] < early < late:
+        raise BenchError(f"the {edge} step reaches 90 % at {early:g} s and 99 % at {late:g} s, "
+                         f"not in that order after its edge at {EDGES[edge]:g} s")
+    return (late - early) / math.log((1 - CROSSINGS["t90"]) / (1 - CROSSINGS["t99"]))
+
+
+def figures(values):
+    """Largest error over the four edges at 40 ns and 20 ns, in LSB of B7's own step."""
+    step = abs(values["vx_b7_up_final"] - values["vx_b7_up_before"])
+    lsb = step / (MSB_UNITS * LSB_PER_UNIT)
+    if not lsb > 0:
+        raise BenchError("B7 does not move VX, so there is no LSB")
+
+    def largest(point):
+        return max(abs(values[f"vx_{edge}_{point}"] - values[f"vx_{edge}_final"]) for edge in EDGES) / lsb
+
+    return {
+        "settle_lsb": largest("at40"),
+        "settle_20ns_lsb": largest("at20"),
+        "msb_tau_up_ns": _tau(values, "b7_up") * 1e9,
+        "msb_tau_down_ns": _tau(values, "b7_down") * 1e9,
+        "lsb_mv": lsb * 1e3,
+    }

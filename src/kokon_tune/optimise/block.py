@@ -1,0 +1,235 @@
+"""Problems of the transistor-level blocks: a cell's device sizes judged on its own bench at every corner.
+
+A block's variables, their bounds and a guard band come from the [space.NAME]
+table of the sizing file, its rows from the project's own rows on the bench's
+figures, each binding one tightened by the guard. A
+candidate renders the cell's netlist, runs the bench on it and the schematic
+array at each judged corner, and is scored on its worst corner. There is no
+model screen, so every candidate is simulated. The objective is the least
+gate area, the sum of W L over the cell's devices.
+"""
+
+import dataclasses
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+from .. import blocks, driver_bench, netlist, spice, switch_bench
+from ..limits import Row, own_rows
+from ..sizing import SizingError, read_toml
+from . import writing
+from .problem import corners_of
+
+# a width's suggestion step, and a ratio's
+WIDTH_STEP = 0.01
+RATIO_STEP = 0.01
+
+# bench runs, each a few seconds at one corner
+TIMEOUT_S = 300
+
+
+def _width(value):
+    return blocks.on_finger_grid(value)
+
+
+def _resized(device, w_um):
+    return dataclasses.replace(device, w_um=_width(w_um))
+
+
+# switches
+
+SWITCH_VARIABLES = {"vx_n_um": WIDTH_STEP, "vx_p_um": WIDTH_STEP, "vr_ratio": RATIO_STEP, "vy_um": WIDTH_STEP,
+                    "kref_n_um": WIDTH_STEP, "kref_p_um": WIDTH_STEP, "cxd_um": WIDTH_STEP,
+                    "inverter_um": WIDTH_STEP}
+
+
+def switch_candidate(switches, parameters):
+    """The switches with a candidate's widths; the VR devices scale from the VX devices by one ratio."""
+    devices = dict(switches.devices)
+    widths = {"vx_n": parameters["vx_n_um"], "vx_p": parameters["vx_p_um"],
+              "vr_n": parameters["vx_n_um"] * parameters["vr_ratio"],
+              "vr_p": parameters["vx_p_um"] * parameters["vr_ratio"],
+              "vy_n": parameters["vy_um"], "vyr_n": parameters["vy_um"],
+              "kref_n": parameters["kref_n_um"], "kref_p": parameters["kref_p_um"], "cxd_n": parameters["cxd_um"],
+              "inverter_n": parameters["inverter_um"], "inverter_p": 2 * parameters["inverter_um"]}
+    for name, width in widths.items():
+        devices[name] = _resized(devices[name], width)
+    return dataclasses.replace(switches, devices=devices)
+
+
+def switch_parameters(switches):
+    return {"vx_n_um": switches["vx_n"].w_um, "vx_p_um": switches["vx_p"].w_um,
+            "vr_ratio": switches["vr_n"].w_um / switches["vx_n"].w_um, "vy_um": switches["vy_n"].w_um,
+            "kref_n_um": switches["kref_n"].w_um, "kref_p_um": switches["kref_p"].w_um,
+            "cxd_um": switches["cxd_n"].w_um, "inverter_um": switches["inverter_n"].w_um}
+
+
+# drivers
+
+DRIVER_VARIABLES = {"unit_n_um": WIDTH_STEP, "unit_p_um": WIDTH_STEP, "inverter_um": WIDTH_STEP}
+
+
+def driver_candidate(drivers, parameters):
+    devices = dict(drivers.devices)
+    widths = {"unit_n": parameters["unit_n_um"], "unit_p": parameters["unit_p_um"],
+              "inverter_n": parameters["inverter_um"], "inverter_p": 2 * parameters["inverter_um"]}
+    for name, width in widths.items():
+        devices[name] = _resized(devices[name], width)
+    return dataclasses.replace(drivers, devices=devices)
+
+
+def driver_parameters(drivers):
+    return {"unit_n_um": drivers["unit_n"].w_um, "unit_p_um": drivers["unit_p"].w_um,
+            "inverter_um": drivers["inverter_n"].w_um}
+
+
+@dataclass(frozen=True)
+class Kind:
+    """What differs between the blocks: variables, the bench and how a candidate maps onto the cell."""
+    name: str
+    variables: dict
+    bench: object
+    load: object
+    candidate: object
+    parameters: object
+    extra_rows: tuple
+
+
+# CXD must rise in at most a ninth of CHARGE, the rule of the KREF string on the whole drive path
+CXD_ROW = Row("cxd", "switches.cxd_time_constants", 9.0, "min", "", False, 0)
+
+KINDS = {
+    "switches": Kind("switches", SWITCH_VARIABLES, switch_bench,
+                     lambda sizing: blocks.load_switches(sizing.path), switch_candidate, switch_parameters,
+                     (CXD_ROW,)),
+    "drivers": Kind("drivers", DRIVER_VARIABLES, driver_bench,
+                    lambda sizing: blocks.load_drivers(sizing.path, sizing), driver_candidate, driver_parameters,
+                    ()),
+}
+
+
+@dataclass(frozen=True)
+class Space:
+    bounds: dict
+    guard: float
+
+
+def load_space(path, kind):
+    """The [space.NAME] bounds of a block's variables, as [low, high] pairs, and its guard band."""
+    data = read_toml(path)
+    table = data.get("space", {}).get(kind.name) if isinstance(data.get("space"), dict) else None
+    if not isinstance(table, dict):
+        raise SizingError(f"{path}: space.{kind.name}: missing")
+    guard = table.get("guard")
+    if isinstance(guard, bool) or not isinstance(guard, (int, float)) or not 0 <= guard < 1:
+        raise SizingError(f"{path}: space.{kind.name}.guard: must be a share from 0 up to 1, not {guard!r}")
+    unknown = sorted(set(table) - set(kind.variables) - {"guard"})
+    if unknown:
+        raise SizingError(f"{path}: space.{kind.name}.{unknown[0]}: not a variable of the {kind.name} problem")
+    bounds = {}
+    for name in kind.variables:
+        pair = table.get(name)
+        if (not isinstance(pair, list) or len(pair) != 2
+                or not all(isinstance(v, (int, float)) and not isinstance(v, bool) and math.isfinite(v)
+                           for v in pair)):
+            raise SizingError(f"{path}: space.{kind.name}.{name}: must be a pair of finite numbers [low, high], "
+                              f"not {pair!r}")
+        if not 0 < pair[0] < pair[1]:
+            raise SizingError(f"{path}: space.{kind.name}.{name}: needs 0 < low < high, not {pair!r}")
+        if name.endswith("_um") and pair[0] < blocks.LEAST_FINGER_UM:
+            raise SizingError(f"{path}: space.{kind.name}.{name}: {pair[0]} is under the least finger of "
+                              f"{blocks.LEAST_FINGER_UM} um")
+        bounds[name] = (float(pair[0]), float(pair[1]))
+    return Space(bounds, float(guard))
+
+
+def guarded(row, guard):
+    """A binding row with its limit tightened by the guard band; a stretch row as it is."""
+    if row.stretch or not guard:
+        return row
+    factor = 1 - guard if row.sense == "max" else 1 + guard
+    return dataclasses.replace(row, limit=row.limit * factor)
+
+
+class BlockProblem:
+    """One block's problem, judged with the same worst-corner ranking as the array's."""
+
+    objective_label = "gate area"
+
+    def __init__(self, name, sizing, limits, config):
+        if name not in KINDS:
+            raise ValueError(f"no block problem {name!r}; blocks are {', '.join(KINDS)}")
+        self.kind = KINDS[name]
+        self.name = name
+        self.sizing = sizing
+        self.limits = limits
+        self.block = self.kind.load(sizing)
+        self.space = load_space(sizing.path, self.kind)
+        self.variables = self.kind.variables
+        self.own_rows = own_rows(config, name)
+        self.figure_names = {row.name: row.figure.split(".", 1)[1] for row in self.rows()}
+
+    def rows(self):
+        """The own rows and the problem's extra rows, each binding one tightened by the guard band.
+
+        The search runs on the schematic array, so the guard keeps room for
+        the extracted wiring of both cells, which signoff judges on.
+        """
+        return [guarded(row, self.space.guard) for row in (*self.own_rows, *self.kind.extra_rows)]
+
+    def corners(self, which):
+        return corners_of(self.limits, which)
+
+    def on_grid(self, parameters):
+        point = {}
+        for name, step in self.variables.items():
+            low, high = self.space.bounds[name]
+            value = low + round((float(parameters[name]) - low) / step) * step
+            point[name] = round(min(max(value, low), high), 6)
+        return point
+
+    def start(self):
+        return self.on_grid(self.kind.parameters(self.block))
+
+    def candidate(self, parameters):
+        missing = sorted(set(self.variables) - set(parameters))
+        if missing:
+            raise ValueError(f"a candidate needs {', '.join(missing)}")
+        return self.kind.candidate(self.block, parameters)
+
+    def _area(self, block):
+        return {"area": block.gate_area_um2}
+
+    def screen(self, block, corners):
+        return None, None, None
+
+    def jobs(self, block, corners, context, folder, seed):
+        cells = {"cdac.spice": netlist.render("cdac", self.sizing),
+                 f"{self.name}.spice": netlist.render(self.name, self.sizing, **{self.name: block})}
+        return [spice.Job(netlist.render_bench(self.name, self.sizing, corner, seed=seed), Path(folder) / corner.name,
+                          self.kind.bench.names(), cells, TIMEOUT_S) for corner in corners]
+
+    def simulated(self, block, corners, outcomes):
+        """Figures of the simulated corners; a failed run or an unreadable bench leaves its corner's out."""
+        figures, objective = {}, {}
+        area = self._area(block)
+        for corner, outcome in zip(corners, outcomes):
+            figures[corner.name] = dict(area)
+            if outcome.failed:
+                continue
+            try:
+                bench = self.kind.bench.figures(outcome.figures)
+            except self.kind.bench.BenchError:
+                continue
+            for row, figure in self.figure_names.items():
+                figures[corner.name][row] = bench[figure]
+            objective[corner.name] = -area["area"]
+        return figures, objective
+
+    def write(self, text, parameters, note):
+        """The sizing file's text with the candidate's device widths, marked with the run that found it."""
+        block = self.candidate(parameters)
+        table = f"{self.name}.devices"
+        values = {name: f"{{ w_um = {writing.number(device.w_um)}, l_um = {writing.number(device.l_um)} }}"
+                  for name, device in block.devices.items()}
+        return writing.mark(writing.set_keys(text, table, values), table, note)
