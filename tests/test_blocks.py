@@ -29,7 +29,9 @@ def test_fingers_of_at_most_four_micrometres():
 def test_committed_switches_and_their_gate_area():
     switches = blocks.load_switches(SIZING)
     assert switches["vx_p"].fingers == blocks.fingers(switches["vx_p"].w_um)
-    by_hand = sum(d.w_um * d.l_um for d in switches.devices.values())
+    # two inverters of one size, for SAMPLE and CHARGE
+    by_hand = sum(d.w_um * d.l_um for d in switches.devices.values()) + 0.45 * (
+        switches["inverter_n"].w_um + switches["inverter_p"].w_um)
     assert switches.gate_area_um2 == pytest.approx(by_hand)
     assert switches.hold.count >= 1
 
@@ -59,7 +61,7 @@ def test_drivers_repeat_the_unit_fingers():
     ("vx_n = { w_um = 2.0, l_um = 0.45 }", "vx_n = { w_um = \"2\", l_um = 0.45 }", "finite number"),
     ("inverter_p = { w_um = 2.0, l_um = 0.45 }\n\n# VR", "inverter_p = { w_um = 2.0, l_um = 0.45 }\n"
      "spare_n = { w_um = 1.0, l_um = 0.45 }\n\n# VR", "not a device of the cell"),
-    ("count = 4", "count = 0", "whole number of at least 1"),
+    ("count = 4", "count = 1", "whole number of at least 2"),
     ("w_um = 28.82", "w_um = 28.825", "grid"),
 ])
 def test_bad_switch_tables_fail(tmp_path, old, new, message):

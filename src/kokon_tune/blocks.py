@@ -75,7 +75,9 @@ class Switches:
 
     @property
     def gate_area_um2(self):
-        return sum(device.gate_area_um2 for device in self.devices.values())
+        """W L of every device drawn; the inverter's sizes serve both SAMPLE's and CHARGE's inverter."""
+        inverters = self.devices["inverter_n"].gate_area_um2 + self.devices["inverter_p"].gate_area_um2
+        return sum(device.gate_area_um2 for device in self.devices.values()) + inverters
 
 
 @dataclass(frozen=True)
@@ -177,9 +179,10 @@ def load_switches(path):
     hold = data["switches"].get("hold")
     if not isinstance(hold, dict):
         _fail(path, "switches.hold", "missing")
+    # the layout brings VR up between two units
     count = hold.get("count")
-    if isinstance(count, bool) or not isinstance(count, int) or count < 1:
-        _fail(path, "switches.hold.count", f"must be a whole number of at least 1, not {count!r}")
+    if isinstance(count, bool) or not isinstance(count, int) or count < 2:
+        _fail(path, "switches.hold.count", f"must be a whole number of at least 2, not {count!r}")
     sides = [_length(path, hold, "switches.hold", name) for name in ("w_um", "l_um")]
     for name, side in zip(("w_um", "l_um"), sides):
         if not side > 0 or abs(side / FINGER_GRID_UM - round(side / FINGER_GRID_UM)) > 1e-6:

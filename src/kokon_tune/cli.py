@@ -3,6 +3,7 @@
 import argparse
 import sys
 
+from .calculations import CalculationError
 from .layout.rule import LayoutRuleError
 from .limits import LimitsError
 from .model.capacitors import KitError
@@ -293,6 +294,29 @@ def _mc(arguments):
     return 1 if misses else 0
 
 
+def _calculations(arguments):
+    from pathlib import Path
+
+    from . import calculations
+    from . import limits as limits_file
+    from . import sizing as sizing_file
+    from . import trim
+
+    sizing = sizing_file.load(arguments.sizing)
+    corner = limits_file.load(arguments.limits).corner("typical")
+    cells = trim.extract(arguments.config, arguments.sizing, ("cdac", "switches", "drivers"))
+    folder = Path("build/calculations")
+    comparisons = [calculations.switch_resistance(sizing, corner, cells, folder / "switches"),
+                   *calculations.msb_time_constants(sizing, corner, cells, folder / "drivers")]
+    print(f"second calculations at {corner.name}, on the extracted cells, within "
+          f"{calculations.TOLERANCE:.0%}")
+    print(f"{'figure':28s} {'bench':>10s} {'second':>10s} {'ratio':>7s}")
+    for c in comparisons:
+        print(f"{c.name:28s} {c.measured:10.4g} {c.expected:10.4g} {c.ratio:7.3f} {c.unit}"
+              + ("" if c.passed else "  FAIL"))
+    return 0 if all(c.passed for c in comparisons) else 1
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="kokon-tune")
     parser.add_argument("--sizing", default="design/cdc.toml")
@@ -368,11 +392,17 @@ def main(argv=None):
     mismatch.add_argument("--runs", default="runs")
     mismatch.set_defaults(run=_mc)
 
+    second = commands.add_parser("calculations", help="hold the switches and drivers benches against second "
+                                 "calculations on the extracted cells")
+    second.add_argument("--config", default="signoff/cdc.toml")
+    second.add_argument("--limits", default="signoff/cdc.limits.toml")
+    second.set_defaults(run=_calculations)
+
     arguments = parser.parse_args(argv)
     try:
         return arguments.run(arguments)
     except (SizingError, LayoutRuleError, LimitsError, KitError, CaseError, SimulationError, OptimiseError,
-            TrimError, ValueError) as error:
+            TrimError, CalculationError, ValueError) as error:
         print(f"kokon-tune: {error}", file=sys.stderr)
         return 2
 

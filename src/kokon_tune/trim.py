@@ -81,17 +81,17 @@ def set_bridge(text, name, side):
     return text[:section.start(1)] + body + text[section.end(1):]
 
 
-def extract(config, sizing_path):
-    """Build the netlists and layouts from the sizing file, and extract the bench's cells with signoff.
+def extract(config, sizing_path, cells=CELLS):
+    """Build the netlists and layouts from the sizing file, and extract cells with signoff.
 
-    Returns each cell's extracted netlist by name.
+    Returns each cell's extracted netlist by name, the linearity bench's cells unless others are named.
     """
-    for command in (["make", "netlists", "gds", f"SIZING={sizing_path}"], ["signoff", "extract", config, *CELLS]):
+    for command in (["make", "netlists", "gds", f"SIZING={sizing_path}"], ["signoff", "extract", config, *cells]):
         run = subprocess.run(command, capture_output=True, text=True)
         if run.returncode != 0:
             raise TrimError(f"{' '.join(command)} failed: {(run.stdout + run.stderr).strip()[-400:]}")
     out = {}
-    for cell in CELLS:
+    for cell in cells:
         path = EXTRACTED / f"{cell}.spice"
         if not path.is_file():
             raise TrimError(f"signoff extract left no {path}")
