@@ -51,6 +51,43 @@ VYR in parallel with them, and the bottom plates of the low bits couple a
 little straight onto VX. `kokon-tune trim` sizes both bridges on the extracted
 array, as described under the linearity bench below.
 
+## The sampling switches
+
+The second block is `switches`. While SAMPLE is high, transmission gates tie VX
+and VR to VCM and n devices pull VY and VYR to VSS. While CHARGE is high a
+transmission gate ties the sensor's drive node CXD to KREF, and while it is low
+an n device pulls CXD to VSS. Two inverters make the complementary gates. The
+`[switches.devices]` table of the sizing file gives every device's total width,
+drawn in fingers of at most 4 µm, and `[switches.hold]` gives the VR hold
+capacitor, four 28.82 µm units of cap_cmim, about 5 pF.
+
+| Port | Meaning |
+|---|---|
+| VX | Comparison node, to VCM while sampling |
+| VR | Top plate of the hold capacitor, to VCM while sampling |
+| VCM | Common-mode reference |
+| VY, VYR | Low-side nodes of the main and ranging arrays, to VSS while sampling |
+| CXD | Sensor drive node, to KREF while CHARGE is high and to VSS while it is low |
+| KREF | Reference that CXD is charged to |
+| SAMPLE, CHARGE | Phase inputs, active high |
+| VDD | Supply of the p devices and their NWell |
+| VSS | Substrate ring, n device bodies and the hold capacitor's bottom plates |
+
+The transistors stand in two rows under the hold capacitor, with the n and p
+device of each switch or inverter in one column. The p row sits in one NWell
+with an n-tap bar above it. Every finger has its own gate contact onto a Metal2
+track between the rows, sources and drains run out to Metal2 tracks beyond
+their rows, and each net climbs on a Metal3 riser. The port risers run on down
+to Metal3 pins at the bottom edge, and VSS is pinned on the Metal1 of the ring.
+Every pin carries its name on the pin layer and on the metal's text layer,
+since the kit's KLayout LVS deck reads only the latter. The hold units sit 2 by
+2 with 2 µm between their Metal5 plates, which drop to the ring beside each
+unit. VR rises through the gap between the lower two units to a TopMetal1 strap
+across it, and the other gaps carry the straps that join the remaining top
+plates. The transistors at the largest sizes the optimiser may choose take
+about 25 × 14 µm, well inside the lower units, so the capacitor alone sets the
+cell's outline of 65.1 × 65.1 µm (4,238 µm²) at every size.
+
 ## The linearity bench
 
 `benches/linearity.sp` holds `cdac` loaded as in the converter. The 3 pF
