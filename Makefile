@@ -13,7 +13,7 @@ BENCHES := linearity switches drivers
 BENCH_DECKS := $(BENCHES:%=benches/%.sp)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all env netlists gds check-layout model trim-check mc signoff test test-ranking clean
+.PHONY: all env netlists gds check-layout model trim-check calculations mc signoff test test-ranking clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -52,6 +52,10 @@ model: | env
 # the committed bridges must be the trim's fixed point on the extracted array
 trim-check: netlists gds | env
 	$(PYTHON) -m kokon_tune.cli --sizing $(SIZING) trim --check
+
+# the switches and drivers benches against second calculations on the extracted cells
+calculations: netlists gds | env
+	$(PYTHON) -m kokon_tune.cli --sizing $(SIZING) calculations
 
 # Linearity under mismatch at both capacitance extremes, 200 samples each, too long
 # for CI. The seeds start at 1001, well away from the 1 to 40 that signoff draws.

@@ -317,6 +317,39 @@ def _calculations(arguments):
     return 0 if all(c.passed for c in comparisons) else 1
 
 
+def _crossings(arguments):
+    from pathlib import Path
+
+    from . import crossings
+    from . import limits as limits_file
+    from . import sizing as sizing_file
+    from . import trim
+    from .optimise.records import commit
+
+    sizing = sizing_file.load(arguments.sizing)
+    rows = [*limits_file.load(arguments.limits).rows]
+    for bench in arguments.bench:
+        if bench != "linearity":
+            rows += limits_file.own_rows(arguments.config, bench)
+    cells = trim.extract(arguments.config, arguments.sizing, ("cdac", "switches", "drivers"))
+    results = crossings.run(sizing, cells, arguments.bench, Path("build/crossings"), arguments.workers)
+    for result in results:
+        if result.error:
+            print(f"FAIL {result.bench} at {result.corner}: {result.error}")
+    entries = crossings.judged(results, rows)
+    command = "kokon-tune crossings --bench " + " ".join(arguments.bench)
+    text = crossings.document(entries, commit(), command)
+    if arguments.output:
+        Path(arguments.output).write_text(text)
+        print(f"wrote {arguments.output}")
+    else:
+        print(text)
+    misses = [(b, c, r.name) for b, c, r, _, met in entries if not met and not r.stretch]
+    for bench, corner, row in misses:
+        print(f"miss {row} at {corner}")
+    return 1 if misses or any(r.error for r in results) else 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="kokon-tune")
     parser.add_argument("--sizing", default="design/cdc.toml")
@@ -397,6 +430,15 @@ def main(argv=None):
     second.add_argument("--config", default="signoff/cdc.toml")
     second.add_argument("--limits", default="signoff/cdc.limits.toml")
     second.set_defaults(run=_calculations)
+
+    crossing = commands.add_parser("crossings", help="the blocks' benches at the crossings of the corners")
+    crossing.add_argument("--bench", nargs="+", choices=("switches", "drivers", "linearity"),
+                          default=["switches", "drivers", "linearity"])
+    crossing.add_argument("--output")
+    crossing.add_argument("--workers", type=int)
+    crossing.add_argument("--config", default="signoff/cdc.toml")
+    crossing.add_argument("--limits", default="signoff/cdc.limits.toml")
+    crossing.set_defaults(run=_crossings)
 
     arguments = parser.parse_args(argv)
     try:
