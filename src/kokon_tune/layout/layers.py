@@ -6,9 +6,14 @@ DRAWING = {
     "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
     "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
     "TopVia2": (133, 0), "TopMetal2": (134, 0), "MIM": (36, 0),
+    "GatPoly": (5, 0), "NWell": (31, 0), "ThickGateOx": (44, 0),
 }
 
 # pin shapes and their labels
 PINS = {"Metal1": (8, 2), "Metal3": (30, 2), "TopMetal1": (126, 2), "TopMetal2": (134, 2)}
 
-LAYERS = {**DRAWING, **{f"{name}.pin": spec for name, spec in PINS.items()}}
+# text labels, the only labels that the kit's KLayout LVS reads
+TEXTS = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25)}
+
+LAYERS = {**DRAWING, **{f"{name}.pin": spec for name, spec in PINS.items()},
+          **{f"{name}.text": spec for name, spec in TEXTS.items()}}
