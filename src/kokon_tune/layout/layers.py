@@ -12,8 +12,8 @@ DRAWING = {
 # pin shapes and their labels
 PINS = {"Metal1": (8, 2), "Metal3": (30, 2), "TopMetal1": (126, 2), "TopMetal2": (134, 2)}
 
-# Text labels, the only port names that the kit's KLayout LVS deck reads
-TEXTS = {"Metal1": (8, 25), "Metal3": (30, 25), "TopMetal1": (126, 25), "TopMetal2": (134, 25)}
+# text labels, the only port names that the kit's KLayout LVS deck reads
+TEXTS = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25), "TopMetal1": (126, 25), "TopMetal2": (134, 25)}
 
 LAYERS = {**DRAWING, **{f"{name}.pin": spec for name, spec in PINS.items()},
           **{f"{name}.text": spec for name, spec in TEXTS.items()}}
