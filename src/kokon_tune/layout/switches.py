@@ -76,6 +76,8 @@ VIA = 0.19
 VIA_REACH = 0.15
 RISER_WIDTH = 0.3
 RISER_PITCH = 0.6
+# Metal2's least area of 0.144 um2 (M2.d) on a track of TRACK_WIDTH
+LEAST_TRACK = 0.6
 
 # n-tap bar over the p row
 # The ntap1 PCell draws nBuLay with the tap, so keep the bar 1 um tall for NBL.a.
@@ -207,7 +209,10 @@ def tracks(intervals):
 
 
 def span(points, reach=VIA_REACH):
-    return min(points) - reach, max(points) + reach
+    """A track's extent over its vias, at least LEAST_TRACK long so that it keeps Metal2's least area."""
+    low, high = min(points) - reach, max(points) + reach
+    grow = max(0.0, LEAST_TRACK - (high - low)) / 2
+    return low - grow, high + grow
 
 
 def generate(sizing_path, output):
