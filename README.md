@@ -88,14 +88,41 @@ plates. The transistors at the largest sizes the optimiser may choose take
 about 25 × 14 µm, well inside the lower units, so the capacitor alone sets the
 cell's outline of 65.1 × 65.1 µm (4,238 µm²) at every size.
 
+## The bottom-plate drivers
+
+The third block is `drivers`, one inverter for each bottom plate of the array.
+Its input is the plate's level inverted, at 3.3 V levels from the SAR logic, so
+a low input puts the plate at VDD. The pedestal bit R4 has a NAND gate in
+place of an inverter, which also holds its plate at VDD while SAMPLE is high,
+and a small inverter makes SAMPLE's complement for it. A bit of u units takes u
+times the fingers of the one-unit devices in the `[drivers.devices]` table, so
+every bit's time constant is about the same.
+
+| Port | Meaning |
+|---|---|
+| B7_N to B0_N, R7_N to R0_N | Plate levels, inverted |
+| SAMPLE | Sampling phase, active high, for the pedestal |
+| B7 to B0, R7 to R0 | Bottom plates, to the array's ports of the same names |
+| VDD, VSS | Supply, and the substrate ring |
+
+Each bit is one column of hv devices, n below and p above with one poly sheet
+for their gates, in the order B7 to B0 and R7 to R0. The outputs rise on Metal3
+to pins along the top edge in bit order, ready for the array's buses, and the
+inputs drop to pins along the bottom edge. VDD is an n-tap rail over the p row
+and VSS a closed ring of p-tap bars, the cell's only substrate tie. When a
+unit's p device needs two fingers, each p device is split and its second half
+stands in a row above the rail, which keeps the cell 64.87 µm wide.
+
 ## The linearity bench
 
-`benches/linearity.sp` holds `cdac` loaded as in the converter. The 3 pF
-sensor runs from VX to its drive node, held at ground as in conversion, and the
-switches and the comparator, which are not built yet, stand as capacitors named
-as estimates in the `[load]` table of the sizing file. After ideal switches
-release VX, VY and VYR, every bottom plate steps up to the supply and back down
-in a slot of its own. The post script `benches/linearity.py` takes the LSB as
+`benches/linearity.sp` holds `cdac` loaded as in the converter, with the
+`switches` cell on VX, VY and VYR and the 3 pF sensor from VX to its drive
+node. The switches hold the drive node at ground, as in conversion, and
+release VX, VY and VYR when SAMPLE falls, so their extracted capacitance loads
+the array as it will in `cdc_core`. The comparator, not built yet, stands as a
+capacitor named as an estimate in the `[load]` table of the sizing file. Once
+the switches have opened, every bottom plate steps up to the supply and back
+down in a slot of its own. The post script `benches/linearity.py` takes the LSB as
 one 240th of the summed steps of B7 to B4, runs the SAR over the weights for
 every code and prints the figures below. `signoff` runs the bench on the
 extracted array at the three locked corners and for 40 mismatch samples at
@@ -117,13 +144,62 @@ seed that gave each, their mean and spread, fails on a worst figure over the
 
 The wiring beside each bridge does not scale with the capacitor corner, so the
 low-bit sums spread over the corners and no bridge is right at all three.
-`kokon-tune trim` builds the layout, extracts it with `signoff extract`, runs
+`kokon-tune trim` builds the layouts, extracts the array and the switches
+with `signoff extract`, runs
 the bench at the three corners through the runner and moves each bridge so
 that its worst two corners err by equal amounts in opposite senses. It repeats
 until the move rounds to nothing on the 10 nm grid that the sizing reader
 holds every side to, writes the sizes into `design/cdc.toml` and records each
 iteration in `runs/trim.csv`. CI runs `kokon-tune trim --check`, which fails
 unless the committed bridges are already that fixed point.
+
+## The switches and drivers benches
+
+`benches/switches.sp` holds two copies of `switches` on `cdac`, each with a VCM
+string of two 100 kΩ resistors and no decoupling, a KREF source of k VDD behind
+8.4 kΩ (the Thevenin resistance of the KREF string) and ideal SAMPLE and CHARGE
+at 500 kS/s, CHARGE falling one master clock after SAMPLE. The bottom plates
+hold the pedestal while sampling and the frame's code while converting. One
+copy's sensor is 1 pF and 3 pF in turn, the extra 2 pF switched in while CXD
+is at ground, and the other copy has no sensor. A third copy, with the VX
+switch closed and 10 µA into VX, reads the switch's resistance. The post script
+`benches/switches.py` prints these figures, each error in LSB of the 3 pF
+sensor at the comparator, measured as a sixteenth of B4's step.
+
+| Figure | Meaning |
+|---|---|
+| `vx_settle_lsb` | Largest VX against VCM at the release, over three frames of both copies |
+| `vr_track_lsb` | Largest VX against VR at the release, the same frames |
+| `injection_change_lsb` | Change of the charge left on VX by the opening switch, between no sensor and 3 pF |
+| `cxd_time_constants` | CHARGE's length over CXD's rise time to 63 % of KREF with 3 pF |
+| `vx_on_ohm` | VX switch resistance at VCM |
+
+`benches/drivers.sp` holds `drivers` on `cdac` with the 3 pF sensor. VX
+floats after a hold at VCM, every plate is low but the pedestal, and B7 and R7
+each step up and back down with 400 ns to settle. The post script
+`benches/drivers.py` prints `settle_lsb`, the largest error at VX 40 ns after
+any of the four edges, `settle_20ns_lsb`, the same at 20 ns for 1 MS/s, and
+the rising and falling time constants of B7 from the last decade of its step.
+Errors are in LSB of B7's own step over 128.
+
+`signoff` runs both benches on the extracted cells at the three locked
+corners, and its own rows hold them.
+
+| Row | Figure | Limit |
+|---|---|---|
+| `switches_vx_settle` | `switches.vx_settle_lsb` | 0.25 LSB |
+| `switches_injection_change` | `switches.injection_change_lsb` | 0.25 LSB |
+| `switches_vr_track` | `switches.vr_track_lsb` | 0.25 LSB |
+| `drivers_settle` | `drivers.settle_lsb` | 0.25 LSB |
+| `drivers_settle_1msps` | `drivers.settle_20ns_lsb` | 0.25 LSB, a stretch row |
+
+`make calculations`, which CI runs, holds two of these figures against second
+calculations at typical on the extracted cells. The bench's switch resistance
+must lie within 20 % of the n and p devices of the VX switch simulated alone
+from the kit's model at VCM, in parallel. Each of B7's time constants must lie
+within 20 % of its output device's resistance, simulated alone, times the
+capacitance that the B7 plate drives in the extracted array and drivers, with
+VX, VY and VYR floating and the sensor on VX.
 
 ## The equation model
 
@@ -234,9 +310,32 @@ ranging code, where ngspice and the model could decide the ranging trial
 apart, so the deck holds the offset code that the model found there and reads
 the ranging residue it leaves.
 
+Every transistor-level block has a problem of its own, chosen with
+`--problem NAME`, with the array's as the default. A block's `[space.NAME]`
+table bounds its variables, and its rows are the project's own rows on its
+bench's figures in `signoff/cdc.toml`. The search runs the block's bench on
+the schematic array at every judged corner and ranks each candidate on its
+worst corner as above. There is no model screen, so every candidate is
+simulated, and the objective is the least gate area, the sum of W L over the
+cell's devices. Signoff judges the extracted cells, so each binding row's
+limit is tightened in the search by the `guard` share of its table.
+
+| Problem | Variables | Rows | Guard |
+|---|---|---|---|
+| `switches` | VX n and p widths, the VR switch's ratio to them, VY and VYR width, KREF n and p widths, CXD width, inverter width | the three `switches_` rows, and `cxd`, at least 9 time constants of CXD in CHARGE | 20 % |
+| `drivers` | n and p widths of a one-unit bit, SAMPLE inverter width | `drivers_settle`, and the stretch row `drivers_settle_1msps` | 20 % |
+
+With `--write`, the search's best candidate goes into the block's table of
+`design/cdc.toml` (or the array's tables), with a line above it that names the
+study, its trials and the commit it ran on, provided that the best is feasible
+at all three corners. The layouts are then built from those sizes. NSGA-II
+trades the array's codes against its area, so it runs the array's problem
+only.
+
     kokon-tune optimise --trials 60 --seed 1            # TPE on all three corners
     kokon-tune optimise --trials 60 --seed 1 --corners typical --sampler random
     kokon-tune study --trials 120 --seeds 1 2 3 4 5 6 7 8 9 10   # the side by side of doc/engine_study.rst
+    kokon-tune optimise --problem switches --trials 120 --seed 1 --write
 
 A search asks its trials in batches of four, so a seed gives the same search on
 any number of cores. Its Optuna study lives in `runs/optuna.sqlite3`, which is
