@@ -2,21 +2,26 @@
 
 The drivers hold the array's bottom plates with the 3 pF sensor on VX, which
 floats after a hold at VCM. B7 and R7 each step up and back down, and the deck
-prints VX before each edge, at fixed times after it and once it has settled.
-We give the largest error at 40 ns, the same at 20 ns for 1 MS/s, and the time
-constant of the MSB's rising and falling steps.
+prints VX before each edge, at fixed times after it and once it has settled,
+and the times at which B7's plate makes 90 % and 99 % of its step. We give the
+largest error at 40 ns, the same at 20 ns for 1 MS/s, and the time constant of
+the MSB's rising and falling steps.
 """
 
 import math
 import re
 
-HOLD = 100e-9
-EDGE = 1e-9
-EDGES = {"b7_up": 200e-9, "b7_down": 600e-9, "r7_up": 1000e-9, "r7_down": 1400e-9}
-STOP = 1800e-9
-SETTLED = 380e-9
+# Keep the input edges and the time step well under the MSB's time constant of
+# about a nanosecond, or the crossings that time it read the ramp and the grid.
+HOLD = 50e-9
+HOLD_EDGE = 1e-9
+EDGE = 50e-12
+STEP = 20e-12
+EDGES = {"b7_up": 100e-9, "b7_down": 200e-9, "r7_up": 300e-9, "r7_down": 400e-9}
+STOP = 500e-9
+SETTLED = 90e-9
 POINTS = {"before": -EDGE, "at20": 20e-9, "at40": 40e-9, "final": SETTLED}
-# the MSB's time constant from the times at which VX has made 90 % and 99 % of its step
+# the MSB's time constant from the times at which its plate has made 90 % and 99 % of its step
 CROSSINGS = {"t90": 0.9, "t99": 0.99}
 TIMED = ("b7_up", "b7_down")
 MSB_UNITS = 8
@@ -55,10 +60,11 @@ def context(sizing):
         "sensor": sizing.load["sensor_pf"] * 1e-12,
         "bits": [b.name for b in sizing.bits],
         "inputs": inputs,
-        "hold": HOLD, "edge": EDGE, "stop": STOP,
+        "hold": HOLD, "hold_edge": HOLD_EDGE, "edge": EDGE, "step": STEP, "stop": STOP,
         "times": {f"vx_{edge}_{point}": time + offset for edge, time in EDGES.items()
                   for point, offset in POINTS.items()},
         "crossings": {edge: EDGES[edge] for edge in TIMED},
+        "edge_time": EDGE, "settled": SETTLED,
         "levels": CROSSINGS,
     }
 
