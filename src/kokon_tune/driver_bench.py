@@ -11,12 +11,12 @@ the MSB's rising and falling steps.
 import math
 import re
 
-# Keep the input edges and the time step well under the MSB's time constant of
-# about a nanosecond, or the crossings that time it read the ramp and the grid.
+# Keep the input edges well under the MSB's time constant of a few hundred
+# picoseconds, or the crossings that time it read the ramp.
 HOLD = 50e-9
 HOLD_EDGE = 1e-9
-EDGE = 50e-12
-STEP = 20e-12
+EDGE = 200e-12
+STEP = 200e-12
 EDGES = {"b7_up": 100e-9, "b7_down": 200e-9, "r7_up": 300e-9, "r7_down": 400e-9}
 STOP = 500e-9
 SETTLED = 90e-9

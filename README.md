@@ -176,10 +176,9 @@ sensor at the comparator, measured as a sixteenth of B4's step.
 
 `benches/drivers.sp` holds `drivers` on `cdac` with the 3 pF sensor. VX
 floats after a hold at VCM, every plate is low but the pedestal, and B7 and R7
-each step up and back down with 100 ns to settle. The inputs switch in 50 ps
-and the time step is held to 20 ps, so that the plate's time constant of a
-few hundred picoseconds is read from the waveform and not from the ramp or
-the grid. The post script `benches/drivers.py` prints `settle_lsb`, the
+each step up and back down with 100 ns to settle. The inputs switch in
+200 ps, under the plate's time constant of a few hundred picoseconds, so that
+the time constant is read from the plate and not from the ramp. The post script `benches/drivers.py` prints `settle_lsb`, the
 largest error at VX 40 ns after any of the four edges, `settle_20ns_lsb`, the
 same at 20 ns for 1 MS/s, and the rising and falling time constants of B7's
 plate from the last decade of its step. Errors are in LSB of B7's own step
