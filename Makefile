@@ -13,7 +13,7 @@ BENCHES := linearity switches drivers
 BENCH_DECKS := $(BENCHES:%=benches/%.sp)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all env netlists gds check-layout model trim-check calculations mc signoff test test-ranking clean
+.PHONY: all env netlists gds check-layout model trim-check calculations mc crossings signoff test test-ranking clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -61,6 +61,10 @@ calculations: netlists gds | env
 # for CI. The seeds start at 1001, well away from the 1 to 40 that signoff draws.
 mc: netlists gds | env
 	$(PYTHON) -m kokon_tune.cli --sizing $(SIZING) mc --samples 200 --seed 1001
+
+# the blocks' benches at the crossings of the corners, outside CI, into doc/crossings.rst
+crossings: netlists gds | env
+	$(PYTHON) -m kokon_tune.cli --sizing $(SIZING) crossings --output doc/crossings.rst
 
 signoff: netlists gds check-layout
 	signoff run signoff/cdc.toml

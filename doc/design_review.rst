@@ -14,9 +14,10 @@ First review
 ------------
 
 Where the covering test belongs to a part that is not built yet, the table names
-the pending row that holds it. The capacitor array ``cdac`` is built. Its
-schematic is rendered from ``design/cdc.toml``, its layout is drawn in KLayout,
-and it passes ``drc``, ``lvs`` and ``pex`` in ``signoff``.
+the pending row that holds it. The capacitor array ``cdac``, the sampling
+switches ``switches`` and the bottom-plate drivers ``drivers`` are built. Their
+schematics are rendered from ``design/cdc.toml``, their layouts are drawn in
+KLayout, and they pass ``drc``, ``lvs`` and ``pex`` in ``signoff``.
 
 .. list-table::
    :header-rows: 1
@@ -402,3 +403,87 @@ saw it fail there. All of them pass from 8083ceb on.
      - ``tests/test_mc.py`` holds the mismatch sections, the reduction of the
        samples and the spread of B7 against the cmim model, and the run named
        in the README.
+
+Review of the transistor-level blocks
+-------------------------------------
+
+When the array, the equation model and the engine had landed, the plan's new
+section on the transistor-level blocks was reviewed on its own, with small
+decks of the reviewer's own. Those decks are not part of the project, so each
+finding below names the project's own row, test or run that covers it, or the
+pending row that holds it until its part is built. The switches and the
+drivers are built, so T1 and the area part of T2 are covered now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 12 32 8 24 20
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - VCM tied to the comparator drifts through every conversion
+     - At typical and 500 kS/s with a steady 3 pF sensor, the VCM string
+       recharges its decoupling and VX in a loop of 0.69 µs after each SAMPLE
+       edge. VCM is released 4.0 mV high and falls 3.8 mV by the last decision,
+       about one LSB at every corner, and frames alternating between 1 pF and
+       3 pF read 79 and 192 for 69 and 208.
+     - Serious, breaks rate
+     - The comparator's reference is VR, a 5 pF hold capacitor sampled from
+       VCM through its own switch on the same SAMPLE edge as VX, and the VCM
+       string has no decoupling.
+     - The row ``switches_vr_track`` on the extracted ``switches`` and
+       ``cdac``, with a VCM string of two 100 kΩ resistors and frames
+       alternating between 1 pF and 3 pF. Its worst figure is VRTRACK at
+       slow_hot against 0.25 LSB. The ``convert`` bench's repeated and
+       alternating frames are held by ``kokon-tune:bench:convert``.
+   * - T2
+     - The area budget misses 30,000 µm² with the as-built array
+     - The array is 16,973 µm², not 15,500, so the plan's 20 % of wiring
+       brings the total to 30,328 µm², and a VR matched to VX would add about
+       6,000 µm² of cmim.
+     - Serious, breaks area
+     - The 5 pF hold capacitor replaces the VCM decoupling, which brings the
+       budget to 29,128 µm², and the optimiser re-sizes the unit once the other
+       blocks are drawn.
+     - Each block's area, from signoff's ``drc`` on its layout: ``cdac``
+       16,970 µm², ``switches`` 4,238 µm² and ``drivers`` DRIVERSAREA µm², with
+       each block problem's gate area in ``runs/optimise.csv``. The whole
+       ``area`` row is held by ``cdc:spec:area`` until ``cdc_core`` exists.
+   * - T3
+     - The SAR logic's current was 2 to 3.5 times low
+     - At fast_cold, 8 code, 8 offset and 7 counter flip-flops on the 50 MHz
+       clock draw 48 µA bare and 86 µA with a clock buffer each, against the
+       24 µA budgeted, which leaves the total at 157 to 195 µA against 200.
+     - Serious, thins the current row
+     - Only the frame counter and the phase outputs run on the master clock,
+       the registers are clocked by the decision strobe, and the estimate takes
+       its constants from an hv flip-flop of our own at each corner.
+     - Held by ``kokon-tune:sar:xspice`` and ``cdc:spec:current``.
+   * - T4
+     - Kickback moves the comparator's trip point with the sensor
+     - At the start sizes, with VX on 5.7 pF against VR on 5 pF the trip is
+       +2.56 mV, and with VX on 8.7 pF it is -1.75 mV, a gain error of 0.9 LSB
+       at 3 pF that the ``kickback`` row does not see.
+     - Moderate
+     - The own row ``comparator.trip_change_lsb`` of 0.5 LSB, the ``convert``
+       bench's calculated codes taking the measured trip points, and the
+       comparator's problem trading the pair's area between offset and this
+       shift.
+     - Held by ``kokon-tune:cell:comparator`` and
+       ``kokon-tune:bench:comparator``.
+   * - T5
+     - 1 MS/s does not fit a 50 MHz master clock
+     - A 1 µs frame is 50 clocks. 26 sampling clocks and eight bits of three
+       leave no gap clock for CHARGE, and a three-clock bit gives either 20 ns
+       of CLK or 20 ns of settling.
+     - Moderate, stretch rows
+     - ``convert_fast`` runs on a 100 MHz master clock, with 51 sampling
+       clocks, one gap clock and eight bits of six clocks.
+     - The drivers' part is the stretch row ``drivers_settle_1msps``, the
+       error at VX 20 ns after the MSB moves, DRIVERS20 at its worst corner
+       against 0.25 LSB. The rest is held by ``kokon-tune:stretch:rate_1msps``
+       and ``kokon-tune:stretch:transfer_inl_1msps``.

@@ -1,5 +1,6 @@
 """Device tables of the switches and drivers in the sizing file."""
 
+import re
 from pathlib import Path
 
 import pytest
@@ -13,7 +14,12 @@ SIZING = REPO / "design" / "cdc.toml"
 
 
 def copy(tmp_path, old, new):
+    """The sizing file with the line of `old`'s key, or `old` itself, replaced by `new`."""
     text = SIZING.read_text()
+    key = re.match(r"^(\w+) = \{", old)
+    if key:
+        text, count = re.subn(rf"^{key[1]} = \{{.*\}}$", lambda _: old, text, count=1, flags=re.M)
+        assert count == 1
     assert old in text
     path = tmp_path / "cdc.toml"
     path.write_text(text.replace(old, new))
@@ -59,8 +65,8 @@ def test_drivers_repeat_the_unit_fingers():
     ("vx_n = { w_um = 2.0, l_um = 0.45 }", "vx_n = { w_um = 8.05, l_um = 0.45 }", "does not split"),
     ("vx_n = { w_um = 2.0, l_um = 0.45 }", "vx_n = { w_um = 2.0, l_um = 0.45, m = 2 }", "unknown key"),
     ("vx_n = { w_um = 2.0, l_um = 0.45 }", "vx_n = { w_um = \"2\", l_um = 0.45 }", "finite number"),
-    ("inverter_p = { w_um = 2.0, l_um = 0.45 }\n\n# VR", "inverter_p = { w_um = 2.0, l_um = 0.45 }\n"
-     "spare_n = { w_um = 1.0, l_um = 0.45 }\n\n# VR", "not a device of the cell"),
+    ("[switches.devices]\n", "[switches.devices]\nspare_n = { w_um = 1.0, l_um = 0.45 }\n",
+     "not a device of the cell"),
     ("count = 4", "count = 1", "whole number of at least 2"),
     ("w_um = 28.82", "w_um = 28.825", "grid"),
 ])

@@ -2,6 +2,7 @@
 
 from pathlib import Path
 
+from kokon_tune import trim
 from kokon_tune.cli import main
 
 REPO = Path(__file__).resolve().parents[1]
@@ -35,11 +36,10 @@ def test_model_fails_the_seed_41_candidate_on_its_zero_offset_overflow(tmp_path,
     monkeypatch.chdir(REPO)
     text = (REPO / "design" / "cdc.toml").read_text()
     for old, new in (("w_um = 10.3\nl_um = 10.3", "w_um = 9.57\nl_um = 9.57"),
-                     ("w_um = 9.79\nl_um = 9.79", "w_um = 9.54\nl_um = 9.54"),
-                     ("w_um = 10.11\nl_um = 10.11", "w_um = 9.07\nl_um = 9.07"),
                      ("k = 0.70", "k = 0.66"), ("pitch_um = 12.1", "pitch_um = 11.37")):
         assert old in text
         text = text.replace(old, new)
+    text = trim.set_bridge(trim.set_bridge(text, "Cs", 9.54), "Csr", 9.07)
     sizing = tmp_path / "seed_41.toml"
     sizing.write_text(text)
     assert main(["--sizing", str(sizing), "model"]) == 1

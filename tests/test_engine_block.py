@@ -94,7 +94,9 @@ def test_write_puts_the_candidate_in_and_marks_it_once(tmp_path):
     path.write_text(chosen.write(path.read_text(), point, "study one"))
     path.write_text(chosen.write(path.read_text(), point, "study two"))
     text = path.read_text()
-    assert text.count("# Sized by kokon-tune optimise") == 1 and "study two" in text
+    above = text.split("[drivers.devices]")[0].splitlines()
+    assert above[-1] == "# Sized by kokon-tune optimise --write: study two"
+    assert "study one" not in text
     drivers = blocks.load_drivers(path, sizing_file.load(path))
     assert (drivers["unit_n"].w_um, drivers["unit_p"].w_um) == (0.75, 1.3)
     assert blocks.load_switches(path).devices == blocks.load_switches(SIZING).devices

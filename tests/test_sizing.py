@@ -147,5 +147,6 @@ def test_loads_of_the_benches(tmp_path):
 
 
 def test_sides_keep_to_the_ten_nanometre_grid(tmp_path):
-    fails(variant(tmp_path, ("w_um = 9.79", "w_um = 9.795")), "bridges.Cs.w_um")
+    side = next(bridge.w_um for bridge in load(SIZING).bridges if bridge.name == "Cs")
+    fails(variant(tmp_path, (f"w_um = {side:g}\nl_um", f"w_um = {side + 0.005:g}\nl_um")), "bridges.Cs.w_um")
     fails(variant(tmp_path, ("w_um = 10.3", "w_um = 10.305")), "unit.w_um")
