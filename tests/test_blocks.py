@@ -53,7 +53,9 @@ def test_drivers_repeat_the_unit_fingers():
     # the pedestal's series pair has twice the fingers, and counts twice in the area
     pedestal = by_bit[sizing.pedestal]
     assert pedestal.pedestal and pedestal.n.fingers == 2 * unit_n.fingers * pedestal.units
-    area = drivers["inverter_n"].gate_area_um2 + drivers["inverter_p"].gate_area_um2 + sum(
+    # SAMPLE's inverter is a copy of the one-unit devices
+    assert (drivers["inverter_n"].w_um, drivers["inverter_p"].w_um) == (unit_n.w_um, unit_p.w_um)
+    area = unit_n.gate_area_um2 + unit_p.gate_area_um2 + sum(
         (2 if d.pedestal else 1) * (d.n.gate_area_um2 + d.p.gate_area_um2) for d in by_bit.values())
     assert drivers.gate_area_um2 == pytest.approx(area)
 

@@ -16,14 +16,14 @@ from kokon_tune.sizing import load
 REPO = Path(__file__).resolve().parents[1]
 SIZING = REPO / "design" / "cdc.toml"
 
-# unit_n, unit_p, inverter_n, inverter_p in um
-CORNERS = {"low": (0.5, 0.5, 0.5, 1.0), "high": (4.0, 8.0, 2.0, 4.0)}
+# unit_n and unit_p in um
+CORNERS = {"low": (0.5, 0.5), "high": (4.0, 8.0)}
 METALS = {"VDD": "Metal1", "VSS": "Metal1"}
 
 
 def sized(path, widths):
     head, table = SIZING.read_text().split("[drivers.devices]\n")
-    for name, width in zip(("unit_n", "unit_p", "inverter_n", "inverter_p"), widths):
+    for name, width in zip(("unit_n", "unit_p"), widths):
         table, count = re.subn(rf"^{name} = {{ w_um = [0-9.]+", f"{name} = {{ w_um = {width}", table,
                                count=1, flags=re.M)
         assert count == 1, f"{name} is not in the drivers table of {SIZING}"

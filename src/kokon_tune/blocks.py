@@ -6,6 +6,7 @@ length in micrometres. A device wider than one finger is drawn in equal
 fingers, each on the 10 nm grid.
 """
 
+import dataclasses
 import math
 from dataclasses import dataclass
 from pathlib import Path
@@ -20,7 +21,7 @@ LEAST_LENGTH_UM = 0.45
 
 SWITCH_DEVICES = ("vx_n", "vx_p", "vr_n", "vr_p", "vy_n", "vyr_n", "kref_n", "kref_p", "cxd_n",
                   "inverter_n", "inverter_p")
-DRIVER_DEVICES = ("unit_n", "unit_p", "inverter_n", "inverter_p")
+DRIVER_DEVICES = ("unit_n", "unit_p")
 
 
 @dataclass(frozen=True)
@@ -122,7 +123,7 @@ class Drivers:
 
     @property
     def gate_area_um2(self):
-        area = self.devices["inverter_n"].gate_area_um2 + self.devices["inverter_p"].gate_area_um2
+        area = self.devices["unit_n"].gate_area_um2 + self.devices["unit_p"].gate_area_um2
         for driver in self.drivers():
             series = 2 if driver.pedestal else 1
             area += series * (driver.n.gate_area_um2 + driver.p.gate_area_um2)
@@ -190,9 +191,19 @@ def load_switches(path):
     return Switches(str(path), devices, Hold(count, *sides))
 
 
+def with_inverter(devices):
+    """The one-unit devices, and SAMPLE's inverter drawn as their copy.
+
+    The inverter drives only the pedestal gate's two inputs, and a device of
+    its own set the height of the drivers' p row whenever it was the widest.
+    """
+    return {**devices, "inverter_n": dataclasses.replace(devices["unit_n"], name="inverter_n"),
+            "inverter_p": dataclasses.replace(devices["unit_p"], name="inverter_p")}
+
+
 def load_drivers(path, sizing):
     """The drivers of every bit of `sizing`, the array's sizing from the same file."""
     path = Path(path)
     data = read_toml(path)
     devices = _devices(path, data, "drivers", DRIVER_DEVICES)
-    return Drivers(str(path), devices, tuple(sizing.bits), sizing.pedestal)
+    return Drivers(str(path), with_inverter(devices), tuple(sizing.bits), sizing.pedestal)

@@ -66,21 +66,17 @@ def switch_parameters(switches):
 
 # drivers
 
-DRIVER_VARIABLES = {"unit_n_um": WIDTH_STEP, "unit_p_um": WIDTH_STEP, "inverter_um": WIDTH_STEP}
+DRIVER_VARIABLES = {"unit_n_um": WIDTH_STEP, "unit_p_um": WIDTH_STEP}
 
 
 def driver_candidate(drivers, parameters):
-    devices = dict(drivers.devices)
-    widths = {"unit_n": parameters["unit_n_um"], "unit_p": parameters["unit_p_um"],
-              "inverter_n": parameters["inverter_um"], "inverter_p": 2 * parameters["inverter_um"]}
-    for name, width in widths.items():
-        devices[name] = _resized(devices[name], width)
-    return dataclasses.replace(drivers, devices=devices)
+    devices = {"unit_n": _resized(drivers["unit_n"], parameters["unit_n_um"]),
+               "unit_p": _resized(drivers["unit_p"], parameters["unit_p_um"])}
+    return dataclasses.replace(drivers, devices=blocks.with_inverter(devices))
 
 
 def driver_parameters(drivers):
-    return {"unit_n_um": drivers["unit_n"].w_um, "unit_p_um": drivers["unit_p"].w_um,
-            "inverter_um": drivers["inverter_n"].w_um}
+    return {"unit_n_um": drivers["unit_n"].w_um, "unit_p_um": drivers["unit_p"].w_um}
 
 
 @dataclass(frozen=True)
@@ -93,6 +89,7 @@ class Kind:
     candidate: object
     parameters: object
     extra_rows: tuple
+    devices: tuple
 
 
 # CXD must rise in at most a ninth of CHARGE, the rule of the KREF string on the whole drive path
@@ -101,10 +98,10 @@ CXD_ROW = Row("cxd", "switches.cxd_time_constants", 9.0, "min", "", False, 0)
 KINDS = {
     "switches": Kind("switches", SWITCH_VARIABLES, switch_bench,
                      lambda sizing: blocks.load_switches(sizing.path), switch_candidate, switch_parameters,
-                     (CXD_ROW,)),
+                     (CXD_ROW,), blocks.SWITCH_DEVICES),
     "drivers": Kind("drivers", DRIVER_VARIABLES, driver_bench,
                     lambda sizing: blocks.load_drivers(sizing.path, sizing), driver_candidate, driver_parameters,
-                    ()),
+                    (), blocks.DRIVER_DEVICES),
 }
 
 
@@ -231,5 +228,5 @@ class BlockProblem:
         block = self.candidate(parameters)
         table = f"{self.name}.devices"
         values = {name: f"{{ w_um = {writing.number(device.w_um)}, l_um = {writing.number(device.l_um)} }}"
-                  for name, device in block.devices.items()}
+                  for name, device in block.devices.items() if name in self.kind.devices}
         return writing.mark(writing.set_keys(text, table, values), table, note)

@@ -94,7 +94,8 @@ The third block is `drivers`, one inverter for each bottom plate of the array.
 Its input is the plate's level inverted, at 3.3 V levels from the SAR logic, so
 a low input puts the plate at VDD. The pedestal bit R4 has a NAND gate in
 place of an inverter, which also holds its plate at VDD while SAMPLE is high,
-and a small inverter makes SAMPLE's complement for it. A bit of u units takes u
+and an inverter drawn with the one-unit bit's devices makes SAMPLE's
+complement for it. A bit of u units takes u
 times the fingers of the one-unit devices in the `[drivers.devices]` table, so
 every bit's time constant is about the same.
 
@@ -325,7 +326,7 @@ limit is tightened in the search by the `guard` share of its table.
 | Problem | Variables | Rows | Guard |
 |---|---|---|---|
 | `switches` | VX n and p widths, the VR switch's ratio to them, VY and VYR width, KREF n and p widths, CXD width, inverter width | the three `switches_` rows, and `cxd`, at least 9 time constants of CXD in CHARGE | 20 % |
-| `drivers` | n and p widths of a one-unit bit, SAMPLE inverter width | `drivers_settle`, and the stretch row `drivers_settle_1msps` | 20 % |
+| `drivers` | n and p widths of a one-unit bit | `drivers_settle`, and the stretch row `drivers_settle_1msps` | 20 % |
 
 With `--write`, the search's best candidate goes into the block's table of
 `design/cdc.toml` (or the array's tables), with a line above it that names the
