@@ -38,6 +38,14 @@ def test_divider(tools, tmp_path):
     assert (tmp_path / "run" / "deck.sp").read_text() == deck
 
 
+def test_one_thread_a_run(tools, tmp_path):
+    # the kit's OSDI models run on two OpenMP threads unless num_threads says otherwise
+    figures = spice.run(control("op", 'echo "threads = $num_threads"'), tmp_path / "run", ["threads"])
+    assert figures == {"threads": 1}
+    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+    assert (tmp_path / "run" / ".spiceinit").read_text() == spice.ONE_THREAD + kit.read_text()
+
+
 @pytest.mark.parametrize("kind", ["text", "path"])
 def test_included_file(tools, tmp_path, kind):
     cell = ".subckt half top mid\nR1 top mid 1k\nR2 mid 0 3k\n.ends\n"

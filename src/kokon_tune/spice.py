@@ -1,7 +1,7 @@
 """Batch ngspice runs, each deck in its own run folder, on a pool of workers.
 
 We write the deck and its included files into the folder, copy the kit's
-.spiceinit beside them and run ngspice in batch mode there. The deck reports
+.spiceinit beside them, held to one thread, and run ngspice in batch mode there. The deck reports
 its results as `name = value` lines, and we read the expected figures back from
 the log. Anything that makes the figures untrustworthy raises SimulationError.
 A bench template renders with a locked corner's model, temperature, supply and
@@ -27,6 +27,10 @@ TEMPLATES = Path(__file__).parent / "templates"
 DECK = "deck.sp"
 LOG = "deck.log"
 SPICEINIT = ".spiceinit"
+
+# ngspice evaluates the kit's OSDI models on two OpenMP threads unless told
+# otherwise, and takes no notice of OMP_NUM_THREADS
+ONE_THREAD = "set num_threads=1\n"
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 ASSIGNMENT = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=(.*)$")
@@ -103,7 +107,7 @@ def run(deck, folder, figures, files=None, kit="ihp-sg13g2", timeout_s=600):
             shutil.copyfile(content, folder / name)
         else:
             (folder / name).write_text(content)
-    shutil.copyfile(spiceinit, folder / SPICEINIT)
+    (folder / SPICEINIT).write_text(ONE_THREAD + spiceinit.read_text())
 
     # ngspice
     environment = dict(os.environ, PDK=kit, OMP_NUM_THREADS="1")
