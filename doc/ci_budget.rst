@@ -45,6 +45,52 @@ architecture set aside for it. In the clean-clone run of ``.ci/run`` on
 a8a8fd7, pinned to two cores, signoff reported 18 s for the whole ``spec``
 group, which holds only this bench so far.
 
+Switches and drivers benches
+----------------------------
+
+``signoff`` runs each of these benches once at each locked corner, on the
+extracted cells. The switches bench is one transient of four 2 µs frames, the
+drivers bench one of 500 ns. The linearity bench now holds the extracted
+switches as well, which its runs below include.
+
+The times come from running the decks that ``signoff run`` wrote for commit
+4dac9cb again with ``ngspice -b``, one at a time on an idle 8-core machine,
+with ``set num_threads=1`` as the runner and signoff now put in the
+``.spiceinit``, and reading each run's CPU time from the operating system. The
+areas are signoff's figures from the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell and bench
+     - Area (µm²)
+     - Deck CPU a corner (s)
+     - Post script CPU (s)
+     - Three corners (s)
+   * - ``switches``
+     - 4,238
+     - 5.5
+     - 0.4
+     - 17.7
+   * - ``drivers``
+     - 437
+     - 3.3
+     - 0.05
+     - 10.1
+   * - ``linearity`` on ``cdac`` and ``switches``
+     - 16,970 (``cdac``)
+     - 0.37
+     - 0.11
+     - 1.4, and 19.2 for the 40 mismatch samples
+
+Before the runs were held to one thread, ngspice ran the kit's OSDI models on
+two threads, and the switches deck took 9.9 s of CPU at typical for 5.3 s of
+wall time.
+
+``make calculations``, which CI runs after the trim check, extracts the three
+cells again and runs the switches and drivers benches once at typical with
+four small device decks.
+
 Whole run
 ---------
 

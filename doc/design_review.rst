@@ -437,9 +437,10 @@ drivers are built, so T1 and the area part of T2 are covered now.
        string has no decoupling.
      - The row ``switches_vr_track`` on the extracted ``switches`` and
        ``cdac``, with a VCM string of two 100 kΩ resistors and frames
-       alternating between 1 pF and 3 pF. Its worst figure is VRTRACK at
-       slow_hot against 0.25 LSB. The ``convert`` bench's repeated and
-       alternating frames are held by ``kokon-tune:bench:convert``.
+       alternating between 1 pF and 3 pF. Its worst figure is 0.099 LSB at
+       slow_hot against 0.25 LSB, from ``signoff run`` on 4dac9cb. The
+       ``convert`` bench's repeated and alternating frames are held by
+       ``kokon-tune:bench:convert``.
    * - T2
      - The area budget misses 30,000 µm² with the as-built array
      - The array is 16,973 µm², not 15,500, so the plan's 20 % of wiring
@@ -449,9 +450,9 @@ drivers are built, so T1 and the area part of T2 are covered now.
      - The 5 pF hold capacitor replaces the VCM decoupling, which brings the
        budget to 29,128 µm², and the optimiser re-sizes the unit once the other
        blocks are drawn.
-     - Each block's area, from signoff's ``drc`` on its layout: ``cdac``
-       16,970 µm², ``switches`` 4,238 µm² and ``drivers`` DRIVERSAREA µm², with
-       each block problem's gate area in ``runs/optimise.csv``. The whole
+     - Each block's area from ``signoff run`` on 4dac9cb: ``cdac``
+       16,970 µm², ``switches`` 4,238 µm² and ``drivers`` 437 µm², with each
+       block problem's gate area in ``runs/optimise.csv``. The whole
        ``area`` row is held by ``cdc:spec:area`` until ``cdc_core`` exists.
    * - T3
      - The SAR logic's current was 2 to 3.5 times low
@@ -484,6 +485,6 @@ drivers are built, so T1 and the area part of T2 are covered now.
      - ``convert_fast`` runs on a 100 MHz master clock, with 51 sampling
        clocks, one gap clock and eight bits of six clocks.
      - The drivers' part is the stretch row ``drivers_settle_1msps``, the
-       error at VX 20 ns after the MSB moves, DRIVERS20 at its worst corner
-       against 0.25 LSB. The rest is held by ``kokon-tune:stretch:rate_1msps``
+       error at VX 20 ns after the MSB moves, 0.084 LSB at slow_hot against
+       0.25 LSB. The rest is held by ``kokon-tune:stretch:rate_1msps``
        and ``kokon-tune:stretch:transfer_inl_1msps``.

@@ -383,6 +383,8 @@ These commands do everything on a fresh machine.
     make test     # the tests
     make model    # the equation model's table and screens, and its proof against ngspice
     make mc       # the linearity bench under mismatch at both capacitance extremes, outside CI
+    make calculations   # the switches and drivers benches against second calculations
+    make crossings      # the blocks' benches at the crossings of the corners, outside CI
 
 `make` creates `.venv` from `$PYTHON_EXE` (the kit's Python, which has the
 klayout module) on first use and installs numpy, Jinja2, sympy, Optuna, pymoo,
@@ -408,7 +410,8 @@ failed is on `signoff/pending`, the list of rows, cells and faults not built or
 met yet, which CI prints.
 
 The corners and limits are locked in `signoff/cdc.limits.toml` and included
-unchanged by `signoff/cdc.toml`. The planted faults are patches in
+unchanged by `signoff/cdc.toml`, which adds our own rows on the switches and
+drivers benches and holds ngspice to one thread through `[spice] init`. The planted faults are patches in
 `tests/faults/`, each applied by `signoff` to a copy of the project.
 
 | Fault | Planted | Caught by |
@@ -419,77 +422,130 @@ unchanged by `signoff/cdc.toml`. The planted faults are patches in
 
 ## Results
 
-These come from `signoff run signoff/cdc.toml` in the clean-clone run of
-`.ci/run` on a8a8fd7, pinned to two cores with an empty HOME.
+These come from `signoff run signoff/cdc.toml` on 4dac9cb, on 8 cores. The
+clean-clone run of `.ci/run` gives the same figures, since every run is seeded
+and single-threaded.
 
 | Figure | Value |
 |---|---|
-| `cdac` DRC | pass, 9 s |
-| `cdac` LVS | pass, 1 s |
-| `cdac` extraction | pass, 1 s |
-| `cdac.area_um2` | 16,973 µm² |
-| `cdac.wiring_fF` | 904 fF |
-| `dnl` | 0.232 LSB at fast_cold (limit 0.75) |
-| `inl` | 0.131 LSB at fast_cold (limit 1.0) |
-| `dnl_mc` | 0.195 LSB over 40 samples (limit 0.75) |
+| DRC, LVS, extraction | pass for `cdac`, `switches` and `drivers` |
+| `cdac.area_um2`, `cdac.wiring_fF` | 16,970 µm², 904 fF |
+| `switches.area_um2`, `switches.wiring_fF` | 4,238 µm², 51 fF |
+| `drivers.area_um2`, `drivers.wiring_fF` | 437 µm², 46 fF |
+| `dnl` | 0.262 LSB at fast_cold (limit 0.75) |
+| `inl` | 0.145 LSB at fast_cold (limit 1.0) |
+| `dnl_mc` | 0.168 LSB over 40 samples (limit 0.75) |
 | `inl_mc` | 0.134 LSB over 40 samples (limit 1.0) |
+| `switches_vx_settle` | 0.196 LSB at slow_hot (limit 0.25) |
+| `switches_injection_change` | 0.058 LSB at slow_hot (limit 0.25) |
+| `switches_vr_track` | 0.099 LSB at slow_hot (limit 0.25) |
+| `drivers_settle` | below 1e-6 LSB at every corner (limit 0.25) |
+| `drivers_settle_1msps` | 0.084 LSB at slow_hot (stretch, limit 0.25) |
 
-The linearity bench printed these weights in LSB on the extracted array in the
-same run.
+The switches and drivers benches printed these figures on the extracted cells
+in the same run.
+
+| Figure | typical | slow_hot | fast_cold |
+|---|---|---|---|
+| `vx_settle_lsb` | 0.103 | 0.196 | 0.053 |
+| `vr_track_lsb` | 0.054 | 0.099 | 0.030 |
+| `injection_change_lsb` | 0.046 | 0.058 | 0.036 |
+| Charge left on VX with 3 pF, LSB | -0.303 | -0.206 | -0.410 |
+| `cxd_time_constants` | 53.6 | 51.0 | 56.5 |
+| `vx_on_ohm` | 584 | 1,043 | 329 |
+| `settle_20ns_lsb` | 0.0002 | 0.084 | 0.000 |
+| `msb_tau_up_ns` | 1.47 | 2.46 | 0.86 |
+| `msb_tau_down_ns` | 0.54 | 0.81 | 0.34 |
+
+The sizes of both blocks come from recorded runs of the optimiser, each
+written into `design/cdc.toml` with `--write` and listed in
+`runs/optimise.csv`. The layouts were built from those sizes.
+
+| Block | Run | Trials | Simulator runs | Best at its worst corner | Gate area |
+|---|---|---|---|---|---|
+| `switches` | `--problem switches --trials 120 --seed 1` at b52f3a0 | 120, 43 feasible | 360 | `switches_vx_settle` 0.194 LSB at slow_hot, margin 0.029 against the guarded 0.2 | 21.4 µm² |
+| `drivers` | `--problem drivers --trials 80 --seed 1` at 2d4ac26 | 80, all feasible | 240 | every row met with a margin of 1.0 | 28.6 µm² |
+
+The switches run chose VX devices of 5.64 µm (n) and 1.77 µm (p), VR devices
+1.26 times as wide, 2.78 µm for VY and VYR, a KREF gate of 3.7 µm and 4.76 µm,
+4.08 µm for CXD to VSS and inverters of 2.13 µm and 4.26 µm. The drivers run
+chose 0.5 µm and 0.51 µm for the one-unit bit, the smallest sizes of its space
+within a step, since the rows hold with room to spare there. The switches'
+search is not converged on the devices that no row presses on, such as VY and
+CXD, which stand well above their least widths, and a longer run would trim
+some of the 21.4 µm² of gate area. It would not move the cell's outline, which
+the hold capacitor sets. An earlier drivers run at ab93ac4, when SAMPLE's
+inverter still had sizes of its own, and another at b52f3a0 with the first
+form of the bench are in the ledger as well.
+
+`make calculations` held two bench figures against second calculations at
+typical on the extracted cells, on 4dac9cb.
+
+| Figure | Bench | Second calculation | Ratio |
+|---|---|---|---|
+| VX switch on-resistance | 584.1 Ω | 585.6 Ω, its n and p devices alone in parallel | 0.997 |
+| B7 rising time constant | 1.465 ns | 1.361 ns, the p device's 1,108 Ω times the plate's 1.228 pF | 1.076 |
+| B7 falling time constant | 0.536 ns | 0.462 ns, the n device's 376 Ω times the same | 1.160 |
+
+The linearity bench printed these weights in LSB on the extracted array with
+the extracted switches in the same run.
 
 | Bit | typical | slow_hot | fast_cold |
 |---|---|---|---|
-| B7 | 127.955 | 127.959 | 127.950 |
-| B6 | 64.032 | 64.029 | 64.035 |
-| B5 | 32.015 | 32.013 | 32.016 |
-| B4 | 15.999 | 15.999 | 15.999 |
-| B3 | 7.991 | 7.928 | 8.069 |
-| B2 | 4.004 | 3.972 | 4.044 |
-| B1 | 1.987 | 1.972 | 2.005 |
-| B0 | 1.004 | 0.995 | 1.014 |
-| B3 to B0 | 14.986 | 14.866 | 15.132 |
-| R7 | 128.013 | 128.012 | 128.014 |
-| R6 | 64.027 | 64.025 | 64.030 |
-| R5 | 32.015 | 32.013 | 32.016 |
-| R4 | 15.998 | 15.998 | 15.998 |
-| R3 | 8.001 | 7.977 | 8.031 |
-| R2 | 3.994 | 3.982 | 4.008 |
-| R1 | 1.997 | 1.991 | 2.004 |
-| R0 | 1.009 | 1.006 | 1.014 |
-| R3 to R0 | 15.002 | 14.956 | 15.057 |
-| DNL | 0.076 | 0.151 | 0.232 |
-| INL | 0.061 | 0.126 | 0.131 |
-| Ranging gap | 1.015 | 1.059 | 1.014 |
+| B7 | 127.962 | 127.960 | 127.939 |
+| B6 | 64.032 | 64.028 | 64.044 |
+| B5 | 32.010 | 32.013 | 32.019 |
+| B4 | 15.996 | 15.998 | 15.999 |
+| B3 | 7.987 | 7.921 | 8.069 |
+| B2 | 4.002 | 3.968 | 4.043 |
+| B1 | 1.986 | 1.970 | 2.004 |
+| B0 | 1.003 | 0.994 | 1.013 |
+| B3 to B0 | 14.977 | 14.854 | 15.129 |
+| R7 | 128.019 | 128.020 | 128.001 |
+| R6 | 64.025 | 64.029 | 64.020 |
+| R5 | 32.009 | 32.012 | 32.011 |
+| R4 | 15.996 | 15.998 | 15.995 |
+| R3 | 7.996 | 7.970 | 8.028 |
+| R2 | 3.991 | 3.979 | 4.007 |
+| R1 | 1.996 | 1.990 | 2.003 |
+| R0 | 1.009 | 1.005 | 1.014 |
+| R3 to R0 | 14.992 | 14.943 | 15.052 |
+| DNL | 0.054 | 0.165 | 0.262 |
+| INL | 0.058 | 0.139 | 0.145 |
+| Ranging gap | 1.028 | 1.075 | 1.014 |
 
-The trim that set these bridges is in `runs/trim.csv`. It started from
-9.78 µm and 10.09 µm, where the worst low-bit sum erred by -0.159 LSB at
-slow_hot, and one iteration to 9.79 µm and 10.11 µm brought that to -0.134 LSB
-against +0.132 LSB at fast_cold. The worst DNL rose from 0.207 to 0.232 LSB in
-the same step, since the trim centres the sums and not the DNL. The figures
-before the trim are from `signoff sim signoff/cdc.toml linearity` on the tree
-that became a8a8fd7, with the old bridges.
+The trim that set these bridges is the last pair of lines in `runs/trim.csv`.
+With the switches in place of the ideal ones and their estimates, the bridges
+of 9.79 µm and 10.11 µm left the worst low-bit sum +0.181 LSB high at
+fast_cold, and one step to 9.77 µm and 10.09 µm brought it to -0.146 LSB at
+slow_hot against +0.129 LSB at fast_cold.
 
-`make mc` at 94a6ac9 gave these figures for the extracted array, 200 samples
-at each capacitance extreme with seeds 1001 to 1200, in 9.3 s of wall time and
-36 s of ngspice CPU on 8 cores. Every sample is in `runs/mc.csv`.
+`make mc` at a141e53, with the trimmed bridges and the extracted switches,
+gave these figures, 200 samples at each capacitance extreme with seeds 1001
+to 1200, in 166 s of wall time and 765 s of ngspice CPU on 8 cores, while
+other runs shared the machine and before ngspice was held to one thread.
+Every sample is in `runs/mc.csv`.
 
 | Corner | Worst DNL (seed) | Mean DNL | Sigma | Worst INL (seed) | Mean INL | Sigma |
 |---|---|---|---|---|---|---|
-| slow_hot, cap wcs | 0.266 LSB (1013) | 0.174 | 0.028 | 0.179 LSB (1085) | 0.133 | 0.015 |
-| fast_cold, cap bcs | 0.376 LSB (1079) | 0.233 | 0.055 | 0.214 LSB (1170) | 0.149 | 0.022 |
+| slow_hot, cap wcs | 0.268 LSB (1011) | 0.187 | 0.027 | 0.206 LSB (1162) | 0.144 | 0.015 |
+| fast_cold, cap bcs | 0.458 LSB (1162) | 0.252 | 0.061 | 0.246 LSB (1162) | 0.155 | 0.023 |
 
-Both worst figures lie above signoff's 40 samples at typical (0.195 and
-0.134 LSB) and inside the limits of 0.75 and 1.0 LSB. At fast_cold the mean
-DNL is close to the 0.232 LSB that signoff reads there without mismatch, and
-the worst sample adds 0.144 LSB to it. `tests/test_mc.py` holds the spread of B7's weight over 30 samples
+Both worst figures lie inside the limits of 0.75 and 1.0 LSB. The switches'
+device mismatch now counts too, and at fast_cold the worst sample adds
+0.196 LSB to the 0.262 LSB that signoff reads there without mismatch.
+`tests/test_mc.py` holds the spread of B7's weight over 30 samples
 on the schematic array against the kit's cmim mismatch, 1 % over the square
 root of the area in µm² per unit, within 35 %.
 
 A second calculation holds the bench: `tests/test_trim.py` solves every bit's
-weight by nodal charge from the capacitances of the extracted netlist at
-typical, and each agrees with the bench within 0.05 LSB. In one run of that
-comparison on the tree that became a8a8fd7, the largest difference was
-2e-5 LSB, on B7.
+weight by nodal charge from the capacitances of the extracted array, with the
+extracted switches' wiring on VX, VY and VYR, at typical, and each agrees with
+the bench within 0.05 LSB.
+
+`doc/crossings.rst` holds the switches, drivers and linearity benches at four
+corners that break the locked pairs, from `make crossings` on 4dac9cb. Every
+binding row held at every crossing.
 
 The equation model's figures come from `make model` in the clean-clone run
 of `.ci/run` on 574ab50 (2 cores with taskset, empty HOME). The proof held the
@@ -534,6 +590,8 @@ Worst-corner TPE reached a candidate feasible at every corner in 8 of 10
 seeds, after a median of 40 trials, typical-only TPE tried one in 8 seeds but
 ended on one in 1, random search reached one in 3 and NSGA-II in 4.
 
-No bench of the specification is built yet, so the verdict is `SIGNOFF OPEN`.
+Of the specification's benches only the linearity bench is built, beside the
+switches and drivers benches of our own rows, so the verdict is
+`SIGNOFF OPEN`.
 `doc/design_review.rst` lists the findings of the design review and where
 each is covered.
