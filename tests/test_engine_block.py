@@ -157,3 +157,31 @@ def test_a_figure_just_past_the_guarded_limit_is_infeasible():
     assert score(bar * 0.999).feasible
     past = score(bar * 1.001)
     assert not past.feasible and (past.worst_row, past.worst_corner) == ("drivers_settle", "slow_hot")
+
+
+def test_an_infeasible_best_is_not_written(tmp_path, monkeypatch, capsys):
+    from kokon_tune.optimise import driver, ranking
+    from kokon_tune.optimise.problem import Evaluation
+    from kokon_tune.optimise.records import Record, Run
+
+    monkeypatch.chdir(REPO)
+    sizing = tmp_path / "cdc.toml"
+    sizing.write_text(SIZING.read_text())
+    chosen = make("drivers", sizing)
+    corners = [c.name for c in chosen.corners("all")]
+    figures = {c: {"drivers_settle": 0.1, "drivers_settle_1msps": 0.1, "area": 30.0} for c in corners}
+    figures["slow_hot"]["drivers_settle"] = 0.3
+    score = ranking.score(figures, chosen.rows(), corners, {c: -30.0 for c in corners})
+    final = Evaluation(chosen.start(), score, figures, {c: -30.0 for c in corners}, False, 3)
+    record = Record(0, chosen.start(), False, score.margin, score.worst_row, score.worst_corner, -30.0,
+                    "typical", 30.0, 3, False, "main")
+
+    def fake(*arguments, **keywords):
+        return Run("fake", "optuna", "tpe", "all", 1, "main", [record], final, "drivers")
+
+    monkeypatch.setattr(driver, "optimise", fake)
+    status = cli.main(["--sizing", str(sizing), "optimise", "--problem", "drivers", "--trials", "1", "--seed", "1",
+                       "--runs", str(tmp_path / "runs"), "--quiet", "--write"])
+    assert status == 1
+    assert "not written" in capsys.readouterr().out
+    assert sizing.read_text() == SIZING.read_text()

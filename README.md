@@ -343,7 +343,9 @@ only.
 A search asks its trials in batches of four, so a seed gives the same search on
 any number of cores. Its Optuna study lives in `runs/optuna.sqlite3`, which is
 not committed, and every run appends one line to `runs/optimise.csv`, which
-is. Every search, NSGA-II's included, takes the committed sizing (or the
+is. The line names the problem, the study, its trials, the best candidate's
+worst row and corner, its objective (codes, or a block's gate area negated)
+and its variables as name=value pairs. Every search, NSGA-II's included, takes the committed sizing (or the
 nearest point of the space) as its first trial. The best candidate is always
 simulated at all three corners at the end. A count below 1 for the trials,
 the batch or the workers, or an SQLite URL that names no file, is refused with
