@@ -472,11 +472,15 @@ The switches run chose VX devices of 5.64 µm (n) and 1.77 µm (p), VR devices
 1.26 times as wide, 2.78 µm for VY and VYR, a KREF gate of 3.7 µm and 4.76 µm,
 4.08 µm for CXD to VSS and inverters of 2.13 µm and 4.26 µm. The drivers run
 chose 0.5 µm and 0.51 µm for the one-unit bit, the smallest sizes of its space
-within a step, since the rows hold with room to spare there. The switches'
-search is not converged on the devices that no row presses on, such as VY and
-CXD, which stand well above their least widths, and a longer run would trim
-some of the 21.4 µm² of gate area. It would not move the cell's outline, which
-the hold capacitor sets. An earlier drivers run at ab93ac4, when SAMPLE's
+within a step, since the rows hold with room to spare there. A second switches
+run of 300 trials with seed 2 at b2a34d3, which started from these sizes,
+found no smaller candidate feasible at every corner, and its line is in the
+ledger too. VY, CXD and the inverters stand well above their least widths,
+yet they press on the settling row as well. One evaluation of these sizes
+with VY, KREF's n device, CXD and the inverters at 0.5 µm, run on b2a34d3,
+halved the gate area to 11.9 µm² but read 0.206 LSB for
+`switches_vx_settle` at slow_hot, over the guarded 0.2. The gate area would
+not move the cell's outline in any case, which the hold capacitor sets. An earlier drivers run at ab93ac4, when SAMPLE's
 inverter still had sizes of its own, and another at b52f3a0 with the first
 form of the bench are in the ledger as well.
 
