@@ -94,6 +94,12 @@ four small device decks.
 Whole run
 ---------
 
+The clean-clone run of ``.ci/run`` on d777aa6, pinned to two cores with an
+empty HOME, took 384 s of wall time. Of that, the 354 tests took 265 s, and
+signoff reported 35 s for the ``spec`` group, 10 s for ``drc`` and 21 s for
+its three faults. The builds, the model's proof, the trim check and the second
+calculations took the rest.
+
 The clean-clone run of ``.ci/run`` on 574ab50, pinned to two cores with an
 empty HOME, took 296 s of wall time. Of that, the tests took 219 s, and
 signoff reported 16 s for the ``spec`` group and 15 s for its three faults.
