@@ -9,7 +9,8 @@ the MSB's rising and falling steps.
 """
 
 import math
-import re
+
+from .post import BenchError, read_values
 
 # Keep the input edges well under the MSB's time constant of a few hundred
 # picoseconds, or the crossings that time it read the ramp.
@@ -26,11 +27,6 @@ CROSSINGS = {"t90": 0.9, "t99": 0.99}
 TIMED = ("b7_up", "b7_down")
 MSB_UNITS = 8
 LSB_PER_UNIT = 16
-VALUE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
-
-
-class BenchError(ValueError):
-    pass
 
 
 def names():
@@ -70,26 +66,8 @@ def context(sizing):
 
 
 def read(text):
-    """The deck's values from its log; a missing, repeated-unequal or garbled value fails."""
-    wanted = set(names())
-    values = {}
-    for line in text.splitlines():
-        match = VALUE.match(line)
-        if match is None or match[1] not in wanted:
-            continue
-        try:
-            number = float(match[2])
-        except ValueError:
-            raise BenchError(f"garbled value line: {line.strip()!r}") from None
-        if not math.isfinite(number):
-            raise BenchError(f"{match[1]} is not finite: {line.strip()!r}")
-        if values.get(match[1], number) != number:
-            raise BenchError(f"{match[1]} printed twice with different values")
-        values[match[1]] = number
-    missing = [name for name in names() if name not in values]
-    if missing:
-        raise BenchError(f"no value for {', '.join(missing)}")
-    return values
+    """The deck's values from its log."""
+    return read_values(text, names())
 
 
 def _tau(values, edge):

@@ -1,8 +1,39 @@
-"""The common part of the benches' post scripts: find the log, read it, print the figures."""
+"""The common part of the benches' post scripts: find the log, read its values, print the figures."""
 
+import math
 import os
+import re
 import sys
 from pathlib import Path
+
+VALUE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
+
+
+class BenchError(ValueError):
+    pass
+
+
+def read_values(text, names):
+    """The named values that a deck printed; a missing, repeated-unequal or garbled value fails."""
+    wanted = set(names)
+    values = {}
+    for line in text.splitlines():
+        match = VALUE.match(line)
+        if match is None or match[1] not in wanted:
+            continue
+        try:
+            number = float(match[2])
+        except ValueError:
+            raise BenchError(f"garbled value line: {line.strip()!r}") from None
+        if not math.isfinite(number):
+            raise BenchError(f"{match[1]} is not finite: {line.strip()!r}")
+        if values.get(match[1], number) != number:
+            raise BenchError(f"{match[1]} printed twice with different values")
+        values[match[1]] = number
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise BenchError(f"no value for {', '.join(missing)}")
+    return values
 
 
 def main(argv, reader, figures, errors):

@@ -9,9 +9,9 @@ VX, the tracking of VR and the change of the charge left on VX, in LSB of the
 """
 
 import math
-import re
 
 from .model import capacitors, fast
+from .post import BenchError, read_values
 
 # frame at 500 kS/s on the 50 MHz master clock, in seconds
 CLOCK = 20e-9
@@ -35,11 +35,6 @@ VCM_STRING_OHM = 100e3
 PROBE_CURRENT = 10e-6
 
 COPIES = tuple(SENSORS_PF)
-VALUE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
-
-
-class BenchError(ValueError):
-    pass
 
 
 def names():
@@ -121,26 +116,8 @@ def context(sizing):
 
 
 def read(text):
-    """The deck's values from its log; a missing, repeated-unequal or garbled value fails."""
-    wanted = set(names())
-    values = {}
-    for line in text.splitlines():
-        match = VALUE.match(line)
-        if match is None or match[1] not in wanted:
-            continue
-        try:
-            number = float(match[2])
-        except ValueError:
-            raise BenchError(f"garbled value line: {line.strip()!r}") from None
-        if not math.isfinite(number):
-            raise BenchError(f"{match[1]} is not finite: {line.strip()!r}")
-        if values.get(match[1], number) != number:
-            raise BenchError(f"{match[1]} printed twice with different values")
-        values[match[1]] = number
-    missing = [name for name in names() if name not in values]
-    if missing:
-        raise BenchError(f"no value for {', '.join(missing)}")
-    return values
+    """The deck's values from its log."""
+    return read_values(text, names())
 
 
 def figures(values):
