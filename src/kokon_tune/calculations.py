@@ -12,8 +12,6 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-import numpy as np
-
 from . import blocks, driver_bench, extracted, netlist, spice, switch_bench
 from .model import capacitors
 
@@ -79,27 +77,16 @@ def drive_capacitance(elements, plate, floating, loads=()):
     Each capacitor from the plate to a held net takes its full value, one to a
     floating net its value times one less that net's share of the step.
     """
-    index = {name: i for i, name in enumerate(floating)}
-    matrix = np.zeros((len(floating), len(floating)))
-    coupling = np.zeros(len(floating))
-    for a, b, value in list(elements) + [(node, "0", value) for node, value in loads]:
-        for here, there in ((a, b), (b, a)):
-            if here not in index:
-                continue
-            matrix[index[here], index[here]] += value
-            if there in index:
-                matrix[index[here], index[there]] -= value
-            elif there == plate:
-                coupling[index[here]] += value
-    if np.linalg.matrix_rank(matrix) < len(floating):
-        raise CalculationError(f"{', '.join(floating)} are not all held by capacitance")
-    share = np.linalg.solve(matrix, coupling)
+    try:
+        share = extracted.shares(elements, [plate], loads, floating)[plate]
+    except extracted.ExtractedError as error:
+        raise CalculationError(str(error)) from None
     total = 0.0
     for a, b, value in elements:
         if plate not in (a, b) or a == b:
             continue
         other = b if a == plate else a
-        total += value * (1 - share[index[other]]) if other in index else value
+        total += value * (1 - share[other]) if other in share else value
     if not total > 0:
         raise CalculationError(f"no capacitance on {plate}")
     return total

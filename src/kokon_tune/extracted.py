@@ -50,11 +50,11 @@ def capacitors(text, cmim, temp_c=27.0):
     return out
 
 
-def weights(elements, bits, loads=()):
-    """VX's step for a 1 V step on each bit's plate, with loads as (floating net, farads) to ground."""
-    index = {name: i for i, name in enumerate(FLOATING)}
-    matrix = np.zeros((len(FLOATING), len(FLOATING)))
-    coupling = {bit: np.zeros(len(FLOATING)) for bit in bits}
+def shares(elements, plates, loads=(), floating=FLOATING):
+    """Each floating net's share of a 1 V step on each plate, with loads as (floating net, farads) to ground."""
+    index = {name: i for i, name in enumerate(floating)}
+    matrix = np.zeros((len(floating), len(floating)))
+    coupling = {plate: np.zeros(len(floating)) for plate in plates}
     for a, b, value in list(elements) + [(node, "0", value) for node, value in loads]:
         for here, there in ((a, b), (b, a)):
             if here not in index:
@@ -64,6 +64,11 @@ def weights(elements, bits, loads=()):
                 matrix[index[here], index[there]] -= value
             elif there in coupling:
                 coupling[there][index[here]] += value
-    if np.linalg.matrix_rank(matrix) < len(FLOATING):
-        raise ExtractedError("VX, VY and VYR are not all held by capacitance")
-    return {bit: float(np.linalg.solve(matrix, coupling[bit])[index["VX"]]) for bit in bits}
+    if np.linalg.matrix_rank(matrix) < len(floating):
+        raise ExtractedError(f"{', '.join(floating)} are not all held by capacitance")
+    return {plate: dict(zip(floating, np.linalg.solve(matrix, coupling[plate]))) for plate in plates}
+
+
+def weights(elements, bits, loads=()):
+    """VX's step for a 1 V step on each bit's plate, with loads as (floating net, farads) to ground."""
+    return {bit: float(share["VX"]) for bit, share in shares(elements, bits, loads).items()}
