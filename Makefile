@@ -37,7 +37,7 @@ benches/%.sp: $(SIZING) src/kokon_tune/templates/benches/%.spice.j2 src/kokon_tu
 # its own TMPDIR because the kit's PCell library writes fixed file names there.
 gds: $(LAYOUTS)
 
-build/gds/%.gds: $(SIZING) src/kokon_tune/layout/%.py src/kokon_tune/layout/layers.py src/kokon_tune/placement.py src/kokon_tune/sizing.py src/kokon_tune/blocks.py
+build/gds/%.gds: $(SIZING) src/kokon_tune/layout/%.py src/kokon_tune/layout/layers.py src/kokon_tune/layout/drawing.py src/kokon_tune/placement.py src/kokon_tune/sizing.py src/kokon_tune/blocks.py
 	mkdir -p build/tmp/$*
 	TMPDIR=$(CURDIR)/build/tmp/$* klayout -zz -r src/kokon_tune/layout/$*.py -rd sizing=$(SIZING) -rd output=$@
 

@@ -20,12 +20,9 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 
 from kokon_tune import placement  # noqa: E402
 from kokon_tune import sizing as sizing_file  # noqa: E402
-from kokon_tune.layout.layers import LAYERS  # noqa: E402
+from kokon_tune.layout import drawing  # noqa: E402
+from kokon_tune.layout.drawing import LayoutError, pcell  # noqa: E402
 from kokon_tune.sizing import DUMMY  # noqa: E402
-
-
-class LayoutError(RuntimeError):
-    pass
 
 
 # cmim PCell geometry around its MIM, for 10.3 um units
@@ -48,23 +45,7 @@ TOPVIA2 = 0.9
 LANDING = 2.4
 
 
-class Drawing:
-    def __init__(self, layout, cell):
-        self.layout = layout
-        self.cell = cell
-        self.dbu = layout.dbu
-
-    def layer(self, name):
-        number, datatype = LAYERS[name]
-        return self.layout.layer(number, datatype)
-
-    def box(self, name, x1, y1, x2, y2):
-        self.cell.shapes(self.layer(name)).insert(
-            pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-    def square(self, name, x, y, size):
-        self.box(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
+class Drawing(drawing.Drawing):
     def wire(self, name, points, width):
         """Manhattan wire through the points, with square ends half a width long."""
         half = width / 2
@@ -101,13 +82,6 @@ class Drawing:
         self.square("TopVia2", x, y, TOPVIA2)
         if to_metal5:
             self.square("TopVia1", x, y, TOPVIA1)
-
-
-def pcell(layout, name, parameters):
-    cell = layout.create_cell(name, "SG13_dev", parameters)
-    if cell is None:
-        raise LayoutError(f"the SG13_dev library has no {name} PCell; set KLAYOUT_PATH to the kit's klayout folder")
-    return cell
 
 
 def unit_box(sizing, grid_row, grid_column):
@@ -290,30 +264,9 @@ def generate(sizing_path, output):
     draw.label("TopMetal2.pin", "VYR", ring_x, (rows // 2) * pitch, size=TOPMETAL2_WIDTH)
 
     # guard ring of four ptap1 bars
-    # Stop the side bars short of the corners and close the ring with plain Activ,
-    # so that the contacts of two bars never come closer than the contact space.
     outer_x1, outer_y1 = inner_x1 - width, inner_y1 - width
     outer_x2, outer_y2 = inner_x2 + width, inner_y2 + width
-    joint = 0.3
-    bars = [
-        (outer_x1, outer_y1, outer_x2 - outer_x1, width),
-        (outer_x1, inner_y2, outer_x2 - outer_x1, width),
-        (outer_x1, inner_y1 + joint, width, inner_y2 - inner_y1 - 2 * joint),
-        (inner_x2, inner_y1 + joint, width, inner_y2 - inner_y1 - 2 * joint),
-    ]
-    for x, y, w, l in bars:
-        bar = pcell(layout, "ptap1", {"w": f"{w:.3f}u", "l": f"{l:.3f}u"})
-        top.insert(pya.DCellInstArray(bar.cell_index(), pya.DTrans(x, y)))
-    for x in (outer_x1, inner_x2):
-        for y in (inner_y1, inner_y2 - joint):
-            draw.box("Activ", x, y - 0.01, x + width, y + joint + 0.01)
-            draw.box("pSD", x - 0.03, y - 0.01, x + width + 0.03, y + joint + 0.01)
-
-    # one Metal1 ring over the bars, so the joints leave no notch
-    inset = 0.08
-    for x1, y1, x2, y2 in [(outer_x1, outer_y1, outer_x2, inner_y1), (outer_x1, inner_y2, outer_x2, outer_y2),
-                           (outer_x1, outer_y1, inner_x1, outer_y2), (inner_x2, outer_y1, outer_x2, outer_y2)]:
-        draw.box("Metal1", x1 + inset, y1 + inset, x2 - inset, y2 - inset)
+    drawing.tap_ring(layout, top, draw, pya.DBox(outer_x1, outer_y1, outer_x2, outer_y2), width, 0.08)
     draw.label("Metal1.pin", "VSS", outer_x1 + width / 2, (outer_y1 + outer_y2) / 2, size=width * 0.8)
 
     # dummy network down to the guard ring, on the left and right dummy columns

@@ -19,11 +19,9 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 
 from kokon_tune import blocks  # noqa: E402
 from kokon_tune import sizing as sizing_file  # noqa: E402
+from kokon_tune.layout import drawing  # noqa: E402
+from kokon_tune.layout.drawing import Drawing, LayoutError, pcell  # noqa: E402
 from kokon_tune.layout.layers import LAYERS  # noqa: E402
-
-
-class LayoutError(RuntimeError):
-    pass
 
 
 # floor plan, from the kit's rules and its PCells
@@ -55,41 +53,6 @@ UPPER_SHEET = 0.4               # poly over the upper pmos row, for one contact
 PIN_LENGTH = 0.5
 
 SAMPLE_N = "sample_n"
-
-
-class Drawing:
-    def __init__(self, layout, cell):
-        self.layout = layout
-        self.cell = cell
-
-    def layer(self, name):
-        number, datatype = LAYERS[name]
-        return self.layout.layer(number, datatype)
-
-    def box(self, name, x1, y1, x2, y2):
-        self.cell.shapes(self.layer(name)).insert(
-            pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-    def rect(self, name, x, y, size):
-        width, height = size
-        self.box(name, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
-
-    def square(self, name, x, y, size):
-        self.rect(name, x, y, (size, size))
-
-    def pin(self, metal, text, x1, y1, x2, y2):
-        """Pin shape and text on the pin layer, and the same text on the text layer."""
-        self.box(f"{metal}.pin", x1, y1, x2, y2)
-        centre = pya.DText(text, (x1 + x2) / 2, (y1 + y2) / 2)
-        self.cell.shapes(self.layer(f"{metal}.pin")).insert(centre)
-        self.cell.shapes(self.layer(f"{metal}.text")).insert(centre)
-
-
-def pcell(layout, name, parameters):
-    cell = layout.create_cell(name, "SG13_dev", parameters)
-    if cell is None:
-        raise LayoutError(f"the SG13_dev library has no {name} PCell; set KLAYOUT_PATH to the kit's klayout folder")
-    return cell
 
 
 def um(value):
@@ -353,21 +316,7 @@ def generate(sizing_path, output):
     draw.pin("Metal1", "VDD", left, tap_bottom + 0.1, left + TAP, tap_top - 0.1)
 
     # substrate ring of four ptap1 bars
-    # Stop the side bars short of the corners and close the ring with plain Activ,
-    # so that the contacts of two bars never come closer than the contact space.
-    joint = 0.3
-    for x1, y1, w, l in [(0, 0, width, RING), (0, ring_top, width, RING),
-                         (0, RING + joint, RING, ring_top - RING - 2 * joint),
-                         (ring_right, RING + joint, RING, ring_top - RING - 2 * joint)]:
-        bar = pcell(layout, "ptap1", {"w": um(w), "l": um(l)})
-        top.insert(pya.DCellInstArray(bar.cell_index(), pya.DTrans(x1, y1)))
-    for x1 in (0, ring_right):
-        for y1 in (RING, ring_top - joint):
-            draw.box("Activ", x1, y1 - 0.01, x1 + RING, y1 + joint + 0.01)
-            draw.box("pSD", x1 - 0.03, y1 - 0.01, x1 + RING + 0.03, y1 + joint + 0.01)
-    for x1, y1, x2, y2 in [(0, 0, width, RING), (0, ring_top, width, height),
-                           (0, 0, RING, height), (ring_right, 0, width, height)]:
-        draw.box("Metal1", x1 + RING_INSET, y1 + RING_INSET, x2 - RING_INSET, y2 - RING_INSET)
+    drawing.tap_ring(layout, top, draw, pya.DBox(0, 0, width, height), RING, RING_INSET)
     draw.pin("Metal1", "VSS", RING_INSET, RING_INSET, RING - RING_INSET, RING + 1.0)
 
     os.makedirs(os.path.dirname(os.path.abspath(output)), exist_ok=True)

@@ -20,11 +20,9 @@ import pya
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", ".."))
 
 from kokon_tune import blocks  # noqa: E402
+from kokon_tune.layout import drawing  # noqa: E402
+from kokon_tune.layout.drawing import LayoutError, pcell  # noqa: E402
 from kokon_tune.layout.layers import LAYERS  # noqa: E402
-
-
-class LayoutError(RuntimeError):
-    pass
 
 
 PORTS = ("VX", "VR", "VCM", "VY", "VYR", "CXD", "KREF", "SAMPLE", "CHARGE", "VDD", "VSS")
@@ -95,25 +93,10 @@ PAD = 1.0
 TOPVIA1 = 0.42
 RING_WIDTH = 1.0
 RING_SPACE = 0.5
-RING_JOINT = 0.3
 PIN_LENGTH = 0.6
 
 
-class Drawing:
-    def __init__(self, layout, cell):
-        self.layout = layout
-        self.cell = cell
-
-    def layer(self, name):
-        return self.layout.layer(*LAYERS[name])
-
-    def box(self, name, x1, y1, x2, y2):
-        self.cell.shapes(self.layer(name)).insert(
-            pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-    def square(self, name, x, y, size):
-        self.box(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
+class Drawing(drawing.Drawing):
     def vias(self, via, x, y):
         """Four vias in a square, for the stacks with 1 um pads."""
         for dx in (-0.225, 0.225):
@@ -128,20 +111,6 @@ class Drawing:
             self.square(metals[index], x, y, PAD)
         for index in range(low, high):
             self.vias(vias[index], x, y)
-
-    def pin(self, metal, text, x1, y1, x2, y2):
-        """Pin shape and label on the pin layer, and the same label on the text layer."""
-        self.box(f"{metal}.pin", x1, y1, x2, y2)
-        centre = pya.DPoint((x1 + x2) / 2, (y1 + y2) / 2)
-        for purpose in ("pin", "text"):
-            self.cell.shapes(self.layer(f"{metal}.{purpose}")).insert(pya.DText(text, centre.x, centre.y))
-
-
-def pcell(layout, name, parameters):
-    cell = layout.create_cell(name, "SG13_dev", parameters)
-    if cell is None:
-        raise LayoutError(f"the SG13_dev library has no {name} PCell; set KLAYOUT_PATH to the kit's klayout folder")
-    return cell
 
 
 def boxes(layout, cell, name):
@@ -440,8 +409,6 @@ def generate(sizing_path, output):
             draw.box("TopMetal1", x - STRAP / 2, box.top - 1.0, x + STRAP / 2, above.bottom + 1.0)
 
     # substrate ring of four ptap1 bars
-    # Stop the side bars short of the corners and close the ring with plain Activ,
-    # so that the contacts of two bars never come closer than the contact space.
     array = pya.DBox()
     for box in plates.values():
         array += box
@@ -451,23 +418,8 @@ def generate(sizing_path, output):
     inner_y2 = array.top + RING_SPACE
     outer_x1, outer_y1 = inner_x1 - RING_WIDTH, inner_y1 - RING_WIDTH
     outer_x2, outer_y2 = inner_x2 + RING_WIDTH, inner_y2 + RING_WIDTH
-    bars = [
-        (outer_x1, outer_y1, outer_x2 - outer_x1, RING_WIDTH),
-        (outer_x1, inner_y2, outer_x2 - outer_x1, RING_WIDTH),
-        (outer_x1, inner_y1 + RING_JOINT, RING_WIDTH, inner_y2 - inner_y1 - 2 * RING_JOINT),
-        (inner_x2, inner_y1 + RING_JOINT, RING_WIDTH, inner_y2 - inner_y1 - 2 * RING_JOINT),
-    ]
-    for x, y, w, length in bars:
-        bar = pcell(layout, "ptap1", {"w": f"{w:.3f}u", "l": f"{length:.3f}u"})
-        top.insert(pya.DCellInstArray(bar.cell_index(), pya.DTrans(x, y)))
-    for x in (outer_x1, inner_x2):
-        for y in (inner_y1, inner_y2 - RING_JOINT):
-            draw.box("Activ", x, y - 0.01, x + RING_WIDTH, y + RING_JOINT + 0.01)
-            draw.box("pSD", x - 0.03, y - 0.01, x + RING_WIDTH + 0.03, y + RING_JOINT + 0.01)
     inset = 0.08
-    for x1, y1, x2, y2 in [(outer_x1, outer_y1, outer_x2, inner_y1), (outer_x1, inner_y2, outer_x2, outer_y2),
-                           (outer_x1, outer_y1, inner_x1, outer_y2), (inner_x2, outer_y1, outer_x2, outer_y2)]:
-        draw.box("Metal1", x1 + inset, y1 + inset, x2 - inset, y2 - inset)
+    drawing.tap_ring(layout, top, draw, pya.DBox(outer_x1, outer_y1, outer_x2, outer_y2), RING_WIDTH, inset)
     draw.pin("Metal1", "VSS", outer_x1 + inset, outer_y1 + inset, outer_x1 + RING_WIDTH + PIN_LENGTH, inner_y1 - inset)
 
     # bottom plates down to the ring beside each unit
