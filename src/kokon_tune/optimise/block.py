@@ -17,6 +17,7 @@ from pathlib import Path
 from .. import blocks, driver_bench, netlist, spice, switch_bench
 from ..limits import Row, own_rows
 from ..sizing import SizingError, read_toml
+from . import space as space_module
 from . import writing
 from .problem import corners_of
 
@@ -177,16 +178,8 @@ class BlockProblem:
     def corners(self, which):
         return corners_of(self.limits, which)
 
-    def on_grid(self, parameters):
-        point = {}
-        for name, step in self.variables.items():
-            low, high = self.space.bounds[name]
-            value = low + round((float(parameters[name]) - low) / step) * step
-            point[name] = round(min(max(value, low), high), 6)
-        return point
-
     def start(self):
-        return self.on_grid(self.kind.parameters(self.block))
+        return space_module.on_grid(self.space, self.kind.parameters(self.block), self.variables)
 
     def candidate(self, parameters):
         missing = sorted(set(self.variables) - set(parameters))

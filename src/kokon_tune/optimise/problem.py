@@ -71,9 +71,6 @@ class Problem:
     def start(self):
         return space_module.start(self.space, self.sizing)
 
-    def on_grid(self, parameters):
-        return space_module.on_grid(self.space, parameters)
-
     def candidate(self, parameters):
         return space_module.candidate(self.sizing, parameters)
 

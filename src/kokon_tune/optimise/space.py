@@ -108,10 +108,10 @@ def parameters_of(sizing):
     return {"unit_um": sizing.unit_w_um, "k": sizing.k, "cs_um": bridges["Cs"], "csr_um": bridges["Csr"]}
 
 
-def on_grid(space, parameters):
+def on_grid(space, parameters, variables=VARIABLES):
     """The point of the space nearest to parameters, on the suggestion steps counted from each low bound."""
     point = {}
-    for name, step in VARIABLES.items():
+    for name, step in variables.items():
         low, high = space.bounds[name]
         value = low + round((float(parameters[name]) - low) / step) * step
         point[name] = round(min(max(value, low), high), 6)
