@@ -167,6 +167,11 @@ class BlockProblem:
         self.own_rows = own_rows(config, name)
         self.figure_names = {row.name: row.figure.split(".", 1)[1] for row in self.rows()}
 
+        # The array and the bench are the same for every candidate, and the
+        # switches bench runs the equation model to set its plate codes.
+        self.cdac = netlist.render("cdac", sizing)
+        self.decks = {}
+
     def rows(self):
         """The own rows and the problem's extra rows, each binding one tightened by the guard band.
 
@@ -187,22 +192,24 @@ class BlockProblem:
             raise ValueError(f"a candidate needs {', '.join(missing)}")
         return self.kind.candidate(self.block, parameters)
 
-    def _area(self, block):
-        return {"area": block.gate_area_um2}
-
     def screen(self, block, corners):
         return None, None, None
 
+    def deck(self, corner, seed):
+        if (corner.name, seed) not in self.decks:
+            self.decks[(corner.name, seed)] = netlist.render_bench(self.name, self.sizing, corner, seed=seed)
+        return self.decks[(corner.name, seed)]
+
     def jobs(self, block, corners, context, folder, seed):
-        cells = {"cdac.spice": netlist.render("cdac", self.sizing),
+        cells = {"cdac.spice": self.cdac,
                  f"{self.name}.spice": netlist.render(self.name, self.sizing, **{self.name: block})}
-        return [spice.Job(netlist.render_bench(self.name, self.sizing, corner, seed=seed), Path(folder) / corner.name,
-                          self.kind.bench.names(), cells, TIMEOUT_S) for corner in corners]
+        return [spice.Job(self.deck(corner, seed), Path(folder) / corner.name, self.kind.bench.names(), cells,
+                          TIMEOUT_S) for corner in corners]
 
     def simulated(self, block, corners, outcomes):
         """Figures of the simulated corners; a failed run or an unreadable bench leaves its corner's out."""
         figures, objective = {}, {}
-        area = self._area(block)
+        area = {"area": block.gate_area_um2}
         for corner, outcome in zip(corners, outcomes):
             figures[corner.name] = dict(area)
             if outcome.failed:
