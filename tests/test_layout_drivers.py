@@ -1,9 +1,6 @@
 """Layout of the bottom-plate drivers at the corners of the optimiser's design space."""
 
-import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import klayout.db as db
@@ -32,24 +29,9 @@ def sized(path, widths):
 
 
 @pytest.fixture(scope="module", params=sorted(CORNERS))
-def drawn(request, tmp_path_factory):
-    klayout = shutil.which("klayout")
-    pdk_root = os.environ.get("PDK_ROOT")
-    if klayout is None or not pdk_root:
-        pytest.fail("drawing the drivers needs klayout on PATH and PDK_ROOT set")
+def drawn(request, tmp_path_factory, draw_cell):
     folder = tmp_path_factory.mktemp(request.param)
-    sizing = sized(folder / "cdc.toml", CORNERS[request.param])
-    output = folder / "drivers.gds"
-    env = dict(os.environ, KLAYOUT_PATH=str(Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "klayout"),
-               TMPDIR=str(folder))
-    run = subprocess.run(
-        [klayout, "-zz", "-r", "src/kokon_tune/layout/drivers.py",
-         "-rd", f"sizing={sizing}", "-rd", f"output={output}"],
-        cwd=REPO, env=env, capture_output=True, text=True, timeout=120)
-    assert run.returncode == 0 and output.is_file(), run.stdout + run.stderr
-    layout = db.Layout()
-    layout.read(str(output))
-    return layout, layout.cell("drivers")
+    return draw_cell("drivers", sized(folder / "cdc.toml", CORNERS[request.param]), folder)
 
 
 def texts(layout, cell, spec):

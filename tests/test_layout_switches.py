@@ -1,9 +1,6 @@
 """Layout generator of the sampling switches, at the start sizes and at the bounds of the search."""
 
-import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import klayout.db as db
@@ -36,24 +33,10 @@ def sizing_at(widths, path):
 
 
 @pytest.fixture(scope="module", params=["start", "low", "high"])
-def drawn(request, tmp_path_factory):
-    klayout = shutil.which("klayout")
-    pdk_root = os.environ.get("PDK_ROOT")
-    if klayout is None or not pdk_root:
-        pytest.fail("drawing the switches needs klayout on PATH and PDK_ROOT set")
+def drawn(request, tmp_path_factory, draw_cell):
     folder = tmp_path_factory.mktemp(request.param)
     sizing = SIZING if request.param == "start" else sizing_at(BOUNDS[request.param], folder / "cdc.toml")
-    output = folder / "switches.gds"
-    env = dict(os.environ, KLAYOUT_PATH=str(Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "klayout"),
-               TMPDIR=str(folder))
-    run = subprocess.run(
-        [klayout, "-zz", "-r", "src/kokon_tune/layout/switches.py",
-         "-rd", f"sizing={sizing}", "-rd", f"output={output}"],
-        cwd=REPO, env=env, capture_output=True, text=True, timeout=120)
-    assert run.returncode == 0 and output.is_file(), run.stdout + run.stderr
-    layout = db.Layout()
-    layout.read(str(output))
-    return layout, layout.cell("switches")
+    return draw_cell("switches", sizing, folder)
 
 
 def texts(layout, cell, number, datatype):
