@@ -407,11 +407,10 @@ saw it fail there. All of them pass from 8083ceb on.
 Review of the transistor-level blocks
 -------------------------------------
 
-When the array, the equation model and the engine had landed, the plan's new
-section on the transistor-level blocks was reviewed on its own, with small
-decks of the reviewer's own. Those decks are not part of the project, so each
-finding below names the project's own row, test or run that covers it, or the
-pending row that holds it until its part is built. The switches and the
+The plan's design review has a part of its own on the transistor-level
+blocks, whose findings T1 to T5 came from small decks that are not part of
+the project. Each finding below names the project's own row, test or run that
+covers it, or the pending row that holds it until its part is built. The switches and the
 drivers are built, so T1 and the area part of T2 are covered now.
 
 .. list-table::
