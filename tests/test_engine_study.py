@@ -60,3 +60,41 @@ def test_infeasible_tpe_best_keeps_its_line_in_the_front_table():
     assert "infeasible, overflow at fast_cold" in table
     rows = study.rst_table(entries)
     assert rows.count("infeasible, ") == 2
+
+
+# trials shared with random search
+
+def shared_entry(method, seed, first_trial, points):
+    base = entry(method, seed, first_trial, 205.0)
+    records = [Record(n, p, n == first_trial, 0.01, "overflow", "fast_cold", 205.0, "slow_hot", 14000.0, 3,
+                      False, "main") for n, p in enumerate(points)]
+    return study.Entry(method, Run(base.run.study, "optuna", "tpe", "all", seed, "main", records, base.run.final),
+                       first_trial, base.first_runs, 0)
+
+
+def points(*units):
+    return [dict(POINT, unit_um=unit) for unit in units]
+
+
+def test_shared_trials_stop_at_the_first_difference():
+    random = shared_entry("random search", 1, None, points(9.0, 9.1, 9.2, 9.3))
+    tpe = shared_entry("worst-corner TPE", 1, 3, points(9.0, 9.1, 9.5, 9.3))
+    assert study.shared_trials(tpe.run, random.run) == 2
+    assert study.shared_trials(random.run, tpe.run) == 2
+    assert study.shared_trials(random.run, random.run) == 4
+    assert study.shared_trials(tpe.run, shared_entry("random search", 1, None, points(8.0)).run) == 0
+
+
+def test_a_first_feasible_just_after_the_shared_trials_is_the_search_own():
+    random = shared_entry("random search", 1, None, points(9.0, 9.1, 9.2, 9.3))
+    after = shared_entry("worst-corner TPE", 1, 2, points(9.0, 9.1, 9.5, 9.6))
+    among = shared_entry("worst-corner TPE", 2, 1, points(9.0, 9.1, 9.5, 9.6))
+    other = shared_entry("random search", 2, None, points(9.0, 9.1, 9.2, 9.3))
+    entries = study.with_shared([after, among, random, other])
+    assert [(e.shared, e.own_first) for e in entries] == [(2, True), (2, False), (None, None), (None, None)]
+    table = study.summary(entries, 120)
+    assert "   * - worst-corner TPE\n     - 2 of 2\n     - 2.5 (2 to 3)\n     - 7.5 (6 to 9)\n     - 1 of 2" in table
+    assert "   * - random search\n     - 0 of 2\n     - over 120 (none)\n     - not reached (none)\n" \
+           "     - the reference" in table
+    rows = study.rst_table(entries)
+    assert "     - 2, first feasible after them" in rows and "     - 2, first feasible among them" in rows

@@ -1,5 +1,12 @@
-"""Side by side of worst-corner TPE, typical-only TPE, random search and NSGA-II on the array problem."""
+"""Side by side of worst-corner TPE, typical-only TPE, random search and NSGA-II on the array problem.
 
+Every search starts from the committed sizing, and TPE's startup trials come
+from the same seeded generator as random search's, so each search's first
+trials that random search asked too are counted, and a first feasible
+candidate among them is not the search's own merit.
+"""
+
+import dataclasses
 import math
 import statistics
 from dataclasses import dataclass
@@ -14,6 +21,7 @@ METHODS = (
     ("random search", "random", "all"),
     ("NSGA-II", "nsga2", "all"),
 )
+REFERENCE = "random search"
 
 
 @dataclass(frozen=True)
@@ -24,6 +32,31 @@ class Entry:
     first_runs: int
     audit_runs: int
     front: tuple = ()
+    shared: int | None = None
+
+    @property
+    def own_first(self):
+        """True when the first feasible trial came after the trials shared with random search."""
+        if self.first_trial is None or self.shared is None:
+            return None
+        return self.first_trial >= self.shared
+
+
+def shared_trials(run, reference):
+    """How many of a run's first trials are the reference run's first trials, candidate for candidate."""
+    count = 0
+    for own, other in zip(run.records, reference.records):
+        if own.parameters != other.parameters:
+            break
+        count += 1
+    return count
+
+
+def with_shared(entries):
+    """The entries with their trials shared with random search of the same seed; random search keeps None."""
+    reference = {e.run.seed: e.run for e in entries if e.method == REFERENCE}
+    return [e if e.method == REFERENCE or e.run.seed not in reference
+            else dataclasses.replace(e, shared=shared_trials(e.run, reference[e.run.seed])) for e in entries]
 
 
 def first_feasible_everywhere(problem, run, build, workers):
@@ -67,7 +100,7 @@ def side_by_side(problem, trials, seeds, runs="runs", batch=4, population=20, wo
                                       batch, workers, runs, build, progress=False)
             trial, spent, audit = first_feasible_everywhere(problem, run, build, workers)
             entries.append(Entry(method, run, trial, spent, audit, tuple(front)))
-    return entries
+    return with_shared(entries)
 
 
 def rst_table(entries):
@@ -80,6 +113,7 @@ def rst_table(entries):
         "     - Seed",
         "     - Simulator runs",
         "     - First feasible at all corners (trials, runs)",
+        "     - Trials shared with random search",
         "     - Best at the end, judged at all corners",
         "     - Its worst row",
     ]
@@ -92,8 +126,18 @@ def rst_table(entries):
                 else f"infeasible, {score.objective:.2f} codes at {score.objective_corner}")
         worst = f"{score.worst_row} at {score.worst_corner}, margin {score.margin:+.3f}"
         lines += [f"   * - {entry.method}", f"     - {entry.run.seed}", f"     - {entry.run.simulator_runs[-1]}",
-                  f"     - {first}", f"     - {best}", f"     - {worst}"]
+                  f"     - {first}", f"     - {_shared_text(entry)}", f"     - {best}", f"     - {worst}"]
     return "\n".join(lines)
+
+
+def _shared_text(entry):
+    if entry.method == REFERENCE:
+        return "the reference"
+    if entry.shared is None:
+        return "not run"
+    if entry.own_first is None:
+        return f"{entry.shared}"
+    return f"{entry.shared}, first feasible {'after' if entry.own_first else 'among'} them"
 
 
 def censored_median(values):
@@ -122,6 +166,7 @@ def summary(entries, budget):
         "     - Seeds feasible at every corner",
         "     - Trials to the first, median (range)",
         "     - Simulator runs to the first, median (range)",
+        "     - Firsts after the trials shared with random search",
         "     - Feasible bests",
         "     - Codes of the feasible bests, median (range)",
     ]
@@ -137,9 +182,19 @@ def summary(entries, budget):
                   f"     - {sum(t is not None for t in trials)} of {len(own)}",
                   f"     - {_median_text(censored_median(trials), f'over {budget}')} ({_range_text(trials)})",
                   f"     - {_median_text(censored_median(runs), 'not reached')} ({_range_text(runs)})",
+                  f"     - {_own_text(own)}",
                   f"     - {len(codes)} of {len(own)}",
                   f"     - {best}"]
     return "\n".join(lines)
+
+
+def _own_text(own):
+    if own[0].method == REFERENCE:
+        return "the reference"
+    found = [e for e in own if e.first_trial is not None]
+    if any(e.shared is None for e in own):
+        return "not counted, random search not run"
+    return f"{sum(e.own_first for e in found)} of {len(found)}"
 
 
 def median_trials(entries, method):
