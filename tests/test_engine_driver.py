@@ -1,15 +1,19 @@
 """The Optuna driver on the array problem, with small budgets."""
 
 import csv
+import dataclasses
 import subprocess
 from pathlib import Path
 
+import optuna
 import pytest
+from optuna.samplers._tpe.sampler import _split_trials
 
 from kokon_tune import limits as limits_file
 from kokon_tune import sizing as sizing_file
 from kokon_tune.cli import main
-from kokon_tune.optimise import driver, problem, records, space
+from kokon_tune.limits import Row
+from kokon_tune.optimise import block, driver, problem, records, space
 
 REPO = Path(__file__).resolve().parents[1]
 SIZING = REPO / "design" / "cdc.toml"
@@ -148,3 +152,112 @@ def test_commit_is_dirty_for_changes_outside_the_ledgers(tmp_path):
     (tmp_path / "design.toml").write_text("k = 0.6\n")
     assert records.commit(tmp_path) == f"{head}-dirty"
     assert records.commit(tmp_path / "absent") == "none"
+
+
+# a block-like problem with no simulator: its objective is an area negated, far below -1
+
+@dataclasses.dataclass(frozen=True)
+class AreaSpace:
+    bounds: dict
+    guard: float
+
+
+class AreaProblem:
+    """Width x in [0.5, 4]: feasible from x = 2 on, and the area grows with x, so the best is x = 2."""
+
+    name = "area"
+    variables = {"x": 0.01}
+    objective_label = "gate area"
+
+    def __init__(self, guard=0.0, sizing_path=SIZING):
+        self.space = AreaSpace({"x": (0.5, 4.0)}, guard)
+        self.limits = limits_file.load(REPO / "signoff" / "cdc.limits.toml")
+        self.sizing = sizing_file.load(sizing_path)
+
+    def rows(self):
+        return [block.guarded(Row("strength", "area.strength", 2.0, "min", "", False, 0), self.space.guard)]
+
+    def corners(self, which):
+        return problem.corners_of(self.limits, which)
+
+    def start(self):
+        return {"x": 0.5}
+
+    def candidate(self, parameters):
+        return parameters["x"]
+
+    def screen(self, x, corners):
+        return None, None, None
+
+    def jobs(self, x, corners, context, folder, seed):
+        return []
+
+    def simulated(self, x, corners, outcomes):
+        return ({c.name: {"strength": x, "area": 10 * x} for c in corners},
+                {c.name: -10 * x for c in corners})
+
+
+def test_tpe_keeps_feasible_trials_ahead_of_infeasible_ones(tmp_path):
+    chosen = AreaProblem()
+    run = driver.optimise(chosen, 40, 5, "all", "tpe", f"sqlite:///{tmp_path / 's.sqlite3'}", "area", 4,
+                          runs=tmp_path / "runs", build=tmp_path / "build", progress=False)
+    study = optuna.load_study(study_name="area", storage=f"sqlite:///{tmp_path / 's.sqlite3'}")
+    trials = study.get_trials(deepcopy=False)
+    feasible = {t.number for t in trials if t.params["x"] >= 2.0}
+    assert feasible and len(feasible) < len(trials)
+    good, _ = _split_trials(study, trials, len(feasible))
+    assert {t.number for t in good} == feasible
+    assert run.final.score.feasible and run.final.parameters["x"] == min(t.params["x"] for t in trials
+                                                                          if t.number in feasible)
+
+
+# a study is tied to its problem
+
+def test_resume_with_another_guard_is_refused(tmp_path):
+    url = f"sqlite:///{tmp_path / 's.sqlite3'}"
+    settings = dict(trials=2, seed=1, corners="all", sampler="random", storage=url, study="guarded", batch=1,
+                    runs=tmp_path / "runs", build=tmp_path / "build", progress=False)
+    driver.optimise(AreaProblem(guard=0.2), **settings)
+    assert len(driver.optimise(AreaProblem(guard=0.2), **settings).records) == 2
+    with pytest.raises(driver.OptimiseError, match="another problem: its rows, space changed") as error:
+        driver.optimise(AreaProblem(guard=0.1), **settings)
+    assert "\n" not in str(error.value)
+
+
+def test_resume_with_another_sizing_is_refused(tmp_path):
+    url = f"sqlite:///{tmp_path / 's.sqlite3'}"
+    settings = dict(trials=2, seed=1, corners="all", sampler="random", storage=url, study="sized", batch=1,
+                    runs=tmp_path / "runs", build=tmp_path / "build", progress=False)
+    driver.optimise(AreaProblem(), **settings)
+    changed = tmp_path / "cdc.toml"
+    changed.write_text(SIZING.read_text().replace("k = 0.70", "k = 0.69"))
+    with pytest.raises(driver.OptimiseError, match="its sizing changed"):
+        driver.optimise(AreaProblem(sizing_path=changed), **settings)
+    commented = tmp_path / "commented.toml"
+    commented.write_text("# a comment changes no size\n" + SIZING.read_text())
+    assert len(driver.optimise(AreaProblem(sizing_path=commented), **settings).records) == 2
+
+
+def test_study_without_a_fingerprint_is_refused(tmp_path):
+    url = f"sqlite:///{tmp_path / 's.sqlite3'}"
+    settings = dict(trials=2, seed=1, corners="all", sampler="random", storage=url, study="old", batch=1,
+                    runs=tmp_path / "runs", build=tmp_path / "build", progress=False)
+    driver.optimise(AreaProblem(), **settings)
+    study = optuna.load_study(study_name="old", storage=url)
+    study._storage.set_study_user_attr(study._study_id, "problem", None)
+    with pytest.raises(driver.OptimiseError, match="another problem"):
+        driver.optimise(AreaProblem(), **settings)
+
+
+def test_fingerprint_follows_the_limits_and_the_corners(tmp_path):
+    base = records.fingerprint(AreaProblem())
+    assert base == records.fingerprint(AreaProblem())
+    text = (REPO / "signoff" / "cdc.limits.toml").read_text()
+    for old, new, part in (("max = 10\n", "max = 9\n", "limits"), ("temp = 27", "temp = 25", "corners")):
+        assert old in text
+        path = tmp_path / f"{part}.toml"
+        path.write_text(text.replace(old, new, 1))
+        chosen = AreaProblem()
+        chosen.limits = limits_file.load(path)
+        changed = records.fingerprint(chosen)
+        assert [name for name in base if base[name] != changed[name]] == [part]

@@ -94,3 +94,23 @@ def test_small_run_records_every_candidate(array_problem, tmp_path):
     with pytest.raises(OptimiseError, match="was started with"):
         nsga2.optimise(array_problem, 16, 2, corners="all", population=8, study=run.study, runs=tmp_path / "runs",
                        build=tmp_path / "build", progress=False)
+
+
+# the journal is tied to its problem
+
+def test_journal_refuses_another_problem(tmp_path):
+    path = tmp_path / "study.nsga2.jsonl"
+    nsga2.Journal(path).start("study", {"space": "a", "rows": "b"})
+    nsga2.Journal(path).start("study", {"space": "a", "rows": "b"})
+    with pytest.raises(OptimiseError, match="its rows changed"):
+        nsga2.Journal(path).start("study", {"space": "a", "rows": "c"})
+
+
+def test_journal_without_its_problem_is_refused(tmp_path):
+    path = tmp_path / "study.nsga2.jsonl"
+    path.write_text('{"event": "ask", "number": 0, "generation": 0, "parameters": {}}\n')
+    with pytest.raises(OptimiseError, match="another problem"):
+        nsga2.Journal(path).start("study", {"space": "a"})
+    path.write_text('{"event": "problem", "fingerprint": "garbled"}\n')
+    with pytest.raises(OptimiseError, match=":1: not a journal line"):
+        nsga2.Journal(path)

@@ -137,4 +137,4 @@ def test_screened_candidate_lies_below_every_simulated_one(array_problem, tmp_pa
         [("committed", space.parameters_of(array_problem.sizing)), ("broken", GOOD)])
     assert rejected.screened and not failed.screened
     assert rejected.score.margin > failed.score.margin
-    assert rejected.score.value < failed.score.value
+    assert rejected.score.constraint > failed.score.constraint

@@ -1,11 +1,15 @@
 """Worst-corner ranking."""
 
+import dataclasses
 import math
 
+import optuna
 import pytest
+from optuna.distributions import FloatDistribution
+from optuna.samplers._tpe.sampler import _split_trials
 
 from kokon_tune.limits import Row
-from kokon_tune.optimise import ranking
+from kokon_tune.optimise import driver, ranking
 
 DNL = Row("dnl", "linearity.dnl_lsb", 0.75, "max", "LSB", False, 0)
 RATE = Row("rate", "convert.rate_ksps", 500, "min", "kS/s", False, 0)
@@ -78,7 +82,7 @@ def test_stretch_miss_ranks_above_a_binding_miss_in_both_orders():
     assert stretch_miss.feasible and not binding_miss.feasible
     assert ranking.best([stretch_miss, binding_miss]) == 0
     assert ranking.best([binding_miss, stretch_miss]) == 1
-    assert stretch_miss.value > binding_miss.value
+    assert stretch_miss.constraint <= 0 < binding_miss.constraint
 
 
 def test_stretch_rows_order_feasible_candidates():
@@ -96,12 +100,14 @@ def test_objective_is_its_least_over_corners():
     assert not bad.feasible
 
 
-def test_infeasible_value_lies_below_every_feasible_one():
-    feasible = score(figures(), objective={c: 0.0 for c in CORNERS})
-    infeasible = score(figures(dnl=(0.76, 0.3, 0.3)), objective={c: 250.0 for c in CORNERS})
+def test_constraint_is_minus_the_least_margin():
+    feasible = score(figures(dnl=(0.3, 0.6, 0.3)))
+    infeasible = score(figures(dnl=(0.3, 0.3, 0.9)))
     failed = score({c: {} for c in CORNERS})
-    assert feasible.value > infeasible.value > failed.value
-    assert math.isfinite(failed.value)
+    assert feasible.constraint == pytest.approx(-(0.75 - 0.6) / 0.75)
+    assert infeasible.constraint == pytest.approx((0.9 - 0.75) / 0.75)
+    assert feasible.constraint <= 0 < infeasible.constraint < failed.constraint
+    assert math.isfinite(failed.constraint)
 
 
 def test_no_rows_or_zero_limit_refused():
@@ -139,17 +145,65 @@ def test_unknown_stretch_ranks_below_every_known_one_in_both_orders():
 
 # screened candidates
 
-def test_screened_value_lies_below_every_simulated_one():
-    screened = ranking.sampler_value(False, True, -0.001, 0.0)
-    failed = ranking.sampler_value(False, False, ranking.FAILED_MARGIN, 0.0)
-    assert screened < failed < ranking.sampler_value(False, False, -0.5, 0.0)
-    assert ranking.sampler_value(False, True, -0.5, 0.0) < screened
+def test_screened_constraint_lies_above_every_simulated_one():
+    screened = ranking.constraint(False, True, -0.001)
+    failed = ranking.constraint(False, False, ranking.FAILED_MARGIN)
+    assert screened > failed > ranking.constraint(False, False, -0.5) > 0
+    assert ranking.constraint(False, True, -0.5) > screened
     assert ranking.order(False, True, -0.001, 0.0, 0.0) < ranking.order(False, False, -0.5, 0.0, 0.0)
     assert ranking.order(False, False, -0.5, 0.0, 0.0) < ranking.order(True, False, 0.0, 0.0, ranking.UNKNOWN_STRETCH)
 
 
-def test_constraint_is_worse_for_a_screened_candidate():
+def test_constraint_of_feasible_and_infeasible_candidates():
     assert ranking.constraint(True, False, 0.2) == -0.2
+    assert ranking.constraint(True, False, 0.0) == 0.0
     assert ranking.constraint(False, False, -0.2) == pytest.approx(0.2)
-    assert ranking.constraint(False, True, -0.001) > ranking.constraint(False, False, ranking.FAILED_MARGIN)
-    assert ranking.constraint(False, True, -0.5) > ranking.constraint(False, True, -0.001)
+    assert ranking.constraint(True, False, math.inf) < 0
+
+
+# a block's objective, its gate area negated, far below -1
+
+BLOCK = Row("settle", "switches.vx_settle_lsb", 0.25, "max", "LSB", False, 0)
+
+
+def block_score(settle, area, screened=False):
+    result = ranking.score({c: {"settle": settle} for c in CORNERS}, [BLOCK], CORNERS,
+                           {c: -area for c in CORNERS})
+    return dataclasses.replace(result, screened=screened)
+
+
+CANDIDATES = {
+    "small_feasible": block_score(0.24, 21.43),
+    "large_feasible": block_score(0.10, 25.0),
+    "near_miss": block_score(0.26, 15.0),
+    "far_miss": block_score(0.40, 12.0),
+    "screened": block_score(0.2501, 10.0, screened=True),
+}
+
+
+def sampler_split(names, below):
+    """TPE's own split of the told trials into the good ones and the rest, as the good names."""
+    study = optuna.create_study(direction="maximize", sampler=optuna.samplers.TPESampler(seed=1))
+    for name in names:
+        trial = study.ask({"x": FloatDistribution(0.0, 1.0)})
+        trial.set_user_attr("name", name)
+        driver.tell(study, trial, CANDIDATES[name])
+    good, _ = _split_trials(study, study.get_trials(deepcopy=False), below)
+    return {trial.user_attrs["name"] for trial in good}
+
+
+@pytest.mark.parametrize("arrival", [list(CANDIDATES), list(reversed(CANDIDATES))])
+def test_feasible_ranks_above_infeasible_for_the_sampler_with_a_block_objective(arrival):
+    optuna.logging.set_verbosity(optuna.logging.WARNING)
+    assert sampler_split(arrival, 1) == {"small_feasible"}
+    assert sampler_split(arrival, 2) == {"small_feasible", "large_feasible"}
+    assert sampler_split(arrival, 3) == {"small_feasible", "large_feasible", "near_miss"}
+    assert sampler_split(arrival, 4) == {"small_feasible", "large_feasible", "near_miss", "far_miss"}
+
+
+@pytest.mark.parametrize("arrival", [list(CANDIDATES), list(reversed(CANDIDATES))])
+def test_feasible_ranks_above_infeasible_for_the_best_with_a_block_objective(arrival):
+    scores = [CANDIDATES[name] for name in arrival]
+    ranked = sorted(arrival, key=lambda name: CANDIDATES[name].key, reverse=True)
+    assert ranked == ["small_feasible", "large_feasible", "near_miss", "far_miss", "screened"]
+    assert arrival[ranking.best(scores)] == "small_feasible"

@@ -5,7 +5,7 @@ together on the worker pool, so that a seed gives the same search whatever the
 core count. Any number of workers may share one study: each counts the study's
 trials and asks new ones under a lock, so together they run the budget exactly.
 A worker started again under its name fails the trials it left running and
-finishes the budget. The first trial of a study is the committed sizing, and
+finishes the budget, and a study started on another problem is refused. The first trial of a study is the committed sizing, and
 its best candidate is always simulated at all three locked corners at the end.
 Each run leaves one line in runs/optimise.csv.
 """
@@ -49,8 +49,8 @@ def check_settings(trials, batch, corners, sampler, workers=None):
         raise OptimiseError(f"sampler must be one of {', '.join(SAMPLERS)}, not {sampler!r}")
 
 
-def open_study(url, name, settings, sampler):
-    """Create the study, or load it after checking that it was started with the same settings.
+def open_study(url, name, settings, sampler, fingerprint):
+    """Create the study, or load it after checking that it was started with the same settings and problem.
 
     Workers that start together would all create Optuna's tables at once, so
     the first one creates them under a lock of its own.
@@ -60,11 +60,21 @@ def open_study(url, name, settings, sampler):
         study = optuna.create_study(study_name=name, storage=storage, sampler=sampler, direction="maximize",
                                     load_if_exists=True)
         started = study.user_attrs.get("settings")
+        problem = study.user_attrs.get("problem")
         if started is None:
             study.set_user_attr("settings", settings)
+            study.set_user_attr("problem", fingerprint)
     if started is not None and started != settings:
         raise OptimiseError(f"study {name} in {url} was started with {started}, not {settings}")
+    if started is not None:
+        records.check_fingerprint(name, problem or {}, fingerprint)
     return study
+
+
+def tell(study, trial, score):
+    """Tell a trial's objective, with its feasibility as a constraint that the sampler weighs apart."""
+    trial.set_constraint("margin", score.constraint)
+    study.tell(trial, score.objective)
 
 
 def fail_stale(study, worker):
@@ -93,7 +103,8 @@ def optimise(problem, trials, seed, corners="all", sampler="tpe", storage=None, 
     name = study or f"{problem.name}-{sampler}-{corners}-seed{seed}-trials{trials}"
     settings = {"sampler": sampler, "corners": corners, "seed": seed, "trials": trials, "batch": batch}
     optuna.logging.set_verbosity(optuna.logging.WARNING)
-    search = open_study(url, name, settings, SAMPLERS[sampler](worker_seed(seed, worker)))
+    search = open_study(url, name, settings, SAMPLERS[sampler](worker_seed(seed, worker)),
+                        records.fingerprint(problem))
 
     evaluator = Evaluator(problem, corners, Path(build) / name, workers, seed)
     with records.budget_lock(url, name):
@@ -114,7 +125,7 @@ def optimise(problem, trials, seed, corners="all", sampler="tpe", storage=None, 
         evaluations = evaluator.evaluate([(f"trial_{t.number}", suggest(t, problem)) for t in asked])
         for trial, evaluation in zip(asked, evaluations):
             trial.set_user_attr("record", Record.of(trial.number, evaluation, worker).attributes())
-            search.tell(trial, evaluation.score.value)
+            tell(search, trial, evaluation.score)
         bar.update(len(asked))
     bar.close()
 

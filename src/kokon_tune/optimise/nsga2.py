@@ -7,7 +7,8 @@ the committed sizing. Every candidate goes to a journal in runs/ as it is
 asked and as it completes, and the algorithm with
 its random state is pickled there after each generation. A run started again
 with the same command fails the candidates that were in flight, reuses the
-completed ones of the interrupted generation and finishes the budget.
+completed ones of the interrupted generation and finishes the budget, and the
+journal's first line ties it to its problem.
 """
 
 import csv
@@ -47,12 +48,15 @@ class Journal:
     def __init__(self, path):
         self.path = Path(path)
         self.asked, self.told, self.failed = {}, {}, set()
+        self.problem = None
         if self.path.exists():
             for index, line in enumerate(self.path.read_text().splitlines()):
                 try:
                     event = json.loads(line)
-                    number = int(event["number"])
                     kind = event["event"]
+                    number = None if kind == "problem" else int(event["number"])
+                    if kind == "problem" and not isinstance(event["fingerprint"], dict):
+                        raise TypeError
                 except (ValueError, KeyError, TypeError):
                     raise OptimiseError(f"{self.path}:{index + 1}: not a journal line: {line[:80]!r}") from None
                 if kind == "ask":
@@ -61,6 +65,8 @@ class Journal:
                     self.told[number] = Record(**event["record"])
                 elif kind == "fail":
                     self.failed.add(number)
+                elif kind == "problem":
+                    self.problem = event["fingerprint"]
                 else:
                     raise OptimiseError(f"{self.path}:{index + 1}: unknown journal event {kind!r}")
 
@@ -68,6 +74,13 @@ class Journal:
         with self.path.open("a") as handle:
             handle.write(json.dumps(event) + "\n")
             handle.flush()
+
+    def start(self, name, fingerprint):
+        """Tie a new journal to its problem, or refuse one that was started on another."""
+        if self.problem is None and not self.asked:
+            self.problem = fingerprint
+            self.write({"event": "problem", "fingerprint": fingerprint})
+        records.check_fingerprint(name, self.problem or {}, fingerprint)
 
     def ask(self, number, generation, parameters):
         event = {"event": "ask", "number": number, "generation": generation, "parameters": parameters}
@@ -220,6 +233,7 @@ def optimise(problem, trials, seed, corners="all", population=20, study=None, wo
         raise OptimiseError(f"study {name} is being run by another process") from None
 
     search = _Search(problem, name, corners, seed, workers, runs, build)
+    search.journal.start(name, records.fingerprint(problem))
     search.journal.fail_in_flight()
     pymoo_problem = _ArrayProblem(search)
     settings = {"corners": corners, "seed": seed, "trials": trials, "population": population}

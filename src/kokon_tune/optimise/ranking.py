@@ -7,7 +7,9 @@ row makes the candidate infeasible wherever it stands. Stretch rows never
 decide feasibility. They order the feasible candidates, and one with a stretch
 figure missing or non-finite comes after every one whose stretch figures are
 all known. A candidate that the model's screens reject is scored on the
-model's margin, below every simulated candidate.
+model's margin, below every simulated candidate. The samplers see feasibility
+as a constraint apart from the objective, since a block's objective, its gate
+area negated, lies far below any fixed value that could mark a miss.
 """
 
 import math
@@ -16,8 +18,8 @@ from dataclasses import dataclass
 # a missing or non-finite figure, kept finite so that samplers can order it
 FAILED_MARGIN = -1e6
 
-# a screened candidate's value lies this far down, below every simulated one's
-SCREENED_FLOOR = 2 * FAILED_MARGIN
+# a screened candidate's constraint lies this far up, above every simulated one's
+SCREENED_OFFSET = -2 * FAILED_MARGIN
 
 # stretch margin of a candidate with a stretch figure missing or non-finite
 UNKNOWN_STRETCH = -math.inf
@@ -35,19 +37,16 @@ def order(feasible, screened, margin, objective, stretch_margin):
     return (0 if screened else 1, margin, 0.0, 0.0)
 
 
-def sampler_value(feasible, screened, margin, objective):
-    """One number for a sampler: the objective when feasible, below -1 when not, and lower still when screened."""
-    if feasible:
-        return objective
-    floor = -1.0 + (SCREENED_FLOOR if screened else 0.0)
-    return floor + max(margin, FAILED_MARGIN)
-
-
 def constraint(feasible, screened, margin):
-    """NSGA-II's constraint, at most zero when feasible, and larger when screened than when simulated."""
+    """The samplers' constraint: minus the least margin, at most zero when feasible.
+
+    A screened candidate's constraint lies above every simulated one's, so
+    that a sampler ranks a simulated miss ahead of a model's rejection.
+    """
+    margin = min(max(margin, FAILED_MARGIN), -FAILED_MARGIN)
     if feasible:
         return -margin
-    return -(sampler_value(False, screened, margin, 0.0) + 1.0)
+    return -margin + (SCREENED_OFFSET if screened else 0.0)
 
 
 @dataclass(frozen=True)
@@ -66,8 +65,8 @@ class Score:
         return order(self.feasible, self.screened, self.margin, self.objective, self.stretch_margin)
 
     @property
-    def value(self):
-        return sampler_value(self.feasible, self.screened, self.margin, self.objective)
+    def constraint(self):
+        return constraint(self.feasible, self.screened, self.margin)
 
 
 def least_over_corners(margins):

@@ -1,7 +1,10 @@
 """Trial records, the run ledger in runs/optimise.csv and the study storages."""
 
 import csv
+import dataclasses
 import fcntl
+import hashlib
+import json
 import math
 import subprocess
 import zlib
@@ -11,6 +14,7 @@ from pathlib import Path
 
 import sqlalchemy
 
+from ..sizing import read_toml
 from . import ranking
 
 # The objective is the array's codes of the 3 pF sensor, or a block's gate area
@@ -93,6 +97,33 @@ class Run:
     def first_feasible_runs(self):
         index = self.first_feasible
         return None if index is None else self.simulator_runs[index]
+
+
+def fingerprint(problem):
+    """Digests of what a study's scores rest on, a digest for each part.
+
+    The space holds the bounds and the guard, the rows their limits as the
+    search judges them, and the limits the locked rows that set a problem's
+    conditions, such as the offset row of the array problem.
+    """
+    parts = {
+        "space": {"variables": dict(problem.variables), "space": dataclasses.asdict(problem.space)},
+        "rows": [dataclasses.asdict(row) for row in problem.rows()],
+        "limits": [dataclasses.asdict(row) for row in problem.limits.rows],
+        "corners": [dataclasses.asdict(corner) for corner in problem.corners("all")],
+        "sizing": read_toml(problem.sizing.path),
+    }
+    return {name: hashlib.sha256(json.dumps(part, sort_keys=True, default=str).encode()).hexdigest()[:16]
+            for name, part in parts.items()}
+
+
+def check_fingerprint(name, stored, current):
+    """Refuse a study that was started on another problem, naming the parts that changed."""
+    if stored is None or stored == current:
+        return
+    changed = sorted(part for part in set(stored) | set(current) if stored.get(part) != current.get(part))
+    raise OptimiseError(f"study {name} was started on another problem: its {', '.join(changed)} changed since; "
+                        f"give the search a new --study name")
 
 
 def commit(folder="."):
