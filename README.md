@@ -424,7 +424,7 @@ drivers benches and holds ngspice to one thread through `[spice] init`. The plan
 
 ## Results
 
-These come from `signoff run signoff/cdc.toml` on 4dac9cb, on 8 cores. The
+These come from `signoff run signoff/cdc.toml` on 99c4c39, on 8 cores. The
 clean-clone run of `.ci/run` gives the same figures, since every run is seeded
 and single-threaded.
 
@@ -433,7 +433,7 @@ and single-threaded.
 | DRC, LVS, extraction | pass for `cdac`, `switches` and `drivers` |
 | `cdac.area_um2`, `cdac.wiring_fF` | 16,970 µm², 904 fF |
 | `switches.area_um2`, `switches.wiring_fF` | 4,238 µm², 51 fF |
-| `drivers.area_um2`, `drivers.wiring_fF` | 437 µm², 46 fF |
+| `drivers.area_um2`, `drivers.wiring_fF` | 436 µm², 46 fF |
 | `dnl` | 0.262 LSB at fast_cold (limit 0.75) |
 | `inl` | 0.145 LSB at fast_cold (limit 1.0) |
 | `dnl_mc` | 0.168 LSB over 40 samples (limit 0.75) |
@@ -441,8 +441,8 @@ and single-threaded.
 | `switches_vx_settle` | 0.196 LSB at slow_hot (limit 0.25) |
 | `switches_injection_change` | 0.058 LSB at slow_hot (limit 0.25) |
 | `switches_vr_track` | 0.099 LSB at slow_hot (limit 0.25) |
-| `drivers_settle` | below 1e-6 LSB at every corner (limit 0.25) |
-| `drivers_settle_1msps` | 0.084 LSB at slow_hot (stretch, limit 0.25) |
+| `drivers_settle` | 0.000 at every corner, the bench's resolution being 1 µV at VX, about 0.0003 LSB (limit 0.25) |
+| `drivers_settle_1msps` | 0.097 LSB at slow_hot (stretch, limit 0.25) |
 
 The switches and drivers benches printed these figures on the extracted cells
 in the same run.
@@ -455,8 +455,8 @@ in the same run.
 | Charge left on VX with 3 pF, LSB | -0.303 | -0.206 | -0.410 |
 | `cxd_time_constants` | 53.6 | 51.0 | 56.5 |
 | `vx_on_ohm` | 584 | 1,043 | 329 |
-| `settle_20ns_lsb` | 0.0002 | 0.084 | 0.000 |
-| `msb_tau_up_ns` | 1.47 | 2.46 | 0.86 |
+| `settle_20ns_lsb` | 0.0002 | 0.097 | 0.000 |
+| `msb_tau_up_ns` | 1.49 | 2.51 | 0.87 |
 | `msb_tau_down_ns` | 0.54 | 0.81 | 0.34 |
 
 The sizes of both blocks come from recorded runs of the optimiser, each
@@ -466,32 +466,47 @@ written into `design/cdc.toml` with `--write` and listed in
 | Block | Run | Trials | Simulator runs | Best at its worst corner | Gate area |
 |---|---|---|---|---|---|
 | `switches` | `--problem switches --trials 120 --seed 1` at b52f3a0 | 120, 43 feasible | 360 | `switches_vx_settle` 0.194 LSB at slow_hot, margin 0.029 against the guarded 0.2 | 21.4 µm² |
-| `drivers` | `--problem drivers --trials 80 --seed 1` at 2d4ac26 | 80, all feasible | 240 | every row met with a margin of 1.0 | 28.6 µm² |
+| `drivers` | `--problem drivers --trials 200 --seed 2` at 27890e4 | 200, all feasible | 600 | every row met with a margin of 1.0 | 28.35 µm² |
 
 The switches run chose VX devices of 5.64 µm (n) and 1.77 µm (p), VR devices
 1.26 times as wide, 2.78 µm for VY and VYR, a KREF gate of 3.7 µm and 4.76 µm,
-4.08 µm for CXD to VSS and inverters of 2.13 µm and 4.26 µm. The drivers run
-chose 0.5 µm and 0.51 µm for the one-unit bit, the smallest sizes of its space
-within a step, since the rows hold with room to spare there. A second switches
-run of 300 trials with seed 2 at b2a34d3, which started from these sizes,
-found no smaller candidate feasible at every corner, and its line is in the
-ledger too. VY, CXD and the inverters stand well above their least widths,
-yet they press on the settling row as well. One evaluation of these sizes
-with VY, KREF's n device, CXD and the inverters at 0.5 µm, run on b2a34d3,
-halved the gate area to 11.9 µm² but read 0.206 LSB for
-`switches_vx_settle` at slow_hot, over the guarded 0.2. The gate area would
-not move the cell's outline in any case, which the hold capacitor sets. An earlier drivers run at ab93ac4, when SAMPLE's
-inverter still had sizes of its own, and another at b52f3a0 with the first
-form of the bench are in the ledger as well.
+4.08 µm for CXD to VSS and inverters of 2.13 µm and 4.26 µm. That run, and a
+second one of 300 trials with seed 2 at b2a34d3 that found nothing smaller,
+ran on the sampler from before 27890e4, which was told an infeasible
+candidate's margin as a value above every feasible candidate's gate area
+negated. The switches sizes stay as they are until their bench sees the worst
+sensor change, and they will be sized again then. The drivers run chose
+0.5 µm for both devices of the one-unit bit, the least widths of its space,
+since every row holds with room to spare there.
+
+Since 27890e4 the samplers see feasibility as a constraint apart from the
+objective. We ran both block problems again on that commit with the budget and
+seed of their earlier runs, TPE and random search side by side, at all three
+corners.
+
+| Problem | Search | Feasible trials | Best gate area | Its worst row at slow_hot |
+|---|---|---|---|---|
+| `switches`, 120 trials, seed 1 | TPE | 92 of 120 | 9.33 µm² | `switches_vx_settle` 0.172 LSB |
+| `switches`, 120 trials, seed 1 | random search | 38 of 120 | 14.13 µm² | `switches_vx_settle` 0.170 LSB |
+| `drivers`, 80 trials, seed 1 | TPE | 80 of 80 | 28.63 µm² | every row met with a margin of 1.0 |
+| `drivers`, 80 trials, seed 1 | random search | 80 of 80 | 28.63 µm² | every row met with a margin of 1.0 |
+
+On the switches, TPE spent most of its trials on feasible candidates and
+ended with 44 % of the committed gate area, and random search with 66 %. Both
+drivers searches ended on their first trial, the committed 0.5 µm and
+0.51 µm, a step from the corner of the box. The drivers problem has no row
+that binds near its least widths, so it is a search for that corner, and the
+run of 200 trials with seed 2 in the table above reached it. Every line is
+in the ledger, with earlier drivers runs at ab93ac4, b52f3a0 and 2d4ac26.
 
 `make calculations` held two bench figures against second calculations at
-typical on the extracted cells, on 4dac9cb.
+typical on the extracted cells, on 99c4c39.
 
 | Figure | Bench | Second calculation | Ratio |
 |---|---|---|---|
 | VX switch on-resistance | 584.1 Ω | 585.6 Ω, its n and p devices alone in parallel | 0.997 |
-| B7 rising time constant | 1.465 ns | 1.361 ns, the p device's 1,108 Ω times the plate's 1.228 pF | 1.076 |
-| B7 falling time constant | 0.536 ns | 0.462 ns, the n device's 376 Ω times the same | 1.160 |
+| B7 rising time constant | 1.489 ns | 1.385 ns, the p device's 1,127 Ω times the plate's 1.228 pF | 1.076 |
+| B7 falling time constant | 0.536 ns | 0.462 ns, the n device's 376 Ω times the same | 1.161 |
 
 The linearity bench printed these weights in LSB on the extracted array with
 the extracted switches in the same run.
