@@ -44,14 +44,14 @@ class OffsetSpan:
     ranging_floor: SpanPoint
 
 
-def offset_span(array, sensor, k, vdd, offset_limit, initial=0.0, points=OFFSET_POINTS):
-    """Highest and lowest conversion of a sensor over comparator offsets from -limit to +limit.
+def span_offsets(array, k, vdd, offset_limit, initial=0.0, points=OFFSET_POINTS):
+    """Comparator offsets from -limit to +limit at which a conversion can take its highest or lowest code.
 
     Between two changes of the ranging code the conversion moves linearly with
     the offset, and at a change it jumps by about one LSB, the ranging residue.
     Its extremes therefore lie at the ends, at 0 mV or on either side of a
-    change. We find every change on a grid, narrow it down to well under a
-    nanovolt and evaluate both sides, so the residue is taken at its worst.
+    change. We find every change on a grid and narrow it down to well under a
+    nanovolt, so that both of its sides can be evaluated.
     """
     if not (np.isfinite(offset_limit) and offset_limit >= 0) or points < 2:
         raise ValueError(f"an offset span needs a finite limit of 0 or more and two points, "
@@ -70,17 +70,98 @@ def offset_span(array, sensor, k, vdd, offset_limit, initial=0.0, points=OFFSET_
         first = np.argmax(moved, axis=1)
         rows = np.arange(change.size)
         low, high = inside[rows, first - 1], inside[rows, first]
+    return np.concatenate([grid, low, high])
 
-    offsets = np.concatenate([grid, low, high])
-    result = fast.convert(array, sensor, k, initial, vdd=vdd, offset=offsets)
 
+def spans(array, sensor, ks, vdd, offsets):
+    """The sensor's offset span at each k of ks, over the offsets of span_offsets, with no initial capacitance.
+
+    Every k shares the offsets, since the ranging frame does not see k when
+    there is no initial capacitance to charge.
+    """
+    result = fast.convert(array, sensor, np.asarray(ks, dtype=float)[:, None], 0.0, vdd=vdd,
+                          offset=offsets[None, :])
+    return tuple(_span(offsets, result.ranging.code[row], result.ranging.fractional[row],
+                       result.main.fractional[row]) for row in range(len(ks)))
+
+
+def _span(offsets, ranging_code, ranging_fractional, fractional):
     def point(index):
-        return SpanPoint(float(offsets[index]), int(result.ranging.code[index]),
-                         float(result.ranging.fractional[index]), float(result.main.fractional[index]))
+        return SpanPoint(float(offsets[index]), int(ranging_code[index]), float(ranging_fractional[index]),
+                         float(fractional[index]))
 
-    return OffsetSpan(highest=point(int(np.argmax(result.main.fractional))),
-                      lowest=point(int(np.argmin(result.main.fractional))),
-                      ranging_floor=point(int(np.argmin(result.ranging.fractional))))
+    return OffsetSpan(highest=point(int(np.argmax(fractional))), lowest=point(int(np.argmin(fractional))),
+                      ranging_floor=point(int(np.argmin(ranging_fractional))))
+
+
+def offset_span(array, sensor, k, vdd, offset_limit, initial=0.0, points=OFFSET_POINTS):
+    """Highest and lowest conversion of a sensor over comparator offsets from -limit to +limit.
+
+    Both sides of every change of the ranging code are evaluated, so the
+    ranging residue is taken at its worst.
+    """
+    offsets = span_offsets(array, k, vdd, offset_limit, initial, points)
+    result = fast.convert(array, sensor, k, initial, vdd=vdd, offset=offsets)
+    return _span(offsets, result.ranging.code, result.ranging.fractional, result.main.fractional)
+
+
+# grid points of k evaluated together about the line's estimate
+K_WINDOW = 3
+
+
+@dataclass(frozen=True)
+class DerivedK:
+    k: float
+    spans: tuple
+
+
+def derive_k(arrays, sensor, ks, limit, offset_limit):
+    """The largest k of an ascending grid at which the sensor's highest code over the offset row stays within limit.
+
+    arrays holds (array, vdd) for every corner, and the limit must hold at
+    each. The highest code rises with k at about Cx / LSB, so a line through
+    its values at both ends of the grid lands within a few steps, and we
+    evaluate the grid points about it together and step from the estimate. If
+    the low end breaks the limit, k is the low end all the same. The spans at
+    the chosen k come with it.
+    """
+    ks = np.asarray(ks, dtype=float)
+    offsets = [span_offsets(array, ks[0], vdd, offset_limit) for array, vdd in arrays]
+    top = len(ks) - 1
+    known = {}
+
+    def evaluate(indices):
+        found = [spans(array, sensor, ks[indices], vdd, row) for (array, vdd), row in zip(arrays, offsets)]
+        for place, index in enumerate(indices):
+            known[index] = tuple(corner[place] for corner in found)
+
+    def highest(index):
+        return np.array([span.highest.fractional for span in known[index]])
+
+    def holds(index):
+        if index not in known:
+            evaluate([i for i in range(index - K_WINDOW, index + K_WINDOW + 1)
+                      if 0 <= i <= top and i not in known])
+        return bool(np.all(highest(index) <= limit))
+
+    # ends of the grid
+    evaluate(sorted({0, top}))
+    if not holds(0) or holds(top):
+        index = top if holds(0) else 0
+        return DerivedK(float(ks[index]), known[index])
+
+    # each breaking corner's line, and steps from the lowest crossing
+    low, high = highest(0), highest(top)
+    breaking = high > limit
+    crossing = (limit - low[breaking]) / (high[breaking] - low[breaking]) * top
+    index = int(np.clip(np.floor(crossing.min()), 0, top))
+    if holds(index):
+        while index < top and holds(index + 1):
+            index += 1
+    else:
+        while not holds(index):
+            index -= 1
+    return DerivedK(float(ks[index]), known[index])
 
 
 @dataclass(frozen=True)
