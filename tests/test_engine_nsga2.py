@@ -42,18 +42,28 @@ def test_front_of_equal_points_keeps_one():
 
 def test_front_file_names_each_worst_corner(tmp_path):
     path = tmp_path / "front.csv"
-    nsga2.write_front(path, [record(0, 180.0, 12000.0, corner="fast_cold")])
+    nsga2.write_front(path, [record(0, 180.0, 12000.0, corner="fast_cold")], space.VARIABLES)
     rows = list(csv.DictReader(path.open()))
     assert (rows[0]["worst_corner"], rows[0]["codes_worst_corner"], rows[0]["area_um2"]) == ("fast_cold", "180.00", "12000.0")
+    assert (rows[0]["unit_um"], rows[0]["cs_um"], rows[0]["csr_um"]) == ("9", "9", "9")
     nsga2.plot_front(tmp_path / "front.png", [record(0, 180.0, 12000.0)], "front")
     assert (tmp_path / "front.png").stat().st_size > 0
 
 
 def test_points_land_on_the_suggestion_grid(array_problem):
-    parameters = nsga2.on_grid(array_problem.space, [9.1234, 0.61234, 20.0, 1.0])
+    parameters = nsga2.on_grid(array_problem, [9.1234, 0.61234, 20.0, 1.0])
     assert parameters["unit_um"] == pytest.approx(9.12)
     assert parameters["k"] == pytest.approx(0.61)
     assert parameters["cs_um"] == 12.0 and parameters["csr_um"] == 6.0
+
+
+def test_first_generation_takes_the_problem_variables(array_problem):
+    first = nsga2.first_generation(array_problem, 8, 1)
+    assert first.shape == (8, len(array_problem.variables))
+    assert list(first[0]) == [array_problem.start()[name] for name in array_problem.variables]
+    for column, name in enumerate(array_problem.variables):
+        low, high = array_problem.space.bounds[name]
+        assert all(low <= value <= high for value in first[:, column])
 
 
 def test_garbled_journal_fails(tmp_path):

@@ -26,19 +26,18 @@ from . import ranking, records
 from . import space as space_module
 from .problem import Evaluator
 from .records import OptimiseError, Record, Run
-from .space import VARIABLES
 
 FRONT_FIELDS = ("number", "codes_worst_corner", "codes_corner", "area_um2", "margin", "worst_row",
-                "worst_corner", *VARIABLES)
+                "worst_corner")
 
 
-def on_grid(space, x):
+def on_grid(problem, x):
     """A pymoo point rounded onto the suggestion steps, inside the bounds."""
-    return space_module.on_grid(space, dict(zip(VARIABLES, x)))
+    return space_module.on_grid(problem.space, dict(zip(problem.variables, x)), problem.variables)
 
 
-def _key(parameters):
-    return tuple(parameters[name] for name in VARIABLES)
+def _key(parameters, variables):
+    return tuple(parameters[name] for name in variables)
 
 
 class Journal:
@@ -87,9 +86,9 @@ class Journal:
             self.write({"event": "fail", "number": number})
         return lost
 
-    def completed(self, generation):
-        """Completed candidates of one generation, by their parameters."""
-        return {_key(self.told[n].parameters): self.told[n] for n, event in self.asked.items()
+    def completed(self, generation, variables):
+        """Completed candidates of one generation, by their variables."""
+        return {_key(self.told[n].parameters, variables): self.told[n] for n, event in self.asked.items()
                 if n in self.told and event["generation"] == generation}
 
 
@@ -97,14 +96,14 @@ class _ArrayProblem(PymooProblem):
     """The array problem as pymoo sees it; every evaluation goes through the journal."""
 
     def __init__(self, run):
-        space = run.problem.space
-        super().__init__(n_var=len(VARIABLES), n_obj=2, n_ieq_constr=1,
-                         xl=np.array([space.bounds[n][0] for n in VARIABLES]),
-                         xu=np.array([space.bounds[n][1] for n in VARIABLES]))
+        space, variables = run.problem.space, run.problem.variables
+        super().__init__(n_var=len(variables), n_obj=2, n_ieq_constr=1,
+                         xl=np.array([space.bounds[n][0] for n in variables]),
+                         xu=np.array([space.bounds[n][1] for n in variables]))
         self.run = run
 
     def _evaluate(self, X, out, *args, **kwargs):
-        chosen = self.run.evaluate_generation([on_grid(self.run.problem.space, x) for x in X])
+        chosen = self.run.evaluate_generation([on_grid(self.run.problem, x) for x in X])
         out["F"] = np.array([[-r.objective, r.area_um2 if np.isfinite(r.area_um2) else 1e12] for r in chosen])
         out["G"] = np.array([[ranking.constraint(r.feasible, r.screened, r.margin)] for r in chosen])
 
@@ -121,10 +120,10 @@ class _Search:
         self.bar = None
 
     def evaluate_generation(self, candidates):
-        reuse = self.journal.completed(self.generation)
+        reuse = self.journal.completed(self.generation, self.problem.variables)
         chosen, new = [], []
         for parameters in candidates:
-            record = reuse.pop(_key(parameters), None)
+            record = reuse.pop(_key(parameters, self.problem.variables), None)
             if record is None:
                 number = self.next_number
                 self.next_number += 1
@@ -144,11 +143,11 @@ class _Search:
 
 def first_generation(problem, population, seed):
     """The committed sizing, or the nearest point of the space, and random points after it."""
-    low = np.array([problem.space.bounds[name][0] for name in VARIABLES])
-    high = np.array([problem.space.bounds[name][1] for name in VARIABLES])
-    first = space_module.start(problem.space, problem.sizing)
-    rows = np.random.default_rng(seed).uniform(low, high, size=(population - 1, len(VARIABLES)))
-    return np.vstack([[first[name] for name in VARIABLES], rows])
+    low = np.array([problem.space.bounds[name][0] for name in problem.variables])
+    high = np.array([problem.space.bounds[name][1] for name in problem.variables])
+    first = problem.start()
+    rows = np.random.default_rng(seed).uniform(low, high, size=(population - 1, len(problem.variables)))
+    return np.vstack([[first[name] for name in problem.variables], rows])
 
 
 def pareto_front(found):
@@ -163,15 +162,15 @@ def pareto_front(found):
     return sorted(unique.values(), key=lambda r: (r.area_um2, -r.objective))
 
 
-def write_front(path, front):
+def write_front(path, front, variables):
     with Path(path).open("w", newline="") as handle:
-        writer = csv.DictWriter(handle, FRONT_FIELDS)
+        writer = csv.DictWriter(handle, (*FRONT_FIELDS, *variables))
         writer.writeheader()
         for r in front:
             writer.writerow({"number": r.number, "codes_worst_corner": f"{r.objective:.2f}",
                              "codes_corner": r.objective_corner, "area_um2": f"{r.area_um2:.1f}",
                              "margin": f"{r.margin:.4f}", "worst_row": r.worst_row, "worst_corner": r.worst_corner,
-                             **{name: f"{r.parameters[name]:.4g}" for name in VARIABLES}})
+                             **{name: f"{r.parameters[name]:.4g}" for name in variables}})
 
 
 def plot_front(path, front, title):
@@ -256,7 +255,7 @@ def optimise(problem, trials, seed, corners="all", population=20, study=None, wo
     # completed candidates, the front and the best of it at all three corners
     done = [search.journal.told[n] for n in sorted(search.journal.told)]
     front = pareto_front(done)
-    write_front(runs / f"{name}-front.csv", front)
+    write_front(runs / f"{name}-front.csv", front, problem.variables)
     plot_front(Path(build) / f"{name}-front.png", front, name)
     best = max(front, key=lambda r: r.objective) if front else max(done, key=lambda r: r.key)
     final = Evaluator(problem, "all", Path(build) / name / "final", workers, seed).evaluate(
