@@ -1,6 +1,7 @@
 """The Optuna driver on the array problem, with small budgets."""
 
 import csv
+import re
 import subprocess
 from pathlib import Path
 
@@ -37,6 +38,7 @@ def test_budget_is_a_count_and_every_run_is_recorded(array_problem, tmp_path):
     rows = list(csv.DictReader((tmp_path / "runs" / "optimise.csv").open()))
     assert len(rows) == 1
     assert (rows[0]["trials"], rows[0]["seed"], rows[0]["corners"]) == ("8", "3", "typical")
+    assert f"k={run.final.parameters['k']:.4g}" in rows[0]["candidate"].split()
     assert int(rows[0]["simulator_runs"]) == run.simulator_runs[-1]
 
 
@@ -82,6 +84,8 @@ def test_command_prints_the_best_candidate_at_every_corner(tmp_path, capsys, mon
     out = capsys.readouterr().out
     for text in ("best candidate at every corner", "typical", "slow_hot", "fast_cold", "worst row", "candidate:"):
         assert text in out
+    candidate = next(line for line in out.splitlines() if line.startswith("candidate:"))
+    assert re.fullmatch(r"candidate: unit_um [\d.]+, k 0\.\d+, cs_um [\d.]+, csr_um [\d.]+", candidate)
 
 
 def test_sqlite_study_in_a_new_folder(array_problem, tmp_path):
@@ -93,7 +97,7 @@ def test_sqlite_study_in_a_new_folder(array_problem, tmp_path):
 # the first trial and the seed 43 search
 
 def test_every_search_starts_from_the_committed_point(array_problem, tmp_path):
-    start = space.parameters_of(array_problem.sizing)
+    start = space.start(array_problem.space, array_problem.sizing)
     for sampler in ("tpe", "random"):
         run = search(array_problem, tmp_path, f"start_{sampler}", trials=2, batch=2, sampler=sampler)
         assert run.records[0].parameters == pytest.approx(start)

@@ -51,10 +51,10 @@ def test_front_file_names_each_worst_corner(tmp_path):
 
 
 def test_points_land_on_the_suggestion_grid(array_problem):
-    parameters = nsga2.on_grid(array_problem, [9.1234, 0.61234, 20.0, 1.0])
+    parameters = nsga2.on_grid(array_problem, [9.1234, 20.0, 1.0])
+    assert list(parameters) == ["unit_um", "cs_um", "csr_um"]
     assert parameters["unit_um"] == pytest.approx(9.12)
-    assert parameters["k"] == pytest.approx(0.61)
-    assert parameters["cs_um"] == 12.0 and parameters["csr_um"] == 6.0
+    assert parameters["cs_um"] == array_problem.space.bounds["cs_um"][1] and parameters["csr_um"] == 6.0
 
 
 def test_first_generation_takes_the_problem_variables(array_problem):
@@ -99,6 +99,7 @@ def test_small_run_records_every_candidate(array_problem, tmp_path):
                                 build=tmp_path / "build", progress=False)
     assert [r.number for r in run.records] == list(range(16))
     assert all(math.isfinite(r.margin) for r in run.records)
+    assert all(list(r.parameters) == ["unit_um", "k", "cs_um", "csr_um"] for r in run.records)
     assert (tmp_path / "runs" / f"{run.study}-front.csv").exists()
     assert (tmp_path / "build" / f"{run.study}-front.png").exists()
     with pytest.raises(OptimiseError, match="was started with"):

@@ -174,7 +174,7 @@ def test_overflow_at_zero_offset_fails_the_screen(sizing, limits):
     # At 0 mV the R4 ranging trial is an exact tie, the ranging code rests at 15
     # with a whole LSB of residue, and the 3 pF sensor reads 255.676 at fast_cold
     for parameters, highest in ((SEED_41_BEST, 255.676), (SEED_3_BEST, 256.217)):
-        headroom = screens.headroom(space.candidate(sizing, parameters), limits.corners, 0.01)
+        headroom = screens.headroom(space.sized(sizing, parameters), limits.corners, 0.01)
         assert not headroom.passed
         assert headroom.worst_code.corner == "fast_cold"
         assert 255 - headroom.worst_code.headroom_codes == pytest.approx(highest, abs=0.002)

@@ -192,6 +192,9 @@ class BlockProblem:
             raise ValueError(f"a candidate needs {', '.join(missing)}")
         return self.kind.candidate(self.block, parameters)
 
+    def shown(self, parameters, block):
+        return dict(parameters)
+
     def screen(self, block, corners):
         return None, None, None
 

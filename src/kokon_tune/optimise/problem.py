@@ -1,21 +1,24 @@
 """The array's problem, the most codes for a 3 pF sensor at its worst corner and offset, and the shared evaluator.
 
-A candidate sets the unit, k and the two bridges. Its area and KREF settling
-cost nothing, and the equation model screens it for overflow over the whole
-offset row and for the DNL and INL of its weights at every corner, so that a
-bad candidate never reaches ngspice. A survivor is simulated on the
-ideal-switch array deck at each corner it is judged on, at the offsets where
-the model puts its highest and lowest code, and scored on its worst corner.
+A candidate sets the unit and the two bridges within a box that the area share
+bounds, and takes the largest k that keeps the sensor a guard below full scale
+at every locked corner. Its area and KREF settling cost nothing, and the
+equation model screens it for overflow over the whole offset row and for the
+DNL and INL of its weights, so that a bad candidate never reaches ngspice. A
+survivor is simulated on the ideal-switch array deck at each corner it is
+judged on, at the offsets where the model puts its highest and lowest code,
+and scored on its worst corner.
 """
 
 import dataclasses
-from dataclasses import dataclass
+import math
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import analysis, netlist, spice
 from ..limits import Row
 from ..model import fast, proof, screens
-from ..sizing import METAL5_ENCLOSURE_UM
+from ..sizing import METAL5_ENCLOSURE_UM, SizingError
 from . import ranking
 from . import space as space_module
 
@@ -35,18 +38,63 @@ def array_area_um2(sizing):
     return width * height
 
 
+def area_bounded(space, sizing):
+    """The space with the high bounds of the unit and both bridges held to the array's share of the area.
+
+    Each becomes the largest point of its suggestion grid whose array, with
+    both bridges as large as the unit, fits the share, unless the space's own
+    bound is lower. The area grows with the unit and the larger bridge, so
+    every point of the box then fits.
+    """
+    share = space.array_area_um2
+
+    def area(side):
+        return array_area_um2(space_module.sized(sizing, {"unit_um": side, "cs_um": side, "csr_um": side,
+                                                          "k": sizing.k}))
+
+    bounds = dict(space.bounds)
+    for name, step in space_module.VARIABLES.items():
+        low, high = bounds[name]
+        if area(low) > share:
+            raise SizingError(f"{sizing.path}: space.{name}: no array of sides {low} um fits "
+                              f"array_area_um2 = {share:g}")
+        if area(high) <= share:
+            continue
+
+        # largest count of steps that fits, by bisection
+        fits, over = 0, math.ceil(round((high - low) / step, 6))
+        while over - fits > 1:
+            middle = (fits + over) // 2
+            if area(round(low + middle * step, 6)) <= share:
+                fits = middle
+            else:
+                over = middle
+        bounds[name] = (low, round(low + fits * step, 6))
+    return dataclasses.replace(space, bounds=bounds)
+
+
 @dataclass(frozen=True)
 class Problem:
-    """Rows and conditions of the array problem, from the locked limits and the sizing file."""
+    """Rows and conditions of the array problem, from the locked limits and the sizing file.
+
+    The space's bounds are held to the area share when the problem is built,
+    so a study keeps one box from its first trial to its last.
+    """
     sizing: object
     space: object
     kref: object
     limits: object
     sensor: float = screens.SENSOR_F
 
+    # Keep the last candidate's spans, so that its screen does not search the offset row again
+    _last: dict = field(default_factory=dict, init=False, repr=False, compare=False)
+
     name = "array"
     variables = space_module.VARIABLES
     objective_label = "codes"
+
+    def __post_init__(self):
+        object.__setattr__(self, "space", area_bounded(self.space, self.sizing))
 
     @property
     def offset(self):
@@ -72,10 +120,21 @@ class Problem:
         return space_module.start(self.space, self.sizing)
 
     def candidate(self, parameters):
-        return space_module.candidate(self.sizing, parameters)
+        """The sizing of a candidate, with k derived at all three locked corners, whichever the search judges."""
+        sizing, spans = space_module.derived(self.space, self.sizing, parameters, self.limits.corners,
+                                             self.offset, self.sensor)
+        self._last.clear()
+        self._last.update(sizing=sizing, spans=spans)
+        return sizing
+
+    def shown(self, parameters, sizing):
+        """A candidate's variables with its derived k, as the table and the ledger give them."""
+        return {"unit_um": parameters["unit_um"], "k": sizing.k, "cs_um": parameters["cs_um"],
+                "csr_um": parameters["csr_um"]}
 
     def screen(self, sizing, corners):
-        return model_figures(self, sizing, corners)
+        spans = self._last["spans"] if self._last.get("sizing") is sizing else {}
+        return model_figures(self, sizing, corners, spans)
 
     def jobs(self, sizing, corners, context, folder, seed):
         return jobs(self, sizing, corners, context, folder, seed)
@@ -111,17 +170,20 @@ def _free_figures(problem, sizing):
     return {"area": array_area_um2(sizing), "kref": settling.time_constants}
 
 
-def model_figures(problem, sizing, corners):
+def model_figures(problem, sizing, corners, known=None):
     """The equation model's figures at each corner, with the offset span of the sensor's code.
 
     The overflow row takes the highest code over the offset row and the
-    objective the lowest, the codes that the sensor keeps at any offset.
+    objective the lowest, the codes that the sensor keeps at any offset. A
+    corner's span in known is taken as it is.
     """
+    known = known or {}
     figures, objective, spans = {}, {}, {}
     free = _free_figures(problem, sizing)
     for corner in corners:
         array = screens.corner_array(sizing, corner)
-        span = screens.offset_span(array, problem.sensor, sizing.k, corner.vdd, problem.offset)
+        span = known.get(corner.name) or screens.offset_span(array, problem.sensor, sizing.k, corner.vdd,
+                                                             problem.offset)
         linearity = fast.linearity(array)
         figures[corner.name] = {"overflow": span.highest.fractional, "dnl": linearity.dnl_lsb,
                                 "inl": linearity.inl_lsb, **free}
@@ -207,6 +269,7 @@ class Evaluator:
         prepared, all_jobs = [], []
         for label, parameters in batch:
             sizing, score, figures, objective, context = self.screen(parameters)
+            parameters = self.problem.shown(parameters, sizing)
             if score is not None and not score.feasible and not simulate_all:
                 prepared.append((parameters, sizing, dataclasses.replace(score, screened=True), figures, objective,
                                  None))

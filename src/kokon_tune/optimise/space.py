@@ -1,25 +1,37 @@
-"""Design space of the array problem, read from the [space] and [kref] tables of the sizing file."""
+"""Design space of the array problem, read from the [space] and [kref] tables of the sizing file.
+
+The search moves the unit and the two bridges. Each candidate's k is derived
+from them with the equation model, as the largest k on a grid within its
+bounds that keeps the 3 pF sensor's highest code over the offset row a guard
+below full scale at every locked corner.
+"""
 
 import dataclasses
 import math
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
+from ..model import screens
 from ..sizing import METAL5_ENCLOSURE_UM, WIDE_METAL5_SPACE_UM, SizingError, read_toml
 
-# variables, their suggestion step and the sizing field each moves
+# variables and their suggestion steps
 VARIABLES = {
     "unit_um": 0.01,
-    "k": 0.005,
     "cs_um": 0.01,
     "csr_um": 0.01,
 }
+
+# grid of the derived k
+K_STEP = 0.001
 
 
 @dataclass(frozen=True)
 class Space:
     bounds: dict
     array_area_um2: float
+    code_guard: float
 
 
 @dataclass(frozen=True)
@@ -54,12 +66,12 @@ def load(path):
     if not isinstance(table, dict):
         _fail(path, "space", "missing")
     # a sub-table is a block's own space
-    unknown = sorted(name for name in set(table) - set(VARIABLES) - {"array_area_um2"}
+    unknown = sorted(name for name in set(table) - set(VARIABLES) - {"k", "array_area_um2", "code_guard"}
                      if not isinstance(table[name], dict))
     if unknown:
         _fail(path, f"space.{unknown[0]}", "not a variable of the array problem")
     bounds = {}
-    for name in VARIABLES:
+    for name in (*VARIABLES, "k"):
         pair = table.get(name)
         if (not isinstance(pair, list) or len(pair) != 2
                 or not all(isinstance(v, (int, float)) and not isinstance(v, bool) and math.isfinite(v) for v in pair)):
@@ -69,7 +81,11 @@ def load(path):
         bounds[name] = (float(pair[0]), float(pair[1]))
     if bounds["k"][1] >= 1:
         _fail(path, "space.k", "k is a tap of VDD, so its bounds lie below 1")
-    space = Space(bounds=bounds, array_area_um2=_positive(path, table, "space", "array_area_um2"))
+    guard = table.get("code_guard")
+    if isinstance(guard, bool) or not isinstance(guard, (int, float)) or not math.isfinite(guard) or guard < 0:
+        _fail(path, "space.code_guard", f"must be a finite number of codes, 0 or more, not {guard!r}")
+    space = Space(bounds=bounds, array_area_um2=_positive(path, table, "space", "array_area_um2"),
+                  code_guard=float(guard))
 
     # KREF estimate
     kref = data.get("kref")
@@ -83,11 +99,8 @@ def load(path):
     )
 
 
-def candidate(sizing, parameters):
-    """The sizing with a candidate's unit, k and bridges, at the least pitch its unit allows."""
-    missing = sorted(set(VARIABLES) - set(parameters))
-    if missing:
-        raise ValueError(f"a candidate needs {', '.join(missing)}")
+def sized(sizing, parameters):
+    """The sizing with a point's unit, k and bridges, at the least pitch its unit allows."""
     unit = round(parameters["unit_um"], 3)
     bridges = tuple(dataclasses.replace(bridge, w_um=round(parameters[f"{bridge.name.lower()}_um"], 3),
                                         l_um=round(parameters[f"{bridge.name.lower()}_um"], 3))
@@ -102,10 +115,39 @@ def candidate(sizing, parameters):
     )
 
 
+def k_grid(space):
+    """Values that k may take, K_STEP apart from the low bound up to the high bound."""
+    low, high = space.bounds["k"]
+    return np.round(low + K_STEP * np.arange(math.floor(round((high - low) / K_STEP, 6)) + 1), 6)
+
+
+def derived(space, sizing, parameters, corners, offset_limit, sensor=screens.SENSOR_F):
+    """The sizing of a candidate with its derived k, and the sensor's offset span at that k at every corner.
+
+    The guard holds at every corner given. The array problem gives all three
+    locked corners, whichever a search judges on.
+    """
+    missing = sorted(set(VARIABLES) - set(parameters))
+    if missing:
+        raise ValueError(f"a candidate needs {', '.join(missing)}")
+    ks = k_grid(space)
+    base = sized(sizing, {**parameters, "k": ks[0]})
+    arrays = [(screens.corner_array(base, corner), corner.vdd) for corner in corners]
+    full_scale = 2 ** len(arrays[0][0].main) - 1
+    found = screens.derive_k(arrays, sensor, ks, full_scale - space.code_guard, offset_limit)
+    spans = {corner.name: span for corner, span in zip(corners, found.spans)}
+    return dataclasses.replace(base, k=round(found.k, 4)), spans
+
+
+def candidate(space, sizing, parameters, corners, offset_limit, sensor=screens.SENSOR_F):
+    """The sizing of a candidate, its unit and bridges at the least pitch, with k derived at the corners."""
+    return derived(space, sizing, parameters, corners, offset_limit, sensor)[0]
+
+
 def parameters_of(sizing):
     """The committed sizing as a point of the space."""
     bridges = {bridge.name: bridge.w_um for bridge in sizing.bridges}
-    return {"unit_um": sizing.unit_w_um, "k": sizing.k, "cs_um": bridges["Cs"], "csr_um": bridges["Csr"]}
+    return {"unit_um": sizing.unit_w_um, "cs_um": bridges["Cs"], "csr_um": bridges["Csr"]}
 
 
 def on_grid(space, parameters, variables=VARIABLES):
