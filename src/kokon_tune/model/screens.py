@@ -105,7 +105,7 @@ def offset_span(array, sensor, k, vdd, offset_limit, initial=0.0, points=OFFSET_
     return _span(offsets, result.ranging.code, result.ranging.fractional, result.main.fractional)
 
 
-# grid points of k evaluated together about the line's estimate
+# grid points of k evaluated together on either side of an estimate
 K_WINDOW = 3
 
 
@@ -119,15 +119,15 @@ def derive_k(arrays, sensor, ks, limit, offset_limit):
     """The largest k of an ascending grid at which the sensor's highest code over the offset row stays within limit.
 
     arrays holds (array, vdd) for every corner, and the limit must hold at
-    each. The highest code rises with k at about Cx / LSB, so a line through
-    its values at both ends of the grid lands within a few steps, and we
-    evaluate the grid points about it together and step from the estimate. If
-    the low end breaks the limit, k is the low end all the same. The spans at
-    the chosen k come with it.
+    each. The highest code rises with k at about Cx / LSB. We evaluate both
+    ends of the grid, then, in rounds, the grid points about the k where a line
+    of that slope from the highest point that holds crosses the limit, until two
+    neighbours straddle it. A badly bridged array climbs in plateaus and takes a
+    round or two more. If the low end breaks the limit, k is the low end all the
+    same. The spans at the chosen k come with it.
     """
     ks = np.asarray(ks, dtype=float)
     offsets = [span_offsets(array, ks[0], vdd, offset_limit) for array, vdd in arrays]
-    top = len(ks) - 1
     known = {}
 
     def evaluate(indices):
@@ -139,29 +139,25 @@ def derive_k(arrays, sensor, ks, limit, offset_limit):
         return np.array([span.highest.fractional for span in known[index]])
 
     def holds(index):
-        if index not in known:
-            evaluate([i for i in range(index - K_WINDOW, index + K_WINDOW + 1)
-                      if 0 <= i <= top and i not in known])
         return bool(np.all(highest(index) <= limit))
 
     # ends of the grid
-    evaluate(sorted({0, top}))
-    if not holds(0) or holds(top):
-        index = top if holds(0) else 0
+    low, high = 0, len(ks) - 1
+    evaluate(sorted({low, high}))
+    if not holds(low) or holds(high):
+        index = high if holds(low) else low
         return DerivedK(float(ks[index]), known[index])
 
-    # each breaking corner's line, and steps from the lowest crossing
-    low, high = highest(0), highest(top)
-    breaking = high > limit
-    crossing = (limit - low[breaking]) / (high[breaking] - low[breaking]) * top
-    index = int(np.clip(np.floor(crossing.min()), 0, top))
-    if holds(index):
-        while index < top and holds(index + 1):
-            index += 1
-    else:
-        while not holds(index):
-            index -= 1
-    return DerivedK(float(ks[index]), known[index])
+    # lines of slope Cx / LSB from the nearest point that holds
+    slope = np.array([sensor / array.lsb for array, _ in arrays]) * (ks[1] - ks[0])
+    while high - low > 1:
+        crossing = low + np.min((limit - highest(low)) / slope)
+        index = int(np.clip(np.floor(crossing), low, high - 1))
+        evaluate([i for i in range(max(low + 1, index - K_WINDOW), min(high - 1, index + K_WINDOW) + 1)
+                  if i not in known])
+        low = max(i for i in known if low <= i < high and holds(i))
+        high = min(i for i in known if low < i <= high and not holds(i))
+    return DerivedK(float(ks[low]), known[low])
 
 
 @dataclass(frozen=True)
