@@ -291,11 +291,30 @@ margin, normalised like a row's, and placed below every simulated candidate,
 a failed simulation included. This holds for the value that the samplers see,
 for the choice of a search's best and for NSGA-II's constraint.
 
-The first problem is the array's own. The `[space]` table of
-`design/cdc.toml` bounds the unit, k, Cs and Csr, and a candidate must give
-the 3 pF sensor the most codes at its worst corner. Its codes at a corner are
-its lowest fractional code over the offset row, the codes it keeps whatever
-the comparator's offset.
+The first problem is the array's own. A candidate must give the 3 pF sensor
+the most codes at its worst corner, and its codes at a corner are its lowest
+fractional code over the offset row, the codes it keeps whatever the
+comparator's offset. The search moves the unit, Cs and Csr within the bounds
+of the `[space]` table of `design/cdc.toml`. It derives k from them as a
+designer would, since the codes rise with k up to overflow. Each candidate
+takes the largest k on a 0.001 grid within the table's k bounds at which the
+sensor's highest fractional code over the offset row stays `code_guard` codes
+below full scale at all three locked corners, even in a search that judges
+typical alone. The model evaluates both bounds and then, in a round or two,
+the grid points about the k where a line of slope Cx / LSB from the highest
+point that holds crosses the limit. If even the low bound overflows, the
+candidate takes the low bound and the overflow row rejects it. The highest
+code of a badly bridged array climbs in plateaus and can fall back under the
+limit above the k that the search settles on, so such an array may take a few
+steps less than it could. The `dnl` row rejects it either way.
+
+The high bounds of the unit and both bridges are cut, when the problem is
+built, to the largest point of their grid whose array fits the area share with
+both bridges as large as the unit. The area grows with the unit and with the
+larger bridge, so every candidate fits. The area row therefore holds by
+construction, and so does the overflow row wherever k lies above its low
+bound, but both stay rows all the same. The committed unit of 10.3 µm lies
+outside the box, so a search's first trial takes the box's largest unit.
 
 | Row | Limit | Source |
 |---|---|---|
@@ -313,6 +332,13 @@ ranging code, where ngspice and the model could decide the ranging trial
 apart, so the deck holds the offset code that the model found there and reads
 the ranging residue it leaves.
 
+The array problem judges the schematic capacitances, without the wiring that
+the extraction puts beside the bridges. On them the committed, trimmed array
+reads a DNL of about 1.4 LSB at slow_hot, 1.425 LSB as `kokon-tune model`
+printed at commit c976d80, so it fails the `dnl` row. The search's bridges are
+right for the schematic array alone until the extracted weights are fed back
+into the model.
+
 Every transistor-level block has a problem of its own, chosen with
 `--problem NAME`, with the array's as the default. A block's `[space.NAME]`
 table bounds its variables, and its rows are the project's own rows on its
@@ -329,27 +355,28 @@ limit is tightened in the search by the `guard` share of its table.
 | `drivers` | n and p widths of a one-unit bit | `drivers_settle`, and the stretch row `drivers_settle_1msps` | 20 % |
 
 With `--write`, the search's best candidate goes into the block's table of
-`design/cdc.toml` (or the array's tables), with a line above it that names the
-study, its trials and the commit it ran on, provided that the best is feasible
-at all three corners. The layouts are then built from those sizes. NSGA-II
-trades the array's codes against its area, so it runs the array's problem
-only.
+`design/cdc.toml` (or the array's tables, with its derived k), with a line
+above it that names the study, its trials and the commit it ran on, provided
+that the best is feasible at all three corners. The layouts are then built
+from those sizes. NSGA-II trades the array's codes against its area, so it
+runs the array's problem only.
 
     kokon-tune optimise --trials 60 --seed 1            # TPE on all three corners
     kokon-tune optimise --trials 60 --seed 1 --corners typical --sampler random
     kokon-tune study --trials 120 --seeds 1 2 3 4 5 6 7 8 9 10   # the side by side of doc/engine_study.rst
     kokon-tune optimise --problem switches --trials 120 --seed 1 --write
 
-A search asks its trials in batches of four, so a seed gives the same search on
-any number of cores. Its Optuna study lives in `runs/optuna.sqlite3`, which is
-not committed, and every run appends one line to `runs/optimise.csv`, which
+A search asks its trials in batches of four, so a seed gives the same search
+on any number of cores. Its Optuna study lives in `runs/optuna.sqlite3`, which
+is not committed, and every run appends one line to `runs/optimise.csv`, which
 is. The line names the problem, the study, its trials, the best candidate's
 worst row and corner, its objective (codes, or a block's gate area negated)
-and its variables as name=value pairs. Every search, NSGA-II's included, takes the committed sizing (or the
-nearest point of the space) as its first trial. The best candidate is always
-simulated at all three corners at the end. A count below 1 for the trials,
-the batch or the workers, or an SQLite URL that names no file, is refused with
-one line before anything runs.
+and its variables as name=value pairs, with the array's derived k among them.
+Every search, NSGA-II's included, takes the committed sizing (or the nearest
+point of the space) as its first trial. The best candidate is always simulated
+at all three corners at the end. A count below 1 for the trials, the batch or
+the workers, or an SQLite URL that names no file, is refused with one line
+before anything runs.
 
 Several workers can share one study. Give each the same command with a
 PostgreSQL URL and a name of its own, on one machine or several. Each worker
