@@ -8,7 +8,7 @@ from kokon_tune.optimise import ranking, study
 from kokon_tune.optimise.problem import Evaluation
 from kokon_tune.optimise.records import Record, Run
 
-POINT = {"unit_um": 9.0, "k": 0.6, "cs_um": 9.0, "csr_um": 9.0}
+POINT = {"unit_um": 9.0, "cs_um": 9.0, "csr_um": 9.0}
 
 
 def entry(method, seed, first_trial, codes, feasible=True, front=()):
@@ -83,6 +83,8 @@ def test_shared_trials_stop_at_the_first_difference():
     assert study.shared_trials(random.run, tpe.run) == 2
     assert study.shared_trials(random.run, random.run) == 4
     assert study.shared_trials(tpe.run, shared_entry("random search", 1, None, points(8.0)).run) == 0
+    derived = shared_entry("NSGA-II", 1, None, [dict(point, k=0.7) for point in points(9.0, 9.1, 9.4)])
+    assert study.shared_trials(derived.run, random.run) == 2
 
 
 def test_a_first_feasible_just_after_the_shared_trials_is_the_search_own():

@@ -43,10 +43,15 @@ class Entry:
 
 
 def shared_trials(run, reference):
-    """How many of a run's first trials are the reference run's first trials, candidate for candidate."""
+    """How many of a run's first trials are the reference run's first trials, candidate for candidate.
+
+    Only the variables that both records hold are compared, since NSGA-II's
+    records carry the array's derived k beside them.
+    """
     count = 0
     for own, other in zip(run.records, reference.records):
-        if own.parameters != other.parameters:
+        common = set(own.parameters) & set(other.parameters)
+        if not common or any(own.parameters[name] != other.parameters[name] for name in common):
             break
         count += 1
     return count
