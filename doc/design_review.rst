@@ -343,7 +343,7 @@ saw it fail there. All of them pass from 8083ceb on.
        ``tests/test_engine_problem.py``,
        ``test_every_search_starts_from_the_committed_point`` and
        ``test_worst_corner_tpe_with_seed_43_finds_a_feasible_candidate`` in
-       ``tests/test_engine_driver.py``, and the ranking tests of the value and
+       ``tests/test_engine_driver.py``, and the ranking tests of the
        constraint in ``tests/test_ranking.py``.
    * - 4
      - The engine study rested on three seeds
@@ -484,6 +484,6 @@ drivers are built, so T1 and the area part of T2 are covered now.
      - ``convert_fast`` runs on a 100 MHz master clock, with 51 sampling
        clocks, one gap clock and eight bits of six clocks.
      - The drivers' part is the stretch row ``drivers_settle_1msps``, the
-       error at VX 20 ns after the MSB moves, 0.084 LSB at slow_hot against
-       0.25 LSB. The rest is held by ``kokon-tune:stretch:rate_1msps``
+       error at VX 20 ns after the MSB moves, 0.097 LSB at slow_hot against
+       0.25 LSB in signoff on 99c4c39. The rest is held by ``kokon-tune:stretch:rate_1msps``
        and ``kokon-tune:stretch:transfer_inl_1msps``.

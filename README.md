@@ -286,10 +286,15 @@ order the feasible candidates, and a candidate with a stretch figure missing or
 non-finite comes after every feasible candidate whose stretch figures are all
 known.
 
-A candidate that the equation model's screens reject is scored on the model's
-margin, normalised like a row's, and placed below every simulated candidate,
-a failed simulation included. This holds for the value that the samplers see,
-for the choice of a search's best and for NSGA-II's constraint.
+The samplers see feasibility as a constraint apart from the objective, as
+Optuna's constrained TPE and NSGA-II take it. The constraint is minus the
+least margin, so it is at most zero for a feasible candidate, and a feasible
+candidate ranks above every infeasible one whatever its objective. This
+matters for the blocks, whose objective is a gate area negated and lies far
+below zero. A candidate that the equation model's screens reject is scored on
+the model's margin, normalised like a row's, and placed below every simulated
+candidate, a failed simulation included. This holds for the samplers'
+constraint and for the choice of a search's best.
 
 The first problem is the array's own. A candidate must give the 3 pF sensor
 the most codes at its worst corner, and its codes at a corner are its lowest
@@ -377,6 +382,12 @@ point of the space) as its first trial. The best candidate is always simulated
 at all three corners at the end. A count below 1 for the trials, the batch or
 the workers, or an SQLite URL that names no file, is refused with one line
 before anything runs.
+
+A study is tied to its problem. It stores a digest of the problem's space
+with its bounds and guard, its rows with the limits it judges them on, the
+locked rows, the corners and the values of the sizing file, and a resume whose
+digest differs is refused with one line that names the parts that changed.
+NSGA-II's journal carries the same digest on its first line.
 
 Several workers can share one study. Give each the same command with a
 PostgreSQL URL and a name of its own, on one machine or several. Each worker
