@@ -1,5 +1,6 @@
 """Tables of the engine study, on made-up runs."""
 
+import dataclasses
 import math
 
 import pytest
@@ -100,3 +101,36 @@ def test_a_first_feasible_just_after_the_shared_trials_is_the_search_own():
            "     - the reference" in table
     rows = study.rst_table(entries)
     assert "     - 2, first feasible after them" in rows and "     - 2, first feasible among them" in rows
+
+
+def test_first_feasible_after_the_shared_trials():
+    base = shared_entry("worst-corner TPE", 1, 1, points(9.0, 9.1, 9.2, 9.3))
+    verdicts = (False, True, False, True)
+    assert dataclasses.replace(base, shared=2, everywhere=verdicts).first_after_shared == 3
+    assert dataclasses.replace(base, shared=3, everywhere=verdicts).first_after_shared == 3
+    assert dataclasses.replace(base, shared=4, everywhere=verdicts).first_after_shared is None
+    assert dataclasses.replace(base, shared=None, everywhere=verdicts).first_after_shared is None
+
+
+def test_feasible_trials_and_the_first_after_the_shared_ones_in_the_tables():
+    random = dataclasses.replace(shared_entry("random search", 1, 0, points(9.0, 9.1, 9.2, 9.3)),
+                                 everywhere=(True, False, False, False))
+    tpe = dataclasses.replace(shared_entry("worst-corner TPE", 1, 0, points(9.0, 9.1, 9.5, 9.6)),
+                              everywhere=(True, False, True, True))
+    late = dataclasses.replace(shared_entry("worst-corner TPE", 2, 0, points(9.0, 9.1, 9.5, 9.6)),
+                               everywhere=(True, False, False, False))
+    other = dataclasses.replace(shared_entry("random search", 2, 0, points(9.0, 9.1, 9.2, 9.3)),
+                                everywhere=(True, True, False, False))
+    entries = study.with_shared([tpe, late, random, other])
+    table = study.summary(entries, 4)
+    assert "     - 0 of 2\n     - over 4 (3 to 3)\n     - 2 (1 to 3)\n" in table
+    assert "     - the reference\n     - the reference\n     - 1.5 (1 to 2)\n" in table
+    rows = study.rst_table(entries)
+    assert "     - 2, first feasible among them, first after them at trial 3\n     - 3\n" in rows
+    assert "     - 2, first feasible among them, none after them\n     - 1\n" in rows
+
+
+def test_verdicts_of_a_worst_corner_run_come_from_its_records():
+    run = shared_entry("worst-corner TPE", 1, 2, points(9.0, 9.1, 9.2)).run
+    index, runs, audit, everywhere = study.first_feasible_everywhere(None, run, None, None)
+    assert (index, runs, audit, everywhere) == (2, 9, 0, (False, False, True))

@@ -33,6 +33,7 @@ class Entry:
     audit_runs: int
     front: tuple = ()
     shared: int | None = None
+    everywhere: tuple = ()
 
     @property
     def own_first(self):
@@ -40,6 +41,13 @@ class Entry:
         if self.first_trial is None or self.shared is None:
             return None
         return self.first_trial >= self.shared
+
+    @property
+    def first_after_shared(self):
+        """Index of the first trial feasible at every corner after the shared ones, or None."""
+        if self.shared is None:
+            return None
+        return next((index for index in range(self.shared, len(self.everywhere)) if self.everywhere[index]), None)
 
 
 def shared_trials(run, reference):
@@ -65,7 +73,7 @@ def with_shared(entries):
 
 
 def first_feasible_everywhere(problem, run, build, workers):
-    """First trial whose candidate is feasible at all three corners, and the runs that finding it took.
+    """First trial whose candidate is feasible at all three corners, the runs that finding it took, and each trial's verdict.
 
     A worst-corner search knows this already. A typical-only search never saw
     the other corners, so every candidate it tried is judged there afterwards,
@@ -73,14 +81,14 @@ def first_feasible_everywhere(problem, run, build, workers):
     """
     if run.corners == "all":
         index = run.first_feasible
-        return index, None if index is None else run.simulator_runs[index], 0
+        everywhere = tuple(r.feasible for r in run.records)
+        return index, None if index is None else run.simulator_runs[index], 0, everywhere
     evaluator = Evaluator(problem, "all", Path(build) / run.study / "audit", workers, run.seed)
     audit = evaluator.evaluate([(f"trial_{r.number}", r.parameters) for r in run.records])
     spent = sum(a.simulator_runs for a in audit)
-    for index, evaluation in enumerate(audit):
-        if evaluation.score.feasible:
-            return index, run.simulator_runs[index], spent
-    return None, None, spent
+    everywhere = tuple(a.score.feasible for a in audit)
+    index = next((i for i, feasible in enumerate(everywhere) if feasible), None)
+    return index, None if index is None else run.simulator_runs[index], spent, everywhere
 
 
 def side_by_side(problem, trials, seeds, runs="runs", batch=4, population=20, workers=None, build="build/study"):
@@ -103,8 +111,8 @@ def side_by_side(problem, trials, seeds, runs="runs", batch=4, population=20, wo
             else:
                 run = driver.optimise(problem, trials, seed, corners, sampler, f"sqlite:///{database}", name,
                                       batch, workers, runs, build, progress=False)
-            trial, spent, audit = first_feasible_everywhere(problem, run, build, workers)
-            entries.append(Entry(method, run, trial, spent, audit, tuple(front)))
+            trial, spent, audit, everywhere = first_feasible_everywhere(problem, run, build, workers)
+            entries.append(Entry(method, run, trial, spent, audit, tuple(front), everywhere=everywhere))
     return with_shared(entries)
 
 
@@ -119,6 +127,7 @@ def rst_table(entries):
         "     - Simulator runs",
         "     - First feasible at all corners (trials, runs)",
         "     - Trials shared with random search",
+        "     - Trials feasible at every corner",
         "     - Best at the end, judged at all corners",
         "     - Its worst row",
     ]
@@ -131,7 +140,8 @@ def rst_table(entries):
                 else f"infeasible, {score.objective:.2f} codes at {score.objective_corner}")
         worst = f"{score.worst_row} at {score.worst_corner}, margin {score.margin:+.3f}"
         lines += [f"   * - {entry.method}", f"     - {entry.run.seed}", f"     - {entry.run.simulator_runs[-1]}",
-                  f"     - {first}", f"     - {_shared_text(entry)}", f"     - {best}", f"     - {worst}"]
+                  f"     - {first}", f"     - {_shared_text(entry)}", f"     - {sum(entry.everywhere)}",
+                  f"     - {best}", f"     - {worst}"]
     return "\n".join(lines)
 
 
@@ -141,8 +151,12 @@ def _shared_text(entry):
     if entry.shared is None:
         return "not run"
     if entry.own_first is None:
-        return f"{entry.shared}"
-    return f"{entry.shared}, first feasible {'after' if entry.own_first else 'among'} them"
+        return f"{entry.shared}, none feasible"
+    if entry.own_first:
+        return f"{entry.shared}, first feasible after them"
+    after = entry.first_after_shared
+    return (f"{entry.shared}, first feasible among them, "
+            + ("none after them" if after is None else f"first after them at trial {after + 1}"))
 
 
 def censored_median(values):
@@ -172,6 +186,8 @@ def summary(entries, budget):
         "     - Trials to the first, median (range)",
         "     - Simulator runs to the first, median (range)",
         "     - Firsts after the trials shared with random search",
+        "     - First feasible after the shared trials, median (range)",
+        "     - Trials feasible at every corner, median (range)",
         "     - Feasible bests",
         "     - Codes of the feasible bests, median (range)",
     ]
@@ -188,6 +204,8 @@ def summary(entries, budget):
                   f"     - {_median_text(censored_median(trials), f'over {budget}')} ({_range_text(trials)})",
                   f"     - {_median_text(censored_median(runs), 'not reached')} ({_range_text(runs)})",
                   f"     - {_own_text(own)}",
+                  f"     - {_after_text(own, budget)}",
+                  f"     - {_median_range([sum(e.everywhere) for e in own])}",
                   f"     - {len(codes)} of {len(own)}",
                   f"     - {best}"]
     return "\n".join(lines)
@@ -200,6 +218,19 @@ def _own_text(own):
     if any(e.shared is None for e in own):
         return "not counted, random search not run"
     return f"{sum(e.own_first for e in found)} of {len(found)}"
+
+
+def _after_text(own, budget):
+    if own[0].method == REFERENCE:
+        return "the reference"
+    if any(e.shared is None for e in own):
+        return "not counted, random search not run"
+    trials = [None if e.first_after_shared is None else e.first_after_shared + 1 for e in own]
+    return f"{_median_text(censored_median(trials), f'over {budget}')} ({_range_text(trials)})"
+
+
+def _median_range(values):
+    return f"{statistics.median(values):g} ({min(values):g} to {max(values):g})"
 
 
 def median_trials(entries, method):
