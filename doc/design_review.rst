@@ -487,3 +487,101 @@ drivers are built, so T1 and the area part of T2 are covered now.
        error at VX 20 ns after the MSB moves, 0.097 LSB at slow_hot against
        0.25 LSB in signoff on 99c4c39. The rest is held by ``kokon-tune:stretch:rate_1msps``
        and ``kokon-tune:stretch:transfer_inl_1msps``.
+
+Review of the engine on held-out seeds
+--------------------------------------
+
+After the switches and drivers landed, the plan's design review ran the block
+problems and the array study with seeds that no run here had used, and tried
+the obvious repair in a probe. Those runs are not part of the project. Each
+case below has the project's own tests or runs. We ran the 26 new tests of
+these cases against the code of e46fce5, the tree the review used, and 21 of
+them fail there. The 5 that pass there hold what was already right, the
+choice of the best, the constraint that NSGA-II already had and the variables
+of its first generation. All of them pass in the clean-clone run of
+``.ci/run`` on CI_COMMIT.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 30 30 22
+
+   * - No.
+     - Case
+     - What went wrong
+     - Fix
+     - Covered by
+   * - E1
+     - Block problems ranked infeasible above feasible
+     - The samplers were told one number, a feasible candidate's objective or
+       -1 plus an infeasible one's margin. A block's objective is its gate
+       area negated, -21.43 for the committed switches, so an infeasible
+       candidate at a margin of -0.5 (-1.5) outranked every feasible one.
+       The ranking test had used an objective of 0.0 alone.
+     - Feasibility goes to every sampler as a constraint apart from the
+       objective, minus the least margin over rows and corners, with a
+       screened candidate's constraint above every simulated one's. Optuna
+       stores it with the trial before ``tell``, and its constrained TPE puts
+       every feasible trial ahead of every infeasible one. NSGA-II keeps the
+       same constraint.
+     - ``test_feasible_ranks_above_infeasible_for_the_sampler_with_a_block_objective``
+       and ``..._for_the_best_...`` in ``tests/test_ranking.py``, with an
+       objective of -20 and both orders of arrival, and
+       ``test_tpe_keeps_feasible_trials_ahead_of_infeasible_ones`` in
+       ``tests/test_engine_driver.py``, which fails on e46fce5 with
+       infeasible trials among TPE's good ones. The choice of the best was
+       already right on e46fce5, and its test passes there. The block runs
+       side by side in the README: on the switches, TPE found 9.33 µm² with
+       92 of 120 trials feasible, and random search 14.13 µm² with 38.
+   * - E2
+     - The array problem's feasible region was under 1 % of its box
+     - Of 4,000 random points of the four-variable box, 19 (0.48 %) passed
+       the screens at every corner. On five new seeds worst-corner TPE
+       reached a feasible candidate in 3 and random search in 2.
+     - k is derived from the model for each unit and pair of bridges, as the
+       largest value on a 0.001 grid whose highest code over the offset row
+       stays ``code_guard`` codes below full scale at every corner. The high
+       bounds of the unit and the bridges are cut to the largest array that
+       fits the area share. Of 4,000 random points of the new box, 262
+       (6.6 %) pass the screens at every corner, in a count at 14ceeb7 that
+       ``doc/engine_study.rst`` describes.
+     - ``test_derived_k_is_the_last_step_within_the_guard``,
+       ``test_derived_k_takes_the_ends_of_its_bounds`` and
+       ``test_unit_and_bridges_are_bounded_by_the_area_share`` in
+       ``tests/test_engine_problem.py``, and the engine study at bd0810c in
+       ``doc/engine_study.rst``. Every search had a candidate feasible at
+       every corner in every seed, the start among them, and worst-corner TPE
+       kept 53 to 59 of its 120 trials feasible at every corner, random
+       search 8 to 14. Worst-corner TPE is no better than random search on
+       the trials to the first feasible candidate, which the start decides,
+       nor on the codes, which the derived k holds within 0.6 of a code.
+   * - E3
+     - The first trials of TPE were random search's
+     - TPE's startup trials come from the same seeded generator as random
+       search's, and every search starts from the committed sizing, so both
+       asked the same first dozen candidates. A seed that found a feasible
+       candidate there counted as TPE's merit.
+     - The study counts, for each search and seed, the first trials that
+       random search of the same seed asked too, and says whether the first
+       feasible candidate came among them or after them.
+     - ``test_shared_trials_stop_at_the_first_difference`` and
+       ``test_a_first_feasible_just_after_the_shared_trials_is_the_search_own``
+       in ``tests/test_engine_study.py``, and the study's tables.
+   * - E4
+     - A resumed study could carry an old problem's scores
+     - A stored study was matched on its sampler, corners, seed, trials and
+       batch only. After a limit, a row, a guard or the sizing file changed,
+       the same command loaded the old study, ran no trial and chose its best
+       by the old rows.
+     - A study stores a digest of its space and guard, its rows as judged,
+       the locked rows, the corners and the sizing file's values, and a
+       resume with another digest is refused with one line that names the
+       parts that changed. NSGA-II's journal carries the digest on its first
+       line.
+     - ``test_resume_with_another_guard_is_refused``,
+       ``test_resume_with_another_sizing_is_refused``,
+       ``test_study_without_a_fingerprint_is_refused`` and
+       ``test_fingerprint_follows_the_limits_and_the_corners`` in
+       ``tests/test_engine_driver.py``, and
+       ``test_journal_refuses_another_problem`` and
+       ``test_journal_without_its_problem_is_refused`` in
+       ``tests/test_engine_nsga2.py``.

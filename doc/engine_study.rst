@@ -3,9 +3,14 @@ Engine study
 
 We ran four searches on the array problem with the same budget, to see what
 judging every candidate on its worst corner buys, and what a second objective
-adds. The problem, its rows and the design space are the ones in the README's
-optimiser section. Each search had 120 trials and ran with the ten seeds 1 to
-10.
+adds. The problem has the form that the README's optimiser section gives it.
+The search moves the unit and the two bridges inside a box whose high bounds
+the area share sets, and each candidate's k is derived by the equation model
+so that the 3 pF sensor's highest code stays one code below full scale at
+every corner. The samplers see feasibility as a constraint apart from the
+codes. The figures of the earlier form, with k a free variable, are kept in
+the last section but one. Each search had 120 trials and ran with the ten
+seeds 1 to 10.
 
 * Worst-corner TPE judges every candidate at the three locked corners.
 * Typical-only TPE judges it at the typical corner alone.
@@ -15,17 +20,18 @@ optimiser section. Each search had 120 trials and ran with the ten seeds 1 to
 
 TPE is Optuna's multivariate TPE sampler, and both TPE searches and the random
 search ask their trials in batches of four. Every search takes the committed
-sizing as its first trial. The next trials of the two TPE searches and of the
-random search come from the same seeded generator, so their second trial is the
-same candidate, and the two TPE searches stay trial for trial the same for as
-long as the typical corner scores each candidate as the three corners do.
+sizing, moved to the nearest point of the box, as its first trial. TPE then
+draws from a random sampler seeded like random search's until ten trials have
+completed, and in batches of four that makes its first twelve candidates,
+the start among them, the same as random search's. The study counts these
+shared trials for every search and seed.
 
 All figures below come from one command, ``kokon-tune study --trials 120
---seeds 1 2 3 4 5 6 7 8 9 10``, run at commit 94a6ac9 on an 8-core machine. It
-took 10 minutes 14 seconds of wall time and 15 minutes 39 seconds of CPU time,
-and it appended the forty runs to ``runs/optimise.csv``. The same command at
-8083ceb and at c616649, before the study's tables and ledger took their present
-form, gave the same figures, run for run.
+--seeds 1 2 3 4 5 6 7 8 9 10``, run at commit bd0810c on an 8-core machine. It
+took 24 minutes of wall time and 59 minutes of CPU time, and it appended the
+forty runs to ``runs/optimise.csv``. A first run of the same command at
+27b612a, before the study counted the feasible trials, printed the same tables
+but for the two columns added since. Its ledger lines were not kept.
 
 Method
 ------
@@ -36,21 +42,24 @@ screened candidate is scored on the model's margin, below every simulated
 candidate. The simulator runs column counts one run a judged corner for each
 simulated candidate. For the typical-only search we also judged every
 candidate it tried at all three corners afterwards. Those audit runs are counted
-apart, and the first feasible column gives the trials and the runs that the
-search itself had spent when it first tried a candidate that holds at every
-corner. Trials count from the first, so a search whose second trial is feasible
-took 2 trials. Every search's best candidate was then simulated at all three
+apart, and its columns of feasible trials count what held at every corner in
+the audit. Trials count from the first, so a search whose second trial is
+feasible took 2 trials. A first feasible candidate among the shared trials is
+not a search's own merit, so the study also gives the first trial feasible at
+every corner after them, and how many of the 120 trials were feasible at every
+corner. Every search's best candidate was then simulated at all three
 corners, which gives the last two columns of the second table. NSGA-II's best
 is the point of its front with the most codes, or its best candidate by the
 ranking when it has no front.
 
 The codes of a candidate are the 3 pF sensor's lowest fractional code over the
 comparator offset row at its worst corner. A median over the ten seeds counts a
-seed that found nothing as beyond every count, so the median reads "over 120"
-when more than half of the seeds found nothing.
+seed that found nothing as beyond every count.
 
 Results
 -------
+
+The command printed these tables.
 
 .. list-table::
    :header-rows: 1
@@ -59,37 +68,50 @@ Results
      - Seeds feasible at every corner
      - Trials to the first, median (range)
      - Simulator runs to the first, median (range)
+     - Firsts after the trials shared with random search
+     - First feasible after the shared trials, median (range)
+     - Trials feasible at every corner, median (range)
      - Feasible bests
      - Codes of the feasible bests, median (range)
    * - worst-corner TPE
-     - 8 of 10
-     - 40 (2 to 106)
+     - 10 of 10
+     - 1 (1 to 1)
      - 3 (3 to 3)
-     - 8 of 10
-     - 203.94 (174.41 to 206.08)
+     - 0 of 10
+     - 13 (13 to 18)
+     - 56.5 (53 to 59)
+     - 10 of 10
+     - 206.08 (206.05 to 206.16)
    * - typical-only TPE
-     - 8 of 10
-     - 68 (2 to 107)
-     - 2 (1 to 13)
-     - 1 of 10
-     - 174.41 (174.41 to 174.41)
+     - 10 of 10
+     - 1 (1 to 1)
+     - 1 (1 to 1)
+     - 0 of 10
+     - 13 (13 to 18)
+     - 55.5 (52 to 65)
+     - 9 of 10
+     - 205.73 (205.62 to 205.99)
    * - random search
-     - 3 of 10
-     - over 120 (2 to 93)
-     - not reached (3 to 3)
-     - 3 of 10
-     - 178.51 (172.12 to 182.78)
+     - 10 of 10
+     - 1 (1 to 1)
+     - 3 (3 to 3)
+     - the reference
+     - the reference
+     - 10 (8 to 14)
+     - 10 of 10
+     - 206.01 (206.01 to 206.01)
    * - NSGA-II
-     - 4 of 10
-     - over 120 (60 to 101)
-     - not reached (3 to 3)
-     - 4 of 10
-     - 193.83 (153.10 to 206.39)
+     - 10 of 10
+     - 1 (1 to 1)
+     - 3 (3 to 3)
+     - 0 of 10
+     - 15 (2 to 26)
+     - 49 (39 to 60)
+     - 10 of 10
+     - 206.04 (206.01 to 206.20)
 
-Random search's median trials to the first feasible candidate lie beyond the
-budget of 120, against 40 for worst-corner TPE, so the ratio of the two is over
-3.0. In the three seeds where random search found one (2, 4 and 5), it took 2,
-82 and 93 trials, and worst-corner TPE took 2, 43 and 16 with the same seeds.
+It also printed the ratio of the median trials to the first feasible
+candidate, random search over worst-corner TPE, as ``1.00 (random search 1 trials, worst-corner TPE 1)``.
 
 .. list-table::
    :header-rows: 1
@@ -98,248 +120,330 @@ budget of 120, against 40 for worst-corner TPE, so the ratio of the two is over
      - Seed
      - Simulator runs
      - First feasible at all corners (trials, runs)
+     - Trials shared with random search
+     - Trials feasible at every corner
      - Best at the end, judged at all corners
      - Its worst row
    * - worst-corner TPE
      - 1
-     - 60
-     - 35 trials, 3 runs
-     - 206.08 codes at slow_hot
-     - overflow at fast_cold, margin +0.003
+     - 174
+     - 1 trials, 3 runs
+     - 12, first feasible among them, first after them at trial 13
+     - 58
+     - 206.16 codes at slow_hot
+     - overflow at fast_cold, margin +0.004
    * - worst-corner TPE
      - 2
-     - 96
-     - 2 trials, 3 runs
-     - 206.04 codes at slow_hot
-     - overflow at fast_cold, margin +0.002
+     - 171
+     - 1 trials, 3 runs
+     - 12, first feasible among them, first after them at trial 13
+     - 57
+     - 206.07 codes at slow_hot
+     - overflow at fast_cold, margin +0.004
    * - worst-corner TPE
      - 3
-     - 90
-     - 51 trials, 3 runs
-     - 202.51 codes at slow_hot
-     - overflow at fast_cold, margin +0.018
+     - 174
+     - 1 trials, 3 runs
+     - 12, first feasible among them, first after them at trial 18
+     - 58
+     - 206.05 codes at slow_hot
+     - overflow at fast_cold, margin +0.004
    * - worst-corner TPE
      - 4
-     - 96
-     - 43 trials, 3 runs
-     - 204.90 codes at slow_hot
-     - overflow at fast_cold, margin +0.003
+     - 168
+     - 1 trials, 3 runs
+     - 12, first feasible among them, first after them at trial 13
+     - 56
+     - 206.07 codes at slow_hot
+     - overflow at fast_cold, margin +0.004
    * - worst-corner TPE
      - 5
-     - 78
-     - 16 trials, 3 runs
-     - 203.89 codes at slow_hot
-     - overflow at fast_cold, margin +0.012
+     - 168
+     - 1 trials, 3 runs
+     - 12, first feasible among them, first after them at trial 13
+     - 56
+     - 206.05 codes at slow_hot
+     - overflow at fast_cold, margin +0.004
    * - worst-corner TPE
      - 6
-     - 87
-     - 26 trials, 3 runs
-     - 203.98 codes at slow_hot
-     - overflow at fast_cold, margin +0.009
-   * - worst-corner TPE
-     - 7
-     - 9
-     - 106 trials, 3 runs
-     - 174.41 codes at slow_hot
+     - 168
+     - 1 trials, 3 runs
+     - 12, first feasible among them, first after them at trial 18
+     - 56
+     - 206.07 codes at slow_hot
      - area at typical, margin +0.002
    * - worst-corner TPE
+     - 7
+     - 159
+     - 1 trials, 3 runs
+     - 12, first feasible among them, first after them at trial 13
+     - 53
+     - 206.09 codes at slow_hot
+     - overflow at fast_cold, margin +0.004
+   * - worst-corner TPE
      - 8
-     - 81
-     - 37 trials, 3 runs
-     - 202.19 codes at slow_hot
-     - overflow at fast_cold, margin +0.011
+     - 168
+     - 1 trials, 3 runs
+     - 12, first feasible among them, first after them at trial 13
+     - 56
+     - 206.10 codes at slow_hot
+     - overflow at fast_cold, margin +0.004
    * - worst-corner TPE
      - 9
-     - 0
-     - none
-     - infeasible, 219.44 codes at slow_hot
-     - overflow at fast_cold, margin -0.057
+     - 177
+     - 1 trials, 3 runs
+     - 12, first feasible among them, first after them at trial 14
+     - 59
+     - 206.09 codes at slow_hot
+     - overflow at fast_cold, margin +0.004
    * - worst-corner TPE
      - 10
-     - 0
-     - none
-     - infeasible, 150.80 codes at slow_hot
-     - area at typical, margin -0.005
+     - 174
+     - 1 trials, 3 runs
+     - 12, first feasible among them, first after them at trial 17
+     - 58
+     - 206.13 codes at slow_hot
+     - overflow at fast_cold, margin +0.004
    * - typical-only TPE
      - 1
-     - 22
-     - 85 trials, 9 runs (audit 12 runs)
-     - infeasible, 228.79 codes at slow_hot
-     - overflow at fast_cold, margin -0.106
+     - 60
+     - 1 trials, 1 runs (audit 180 runs)
+     - 12, first feasible among them, first after them at trial 13
+     - 60
+     - 205.78 codes at slow_hot
+     - overflow at fast_cold, margin +0.004
    * - typical-only TPE
      - 2
-     - 40
-     - 2 trials, 1 runs (audit 72 runs)
-     - infeasible, 228.02 codes at slow_hot
-     - overflow at fast_cold, margin -0.103
+     - 55
+     - 1 trials, 1 runs (audit 165 runs)
+     - 12, first feasible among them, first after them at trial 13
+     - 55
+     - 205.77 codes at slow_hot
+     - overflow at fast_cold, margin +0.004
    * - typical-only TPE
      - 3
-     - 30
-     - 51 trials, 3 runs (audit 39 runs)
-     - infeasible, 227.74 codes at slow_hot
-     - overflow at fast_cold, margin -0.107
+     - 52
+     - 1 trials, 1 runs (audit 156 runs)
+     - 12, first feasible among them, first after them at trial 18
+     - 52
+     - 205.64 codes at slow_hot
+     - overflow at fast_cold, margin +0.004
    * - typical-only TPE
      - 4
-     - 32
-     - 43 trials, 1 runs (audit 63 runs)
-     - infeasible, 225.32 codes at slow_hot
-     - overflow at fast_cold, margin -0.098
+     - 59
+     - 1 trials, 1 runs (audit 177 runs)
+     - 12, first feasible among them, first after them at trial 13
+     - 59
+     - 205.84 codes at slow_hot
+     - overflow at fast_cold, margin +0.004
    * - typical-only TPE
      - 5
-     - 31
-     - 16 trials, 1 runs (audit 27 runs)
-     - infeasible, 225.23 codes at slow_hot
+     - 55
+     - 1 trials, 1 runs (audit 165 runs)
+     - 12, first feasible among them, first after them at trial 13
+     - 55
+     - 205.62 codes at slow_hot
+     - overflow at fast_cold, margin +0.004
+   * - typical-only TPE
+     - 6
+     - 52
+     - 1 trials, 1 runs (audit 156 runs)
+     - 12, first feasible among them, first after them at trial 18
+     - 52
+     - 205.62 codes at slow_hot
+     - overflow at fast_cold, margin +0.004
+   * - typical-only TPE
+     - 7
+     - 57
+     - 1 trials, 1 runs (audit 168 runs)
+     - 12, first feasible among them, first after them at trial 13
+     - 56
+     - infeasible, 224.75 codes at slow_hot
      - overflow at fast_cold, margin -0.093
    * - typical-only TPE
-     - 6
-     - 31
-     - 26 trials, 1 runs (audit 54 runs)
-     - infeasible, 225.16 codes at slow_hot
-     - overflow at fast_cold, margin -0.090
-   * - typical-only TPE
-     - 7
-     - 3
-     - 106 trials, 1 runs (audit 9 runs)
-     - 174.41 codes at slow_hot
-     - area at typical, margin +0.002
-   * - typical-only TPE
      - 8
-     - 19
-     - 107 trials, 13 runs (audit 3 runs)
-     - infeasible, 228.78 codes at slow_hot
-     - overflow at fast_cold, margin -0.112
+     - 55
+     - 1 trials, 1 runs (audit 165 runs)
+     - 12, first feasible among them, first after them at trial 13
+     - 55
+     - 205.67 codes at slow_hot
+     - overflow at fast_cold, margin +0.004
    * - typical-only TPE
      - 9
-     - 0
-     - none
-     - infeasible, 227.74 codes at slow_hot
-     - overflow at fast_cold, margin -0.128
+     - 59
+     - 1 trials, 1 runs (audit 177 runs)
+     - 12, first feasible among them, first after them at trial 14
+     - 59
+     - 205.99 codes at slow_hot
+     - overflow at fast_cold, margin +0.004
    * - typical-only TPE
      - 10
-     - 0
-     - none
-     - infeasible, 150.80 codes at slow_hot
-     - area at typical, margin -0.005
+     - 65
+     - 1 trials, 1 runs (audit 195 runs)
+     - 12, first feasible among them, first after them at trial 17
+     - 65
+     - 205.73 codes at slow_hot
+     - overflow at fast_cold, margin +0.004
    * - random search
      - 1
-     - 0
-     - none
-     - infeasible, 210.78 codes at slow_hot
-     - area at typical, margin -0.176
+     - 33
+     - 1 trials, 3 runs
+     - the reference
+     - 11
+     - 206.01 codes at slow_hot
+     - area at typical, margin +0.000
    * - random search
      - 2
-     - 6
-     - 2 trials, 3 runs
-     - 182.78 codes at slow_hot
-     - area at typical, margin +0.072
+     - 24
+     - 1 trials, 3 runs
+     - the reference
+     - 8
+     - 206.01 codes at slow_hot
+     - area at typical, margin +0.000
    * - random search
      - 3
-     - 0
-     - none
-     - infeasible, 197.51 codes at slow_hot
-     - area at typical, margin -0.058
+     - 30
+     - 1 trials, 3 runs
+     - the reference
+     - 10
+     - 206.01 codes at slow_hot
+     - area at typical, margin +0.000
    * - random search
      - 4
-     - 3
-     - 82 trials, 3 runs
-     - 178.51 codes at slow_hot
-     - area at typical, margin +0.074
+     - 30
+     - 1 trials, 3 runs
+     - the reference
+     - 10
+     - 206.01 codes at slow_hot
+     - area at typical, margin +0.000
    * - random search
      - 5
-     - 3
-     - 93 trials, 3 runs
-     - 172.12 codes at slow_hot
-     - area at typical, margin +0.068
+     - 36
+     - 1 trials, 3 runs
+     - the reference
+     - 12
+     - 206.01 codes at slow_hot
+     - area at typical, margin +0.000
    * - random search
      - 6
-     - 0
-     - none
-     - infeasible, 227.73 codes at slow_hot
-     - dnl at slow_hot, margin -0.102
+     - 27
+     - 1 trials, 3 runs
+     - the reference
+     - 9
+     - 206.01 codes at slow_hot
+     - area at typical, margin +0.000
    * - random search
      - 7
-     - 0
-     - none
-     - infeasible, 175.64 codes at slow_hot
-     - area at typical, margin -0.050
+     - 42
+     - 1 trials, 3 runs
+     - the reference
+     - 14
+     - 206.01 codes at slow_hot
+     - area at typical, margin +0.000
    * - random search
      - 8
-     - 0
-     - none
-     - infeasible, 214.77 codes at slow_hot
-     - dnl at slow_hot, margin -0.082
+     - 39
+     - 1 trials, 3 runs
+     - the reference
+     - 13
+     - 206.01 codes at slow_hot
+     - area at typical, margin +0.000
    * - random search
      - 9
-     - 0
-     - none
-     - infeasible, 153.03 codes at slow_hot
-     - area at typical, margin -0.016
+     - 24
+     - 1 trials, 3 runs
+     - the reference
+     - 8
+     - 206.01 codes at slow_hot
+     - area at typical, margin +0.000
    * - random search
      - 10
-     - 0
-     - none
-     - infeasible, 166.97 codes at slow_hot
-     - area at typical, margin -0.038
+     - 27
+     - 1 trials, 3 runs
+     - the reference
+     - 9
+     - 206.01 codes at slow_hot
+     - area at typical, margin +0.000
    * - NSGA-II
      - 1
-     - 6
-     - 68 trials, 3 runs
-     - 153.10 codes at slow_hot
+     - 180
+     - 1 trials, 3 runs
+     - 1, first feasible among them, first after them at trial 26
+     - 60
+     - 206.10 codes at slow_hot
      - area at typical, margin +0.000
    * - NSGA-II
      - 2
-     - 0
-     - none
-     - infeasible, 252.64 codes at slow_hot
-     - overflow at fast_cold, margin -0.213
+     - 126
+     - 1 trials, 3 runs
+     - 1, first feasible among them, first after them at trial 14
+     - 42
+     - 206.04 codes at slow_hot
+     - area at typical, margin +0.000
    * - NSGA-II
      - 3
-     - 0
-     - none
-     - infeasible, 198.05 codes at slow_hot
-     - area at typical, margin -0.009
+     - 141
+     - 1 trials, 3 runs
+     - 1, first feasible among them, first after them at trial 16
+     - 47
+     - 206.04 codes at slow_hot
+     - area at typical, margin +0.000
    * - NSGA-II
      - 4
-     - 0
-     - none
-     - infeasible, 210.86 codes at slow_hot
-     - overflow at fast_cold, margin -0.019
+     - 156
+     - 1 trials, 3 runs
+     - 1, first feasible among them, first after them at trial 12
+     - 52
+     - 206.01 codes at slow_hot
+     - area at typical, margin +0.000
    * - NSGA-II
      - 5
-     - 0
-     - none
-     - infeasible, 204.69 codes at slow_hot
-     - area at typical, margin -0.035
+     - 180
+     - 1 trials, 3 runs
+     - 1, first feasible among them, first after them at trial 2
+     - 60
+     - 206.04 codes at slow_hot
+     - overflow at fast_cold, margin +0.004
    * - NSGA-II
      - 6
-     - 15
-     - 60 trials, 3 runs
-     - 194.88 codes at slow_hot
-     - area at typical, margin +0.010
+     - 117
+     - 1 trials, 3 runs
+     - 1, first feasible among them, first after them at trial 19
+     - 39
+     - 206.01 codes at slow_hot
+     - area at typical, margin +0.000
    * - NSGA-II
      - 7
-     - 0
-     - none
-     - infeasible, 204.99 codes at slow_hot
-     - area at typical, margin -0.011
+     - 120
+     - 1 trials, 3 runs
+     - 1, first feasible among them, first after them at trial 25
+     - 40
+     - 206.20 codes at slow_hot
+     - area at typical, margin +0.000
    * - NSGA-II
      - 8
-     - 9
-     - 101 trials, 3 runs
-     - 192.79 codes at slow_hot
-     - overflow at fast_cold, margin +0.065
+     - 180
+     - 1 trials, 3 runs
+     - 1, first feasible among them, first after them at trial 3
+     - 60
+     - 206.17 codes at slow_hot
+     - overflow at fast_cold, margin +0.000
    * - NSGA-II
      - 9
-     - 3
-     - 70 trials, 3 runs
-     - 206.39 codes at slow_hot
+     - 153
+     - 1 trials, 3 runs
+     - 1, first feasible among them, first after them at trial 4
+     - 51
+     - 206.04 codes at slow_hot
      - area at typical, margin +0.000
    * - NSGA-II
      - 10
-     - 0
-     - none
-     - infeasible, 213.64 codes at slow_hot
-     - overflow at fast_cold, margin -0.042
+     - 132
+     - 1 trials, 3 runs
+     - 1, first feasible among them, first after them at trial 21
+     - 44
+     - 206.01 codes at slow_hot
+     - area at typical, margin +0.000
 
 Each seed's NSGA-II front is in ``runs/study-nsga2-all-seedN-trials120-front.csv``.
 Here it stands against the best candidate of worst-corner TPE with the same
@@ -355,164 +459,479 @@ seed, feasible or not.
      - Worst row
    * - 1
      - NSGA-II front
-     - 153.10
+     - 205.46
+     - 14,931
+     - overflow at fast_cold
+   * - 1
+     - NSGA-II front
+     - 205.53
+     - 15,000
+     - overflow at fast_cold
+   * - 1
+     - NSGA-II front
+     - 205.79
+     - 15,047
+     - overflow at fast_cold
+   * - 1
+     - NSGA-II front
+     - 205.81
+     - 15,244
+     - overflow at fast_cold
+   * - 1
+     - NSGA-II front
+     - 205.84
+     - 15,343
+     - overflow at fast_cold
+   * - 1
+     - NSGA-II front
+     - 205.90
+     - 15,344
+     - overflow at fast_cold
+   * - 1
+     - NSGA-II front
+     - 205.99
+     - 15,350
+     - overflow at fast_cold
+   * - 1
+     - NSGA-II front
+     - 206.03
      - 15,493
      - area at typical
    * - 1
+     - NSGA-II front
+     - 206.10
+     - 15,497
+     - area at typical
+   * - 1
      - worst-corner TPE best
-     - 206.08
-     - 14,993
+     - 206.16
+     - 15,342
      - overflow at fast_cold
    * - 2
      - NSGA-II front
-     - none
-     - none
-     - no feasible candidate
+     - 204.94
+     - 12,202
+     - overflow at fast_cold
    * - 2
-     - worst-corner TPE best
+     - NSGA-II front
+     - 205.13
+     - 12,303
+     - overflow at fast_cold
+   * - 2
+     - NSGA-II front
+     - 205.30
+     - 12,353
+     - overflow at fast_cold
+   * - 2
+     - NSGA-II front
+     - 205.40
+     - 12,357
+     - overflow at fast_cold
+   * - 2
+     - NSGA-II front
+     - 205.54
+     - 15,397
+     - overflow at fast_cold
+   * - 2
+     - NSGA-II front
+     - 205.80
+     - 15,474
+     - area at typical
+   * - 2
+     - NSGA-II front
      - 206.04
-     - 12,652
+     - 15,499
+     - area at typical
+   * - 2
+     - worst-corner TPE best
+     - 206.07
+     - 14,418
      - overflow at fast_cold
    * - 3
      - NSGA-II front
-     - none
-     - none
-     - no feasible candidate
+     - 201.46
+     - 13,254
+     - overflow at fast_cold
+   * - 3
+     - NSGA-II front
+     - 202.22
+     - 13,291
+     - overflow at fast_cold
+   * - 3
+     - NSGA-II front
+     - 204.39
+     - 13,312
+     - overflow at fast_cold
+   * - 3
+     - NSGA-II front
+     - 205.21
+     - 13,333
+     - overflow at fast_cold
+   * - 3
+     - NSGA-II front
+     - 205.39
+     - 13,334
+     - overflow at fast_cold
+   * - 3
+     - NSGA-II front
+     - 205.78
+     - 15,350
+     - overflow at fast_cold
+   * - 3
+     - NSGA-II front
+     - 205.86
+     - 15,450
+     - area at typical
+   * - 3
+     - NSGA-II front
+     - 206.04
+     - 15,499
+     - area at typical
    * - 3
      - worst-corner TPE best
-     - 202.51
-     - 14,013
+     - 206.05
+     - 15,355
      - overflow at fast_cold
    * - 4
      - NSGA-II front
-     - none
-     - none
-     - no feasible candidate
+     - 205.40
+     - 12,087
+     - overflow at fast_cold
+   * - 4
+     - NSGA-II front
+     - 205.45
+     - 12,100
+     - overflow at fast_cold
+   * - 4
+     - NSGA-II front
+     - 205.63
+     - 12,101
+     - overflow at fast_cold
+   * - 4
+     - NSGA-II front
+     - 205.66
+     - 14,803
+     - overflow at fast_cold
+   * - 4
+     - NSGA-II front
+     - 205.85
+     - 15,495
+     - area at typical
+   * - 4
+     - NSGA-II front
+     - 206.01
+     - 15,499
+     - area at typical
    * - 4
      - worst-corner TPE best
-     - 204.90
-     - 12,723
+     - 206.07
+     - 15,002
      - overflow at fast_cold
    * - 5
      - NSGA-II front
-     - none
-     - none
-     - no feasible candidate
+     - 200.73
+     - 13,607
+     - overflow at fast_cold
+   * - 5
+     - NSGA-II front
+     - 203.66
+     - 13,933
+     - overflow at fast_cold
+   * - 5
+     - NSGA-II front
+     - 204.40
+     - 13,962
+     - overflow at fast_cold
+   * - 5
+     - NSGA-II front
+     - 204.67
+     - 13,986
+     - overflow at fast_cold
+   * - 5
+     - NSGA-II front
+     - 205.21
+     - 14,030
+     - overflow at fast_cold
+   * - 5
+     - NSGA-II front
+     - 205.60
+     - 14,044
+     - overflow at fast_cold
+   * - 5
+     - NSGA-II front
+     - 206.04
+     - 14,741
+     - overflow at fast_cold
    * - 5
      - worst-corner TPE best
-     - 203.89
-     - 12,471
+     - 206.05
+     - 15,023
      - overflow at fast_cold
    * - 6
      - NSGA-II front
-     - 194.88
-     - 15,341
+     - 205.41
+     - 13,364
+     - overflow at fast_cold
+   * - 6
+     - NSGA-II front
+     - 205.75
+     - 13,694
+     - overflow at fast_cold
+   * - 6
+     - NSGA-II front
+     - 205.88
+     - 14,027
+     - overflow at fast_cold
+   * - 6
+     - NSGA-II front
+     - 205.98
+     - 15,423
+     - overflow at fast_cold
+   * - 6
+     - NSGA-II front
+     - 206.01
+     - 15,499
      - area at typical
    * - 6
      - worst-corner TPE best
-     - 203.98
-     - 12,493
+     - 206.07
+     - 15,464
+     - area at typical
+   * - 7
+     - NSGA-II front
+     - 205.73
+     - 14,903
      - overflow at fast_cold
    * - 7
      - NSGA-II front
-     - none
-     - none
-     - no feasible candidate
+     - 205.79
+     - 15,400
+     - overflow at fast_cold
+   * - 7
+     - NSGA-II front
+     - 205.86
+     - 15,485
+     - area at typical
+   * - 7
+     - NSGA-II front
+     - 206.06
+     - 15,487
+     - area at typical
+   * - 7
+     - NSGA-II front
+     - 206.20
+     - 15,497
+     - area at typical
    * - 7
      - worst-corner TPE best
-     - 174.41
-     - 15,472
-     - area at typical
+     - 206.09
+     - 14,799
+     - overflow at fast_cold
    * - 8
      - NSGA-II front
-     - 192.79
-     - 13,211
+     - 206.17
+     - 12,073
      - overflow at fast_cold
    * - 8
      - worst-corner TPE best
-     - 202.19
-     - 14,324
+     - 206.10
+     - 15,080
      - overflow at fast_cold
    * - 9
      - NSGA-II front
-     - 206.39
-     - 15,493
+     - 205.22
+     - 12,991
+     - overflow at fast_cold
+   * - 9
+     - NSGA-II front
+     - 205.73
+     - 13,505
+     - overflow at fast_cold
+   * - 9
+     - NSGA-II front
+     - 205.84
+     - 14,525
+     - overflow at fast_cold
+   * - 9
+     - NSGA-II front
+     - 205.87
+     - 15,197
+     - overflow at fast_cold
+   * - 9
+     - NSGA-II front
+     - 205.98
+     - 15,423
+     - overflow at fast_cold
+   * - 9
+     - NSGA-II front
+     - 206.04
+     - 15,499
      - area at typical
    * - 9
      - worst-corner TPE best
-     - 219.44
-     - 16,327
-     - infeasible, overflow at fast_cold
+     - 206.09
+     - 15,177
+     - overflow at fast_cold
    * - 10
      - NSGA-II front
-     - none
-     - none
-     - no feasible candidate
+     - 203.90
+     - 12,603
+     - overflow at fast_cold
+   * - 10
+     - NSGA-II front
+     - 204.95
+     - 12,672
+     - overflow at fast_cold
+   * - 10
+     - NSGA-II front
+     - 205.17
+     - 13,466
+     - overflow at fast_cold
+   * - 10
+     - NSGA-II front
+     - 205.24
+     - 13,476
+     - overflow at fast_cold
+   * - 10
+     - NSGA-II front
+     - 205.38
+     - 13,479
+     - overflow at fast_cold
+   * - 10
+     - NSGA-II front
+     - 205.86
+     - 13,876
+     - overflow at fast_cold
+   * - 10
+     - NSGA-II front
+     - 205.90
+     - 15,425
+     - overflow at fast_cold
+   * - 10
+     - NSGA-II front
+     - 206.01
+     - 15,450
+     - area at typical
+   * - 10
+     - NSGA-II front
+     - 206.01
+     - 15,499
+     - area at typical
    * - 10
      - worst-corner TPE best
-     - 150.80
-     - 15,583
-     - infeasible, area at typical
+     - 206.13
+     - 15,002
+     - overflow at fast_cold
 
 Findings
 --------
 
-Worst-corner TPE reached a candidate that holds at every corner in 8 of the 10
-seeds, after a median of 40 trials (2 to 106), and its best in those 8 seeds
-ends at 174.4 to 206.1 codes, with a median of 203.9. In each of the 8 seeds
-its first feasible candidate cost 3 simulator runs, because the model screens
-had rejected every candidate before it. In 7 of the 8 the best sits against
-the overflow row at fast_cold, and in the eighth (seed 7) against the area
-share. In seeds 9 and 10 it found nothing feasible in 120 trials.
+Every search's first trial is the committed sizing with its unit and both
+bridges at the box's bound of 9.74 µm, where k is derived as 0.681. It holds
+at every corner, with 206.01 codes at slow_hot and the area row at its limit.
+So every search has a feasible candidate at its first trial, the ratio of the
+trials to the first one is 1.00, and on that count worst-corner TPE is no
+better than random search. The first feasible candidate of every search and
+seed lies among the trials shared with random search, twelve for both TPE
+searches and one, the start, for NSGA-II, so that column counts nobody's
+merit.
 
-Typical-only TPE tried a candidate that holds at every corner in 8 of 10
-seeds, but it had no way to prefer one, and its best at the end holds at every
-corner in only 1 of 10 seeds. In 8 of the other 9 its best overflows at
-fast_cold with margins of -0.090 to -0.128, that is 225 to 229 codes at
-slow_hot bought with a highest code of 278 to 288 at fast_cold. Judged at
-typical alone, a larger k always looks better. In seeds 2 to 7 it tried its
-first feasible candidate at the same trial as worst-corner TPE, since until
-then both searches saw the same scores.
+After the shared trials the searches part. Worst-corner TPE reached a
+feasible candidate of its own at trial 13 to 18, and 53 to 59 of its 120
+trials held at every corner (median 56.5). Random search had 8 to 14 such
+trials (median 10), close to the 6.6 % of the box that passes the screens. In
+this the TPE searches are better than random search, since they spend about
+half of their trials where the candidates hold and random search a twelfth.
+NSGA-II had 39 to 60.
 
-Random search reached a feasible candidate in 3 of 10 seeds, after 2, 82 and
-93 trials, and its bests in those seeds hold 172.1 to 182.8 codes. In the
-other 7 its best misses the area share (5 seeds) or DNL (2 seeds). Its median
-trials to the first feasible candidate is beyond the budget, so it needs more
-than 3 times the trials of worst-corner TPE. In the seeds where both found
-one, worst-corner TPE was as fast or faster in all three.
+The codes hardly move. The derived k holds the highest code at fast_cold just
+under full scale, and the lowest code at slow_hot then follows from the spread
+of the capacitance between the corners, whatever the unit. Every feasible best
+holds 205.6 to 206.2 codes. Random search never beat its start in any seed,
+and the bests of worst-corner TPE lie 0.04 to 0.15 codes above it. Those
+differences are far below a code, so for the objective worst-corner TPE is no
+better than random search in any way that matters to the converter.
 
-NSGA-II reached a feasible candidate in 4 of 10 seeds, after 60 to 101
-evaluations, each front holds one point, and those points hold 153.1 to 206.4
-codes. In 3 of those 4 seeds the front point sits at the area share. In the 3
-seeds where both searches have a feasible best, worst-corner TPE holds more
-codes in all 3, and on less area in 2. In seed 9 NSGA-II found a feasible point with 206.4 codes
-at 15,493 µm², where worst-corner TPE found none. With 120 evaluations the
-narrow feasible band still limits NSGA-II. Its first generation holds the
-committed sizing and 19 random points, and the band holds a few percent of
-the space.
+Typical-only TPE ended on a candidate that holds at every corner in 9 of 10
+seeds. In seed 7 its best is a 7.97 µm unit, too small to keep the sensor
+below full scale at fast_cold even at the least k of 0.5. It reads
+224.75 codes at slow_hot and overflows at fast_cold with a margin of -0.093,
+and judged at typical alone it looks like the best of all.
 
-Against the three-seed study at 88572dc, which this one replaces, the counts
-moved. Worst-corner TPE still leads, but it does not find a feasible candidate
-in every seed, and random search and NSGA-II find one in 3 and 4 seeds of
-ten. The codes of the two studies cannot be set side by side. A candidate's
-codes are now its lowest code over the offset row and its overflow is its
-highest, where the old study took the codes at 0 mV and the overflow at
--10 mV.
+What the array does trade is its area. The fronts of NSGA-II hold 1 to 9
+points a seed, from 12,073 µm² up to the share of 15,500 µm², at 200.7 to
+206.2 codes. In seed 8 the front is a single point, an 8.33 µm unit at k =
+0.5, with 206.17 codes on 12,073 µm². That is more codes than the best of
+worst-corner TPE in any seed, on 16 % less area than the smallest of them
+(14,418 µm²), since the codes alone give a single-objective search no reason
+to shrink the array.
 
-The committed sizing is still not in the feasible set, although every search
-starts there. Its unit of 10.3 µm gives 16,973 µm² against the share of
-15,500 µm², and its bridges are drawn small for the extracted wiring, which
-the ideal-switch deck does not hold, so the schematic array misses DNL.
-Feeding the extracted weights back into the optimiser is still on the pending
-list.
+The four-variable form
+----------------------
+
+Before bd0810c the array problem searched k as a fourth variable, and the box
+had no bounds from the area share. The same command at 94a6ac9, with the
+sampler told one number in place of a constraint, gave these figures, and we
+set them beside the derived form's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Search
+     - Seeds feasible at every corner, four variables
+     - Trials to the first, median (range), four variables
+     - Codes of the feasible bests, median, four variables
+     - Seeds feasible at every corner, derived form
+     - Trials feasible at every corner, median, derived form
+     - Codes of the feasible bests, median, derived form
+   * - worst-corner TPE
+     - 8 of 10
+     - 40 (2 to 106)
+     - 203.94
+     - 10 of 10
+     - 56.5
+     - 206.08
+   * - typical-only TPE
+     - 8 of 10, its best in 1
+     - 68 (2 to 107)
+     - 174.41
+     - 10 of 10, its best in 9
+     - 55.5
+     - 205.73
+   * - random search
+     - 3 of 10
+     - over 120 (2 to 93)
+     - 178.51
+     - 10 of 10
+     - 10
+     - 206.01
+   * - NSGA-II
+     - 4 of 10
+     - over 120 (60 to 101)
+     - 193.83
+     - 10 of 10
+     - 49
+     - 206.04
+
+In the four-variable form 19 of 4,000 random points passed the screens at
+every corner, as the review of the engine on held-out seeds counted them. In
+the derived form 262 of 4,000 do (6.6 %), in a count that we ran at 14ceeb7
+with Optuna's random sampler, seed 1, and the array problem's screens at all
+three corners. Of the others, 2,374 missed DNL, 1,081 INL and 283 overflow,
+all units too small to hold the sensor even at k = 0.5. The ratio of random
+search's trials to the first feasible candidate over worst-corner TPE's was
+over 3.0 then. Some of that lead came from the shared trials, since the
+first feasible trial of worst-corner TPE in seed 2 was its second, a
+candidate that random search asked too.
 
 Workers
 -------
 
 ``benchmarks/workers.py`` runs one PostgreSQL study of the array problem at
 all three corners with the random sampler, with 1, 2 and 4 worker processes of
-one ngspice each. We ran it twice at commit 94a6ac9 on the same 8-core machine,
-with its default budget of 96 trials and with ``--trials 400``. The times are
+one ngspice each. We have not run it on the derived form. We ran it twice on
+the four-variable form at commit 94a6ac9, on an 8-core machine, with its
+default budget of 96 trials and with ``--trials 400``. The times are
 wall time from the first start to the last exit.
 
 .. list-table::

@@ -643,11 +643,17 @@ highest and lowest codes are over every offset within ±10 mV.
 | Supply shift | 0.466 LSB | fast_cold |
 
 `doc/engine_study.rst` compares worst-corner TPE, typical-only TPE, random
-search and NSGA-II on the array problem over ten seeds, from one run of
-`kokon-tune study` at 94a6ac9, and gives the worker benchmark's ratios.
-Worst-corner TPE reached a candidate feasible at every corner in 8 of 10
-seeds, after a median of 40 trials, typical-only TPE tried one in 8 seeds but
-ended on one in 1, random search reached one in 3 and NSGA-II in 4.
+search and NSGA-II on the array problem's derived form over ten seeds, from
+one run of `kokon-tune study` at bd0810c, sets the figures of the
+four-variable form at 94a6ac9 beside them, and gives the worker benchmark's
+ratios. Every search's first trial, the committed sizing moved into the box,
+holds at every corner, so every search had a feasible candidate at its first
+trial in every seed, and that count no longer tells the searches apart. After
+the twelve trials that it shares with random search, worst-corner TPE kept a
+median of 56.5 of its 120 trials feasible at every corner, and random search
+10. Every feasible best holds 205.6 to 206.2 codes, so on the objective the
+searches differ by less than a code. What the array trades is its area, which
+NSGA-II's fronts show from 12,073 µm² up.
 
 Of the specification's benches only the linearity bench is built, beside the
 switches and drivers benches of our own rows, so the verdict is
