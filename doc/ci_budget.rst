@@ -94,6 +94,13 @@ four small device decks.
 Whole run
 ---------
 
+The clean-clone run of ``.ci/run`` on e4ef0a6, pinned to two cores with an
+empty HOME, took 572 s of wall time. Of that, the 380 tests took 418 s, and
+signoff reported 50 s for the ``spec`` group, 13 s for ``drc`` and 29 s for
+its three faults. The tests took 153 s more than on d777aa6. Most of that is
+in the engine tests, since the array problem now derives k for every
+candidate and far more of its candidates pass the screens and run ngspice.
+
 The clean-clone run of ``.ci/run`` on d777aa6, pinned to two cores with an
 empty HOME, took 384 s of wall time. Of that, the 354 tests took 265 s, and
 signoff reported 35 s for the ``spec`` group, 10 s for ``drc`` and 21 s for

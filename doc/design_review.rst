@@ -499,7 +499,7 @@ these cases against the code of e46fce5, the tree the review used, and 21 of
 them fail there. The 5 that pass there hold what was already right, the
 choice of the best, the constraint that NSGA-II already had and the variables
 of its first generation. All of them pass in the clean-clone run of
-``.ci/run`` on CI_COMMIT.
+``.ci/run`` on e4ef0a6.
 
 .. list-table::
    :header-rows: 1
