@@ -82,8 +82,8 @@ def test_candidate_sizing(array_problem):
     sizing = array_problem.candidate(GOOD)
     assert (sizing.unit_w_um, sizing.unit_l_um, sizing.pitch_um, sizing.k) == (9.6, 9.6, 11.4, GOOD_K)
     assert [(b.name, b.w_um, b.l_um) for b in sizing.bridges] == [("Cs", 9.6, 9.6), ("Csr", 9.6, 9.6)]
-    assert space.candidate(array_problem.space, array_problem.sizing, GOOD, array_problem.limits.corners,
-                           array_problem.offset) == sizing
+    assert space.derived(array_problem.space, array_problem.sizing, GOOD, array_problem.limits.corners,
+                         array_problem.offset)[0] == sizing
     with pytest.raises(ValueError, match="csr_um"):
         array_problem.candidate({"unit_um": 9.6, "cs_um": 9.6})
 

@@ -139,11 +139,6 @@ def derived(space, sizing, parameters, corners, offset_limit, sensor=screens.SEN
     return dataclasses.replace(base, k=round(found.k, 4)), spans
 
 
-def candidate(space, sizing, parameters, corners, offset_limit, sensor=screens.SENSOR_F):
-    """The sizing of a candidate, its unit and bridges at the least pitch, with k derived at the corners."""
-    return derived(space, sizing, parameters, corners, offset_limit, sensor)[0]
-
-
 def parameters_of(sizing):
     """The committed sizing as a point of the space."""
     bridges = {bridge.name: bridge.w_um for bridge in sizing.bridges}
