@@ -5,9 +5,10 @@ together on the worker pool, so that a seed gives the same search whatever the
 core count. Any number of workers may share one study: each counts the study's
 trials and asks new ones under a lock, so together they run the budget exactly.
 A worker started again under its name fails the trials it left running and
-finishes the budget, and a study started on another problem is refused. The first trial of a study is the committed sizing, and
-its best candidate is always simulated at all three locked corners at the end.
-Each run leaves one line in runs/optimise.csv.
+finishes the budget, and a study started on another problem is refused. The
+first trial of a study is the committed sizing, and its best candidate is
+always simulated at all three locked corners at the end. Each run leaves one
+line in runs/optimise.csv.
 """
 
 import sys
@@ -67,7 +68,7 @@ def open_study(url, name, settings, sampler, fingerprint):
     if started is not None and started != settings:
         raise OptimiseError(f"study {name} in {url} was started with {started}, not {settings}")
     if started is not None:
-        records.check_fingerprint(name, problem or {}, fingerprint)
+        records.check_fingerprint(name, problem, fingerprint)
     return study
 
 

@@ -79,7 +79,7 @@ class Journal:
         if self.problem is None and not self.asked:
             self.problem = fingerprint
             self.write({"event": "problem", "fingerprint": fingerprint})
-        records.check_fingerprint(name, self.problem or {}, fingerprint)
+        records.check_fingerprint(name, self.problem, fingerprint)
 
     def ask(self, number, generation, parameters):
         event = {"event": "ask", "number": number, "generation": generation, "parameters": parameters}

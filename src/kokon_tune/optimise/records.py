@@ -118,9 +118,13 @@ def fingerprint(problem):
 
 
 def check_fingerprint(name, stored, current):
-    """Refuse a study that was started on another problem, naming the parts that changed."""
-    if stored is None or stored == current:
+    """Refuse a study that was started on another problem, naming the parts that changed.
+
+    A study that stored no digest counts as started on another problem in every part.
+    """
+    if stored == current:
         return
+    stored = stored or {}
     changed = sorted(part for part in set(stored) | set(current) if stored.get(part) != current.get(part))
     raise OptimiseError(f"study {name} was started on another problem: its {', '.join(changed)} changed since; "
                         f"give the search a new --study name")
