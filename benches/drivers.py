@@ -1,8 +1,12 @@
 """Post script of the drivers bench: reads the deck's log and prints the bench's figures."""
 
+import os
 import sys
 
-from kokon_tune import driver_bench, post
+# Keep numpy to one thread: its default pool costs more CPU than the whole script.
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+
+from kokon_tune.benches import BENCHES, reader  # noqa: E402
 
 if __name__ == "__main__":
-    sys.exit(post.main(sys.argv, driver_bench.read, driver_bench.figures, (driver_bench.BenchError,)))
+    sys.exit(reader.main(sys.argv, BENCHES["drivers"]))

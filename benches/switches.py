@@ -6,7 +6,7 @@ import sys
 # Keep numpy to one thread: its default pool costs more CPU than the whole script.
 os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
-from kokon_tune import post, switch_bench  # noqa: E402
+from kokon_tune.benches import BENCHES, reader  # noqa: E402
 
 if __name__ == "__main__":
-    sys.exit(post.main(sys.argv, switch_bench.read, switch_bench.figures, (switch_bench.BenchError,)))
+    sys.exit(reader.main(sys.argv, BENCHES["switches"]))

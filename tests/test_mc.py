@@ -10,7 +10,8 @@ from pathlib import Path
 
 import pytest
 
-from kokon_tune import cli, linearity, mc, netlist, spice
+from kokon_tune import cli, mc, netlist, spice
+from kokon_tune.benches import BENCHES
 from kokon_tune import limits as limits_file
 from kokon_tune import sizing as sizing_file
 
@@ -75,7 +76,7 @@ def test_header_with_and_without_mismatch(limits, name, sections):
 
 def test_mismatch_deck_without_a_corner_refused(sizing):
     with pytest.raises(ValueError, match="needs a corner"):
-        netlist.render_bench("linearity", sizing, mismatch=True)
+        BENCHES["linearity"].render(sizing, mismatch=True)
 
 
 CELLS = {"cdac": "* cdac\n", "switches": "* switches\n"}
@@ -137,9 +138,10 @@ def test_zero_samples_or_workers_refused(option, capsys):
 
 def test_b7_spread_against_the_cmim_model(sizing, limits, tmp_path):
     corner = limits.corner("typical")
-    schematic = {f"{cell}.spice": netlist.render(cell, sizing) for cell in netlist.BENCH_CELLS["linearity"]}
-    jobs = [spice.Job(netlist.render_bench("linearity", sizing, corner, seed=seed, mismatch=True),
-                      tmp_path / str(seed), linearity.STEPS, schematic) for seed in range(1, 31)]
+    bench = BENCHES["linearity"]
+    schematic = {cell: netlist.render(cell, sizing) for cell in bench.cells}
+    jobs = [bench.job(sizing, corner, tmp_path / str(seed), schematic, seed=seed, mismatch=True)
+            for seed in range(1, 31)]
     weights = []
     for outcome in spice.run_jobs(jobs):
         if outcome.failed:

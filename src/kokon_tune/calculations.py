@@ -12,7 +12,8 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import blocks, driver_bench, extracted, netlist, spice, switch_bench
+from . import blocks, extracted, spice
+from .benches import BENCHES
 from .model import capacitors
 
 TOLERANCE = 0.20
@@ -94,12 +95,16 @@ def drive_capacitance(elements, plate, floating, loads=()):
 
 # the two checks
 
+def _bench(name, sizing, corner, cells, folder):
+    """A bench's figures at one corner on the given cells."""
+    bench = BENCHES[name]
+    job = bench.job(sizing, corner, Path(folder) / "bench", cells)
+    return bench.figures(spice.run(job.deck, job.folder, job.figures, job.files))
+
+
 def switch_resistance(sizing, corner, cells, folder):
     """The bench's VX switch resistance against its two devices alone at VCM."""
-    deck = netlist.render_bench("switches", sizing, corner)
-    values = spice.run(deck, Path(folder) / "bench", switch_bench.names(),
-                       {f"{cell}.spice": cells[cell] for cell in netlist.BENCH_CELLS["switches"]})
-    measured = switch_bench.figures(values)["vx_on_ohm"]
+    measured = _bench("switches", sizing, corner, cells, folder)["vx_on_ohm"]
     switches = blocks.load_switches(sizing.path)
     vcm = corner.vdd / 2
     n = device_resistance(corner, "n", switches["vx_n"], corner.vdd, vcm, 0.0, Path(folder) / "n")
@@ -109,10 +114,7 @@ def switch_resistance(sizing, corner, cells, folder):
 
 def msb_time_constants(sizing, corner, cells, folder):
     """The bench's B7 time constants against the B7 driver's devices times the plate's capacitance."""
-    deck = netlist.render_bench("drivers", sizing, corner)
-    values = spice.run(deck, Path(folder) / "bench", driver_bench.names(),
-                       {f"{cell}.spice": cells[cell] for cell in netlist.BENCH_CELLS["drivers"]})
-    figures = driver_bench.figures(values)
+    figures = _bench("drivers", sizing, corner, cells, folder)
 
     # B7's capacitance with VX, VY and VYR floating and the sensor on VX
     elements = extracted.capacitors(cells["cdac"], capacitors.cmim("typ"), corner.temp_c)

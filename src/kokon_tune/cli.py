@@ -20,13 +20,13 @@ PROBLEM_NAMES = ("array", "switches", "drivers")
 
 
 def _build(arguments):
-    from . import netlist
+    from . import benches, netlist
 
     everything = not arguments.cell and not arguments.bench
     for cell in netlist.CELLS if everything else arguments.cell or ():
         print(f"wrote {netlist.write(cell, arguments.sizing, f'{arguments.cells}/{cell}.spice')}")
-    for bench in netlist.BENCHES if everything else arguments.bench or ():
-        print(f"wrote {netlist.write_bench(bench, arguments.sizing, f'{arguments.benches}/{bench}.sp')}")
+    for bench in benches.BENCHES if everything else arguments.bench or ():
+        print(f"wrote {benches.write(bench, arguments.sizing, f'{arguments.benches}/{bench}.sp')}")
     return 0
 
 

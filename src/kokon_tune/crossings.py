@@ -9,7 +9,8 @@ transistors. Every bench figure that a row judges is held to that row's limit.
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import driver_bench, linearity, netlist, spice, switch_bench
+from . import spice
+from .benches import BENCHES
 from .limits import Corner
 
 CORNERS = (
@@ -18,24 +19,6 @@ CORNERS = (
     Corner("slow_light_passives", "ss", 3.0, 85.0, "bcs", "bcs"),
     Corner("fast_heavy_passives", "ff", 3.6, -40.0, "wcs", "wcs"),
 )
-
-
-@dataclass(frozen=True)
-class Bench:
-    name: str
-    values: tuple
-    figures: object
-
-
-def _linearity_figures(values):
-    return linearity.figures(linearity.steps(values))
-
-
-BENCHES = {
-    "switches": Bench("switches", switch_bench.names(), switch_bench.figures),
-    "drivers": Bench("drivers", driver_bench.names(), driver_bench.figures),
-    "linearity": Bench("linearity", linearity.STEPS, _linearity_figures),
-}
 
 
 @dataclass(frozen=True)
@@ -50,11 +33,8 @@ def run(sizing, cells, benches, folder, workers=None):
     """Every bench at every crossing corner on one pool; a failed run is kept with its reason."""
     plan, jobs = [], []
     for name in benches:
-        bench = BENCHES[name]
-        files = {f"{cell}.spice": cells[cell] for cell in netlist.BENCH_CELLS[name]}
         for corner in CORNERS:
-            jobs.append(spice.Job(netlist.render_bench(name, sizing, corner), Path(folder) / name / corner.name,
-                                  bench.values, files))
+            jobs.append(BENCHES[name].job(sizing, corner, Path(folder) / name / corner.name, cells))
             plan.append((name, corner.name))
     results = []
     for (name, corner), outcome in zip(plan, spice.run_jobs(jobs, workers, kit=sizing.kit)):

@@ -11,7 +11,8 @@ import statistics
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import linearity, netlist, spice
+from . import spice
+from .benches import BENCHES, BenchError
 from .optimise.records import commit
 
 FOLDER = Path("build/mc")
@@ -75,9 +76,8 @@ def simulate(sizing, corners, extracted, samples, seed, folder=FOLDER, workers=N
     plan, jobs = [], []
     for corner in corners:
         for index in range(samples):
-            deck = netlist.render_bench("linearity", sizing, corner, seed=seed + index, mismatch=True)
-            jobs.append(spice.Job(deck, Path(folder) / corner.name / f"sample_{index:03d}", linearity.STEPS,
-                                  {f"{cell}.spice": text for cell, text in extracted.items()}))
+            jobs.append(BENCHES["linearity"].job(sizing, corner, Path(folder) / corner.name / f"sample_{index:03d}",
+                                                 extracted, seed=seed + index, mismatch=True))
             plan.append((corner.name, index, seed + index))
     outcomes = spice.run_jobs(jobs, workers, kit=sizing.kit)
 
@@ -92,8 +92,8 @@ def simulate(sizing, corners, extracted, samples, seed, folder=FOLDER, workers=N
     out = {corner.name: [] for corner in corners}
     for (name, index, sample_seed), outcome in zip(plan, outcomes):
         try:
-            figures = linearity.figures(linearity.steps(outcome.figures))
-        except linearity.WeightError as error:
+            figures = BENCHES["linearity"].figures(outcome.figures)
+        except BenchError as error:
             raise MonteCarloError(f"{name} with seed {sample_seed}: {error}") from None
         out[name].append(Sample(name, index, sample_seed, figures))
 

@@ -9,14 +9,10 @@ from . import sizing as sizing_file
 
 TEMPLATES = Path(__file__).parent / "templates"
 CELLS = ("cdac", "switches", "drivers")
-BENCHES = ("linearity", "switches", "drivers")
 SWITCH_PORTS = ("VX", "VR", "VCM", "VY", "VYR", "CXD", "KREF", "SAMPLE", "CHARGE", "VDD", "VSS")
 
-# linearity bench timing, in seconds
-LINEARITY_TIMING = {"open": 100e-9, "edge": 1e-9, "first": 200e-9, "slot": 60e-9, "settle": 5e-9, "step": 5e-9}
 
-
-class _Attributes(dict):
+class Attributes(dict):
     __getattr__ = dict.__getitem__
 
 
@@ -46,7 +42,7 @@ def ports(cell, sizing):
 
 
 def _mos(device):
-    return _Attributes(w=_metres(device.w_um), l=_metres(device.l_um), ng=device.fingers)
+    return Attributes(w=_metres(device.w_um), l=_metres(device.l_um), ng=device.fingers)
 
 
 def _switch_context(switches):
@@ -57,13 +53,13 @@ def _switch_context(switches):
                 f"w={size.w} l={size.l} ng={size.ng}")
 
     hold = switches.hold
-    return {"device": device, "hold": _Attributes(count=hold.count, w=_metres(hold.w_um), l=_metres(hold.l_um))}
+    return {"device": device, "hold": Attributes(count=hold.count, w=_metres(hold.w_um), l=_metres(hold.l_um))}
 
 
 def _driver_context(drivers):
     return {
-        "inverter": _Attributes(n=_mos(drivers["inverter_n"]), p=_mos(drivers["inverter_p"])),
-        "drivers": [_Attributes(bit=d.bit, units=d.units, pedestal=d.pedestal, n=_mos(d.n), p=_mos(d.p))
+        "inverter": Attributes(n=_mos(drivers["inverter_n"]), p=_mos(drivers["inverter_p"])),
+        "drivers": [Attributes(bit=d.bit, units=d.units, pedestal=d.pedestal, n=_mos(d.n), p=_mos(d.p))
                     for d in drivers.drivers()],
     }
 
@@ -96,61 +92,8 @@ def render(cell, sizing, switches=None, drivers=None):
     )
 
 
-def linearity_context(sizing):
-    """Everything the linearity template needs: slots for every bit, and the loads of the sizing file."""
-    timing = _Attributes(LINEARITY_TIMING)
-    bits = cdac_ports(sizing)[3:-1]
-    slots = {}
-    for index, bit in enumerate(bits):
-        up = timing.first + index * timing.slot
-        slots[bit] = _Attributes(up=up, down=up + timing.slot / 2)
-    timing["stop"] = timing.first + len(bits) * timing.slot
-    load = sizing.load
-    return {
-        "source": sizing.path,
-        "bits": bits,
-        "slots": slots,
-        "t": timing,
-        "k": sizing.k,
-        "load": _Attributes(sensor=load["sensor_pf"] * 1e-12, vx_comparator=load["vx_comparator_ff"] * 1e-15),
-    }
-
-
-def _bench_context(bench, sizing):
-    from . import driver_bench, switch_bench
-
-    if bench == "linearity":
-        return linearity_context(sizing)
-    if bench == "switches":
-        return switch_bench.context(sizing)
-    return driver_bench.context(sizing)
-
-
-# the cells that each bench holds
-BENCH_CELLS = {"linearity": ("cdac", "switches"), "switches": ("switches", "cdac"), "drivers": ("drivers", "cdac")}
-
-
-def render_bench(bench, sizing, corner=None, seed=1, mismatch=False):
-    """A bench deck, for signoff without a corner, or for the runner with one and its cells included."""
-    from . import spice
-
-    if bench not in BENCHES:
-        raise ValueError(f"no template for bench {bench!r}; benches are {', '.join(BENCHES)}")
-    cells = BENCH_CELLS[bench] if corner is not None else ()
-    return spice.render(f"benches/{bench}.spice.j2", _bench_context(bench, sizing), corner, seed=seed, cells=cells,
-                        mismatch=mismatch)
-
-
-def _write(text, output):
+def write(cell, sizing_path, output):
     output = Path(output)
     output.parent.mkdir(parents=True, exist_ok=True)
-    output.write_text(text)
+    output.write_text(render(cell, sizing_file.load(sizing_path)))
     return output
-
-
-def write(cell, sizing_path, output):
-    return _write(render(cell, sizing_file.load(sizing_path)), output)
-
-
-def write_bench(bench, sizing_path, output):
-    return _write(render_bench(bench, sizing_file.load(sizing_path)), output)

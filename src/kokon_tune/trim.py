@@ -14,7 +14,8 @@ import re
 import subprocess
 from pathlib import Path
 
-from . import linearity, netlist, spice
+from . import spice
+from .benches import BENCHES
 from .model import capacitors, fast
 from .optimise.records import commit
 
@@ -24,7 +25,7 @@ MAX_ITERATIONS = 6
 SUMS = {"Cs": "vy_sum_lsb", "Csr": "vyr_sum_lsb"}
 EXTRACTED = Path("build/extracted")
 # the cells that the linearity bench holds, each extracted
-CELLS = ("cdac", "switches")
+CELLS = BENCHES["linearity"].cells
 
 
 class TrimError(RuntimeError):
@@ -33,14 +34,13 @@ class TrimError(RuntimeError):
 
 def measure(sizing, corners, extracted, folder, workers=None):
     """The linearity bench's figures at every corner, on the extracted netlists of its cells."""
-    files = {f"{cell}.spice": extracted[cell] for cell in CELLS}
-    jobs = [spice.Job(netlist.render_bench("linearity", sizing, corner), Path(folder) / corner.name,
-                      linearity.STEPS, files) for corner in corners]
+    bench = BENCHES["linearity"]
+    jobs = [bench.job(sizing, corner, Path(folder) / corner.name, extracted) for corner in corners]
     out = {}
     for corner, outcome in zip(corners, spice.run_jobs(jobs, workers, kit=sizing.kit)):
         if outcome.failed:
             raise outcome.error
-        out[corner.name] = linearity.figures(linearity.steps(outcome.figures))
+        out[corner.name] = bench.figures(outcome.figures)
     return out
 
 

@@ -14,7 +14,8 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import blocks, driver_bench, netlist, spice, switch_bench
+from .. import blocks, netlist, spice
+from ..benches import BENCHES, BenchError
 from ..limits import Row, own_rows
 from ..sizing import SizingError, read_toml
 from . import space as space_module
@@ -82,10 +83,12 @@ def driver_parameters(drivers):
 
 @dataclass(frozen=True)
 class Kind:
-    """What differs between the blocks: variables, the bench and how a candidate maps onto the cell."""
+    """What differs between the blocks: variables and how a candidate maps onto the cell.
+
+    Each block is judged on the bench of its own name.
+    """
     name: str
     variables: dict
-    bench: object
     load: object
     candidate: object
     parameters: object
@@ -97,10 +100,10 @@ class Kind:
 CXD_ROW = Row("cxd", "switches.cxd_time_constants", 9.0, "min", "", False, 0)
 
 KINDS = {
-    "switches": Kind("switches", SWITCH_VARIABLES, switch_bench,
+    "switches": Kind("switches", SWITCH_VARIABLES,
                      lambda sizing: blocks.load_switches(sizing.path), switch_candidate, switch_parameters,
                      (CXD_ROW,), blocks.SWITCH_DEVICES),
-    "drivers": Kind("drivers", DRIVER_VARIABLES, driver_bench,
+    "drivers": Kind("drivers", DRIVER_VARIABLES,
                     lambda sizing: blocks.load_drivers(sizing.path, sizing), driver_candidate, driver_parameters,
                     (), blocks.DRIVER_DEVICES),
 }
@@ -158,6 +161,7 @@ class BlockProblem:
         if name not in KINDS:
             raise ValueError(f"no block problem {name!r}; blocks are {', '.join(KINDS)}")
         self.kind = KINDS[name]
+        self.bench = BENCHES[name]
         self.name = name
         self.sizing = sizing
         self.limits = limits
@@ -200,13 +204,13 @@ class BlockProblem:
 
     def deck(self, corner, seed):
         if (corner.name, seed) not in self.decks:
-            self.decks[(corner.name, seed)] = netlist.render_bench(self.name, self.sizing, corner, seed=seed)
+            self.decks[(corner.name, seed)] = self.bench.render(self.sizing, corner, seed=seed)
         return self.decks[(corner.name, seed)]
 
     def jobs(self, block, corners, context, folder, seed):
         cells = {"cdac.spice": self.cdac,
                  f"{self.name}.spice": netlist.render(self.name, self.sizing, **{self.name: block})}
-        return [spice.Job(self.deck(corner, seed), Path(folder) / corner.name, self.kind.bench.names(), cells,
+        return [spice.Job(self.deck(corner, seed), Path(folder) / corner.name, self.bench.names, cells,
                           TIMEOUT_S) for corner in corners]
 
     def simulated(self, block, corners, outcomes):
@@ -218,8 +222,8 @@ class BlockProblem:
             if outcome.failed:
                 continue
             try:
-                bench = self.kind.bench.figures(outcome.figures)
-            except self.kind.bench.BenchError:
+                bench = self.bench.figures(outcome.figures)
+            except BenchError:
                 continue
             for row, figure in self.figure_names.items():
                 figures[corner.name][row] = bench[figure]

@@ -10,8 +10,11 @@ VX, the tracking of VR and the change of the charge left on VX, in LSB of the
 
 import math
 
-from .model import capacitors, fast
-from .post import BenchError, read_values
+from ..model import capacitors, fast
+from .reader import BenchError
+
+NAME = "switches"
+CELLS = ("switches", "cdac")
 
 # frame at 500 kS/s on the 50 MHz master clock, in seconds
 CLOCK = 20e-9
@@ -113,11 +116,6 @@ def context(sizing):
         "rise_frame_start": RISE_FRAME * FRAME, "rise_share": 1 - math.exp(-1),
         "kref_ohm": KREF_OHM, "vcm_ohm": VCM_STRING_OHM, "probe_current": PROBE_CURRENT,
     }
-
-
-def read(text):
-    """The deck's values from its log."""
-    return read_values(text, names())
 
 
 def figures(values):

@@ -10,7 +10,10 @@ the MSB's rising and falling steps.
 
 import math
 
-from .post import BenchError, read_values
+from .reader import BenchError
+
+NAME = "drivers"
+CELLS = ("drivers", "cdac")
 
 # Keep the input edges well under the MSB's time constant of a few hundred
 # picoseconds, or the crossings that time it read the ramp.
@@ -63,11 +66,6 @@ def context(sizing):
         "edge_time": EDGE, "settled": SETTLED,
         "levels": CROSSINGS,
     }
-
-
-def read(text):
-    """The deck's values from its log."""
-    return read_values(text, names())
 
 
 def _tau(values, edge):

@@ -7,7 +7,8 @@ from pathlib import Path
 
 import pytest
 
-from kokon_tune import driver_bench
+from kokon_tune.benches import BENCHES, BenchError
+from kokon_tune.benches import drivers
 from kokon_tune.limits import own_rows
 
 REPO = Path(__file__).resolve().parents[1]
@@ -19,15 +20,15 @@ TAU = 3e-9
 def values(errors=None, tau=TAU):
     """An exponential step on every edge, errors in LSB added at chosen points."""
     out = {}
-    for edge, time in driver_bench.EDGES.items():
+    for edge, time in drivers.EDGES.items():
         sense = 1 if edge.endswith("up") else -1
         start = 1.65 if sense > 0 else 1.65 + STEP
         final = start + sense * STEP
-        for point, offset in driver_bench.POINTS.items():
+        for point, offset in drivers.POINTS.items():
             level = start if point == "before" else final - sense * STEP * math.exp(-offset / tau)
             out[f"vx_{edge}_{point}"] = level if point != "final" else final
-        if edge in driver_bench.TIMED:
-            for crossing, share in driver_bench.CROSSINGS.items():
+        if edge in drivers.TIMED:
+            for crossing, share in drivers.CROSSINGS.items():
                 out[f"{crossing}_{edge}"] = time - tau * math.log(1 - share)
     for (edge, point), error in (errors or {}).items():
         out[f"vx_{edge}_{point}"] += error * LSB_V
@@ -43,7 +44,7 @@ def limit(name):
 
 
 def test_time_constant_by_hand():
-    result = driver_bench.figures(values())
+    result = drivers.figures(values())
     assert result["msb_tau_up_ns"] == pytest.approx(TAU * 1e9)
     assert result["msb_tau_down_ns"] == pytest.approx(TAU * 1e9)
     # 40 ns is 13.3 time constants, so 128 LSB leave 128 e^-13.3 LSB
@@ -56,34 +57,34 @@ def test_just_past_the_limits():
     for name, point, row in (("settle_lsb", "at40", "drivers_settle"),
                              ("settle_20ns_lsb", "at20", "drivers_settle_1msps")):
         bar = limit(row)
-        past = driver_bench.figures(values({("r7_down", point): bar + 0.001}, tau=0.5e-9))[name]
-        inside = driver_bench.figures(values({("r7_down", point): bar - 0.001}, tau=0.5e-9))[name]
+        past = drivers.figures(values({("r7_down", point): bar + 0.001}, tau=0.5e-9))[name]
+        inside = drivers.figures(values({("r7_down", point): bar - 0.001}, tau=0.5e-9))[name]
         assert inside < bar < past
 
 
 def test_largest_is_taken_in_both_orders():
-    one = driver_bench.figures(values({("b7_up", "at40"): 0.2, ("r7_down", "at40"): -0.1}, tau=0.5e-9))
-    other = driver_bench.figures(values({("b7_up", "at40"): 0.1, ("r7_down", "at40"): -0.2}, tau=0.5e-9))
+    one = drivers.figures(values({("b7_up", "at40"): 0.2, ("r7_down", "at40"): -0.1}, tau=0.5e-9))
+    other = drivers.figures(values({("b7_up", "at40"): 0.1, ("r7_down", "at40"): -0.2}, tau=0.5e-9))
     assert one["settle_lsb"] == pytest.approx(0.2, rel=1e-6)
     assert other["settle_lsb"] == pytest.approx(0.2, rel=1e-6)
 
 
 def test_missing_garbled_and_degenerate_logs_fail():
     text = log(values())
-    with pytest.raises(driver_bench.BenchError, match="no value for vx_r7_up_at40"):
-        driver_bench.read(text.replace("vx_r7_up_at40", "vx_r7_up_at41"))
-    with pytest.raises(driver_bench.BenchError, match="garbled"):
-        driver_bench.read(text.replace("t99_b7_up = ", "t99_b7_up = ?"))
-    with pytest.raises(driver_bench.BenchError, match="not finite"):
-        driver_bench.read(text + "vx_b7_up_final = inf\n")
+    with pytest.raises(BenchError, match="no value for vx_r7_up_at40"):
+        BENCHES["drivers"].read(text.replace("vx_r7_up_at40", "vx_r7_up_at41"))
+    with pytest.raises(BenchError, match="garbled"):
+        BENCHES["drivers"].read(text.replace("t99_b7_up = ", "t99_b7_up = ?"))
+    with pytest.raises(BenchError, match="not finite"):
+        BENCHES["drivers"].read(text + "vx_b7_up_final = inf\n")
     flat = values()
     flat["vx_b7_up_final"] = flat["vx_b7_up_before"]
-    with pytest.raises(driver_bench.BenchError, match="no LSB"):
-        driver_bench.figures(flat)
+    with pytest.raises(BenchError, match="no LSB"):
+        drivers.figures(flat)
     swapped = values()
     swapped["t90_b7_down"], swapped["t99_b7_down"] = swapped["t99_b7_down"], swapped["t90_b7_down"]
-    with pytest.raises(driver_bench.BenchError, match="not in that order"):
-        driver_bench.figures(swapped)
+    with pytest.raises(BenchError, match="not in that order"):
+        drivers.figures(swapped)
 
 
 def test_post_script(tmp_path):
@@ -101,5 +102,5 @@ def test_post_script(tmp_path):
 
 def test_deck_measures_what_the_reader_wants():
     deck = (REPO / "benches" / "drivers.sp").read_text()
-    for name in driver_bench.names():
+    for name in drivers.names():
         assert f"print {name}" in deck, name

@@ -6,7 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from kokon_tune import switch_bench
+from kokon_tune.benches import BENCHES, BenchError
+from kokon_tune.benches import switches
 from kokon_tune.limits import own_rows
 
 REPO = Path(__file__).resolve().parents[1]
@@ -14,7 +15,7 @@ LSB_V = 0.004
 
 
 def values(**changes):
-    out = {name: 0.0 for name in switch_bench.names()}
+    out = {name: 0.0 for name in switches.names()}
     out.update(lsb_alternating=16 * LSB_V, lsb_empty=16 * 2 * LSB_V, cxd_rise=30e-9, vx_on_ohm=1500.0)
     out.update(changes)
     return out
@@ -31,57 +32,57 @@ def limit(name):
 def test_figures_by_hand():
     # 1 mV of lag is a quarter of the 4 mV LSB; the empty copy's LSB is 8 mV, so its
     # 0.4 mV of injection is 0.05 LSB against 0.5 mV / 4 mV = 0.125 LSB with the sensor
-    result = switch_bench.figures(values(settle_alternating_2=-1e-3, track_empty_3=0.6e-3,
+    result = switches.figures(values(settle_alternating_2=-1e-3, track_empty_3=0.6e-3,
                                          injection_alternating=0.5e-3, injection_empty=0.4e-3))
     assert result["vx_settle_lsb"] == pytest.approx(0.25)
     assert result["vr_track_lsb"] == pytest.approx(0.15)
     assert result["injection_change_lsb"] == pytest.approx(0.125 - 0.05)
-    assert result["cxd_time_constants"] == pytest.approx(switch_bench.CHARGE / 30e-9)
+    assert result["cxd_time_constants"] == pytest.approx(switches.CHARGE / 30e-9)
     assert result["lsb_mv"] == pytest.approx(4.0)
 
 
 def test_just_past_each_limit():
     for row, name, key in (("switches_vx_settle", "vx_settle_lsb", "settle_alternating_1"),
                            ("switches_vr_track", "vr_track_lsb", "track_alternating_3")):
-        past = switch_bench.figures(values(**{key: (limit(row) + 0.001) * LSB_V}))[name]
-        inside = switch_bench.figures(values(**{key: (limit(row) - 0.001) * LSB_V}))[name]
+        past = switches.figures(values(**{key: (limit(row) + 0.001) * LSB_V}))[name]
+        inside = switches.figures(values(**{key: (limit(row) - 0.001) * LSB_V}))[name]
         assert inside < limit(row) < past
     change = limit("switches_injection_change")
-    past = switch_bench.figures(values(injection_alternating=(change + 0.001) * LSB_V))["injection_change_lsb"]
+    past = switches.figures(values(injection_alternating=(change + 0.001) * LSB_V))["injection_change_lsb"]
     assert past > change
 
 
 def test_largest_is_taken_in_both_orders():
-    one = switch_bench.figures(values(settle_alternating_1=2e-4, settle_empty_3=-5e-4))
-    other = switch_bench.figures(values(settle_alternating_1=-5e-4, settle_empty_3=2e-4))
+    one = switches.figures(values(settle_alternating_1=2e-4, settle_empty_3=-5e-4))
+    other = switches.figures(values(settle_alternating_1=-5e-4, settle_empty_3=2e-4))
     assert one["vx_settle_lsb"] == other["vx_settle_lsb"] == pytest.approx(5e-4 / LSB_V)
-    one = switch_bench.figures(values(track_alternating_2=3e-4, track_empty_1=1e-4))
-    other = switch_bench.figures(values(track_alternating_2=1e-4, track_empty_1=3e-4))
+    one = switches.figures(values(track_alternating_2=3e-4, track_empty_1=1e-4))
+    other = switches.figures(values(track_alternating_2=1e-4, track_empty_1=3e-4))
     assert one["vr_track_lsb"] == other["vr_track_lsb"] == pytest.approx(3e-4 / LSB_V)
 
 
 def test_injection_change_has_no_sense():
-    forward = switch_bench.figures(values(injection_alternating=0.8e-3, injection_empty=0.2e-3))
-    backward = switch_bench.figures(values(injection_alternating=0.2e-3, injection_empty=3.2e-3))
+    forward = switches.figures(values(injection_alternating=0.8e-3, injection_empty=0.2e-3))
+    backward = switches.figures(values(injection_alternating=0.2e-3, injection_empty=3.2e-3))
     assert forward["injection_change_lsb"] == pytest.approx(0.2 - 0.025)
     assert backward["injection_change_lsb"] == pytest.approx(0.4 - 0.05)
 
 
 def test_missing_garbled_and_degenerate_logs_fail():
     text = log(values())
-    with pytest.raises(switch_bench.BenchError, match="no value for track_empty_2"):
-        switch_bench.read(text.replace("track_empty_2 =", "track_lost_2 ="))
-    with pytest.raises(switch_bench.BenchError, match="garbled"):
-        switch_bench.read(text.replace("lsb_empty = ", "lsb_empty = x"))
-    with pytest.raises(switch_bench.BenchError, match="not finite"):
-        switch_bench.read(text + "injection_empty = nan\n")
-    with pytest.raises(switch_bench.BenchError, match="twice"):
-        switch_bench.read(text + "vx_on_ohm = 1.0\n")
-    with pytest.raises(switch_bench.BenchError, match="no LSB"):
-        switch_bench.figures(values(lsb_alternating=0.0))
-    with pytest.raises(switch_bench.BenchError, match="no time constant"):
-        switch_bench.figures(values(cxd_rise=-1e-9))
-    assert switch_bench.read(text) == values()
+    with pytest.raises(BenchError, match="no value for track_empty_2"):
+        BENCHES["switches"].read(text.replace("track_empty_2 =", "track_lost_2 ="))
+    with pytest.raises(BenchError, match="garbled"):
+        BENCHES["switches"].read(text.replace("lsb_empty = ", "lsb_empty = x"))
+    with pytest.raises(BenchError, match="not finite"):
+        BENCHES["switches"].read(text + "injection_empty = nan\n")
+    with pytest.raises(BenchError, match="twice"):
+        BENCHES["switches"].read(text + "vx_on_ohm = 1.0\n")
+    with pytest.raises(BenchError, match="no LSB"):
+        switches.figures(values(lsb_alternating=0.0))
+    with pytest.raises(BenchError, match="no time constant"):
+        switches.figures(values(cxd_rise=-1e-9))
+    assert BENCHES["switches"].read(text) == values()
 
 
 def run_post(path):
@@ -104,5 +105,5 @@ def test_post_script(tmp_path):
 
 def test_deck_measures_what_the_reader_wants():
     deck = (REPO / "benches" / "switches.sp").read_text()
-    for name in switch_bench.names():
+    for name in switches.names():
         assert f"print {name}" in deck or f"meas tran {name} " in deck, name

@@ -1,4 +1,4 @@
-"""The common part of the benches' post scripts: find the log, read its values, print the figures."""
+"""Reading a bench's log, and the post script that prints its figures."""
 
 import math
 import os
@@ -36,8 +36,8 @@ def read_values(text, names):
     return values
 
 
-def main(argv, reader, figures, errors):
-    """Print `figures(reader(log text))` as name = value lines; exit 1 on a bad log and 2 on bad use."""
+def main(argv, bench):
+    """Print the bench's figures from its log as name = value lines; exit 1 on a bad log and 2 on bad use."""
     script = Path(argv[0]).name
     if len(argv) > 2:
         print(f"usage: {script} [LOG]", file=sys.stderr)
@@ -51,11 +51,11 @@ def main(argv, reader, figures, errors):
             return 2
         log = Path(folder) / "run.log"
     try:
-        values = figures(reader(log.read_text()))
+        values = bench.figures(bench.read(log.read_text()))
     except OSError as error:
         print(f"{script}: {log}: cannot be read: {error.strerror}", file=sys.stderr)
         return 1
-    except (*errors, ValueError) as error:
+    except ValueError as error:
         print(f"{script}: {log}: {error}", file=sys.stderr)
         return 1
     for name, value in values.items():

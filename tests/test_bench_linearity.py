@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from kokon_tune import linearity
+from kokon_tune.benches import BENCHES, BenchError
 
 REPO = Path(__file__).resolve().parents[1]
 IDEAL = {"b7": 128, "b6": 64, "b5": 32, "b4": 16, "b3": 8, "b2": 4, "b1": 2, "b0": 1,
@@ -23,7 +23,7 @@ def log(values=IDEAL, scale=0.004, down=None):
 
 
 def figures(text):
-    return linearity.figures(linearity.read_weights(text))
+    return BENCHES["linearity"].figures(BENCHES["linearity"].read(text))
 
 
 def test_ideal_weights():
@@ -69,14 +69,15 @@ def test_ranging_gap_follows_a_small_bridge():
 
 def test_missing_garbled_and_non_finite_weights_fail():
     text = log()
-    with pytest.raises(linearity.WeightError, match="no weight for b0 down"):
-        linearity.read_weights(text.replace("weight_down_b0", "weight_gone_b0"))
-    with pytest.raises(linearity.WeightError, match="garbled"):
-        linearity.read_weights(text.replace("weight_up_b5 = ", "weight_up_b5 = x"))
-    with pytest.raises(linearity.WeightError, match="not finite"):
-        linearity.read_weights(text + "weight_up_b7 = nan\n")
-    with pytest.raises(linearity.WeightError, match="twice"):
-        linearity.read_weights(text + "weight_up_b7 = 1.0\n")
+    read = BENCHES["linearity"].read
+    with pytest.raises(BenchError, match="no value for weight_down_b0"):
+        read(text.replace("weight_down_b0", "weight_gone_b0"))
+    with pytest.raises(BenchError, match="garbled"):
+        read(text.replace("weight_up_b5 = ", "weight_up_b5 = x"))
+    with pytest.raises(BenchError, match="not finite"):
+        read(text + "weight_up_b7 = nan\n")
+    with pytest.raises(BenchError, match="twice"):
+        read(text + "weight_up_b7 = 1.0\n")
 
 
 def run_post(tmp_path, text, env=None):
@@ -96,7 +97,7 @@ def test_post_script_prints_figures(tmp_path):
 def test_post_script_fails_on_a_bad_log(tmp_path):
     run = run_post(tmp_path, log().replace("weight_up_r3", "weight_up_rx"))
     assert run.returncode == 1
-    assert "no weight for r3 up" in run.stderr
+    assert "no value for weight_up_r3" in run.stderr
     missing = subprocess.run([sys.executable, str(REPO / "benches" / "linearity.py"), str(tmp_path / "absent")],
                              capture_output=True, text=True, cwd=REPO)
     assert missing.returncode == 1 and "cannot be read" in missing.stderr

@@ -1,0 +1,63 @@
+"""The project's benches, each paired with its cells, its deck's context and its figures.
+
+A bench module gives the context that its deck template renders from, the
+values the deck prints and the figures worked out from them. Its deck
+template lives with the cell netlists' templates, under `templates/benches`.
+"""
+
+from dataclasses import dataclass
+from pathlib import Path
+
+from .. import sizing as sizing_file
+from .. import spice
+from . import drivers, linearity, reader, switches
+from .reader import BenchError
+
+
+@dataclass(frozen=True)
+class Bench:
+    name: str
+    cells: tuple
+    context: object
+    names: tuple
+    figures: object
+
+    def read(self, text):
+        """The deck's values from its log."""
+        return reader.read_values(text, self.names)
+
+    def render(self, sizing, corner=None, seed=1, mismatch=False):
+        """The deck, for signoff without a corner, or for the runner with one and its cells included."""
+        cells = self.cells if corner is not None else ()
+        return spice.render(f"benches/{self.name}.spice.j2", self.context(sizing), corner, seed=seed, cells=cells,
+                            mismatch=mismatch)
+
+    def job(self, sizing, corner, folder, cells, seed=1, mismatch=False, timeout_s=600):
+        """A runner job of the deck at one corner, with the netlist of each cell it holds taken from `cells`."""
+        files = {f"{cell}.spice": cells[cell] for cell in self.cells}
+        return spice.Job(self.render(sizing, corner, seed=seed, mismatch=mismatch), Path(folder), self.names, files,
+                         timeout_s)
+
+
+def _bench(module):
+    return Bench(module.NAME, module.CELLS, module.context, module.names(), module.figures)
+
+
+BENCHES = {bench.name: bench for bench in map(_bench, (linearity, switches, drivers))}
+
+
+def get(name):
+    if name not in BENCHES:
+        raise ValueError(f"no bench {name!r}; benches are {', '.join(BENCHES)}")
+    return BENCHES[name]
+
+
+def write(name, sizing_path, output):
+    """The deck for signoff, rendered from the sizing file into `output`."""
+    output = Path(output)
+    output.parent.mkdir(parents=True, exist_ok=True)
+    output.write_text(get(name).render(sizing_file.load(sizing_path)))
+    return output
+
+
+__all__ = ["BENCHES", "Bench", "BenchError", "get", "write"]
