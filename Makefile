@@ -30,7 +30,7 @@ netlists: $(NETLISTS) $(BENCH_DECKS)
 cells/%.spice: $(SIZING) src/kokon_tune/templates/%.spice.j2 src/kokon_tune/netlist.py src/kokon_tune/sizing.py src/kokon_tune/blocks.py | env
 	$(PYTHON) -m kokon_tune.cli --sizing $(SIZING) build --cell $*
 
-benches/%.sp: $(SIZING) src/kokon_tune/templates/benches/%.spice.j2 src/kokon_tune/netlist.py src/kokon_tune/spice.py src/kokon_tune/sizing.py $(wildcard src/kokon_tune/benches/*.py) | env
+benches/%.sp: $(SIZING) src/kokon_tune/templates/benches/%.spice.j2 src/kokon_tune/templates/benches/difference.j2 src/kokon_tune/netlist.py src/kokon_tune/spice.py src/kokon_tune/sizing.py $(wildcard src/kokon_tune/benches/*.py) | env
 	$(PYTHON) -m kokon_tune.cli --sizing $(SIZING) build --bench $*
 
 # klayout runs its own Python, so the layout needs no environment. Each run gets

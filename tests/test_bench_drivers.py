@@ -18,20 +18,17 @@ TAU = 3e-9
 
 
 def values(errors=None, tau=TAU):
-    """An exponential step on every edge, errors in LSB added at chosen points."""
-    out = {}
+    """An exponential step on every edge, as the deck prints it against the settled VX, errors in LSB added."""
+    out = {"step_b7_up": STEP}
     for edge, time in drivers.EDGES.items():
         sense = 1 if edge.endswith("up") else -1
-        start = 1.65 if sense > 0 else 1.65 + STEP
-        final = start + sense * STEP
         for point, offset in drivers.POINTS.items():
-            level = start if point == "before" else final - sense * STEP * math.exp(-offset / tau)
-            out[f"vx_{edge}_{point}"] = level if point != "final" else final
+            out[f"error_{edge}_{point}"] = -sense * STEP * math.exp(-offset / tau)
         if edge in drivers.TIMED:
             for crossing, share in drivers.CROSSINGS.items():
                 out[f"{crossing}_{edge}"] = time - tau * math.log(1 - share)
     for (edge, point), error in (errors or {}).items():
-        out[f"vx_{edge}_{point}"] += error * LSB_V
+        out[f"error_{edge}_{point}"] += error * LSB_V
     return out
 
 
@@ -71,14 +68,14 @@ def test_largest_is_taken_in_both_orders():
 
 def test_missing_garbled_and_degenerate_logs_fail():
     text = log(values())
-    with pytest.raises(BenchError, match="no value for vx_r7_up_at40"):
-        BENCHES["drivers"].read(text.replace("vx_r7_up_at40", "vx_r7_up_at41"))
+    with pytest.raises(BenchError, match="no value for error_r7_up_at40"):
+        BENCHES["drivers"].read(text.replace("error_r7_up_at40", "error_r7_up_at41"))
     with pytest.raises(BenchError, match="garbled"):
         BENCHES["drivers"].read(text.replace("t99_b7_up = ", "t99_b7_up = ?"))
     with pytest.raises(BenchError, match="not finite"):
-        BENCHES["drivers"].read(text + "vx_b7_up_final = inf\n")
+        BENCHES["drivers"].read(text + "step_b7_up = inf\n")
     flat = values()
-    flat["vx_b7_up_final"] = flat["vx_b7_up_before"]
+    flat["step_b7_up"] = 0.0
     with pytest.raises(BenchError, match="no LSB"):
         drivers.figures(flat)
     swapped = values()
@@ -93,7 +90,7 @@ def test_post_script(tmp_path):
     run = subprocess.run([sys.executable, str(REPO / "benches" / "drivers.py"), str(path)],
                          capture_output=True, text=True, cwd=REPO)
     assert run.returncode == 0, run.stderr
-    assert "msb_tau_up_ns = 3.000000" in run.stdout
+    assert "msb_tau_up_ns = 3\n" in run.stdout
     path.write_text(log(values()).replace("t90_b7_up", "t90_b7_sideways"))
     run = subprocess.run([sys.executable, str(REPO / "benches" / "drivers.py"), str(path)],
                          capture_output=True, text=True, cwd=REPO)
@@ -104,3 +101,15 @@ def test_deck_measures_what_the_reader_wants():
     deck = (REPO / "benches" / "drivers.sp").read_text()
     for name in drivers.names():
         assert f"print {name}" in deck, name
+
+
+def test_an_error_far_under_a_microvolt_still_resolves(tmp_path):
+    # 40 ns after the edge VX is 5 nV from its settled value, 1.25e-6 LSB; two readings
+    # of VX near 1.65 V would have printed the same number
+    path = tmp_path / "run.log"
+    path.write_text(log(values({("b7_down", "at40"): 5e-9 / LSB_V}, tau=0.5e-9)))
+    run = subprocess.run([sys.executable, str(REPO / "benches" / "drivers.py"), str(path)],
+                         capture_output=True, text=True, cwd=REPO)
+    assert run.returncode == 0, run.stderr
+    figure = float(next(line for line in run.stdout.splitlines() if line.startswith("settle_lsb")).split("=")[1])
+    assert figure == pytest.approx(5e-9 / LSB_V, rel=1e-4)

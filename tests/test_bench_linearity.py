@@ -90,8 +90,9 @@ def run_post(tmp_path, text, env=None):
 def test_post_script_prints_figures(tmp_path):
     run = run_post(tmp_path, log())
     assert run.returncode == 0, run.stderr
-    assert "dnl_lsb = 0.000000" in run.stdout
-    assert "ranging_gap_lsb = 1.000000" in run.stdout
+    printed = dict(line.split(" = ") for line in run.stdout.splitlines())
+    assert float(printed["dnl_lsb"]) == pytest.approx(0, abs=1e-9)
+    assert float(printed["ranging_gap_lsb"]) == pytest.approx(1.0)
 
 
 def test_post_script_fails_on_a_bad_log(tmp_path):

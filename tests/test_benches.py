@@ -2,9 +2,10 @@
 
 from pathlib import Path
 
+import jinja2
 import pytest
 
-from kokon_tune import benches, netlist
+from kokon_tune import benches, netlist, spice
 from kokon_tune import limits as limits_file
 from kokon_tune import sizing as sizing_file
 from kokon_tune.benches import BENCHES
@@ -36,3 +37,32 @@ def test_runner_deck_includes_the_cells_and_signoff_deck_does_not():
     assert set(job.files) == {"drivers.spice", "cdac.spice"}
     with pytest.raises(KeyError):
         bench.job(sizing, corner, "run", {"cdac": "* c\n"})
+
+
+# differences inside the deck
+
+DIFFERENCE_DECK = """* two levels 0.3 uV apart near 1.65 V
+{% import "benches/difference.j2" as measure %}
+Vlevel level 0 pwl(0 1.65 1u 1.65 1.001u 1.6500003 2u 1.6500003)
+Rload level 0 1k
+.control
+set numdgt = 12
+tran 10n 2u
+{{ measure.difference("rise", "v(level)", 0.5e-6, 1.5e-6) }}
+meas tran plain_first find v(level) at=0.5u
+meas tran plain_second find v(level) at=1.5u
+let plain = plain_second - plain_first
+print plain
+.endc
+.end
+"""
+
+
+def test_difference_inside_the_deck_resolves_under_a_microvolt(tmp_path):
+    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(spice.TEMPLATES),
+                                     undefined=jinja2.StrictUndefined, trim_blocks=True, lstrip_blocks=True)
+    environment.filters["number"] = spice.number
+    figures = spice.run(environment.from_string(DIFFERENCE_DECK).render(), tmp_path, ["rise", "plain"])
+    assert figures["rise"] == pytest.approx(3e-7, rel=1e-5)
+    # two plain readings keep seven digits each and lose the step
+    assert abs(figures["plain"] - 3e-7) > 1e-7

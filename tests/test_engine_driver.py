@@ -178,8 +178,13 @@ class AreaProblem:
         self.limits = limits_file.load(REPO / "signoff" / "cdc.limits.toml")
         self.sizing = sizing_file.load(sizing_path)
 
+    bench = "strength = x"
+
     def rows(self):
         return [block.guarded(Row("strength", "area.strength", 2.0, "min", "", False, 0), self.space.guard)]
+
+    def bench_text(self):
+        return self.bench
 
     def corners(self, which):
         return problem.corners_of(self.limits, which)
@@ -243,6 +248,32 @@ def test_resume_with_another_sizing_is_refused(tmp_path):
     commented = tmp_path / "commented.toml"
     commented.write_text("# a comment changes no size\n" + SIZING.read_text())
     assert len(driver.optimise(AreaProblem(sizing_path=commented), **settings).records) == 2
+
+
+def test_resume_with_another_bench_is_refused(tmp_path):
+    url = f"sqlite:///{tmp_path / 's.sqlite3'}"
+    settings = dict(trials=2, seed=1, corners="all", sampler="random", storage=url, study="benched", batch=1,
+                    runs=tmp_path / "runs", build=tmp_path / "build", progress=False)
+    driver.optimise(AreaProblem(), **settings)
+    changed = AreaProblem()
+    changed.bench = "strength = 2 x"
+    with pytest.raises(driver.OptimiseError, match="its bench changed"):
+        driver.optimise(changed, **settings)
+
+
+def test_block_bench_text_follows_the_deck_and_the_reader(monkeypatch):
+    from kokon_tune.benches import switches
+
+    monkeypatch.chdir(REPO)
+    sizing = sizing_file.load("design/cdc.toml")
+    switches_problem = block.BlockProblem("switches", sizing, limits_file.load("signoff/cdc.limits.toml"),
+                                          REPO / "signoff" / "cdc.toml")
+    text = switches_problem.bench_text()
+    assert "Xswitches_steady" in text and "def figures(values):" in text
+    assert switches_problem.bench_text() == text
+    switches_problem.decks.clear()
+    monkeypatch.setattr(switches, "KREF_OHM", 2 * switches.KREF_OHM)
+    assert switches_problem.bench_text() != text
 
 
 def test_study_without_a_fingerprint_is_refused(tmp_path):

@@ -1,11 +1,11 @@
 """The drivers bench: its deck's edges, and its figures from what the deck prints.
 
-The drivers hold the array's bottom plates with the 3 pF sensor on VX, which
-floats after a hold at VCM. B7 and R7 each step up and back down, and the deck
-prints VX before each edge, at fixed times after it and once it has settled,
-and the times at which B7's plate makes 90 % and 99 % of its step. We give the
-largest error at 40 ns, the same at 20 ns for 1 MS/s, and the time constant of
-the MSB's rising and falling steps.
+The drivers hold the array's bottom plates with the 3 pF sensor and the
+comparator's load on VX, which floats after a hold at VCM. B7 and R7 each step
+up and back down, and the deck prints VX at fixed times after each edge
+against its settled value, B7's step, and the times at which B7's plate makes
+90 % and 99 % of its step. We give the largest error at 40 ns, the same at
+20 ns for 1 MS/s, and the time constant of the MSB's rising and falling steps.
 """
 
 import math
@@ -15,8 +15,8 @@ from .reader import BenchError
 NAME = "drivers"
 CELLS = ("drivers", "cdac")
 
-# Keep the input edges well under the MSB's time constant of a few hundred
-# picoseconds, or the crossings that time it read the ramp.
+# Keep the input edges under the shortest of the MSB's time constants, its
+# falling one at fast_cold, or the crossings that time them read the ramp.
 HOLD = 50e-9
 HOLD_EDGE = 1e-9
 EDGE = 200e-12
@@ -24,7 +24,8 @@ STEP = 200e-12
 EDGES = {"b7_up": 100e-9, "b7_down": 200e-9, "r7_up": 300e-9, "r7_down": 400e-9}
 STOP = 500e-9
 SETTLED = 90e-9
-POINTS = {"before": -EDGE, "at20": 20e-9, "at40": 40e-9, "final": SETTLED}
+BEFORE = -EDGE
+POINTS = {"at20": 20e-9, "at40": 40e-9}
 # the MSB's time constant from the times at which its plate has made 90 % and 99 % of its step
 CROSSINGS = {"t90": 0.9, "t99": 0.99}
 TIMED = ("b7_up", "b7_down")
@@ -33,7 +34,7 @@ LSB_PER_UNIT = 16
 
 
 def names():
-    return (*[f"vx_{edge}_{point}" for edge in EDGES for point in POINTS],
+    return (*[f"error_{edge}_{point}" for edge in EDGES for point in POINTS], "step_b7_up",
             *[f"{crossing}_{edge}" for edge in TIMED for crossing in CROSSINGS])
 
 
@@ -57,11 +58,13 @@ def context(sizing):
     return {
         "source": sizing.path,
         "sensor": sizing.load["sensor_pf"] * 1e-12,
+        "vx_comparator": sizing.load["vx_comparator_ff"] * 1e-15,
         "bits": [b.name for b in sizing.bits],
         "inputs": inputs,
         "hold": HOLD, "hold_edge": HOLD_EDGE, "edge": EDGE, "step": STEP, "stop": STOP,
-        "times": {f"vx_{edge}_{point}": time + offset for edge, time in EDGES.items()
-                  for point, offset in POINTS.items()},
+        "errors": {f"error_{edge}_{point}": (time + SETTLED, time + offset) for edge, time in EDGES.items()
+                   for point, offset in POINTS.items()},
+        "steps": {"step_b7_up": (EDGES["b7_up"] + BEFORE, EDGES["b7_up"] + SETTLED)},
         "crossings": {edge: EDGES[edge] for edge in TIMED},
         "edge_time": EDGE, "settled": SETTLED,
         "levels": CROSSINGS,
@@ -79,13 +82,12 @@ def _tau(values, edge):
 
 def figures(values):
     """Largest error over the four edges at 40 ns and 20 ns, in LSB of B7's own step."""
-    step = abs(values["vx_b7_up_final"] - values["vx_b7_up_before"])
-    lsb = step / (MSB_UNITS * LSB_PER_UNIT)
+    lsb = abs(values["step_b7_up"]) / (MSB_UNITS * LSB_PER_UNIT)
     if not lsb > 0:
         raise BenchError("B7 does not move VX, so there is no LSB")
 
     def largest(point):
-        return max(abs(values[f"vx_{edge}_{point}"] - values[f"vx_{edge}_final"]) for edge in EDGES) / lsb
+        return max(abs(values[f"error_{edge}_{point}"]) for edge in EDGES) / lsb
 
     return {
         "settle_lsb": largest("at40"),

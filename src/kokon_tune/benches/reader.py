@@ -59,5 +59,5 @@ def main(argv, bench):
         print(f"{script}: {log}: {error}", file=sys.stderr)
         return 1
     for name, value in values.items():
-        print(f"{name} = {value:.6f}")
+        print(f"{name} = {value:.6g}")
     return 0

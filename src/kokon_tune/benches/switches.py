@@ -1,11 +1,12 @@
 """The switches bench: its deck's timing and plate codes, and its figures from what the deck prints.
 
-Two copies of the switches on the array run the same frames at 500 kS/s, one
-with the sensor alternating between 1 pF and 3 pF and one with no sensor. The
-deck prints VX, VR and VCM at each release, VX just after it, the rise time
-of CXD to 63 % of KREF with the 3 pF sensor, and a one-unit step for the LSB. We turn these into the settling of
-VX, the tracking of VR and the change of the charge left on VX, in LSB of the
-3 pF sensor at the comparator.
+Three copies of the switches on the array run the same five frames at 500 kS/s.
+One copy's sensor is 1 pF for two frames and then alternates with 3 pF, one
+holds a steady 3 pF and one has no sensor. The deck prints VX against VCM and
+against VR at each release, the charge the opening switch leaves on VX, the
+rise time of CXD, a one-unit step for the LSB and the on-resistance of the VX
+and VR switches. We turn these into errors in LSB of the 3 pF sensor at the
+comparator.
 """
 
 import math
@@ -23,11 +24,15 @@ SAMPLE = 59 * CLOCK
 CHARGE = 60 * CLOCK
 EDGE = 1e-9
 AFTER_RELEASE = 15e-9
-FRAMES = 4
-SENSORS_PF = {"alternating": (1.0, 3.0, 1.0, 3.0), "empty": (0.0, 0.0, 0.0, 0.0)}
-MEASURED = (1, 2, 3)
-INJECTION_FRAME = 3
-RISE_FRAME = 3
+FRAMES = 5
+
+# The alternating copy starts from its settled 1 pF state and converts one
+# more 1 pF frame, so frame 2 is the first change after a settled 1 pF frame.
+SENSORS_PF = {"alternating": (1.0, 1.0, 3.0, 1.0, 3.0), "steady": (3.0,) * FRAMES, "empty": (0.0,) * FRAMES}
+STEADY = ("steady", "empty")
+MEASURED = (1, 2, 3, 4)
+INJECTION_FRAME = 4
+RISE_FRAME = 4
 LSB_STEP = FRAMES * FRAME - 500e-9
 LSB_UNITS = 16
 STOP = FRAMES * FRAME
@@ -46,8 +51,9 @@ def names():
     for copy in COPIES:
         for frame in MEASURED:
             out += [f"{name}_{copy}_{frame}" for name in ("settle", "track")]
-        out += [f"injection_{copy}", f"lsb_{copy}"]
-    return (*out, "cxd_rise", "vx_on_ohm")
+        if copy in STEADY:
+            out += [f"injection_{copy}", f"lsb_{copy}"]
+    return (*out, "cxd_rise", "vx_on_ohm", "vr_on_ohm")
 
 
 def _bits(code, width=8):
@@ -99,7 +105,7 @@ def context(sizing):
         extra = [(0.0, int(sensors[0] > min(sensors)))]
         extra += [(frame * FRAME - 3 * CLOCK, int(pf > min(sensors))) for frame, pf in enumerate(sensors) if frame]
         copies[copy] = {"plates": _plates(sizing, codes, lsb_bit), "codes": codes, "extra": pwl(extra),
-                        "sensor": min(sensors) * 1e-12, "switched": switched}
+                        "sensor": min(sensors) * 1e-12, "switched": switched, "steady": copy in STEADY}
     return {
         "source": sizing.path,
         "k": sizing.k,
@@ -107,7 +113,6 @@ def context(sizing):
         "bits": [b.name.lower() for b in sizing.bits],
         "frame": FRAME, "sample": SAMPLE, "charge": CHARGE, "edge": EDGE, "stop": STOP,
         "releases": {frame: frame * FRAME + SAMPLE for frame in MEASURED},
-        "charged": {frame: frame * FRAME + CHARGE for frame in MEASURED},
         "after_release": AFTER_RELEASE,
         "injection_frame": INJECTION_FRAME,
         "lsb_step": LSB_STEP,
@@ -115,35 +120,39 @@ def context(sizing):
         "lsb_units": LSB_UNITS,
         "rise_frame_start": RISE_FRAME * FRAME, "rise_share": 1 - math.exp(-1),
         "kref_ohm": KREF_OHM, "vcm_ohm": VCM_STRING_OHM, "probe_current": PROBE_CURRENT,
+        "vx_comparator": sizing.load["vx_comparator_ff"] * 1e-15,
     }
 
 
 def figures(values):
-    """The bench's figures in LSB of the 3 pF sensor at the comparator, and CXD's time constants in CHARGE.
+    """The bench's figures in LSB of the 3 pF sensor at the comparator, and CXD's time constants in SAMPLE.
 
-    Settling and tracking are the largest over both copies and the measured
-    frames. The LSB of the copy with the sensor is the smaller one, so it
-    reads the errors of the empty copy a little high.
+    Settling is the largest over the steady copies and the measured frames,
+    tracking and the change at VCM the largest over the alternating copy's.
+    The LSB of the copy with the sensor is the smaller one, so it reads the
+    errors of the empty copy a little high.
     """
-    lsb = {copy: abs(values[f"lsb_{copy}"]) / LSB_UNITS for copy in COPIES}
+    lsb = {copy: abs(values[f"lsb_{copy}"]) / LSB_UNITS for copy in STEADY}
     for copy, step in lsb.items():
         if not step > 0:
             raise BenchError(f"the {copy} copy's one-unit step is {step * LSB_UNITS:g} V, so there is no LSB")
-    reference = lsb["alternating"]
+    reference = lsb["steady"]
     if not values["cxd_rise"] > 0:
         raise BenchError(f"CXD rises in {values['cxd_rise']:g} s, so it has no time constant")
 
-    def largest(name):
-        return max(abs(values[f"{name}_{copy}_{frame}"]) for copy in COPIES for frame in MEASURED)
+    def largest(name, copies):
+        return max(abs(values[f"{name}_{copy}_{frame}"]) for copy in copies for frame in MEASURED) / reference
 
-    injection = {copy: values[f"injection_{copy}"] / lsb[copy] for copy in COPIES}
+    injection = {copy: values[f"injection_{copy}"] / lsb[copy] for copy in STEADY}
     return {
-        "vx_settle_lsb": largest("settle") / reference,
-        "vr_track_lsb": largest("track") / reference,
-        "injection_change_lsb": abs(injection["alternating"] - injection["empty"]),
-        "injection_3pf_lsb": injection["alternating"],
+        "vx_settle_lsb": largest("settle", STEADY),
+        "vr_track_lsb": largest("track", ("alternating",)),
+        "vx_vcm_change_lsb": largest("settle", ("alternating",)),
+        "injection_change_lsb": abs(injection["steady"] - injection["empty"]),
+        "injection_3pf_lsb": injection["steady"],
         "injection_0pf_lsb": injection["empty"],
-        "cxd_time_constants": CHARGE / values["cxd_rise"],
+        "cxd_time_constants": SAMPLE / values["cxd_rise"],
         "lsb_mv": reference * 1e3,
         "vx_on_ohm": values["vx_on_ohm"],
+        "vr_on_ohm": values["vr_on_ohm"],
     }

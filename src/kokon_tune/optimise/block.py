@@ -10,7 +10,9 @@ gate area, the sum of W L over the cell's devices.
 """
 
 import dataclasses
+import inspect
 import math
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -201,6 +203,11 @@ class BlockProblem:
 
     def screen(self, block, corners):
         return None, None, None
+
+    def bench_text(self):
+        """The bench's decks at every corner and the code that reads their figures."""
+        decks = "".join(self.deck(corner, 1) for corner in self.corners("all"))
+        return decks + inspect.getsource(sys.modules[self.bench.figures.__module__])
 
     def deck(self, corner, seed):
         if (corner.name, seed) not in self.decks:

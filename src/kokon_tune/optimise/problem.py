@@ -136,6 +136,11 @@ class Problem:
         spans = self._last["spans"] if self._last.get("sizing") is sizing else {}
         return model_figures(self, sizing, corners, spans)
 
+    def bench_text(self):
+        """The array deck's template and the model's code, which screen and simulate every candidate."""
+        sources = sorted(Path(proof.__file__).parent.glob("*.py"))
+        return "".join(path.read_text() for path in [spice.TEMPLATES / "array.spice.j2", *sources])
+
     def jobs(self, sizing, corners, context, folder, seed):
         return jobs(self, sizing, corners, context, folder, seed)
 

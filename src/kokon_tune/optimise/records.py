@@ -104,10 +104,12 @@ def fingerprint(problem):
 
     The space holds the bounds and the guard, the rows their limits as the
     search judges them, and the limits the locked rows that set a problem's
-    conditions, such as the offset row of the array problem.
+    conditions, such as the offset row of the array problem. The bench is the
+    text of the decks and of the code that reads them.
     """
     parts = {
         "space": {"variables": dict(problem.variables), "space": dataclasses.asdict(problem.space)},
+        "bench": problem.bench_text(),
         "rows": [dataclasses.asdict(row) for row in problem.rows()],
         "limits": [dataclasses.asdict(row) for row in problem.limits.rows],
         "corners": [dataclasses.asdict(corner) for corner in problem.corners("all")],
