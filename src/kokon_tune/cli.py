@@ -303,10 +303,25 @@ def _calculations(arguments):
     from . import trim
 
     sizing = sizing_file.load(arguments.sizing)
-    corner = limits_file.load(arguments.limits).corner("typical")
+    limits = limits_file.load(arguments.limits)
+    corner = limits.corner("typical")
     cells = trim.extract(arguments.config, arguments.sizing, ("cdac", "switches", "drivers"))
     folder = Path("build/calculations")
-    comparisons = [calculations.switch_resistance(sizing, corner, cells, folder / "switches"),
+
+    # switch time constants at every corner
+    resistances = calculations.bench_resistances(sizing, limits.corners, cells, folder / "switches")
+    constants = {c.name: calculations.time_constants(sizing, c, cells, resistances[c.name]) for c in limits.corners}
+    print("switch time constants, the bench's on-resistance times the node's extracted capacitance")
+    print(f"{'corner':10s} {'switch':>6s} {'ohm':>10s} {'pF':>8s} {'ns':>8s}")
+    for name, found in constants.items():
+        for c in found:
+            print(f"{name:10s} {c.node:>6s} {c.resistance_ohm:10.1f} {c.capacitance_f * 1e12:8.3f} "
+                  f"{c.tau_s * 1e9:8.3f}")
+    print()
+
+    # second calculations at typical
+    comparisons = [*calculations.switch_resistances(sizing, corner, resistances[corner.name], folder / "devices"),
+                   *calculations.ramp_time_constants(sizing, corner, cells, folder / "ramp", constants[corner.name]),
                    *calculations.msb_time_constants(sizing, corner, cells, folder / "drivers")]
     print(f"second calculations at {corner.name}, on the extracted cells, within "
           f"{calculations.TOLERANCE:.0%}")
