@@ -1,5 +1,7 @@
 """The table of benches: each bench's cells, template and reader."""
 
+import subprocess
+import sys
 from pathlib import Path
 
 import jinja2
@@ -66,3 +68,11 @@ def test_difference_inside_the_deck_resolves_under_a_microvolt(tmp_path):
     assert figures["rise"] == pytest.approx(3e-7, rel=1e-5)
     # two plain readings keep seven digits each and lose the step
     assert abs(figures["plain"] - 3e-7) > 1e-7
+
+
+def test_post_scripts_do_without_the_model():
+    # each mismatch sample runs a post script, and sympy would cost it a third of a second
+    run = subprocess.run([sys.executable, "-c", "import sys, kokon_tune.benches; print('sympy' in sys.modules)"],
+                         capture_output=True, text=True, cwd=REPO)
+    assert run.returncode == 0, run.stderr
+    assert run.stdout.strip() == "False"

@@ -8,8 +8,6 @@ template lives with the cell netlists' templates, under `templates/benches`.
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import sizing as sizing_file
-from .. import spice
 from . import drivers, linearity, reader, switches
 from .reader import BenchError
 
@@ -28,12 +26,16 @@ class Bench:
 
     def render(self, sizing, corner=None, seed=1, mismatch=False):
         """The deck, for signoff without a corner, or for the runner with one and its cells included."""
+        from .. import spice
+
         cells = self.cells if corner is not None else ()
         return spice.render(f"benches/{self.name}.spice.j2", self.context(sizing), corner, seed=seed, cells=cells,
                             mismatch=mismatch)
 
     def job(self, sizing, corner, folder, cells, seed=1, mismatch=False, timeout_s=600):
         """A runner job of the deck at one corner, with the netlist of each cell it holds taken from `cells`."""
+        from .. import spice
+
         files = {f"{cell}.spice": cells[cell] for cell in self.cells}
         return spice.Job(self.render(sizing, corner, seed=seed, mismatch=mismatch), Path(folder), self.names, files,
                          timeout_s)
@@ -54,6 +56,8 @@ def get(name):
 
 def write(name, sizing_path, output):
     """The deck for signoff, rendered from the sizing file into `output`."""
+    from .. import sizing as sizing_file
+
     output = Path(output)
     output.parent.mkdir(parents=True, exist_ok=True)
     output.write_text(get(name).render(sizing_file.load(sizing_path)))

@@ -6,7 +6,7 @@ to B4, run the SAR over the weights for every code and give DNL and INL as the
 worse of the two directions, the sums of the low bits and the ranging gap.
 """
 
-from .. import analysis, netlist
+from .. import analysis
 from .reader import BenchError
 
 NAME = "linearity"
@@ -28,6 +28,8 @@ def names():
 
 def context(sizing):
     """Slots for every bit, and the loads of the sizing file."""
+    from .. import netlist
+
     timing = netlist.Attributes(TIMING)
     bits = netlist.cdac_ports(sizing)[3:-1]
     slots = {}

@@ -6,12 +6,13 @@ holds a steady 3 pF and one has no sensor. The deck prints VX against VCM and
 against VR at each release, the charge the opening switch leaves on VX, the
 rise time of CXD, a one-unit step for the LSB and the on-resistance of the VX
 and VR switches. We turn these into errors in LSB of the 3 pF sensor at the
-comparator.
+comparator. Those resistances times the extracted nodes give the switches'
+time constants, 22.2 ns at VX and 20.8 ns at VR at typical, and 43.0 ns and
+42.7 ns at slow_hot, in `make calculations` on 196525f.
 """
 
 import math
 
-from ..model import capacitors, fast
 from .reader import BenchError
 
 NAME = "switches"
@@ -95,6 +96,9 @@ def _plates(sizing, codes, lsb_bit):
 
 def context(sizing):
     """Timing, plate codes and measurement times of the deck, from the array at typical."""
+    # Import the model here alone, since a post script needs none of it and sympy takes it a third of a second.
+    from ..model import capacitors, fast
+
     array = capacitors.array(sizing, "typ")
     lsb_bit = next(b.name for b in sizing.bits if b.name.startswith("B") and b.node == "VX" and b.units == 1)
     copies = {}

@@ -98,7 +98,7 @@ class Kind:
     devices: tuple
 
 
-# CXD must rise in at most a ninth of CHARGE, the rule of the KREF string on the whole drive path
+# CXD must rise in at most a ninth of SAMPLE, the rule of the KREF string on the whole drive path
 CXD_ROW = Row("cxd", "switches.cxd_time_constants", 9.0, "min", "", False, 0)
 
 KINDS = {
