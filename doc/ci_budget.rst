@@ -49,15 +49,18 @@ Switches and drivers benches
 ----------------------------
 
 ``signoff`` runs each of these benches once at each locked corner, on the
-extracted cells. The switches bench is one transient of four 2 µs frames, the
-drivers bench one of 500 ns. The linearity bench now holds the extracted
-switches as well, which its runs below include.
+extracted cells. The switches bench is one transient of five 2 µs frames on
+three copies of the switches and the array, the drivers bench one of 500 ns.
+The linearity bench holds the extracted switches as well, which its runs below
+include.
 
-The times come from running the decks that ``signoff run`` wrote for commit
-4dac9cb again with ``ngspice -b``, one at a time on an idle 8-core machine,
-with ``set num_threads=1`` as the runner and signoff now put in the
-``.spiceinit``, and reading each run's CPU time from the operating system. The
-areas are signoff's figures from the same run.
+The deck times come from running the decks that ``signoff run`` wrote for
+commit 6ccd0a6 again with ``ngspice -b``, one at a time on an idle 8-core
+machine, with the kit's ``.spiceinit`` held to one thread as the runner and
+signoff hold it, and reading each run's CPU time from the operating system.
+The post script times are from the same machine at d4011f9, after the bench
+modules stopped importing the equation model, whose sympy had cost each post
+script about 0.3 s. The areas are signoff's figures from the same run.
 
 .. list-table::
    :header-rows: 1
@@ -69,27 +72,28 @@ areas are signoff's figures from the same run.
      - Three corners (s)
    * - ``switches``
      - 4,238
-     - 5.5
-     - 0.4
-     - 17.7
+     - 9.3 to 11.4
+     - 0.12
+     - 30.6
    * - ``drivers``
-     - 437
-     - 3.3
-     - 0.05
-     - 10.1
+     - 436
+     - 3.9 to 4.7
+     - 0.13
+     - 13.4
    * - ``linearity`` on ``cdac`` and ``switches``
      - 16,970 (``cdac``)
-     - 0.37
-     - 0.11
-     - 1.4, and 19.2 for the 40 mismatch samples
+     - 0.41 to 0.59
+     - 0.15
+     - 1.9, and 17.9 for the 40 mismatch samples (0.45 s each, 0.64 s at most)
 
-Before the runs were held to one thread, ngspice ran the kit's OSDI models on
-two threads, and the switches deck took 9.9 s of CPU at typical for 5.3 s of
-wall time.
+The switches bench costs about twice what it did at 4dac9cb, where it ran
+four frames on two copies in 5.5 s a corner. The drivers deck went from 3.3 s
+to about 4.3 s a corner with the comparator's load on VX and the differences
+it now takes inside the deck.
 
 ``make calculations``, which CI runs after the trim check, extracts the three
-cells again and runs the switches and drivers benches once at typical with
-four small device decks.
+cells again, runs the switches bench at all three corners and the drivers
+bench at typical, the ramp of VCM on the switches and six small device decks.
 
 Whole run
 ---------

@@ -436,8 +436,9 @@ drivers are built, so T1 and the area part of T2 are covered now.
        string has no decoupling.
      - The row ``switches_vr_track`` on the extracted ``switches`` and
        ``cdac``, with a VCM string of two 100 kΩ resistors and frames
-       alternating between 1 pF and 3 pF. Its worst figure is 0.099 LSB at
-       slow_hot against 0.25 LSB, from ``signoff run`` on 4dac9cb. The
+       alternating between 1 pF and 3 pF after a settled 1 pF frame. Its
+       worst figure is 0.140 LSB at slow_hot against 0.25 LSB, from
+       ``signoff run`` on 6ccd0a6. The
        ``convert`` bench's repeated and alternating frames are held by
        ``kokon-tune:bench:convert``.
    * - T2
@@ -449,8 +450,8 @@ drivers are built, so T1 and the area part of T2 are covered now.
      - The 5 pF hold capacitor replaces the VCM decoupling, which brings the
        budget to 29,128 µm², and the optimiser re-sizes the unit once the other
        blocks are drawn.
-     - Each block's area from ``signoff run`` on 4dac9cb: ``cdac``
-       16,970 µm², ``switches`` 4,238 µm² and ``drivers`` 437 µm², with each
+     - Each block's area from ``signoff run`` on 6ccd0a6: ``cdac``
+       16,970 µm², ``switches`` 4,238 µm² and ``drivers`` 436 µm², with each
        block problem's gate area in ``runs/optimise.csv``. The whole
        ``area`` row is held by ``cdc:spec:area`` until ``cdc_core`` exists.
    * - T3
@@ -484,8 +485,8 @@ drivers are built, so T1 and the area part of T2 are covered now.
      - ``convert_fast`` runs on a 100 MHz master clock, with 51 sampling
        clocks, one gap clock and eight bits of six clocks.
      - The drivers' part is the stretch row ``drivers_settle_1msps``, the
-       error at VX 20 ns after the MSB moves, 0.097 LSB at slow_hot against
-       0.25 LSB in signoff on 99c4c39. The rest is held by ``kokon-tune:stretch:rate_1msps``
+       error at VX 20 ns after the MSB moves, 0.098 LSB at slow_hot against
+       0.25 LSB in signoff on 6ccd0a6. The rest is held by ``kokon-tune:stretch:rate_1msps``
        and ``kokon-tune:stretch:transfer_inl_1msps``.
 
 Review of the engine on held-out seeds
@@ -585,3 +586,98 @@ of its first generation. All of them pass in the clean-clone run of
        ``test_journal_refuses_another_problem`` and
        ``test_journal_without_its_problem_is_refused`` in
        ``tests/test_engine_nsga2.py``.
+
+Review of the switches and drivers benches
+------------------------------------------
+
+A second simulation of the switches and drivers, with decks written apart
+from the project's, agreed with the switch resistance, the B7 time constants
+and the drivers' 20 ns error, and found the five cases below in the benches
+themselves. Those decks are not part of the project, so each case names the
+project's own test or run. The figures after each fix are from
+``signoff run`` on 6ccd0a6, on the extracted cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 30 30 22
+
+   * - No.
+     - Case
+     - What went wrong
+     - Fix
+     - Covered by
+   * - B1
+     - ``switches_vx_settle`` was not the steady case of its row
+     - Its 0.196 LSB at slow_hot came from a change from 1 pF to 3 pF, which
+       leaves VCM, undecoupled by design, 52 to 61 mV high at the release
+       while VX lags it. With a steady 3 pF sensor the same cells read
+       0.0137 LSB.
+     - The bench has a third copy with a steady 3 pF sensor, and
+       ``vx_settle_lsb`` is the largest VX against VCM over the steady and
+       empty copies. VX against VCM after a change stays in view as
+       ``vx_vcm_change_lsb``, printed and no row.
+     - ``test_each_figure_reads_its_own_copies`` in
+       ``tests/test_bench_switches.py``. ``switches_vx_settle`` is 0.097 LSB
+       at slow_hot, and ``vx_vcm_change_lsb`` 1.09 LSB there.
+   * - B2
+     - The row that bound the search compared VX with VCM
+     - The comparator compares VX with VR, but the search was bound by VX
+       against VCM, which cannot see the VR switch. The VR switch came out
+       1.26 times as wide as the VX switch, so VR settled with about 4 ns and
+       VX with about 9.7 ns at slow_hot, against the plan's same time
+       constant.
+     - ``switches_vr_track`` reads the first change after a settled frame
+       (B3) and binds the search, and the switches were sized again by the
+       repaired engine on the repaired bench.
+     - The run ``kokon-tune optimise --problem switches --trials 160 --seed 1``
+       at c182d91, whose best binds on ``switches_vr_track`` at slow_hot.
+       ``make calculations`` on 196525f gives 43.0 ns at VX and 42.7 ns at VR
+       at slow_hot, and holds each against the lag behind a ramp of VCM
+       within 3 % at typical.
+   * - B3
+     - The bench hid its own worst sensor change
+     - The operating point charged the switched 2 pF's floating plate to KREF
+       through the sensor switch's off resistance, so the first frame saw no
+       change. The first change from 1 pF to 3 pF after a settled 1 pF frame
+       read 0.224 LSB of VX against VCM and 0.112 LSB of VX against VR at
+       slow_hot.
+     - The alternating copy converts 1 pF twice before the first change, and
+       the switched plate starts at ground, as a conversion leaves CXD, with
+       an initial condition on that node alone.
+     - ``test_first_change_comes_after_a_settled_frame``.
+       ``switches_vr_track`` is 0.140 LSB at slow_hot on the re-sized cells.
+       The old sizes read 0.113 LSB on the repaired bench, in agreement with
+       the review.
+   * - B4
+     - Differences of two ``meas`` results resolved only 1 µV
+     - ngspice keeps a ``meas`` result to seven significant digits, so
+       ``drivers.settle_lsb`` printed 0.000000 where the error is about
+       1e-5 LSB, and the post scripts printed six decimals.
+     - Each difference of node voltages is taken inside the deck, the node
+       read against its own value at the first time, and the post scripts
+       print six significant digits. The linearity bench's weights are taken
+       the same way.
+     - ``test_difference_inside_the_deck_resolves_under_a_microvolt`` in
+       ``tests/test_benches.py`` runs ngspice on a 0.3 µV step, and
+       ``test_an_error_far_under_a_microvolt_still_resolves`` and
+       ``test_sub_microvolt_injection_still_resolves`` read logs with such
+       differences. ``drivers_settle`` is 1.4e-5 LSB at slow_hot.
+   * - B5
+     - Small mismatches with the converter
+     - ``cxd_time_constants`` counted CHARGE's 1.2 µs in place of SAMPLE's
+       1.18 µs, and neither bench carried the comparator's load on VX that
+       the linearity bench has.
+     - SAMPLE's length over CXD's rise, and the comparator's estimate from
+       ``[load]`` on VX in both benches.
+     - ``test_cxd_is_counted_in_sample_not_charge``, and the estimate's line
+       in ``benches/switches.sp`` and ``benches/drivers.sp``.
+
+Re-sizing the switches showed one more gap. A study's fingerprint held its
+space, rows, limits, corners and sizing file but not its bench, so the
+earlier command would have resumed the stored study of 120 trials with the
+old bench's scores and chosen its best by them. The fingerprint now holds the
+text of the decks at every corner and the code that reads them, and
+``test_resume_with_another_bench_is_refused`` and
+``test_block_bench_text_follows_the_deck_and_the_reader`` in
+``tests/test_engine_driver.py`` hold it. We ran the new switches search under
+a study name of its own, with 160 trials.

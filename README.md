@@ -156,34 +156,57 @@ unless the committed bridges are already that fixed point.
 
 ## The switches and drivers benches
 
-`benches/switches.sp` holds two copies of `switches` on `cdac`, each with a VCM
-string of two 100 kΩ resistors and no decoupling, a KREF source of k VDD behind
-8.4 kΩ (the Thevenin resistance of the KREF string) and ideal SAMPLE and CHARGE
-at 500 kS/s, CHARGE falling one master clock after SAMPLE. The bottom plates
-hold the pedestal while sampling and the frame's code while converting. One
-copy's sensor is 1 pF and 3 pF in turn, the extra 2 pF switched in while CXD
-is at ground, and the other copy has no sensor. A third copy, with the VX
-switch closed and 10 µA into VX, reads the switch's resistance. The post script
-`benches/switches.py` prints these figures, each error in LSB of the 3 pF
-sensor at the comparator, measured as a sixteenth of B4's step.
+`benches/switches.sp` holds three copies of `switches` on `cdac`, each with a
+VCM string of two 100 kΩ resistors and no decoupling, a KREF source of k VDD
+behind 8.4 kΩ (the Thevenin resistance of the KREF string), the comparator's
+estimate on VX and ideal SAMPLE and CHARGE at 500 kS/s, CHARGE falling one
+master clock after SAMPLE. The bottom plates hold the pedestal while sampling
+and the frame's code while converting, over five frames. The steady copy's
+sensor is 3 pF throughout and the empty copy has none. The alternating copy's
+sensor is 1 pF for two frames and then 3 pF, 1 pF and 3 pF, the extra 2 pF
+switched in and out while CXD is at ground. Its first frame starts from the
+settled 1 pF state, so the third frame is the first change after a settled
+1 pF frame. The switched part's drive plate starts at ground, as a conversion
+leaves CXD, and floats while it is out. A fourth copy, with the VX and VR
+switches closed and 10 µA into each node, reads both switches' resistance. The
+post script `benches/switches.py` prints these figures, each error in LSB of
+the 3 pF sensor at the comparator, measured as a sixteenth of B4's step.
 
 | Figure | Meaning |
 |---|---|
-| `vx_settle_lsb` | Largest VX against VCM at the release, over three frames of both copies |
-| `vr_track_lsb` | Largest VX against VR at the release, the same frames |
+| `vx_settle_lsb` | Largest VX against VCM at the release, over the last four frames of the steady and empty copies |
+| `vr_track_lsb` | Largest VX against VR at the release, over the last four frames of the alternating copy |
+| `vx_vcm_change_lsb` | Largest VX against VCM at the release in the alternating copy, printed to show how far VCM moves, and no row |
 | `injection_change_lsb` | Change of the charge left on VX by the opening switch, between no sensor and 3 pF |
-| `cxd_time_constants` | CHARGE's length over CXD's rise time to 63 % of KREF with 3 pF |
-| `vx_on_ohm` | VX switch resistance at VCM |
+| `cxd_time_constants` | SAMPLE's length over CXD's rise time to 63 % of KREF with 3 pF |
+| `vx_on_ohm`, `vr_on_ohm` | VX and VR switch resistance at VCM |
 
-`benches/drivers.sp` holds `drivers` on `cdac` with the 3 pF sensor. VX
-floats after a hold at VCM, every plate is low but the pedestal, and B7 and R7
-each step up and back down with 100 ns to settle. The inputs switch in
-200 ps, under the plate's time constant of a few hundred picoseconds, so that
-the time constant is read from the plate and not from the ramp. The post script `benches/drivers.py` prints `settle_lsb`, the
-largest error at VX 40 ns after any of the four edges, `settle_20ns_lsb`, the
-same at 20 ns for 1 MS/s, and the rising and falling time constants of B7's
-plate from the last decade of its step. Errors are in LSB of B7's own step
-over 128.
+`benches/drivers.sp` holds `drivers` on `cdac` with the 3 pF sensor and the
+comparator's estimate on VX. VX floats after a hold at VCM, every plate is low
+but the pedestal, and B7 and R7 each step up and back down with 100 ns to
+settle. The inputs switch in 200 ps, under the shortest time constant of B7's
+plate, so that the time constant is read from the plate and not from the
+ramp. The post script `benches/drivers.py` prints `settle_lsb`, the largest
+error at VX 40 ns after any of the four edges, `settle_20ns_lsb`, the same at
+20 ns for 1 MS/s, and the rising and falling time constants of B7's plate from
+the last decade of its step. Errors are in LSB of B7's own step over 128.
+
+Every figure that is the difference of two node voltages is taken inside the
+deck. ngspice keeps a `meas` result to seven significant digits, so two
+readings of VX near 1.65 V differ in steps of 1 µV, about 0.00025 LSB. The
+decks read the node against its own value at the first time and measure that
+vector, which keeps seven digits of the difference itself, and
+`tests/test_benches.py` shows a 0.3 µV step resolved where two plain readings
+print none. The linearity bench takes its weights the same way. How close the
+transient itself comes at that level is set by ngspice's tolerances, which the
+decks leave at their defaults.
+
+The benches' Python lives in `kokon_tune.benches`, a module for each bench
+beside the reader that the post scripts share. One table there pairs each
+bench with the cells it holds, its deck's context, the values its deck prints
+and its figures, and the optimiser, the crossings, the trim, `make mc` and
+`make calculations` all take their benches from it. The deck templates stay
+with the cell templates in `src/kokon_tune/templates/benches`.
 
 `signoff` runs both benches on the extracted cells at the three locked
 corners, and its own rows hold them.
@@ -196,13 +219,22 @@ corners, and its own rows hold them.
 | `drivers_settle` | `drivers.settle_lsb` | 0.25 LSB |
 | `drivers_settle_1msps` | `drivers.settle_20ns_lsb` | 0.25 LSB, a stretch row |
 
-`make calculations`, which CI runs, holds two of these figures against second
-calculations at typical on the extracted cells. The bench's switch resistance
-must lie within 20 % of the n and p devices of the VX switch simulated alone
-from the kit's model at VCM, in parallel. Each of B7's time constants must lie
-within 20 % of its output device's resistance, simulated alone, times the
-capacitance that the B7 plate drives in the extracted array and drivers, with
-VX, VY and VYR floating and the sensor on VX.
+`make calculations`, which CI runs, prints each switch's time constant at the
+three corners, the bench's on-resistance times the node's capacitance in the
+extracted array and switches. VX carries the sensor and the comparator's
+estimate, and every other net counts as held, as it is while sampling. VR is
+meant to have the same time constant as VX, so that both follow VCM alike
+while it recovers from a sensor change.
+
+The same command holds these figures against second calculations at typical on
+the extracted cells, each within 20 %. Each switch's resistance is held against
+its n and p devices simulated alone from the kit's model at VCM, in parallel.
+Each switch's time constant is held against the lag of its node behind a
+30 mV ramp of VCM over 300 ns, with both switches closed, divided by the
+ramp's slope. Each of B7's time constants is held against its output
+device's resistance, simulated alone, times the capacitance that the B7
+plate drives in the extracted array and drivers, with VX, VY and VYR floating
+and the sensor on VX.
 
 ## The equation model
 
@@ -356,7 +388,7 @@ limit is tightened in the search by the `guard` share of its table.
 
 | Problem | Variables | Rows | Guard |
 |---|---|---|---|
-| `switches` | VX n and p widths, the VR switch's ratio to them, VY and VYR width, KREF n and p widths, CXD width, inverter width | the three `switches_` rows, and `cxd`, at least 9 time constants of CXD in CHARGE | 20 % |
+| `switches` | VX n and p widths, the VR switch's ratio to them, VY and VYR width, KREF n and p widths, CXD width, inverter width | the three `switches_` rows, and `cxd`, at least 9 time constants of CXD in SAMPLE | 20 % |
 | `drivers` | n and p widths of a one-unit bit | `drivers_settle`, and the stretch row `drivers_settle_1msps` | 20 % |
 
 With `--write`, the search's best candidate goes into the block's table of
@@ -385,7 +417,9 @@ before anything runs.
 
 A study is tied to its problem. It stores a digest of the problem's space
 with its bounds and guard, its rows with the limits it judges them on, the
-locked rows, the corners and the values of the sizing file, and a resume whose
+locked rows, the corners, the values of the sizing file and its bench, which
+is the text of a block's decks at every corner and of the code that reads
+them, or the array deck's template and the model's code. A resume whose
 digest differs is refused with one line that names the parts that changed.
 NSGA-II's journal carries the same digest on its first line.
 
@@ -462,7 +496,7 @@ drivers benches and holds ngspice to one thread through `[spice] init`. The plan
 
 ## Results
 
-These come from `signoff run signoff/cdc.toml` on 99c4c39, on 8 cores. The
+These come from `signoff run signoff/cdc.toml` on 6ccd0a6, on 8 cores. The
 clean-clone run of `.ci/run` gives the same figures, since every run is seeded
 and single-threaded.
 
@@ -470,32 +504,48 @@ and single-threaded.
 |---|---|
 | DRC, LVS, extraction | pass for `cdac`, `switches` and `drivers` |
 | `cdac.area_um2`, `cdac.wiring_fF` | 16,970 µm², 904 fF |
-| `switches.area_um2`, `switches.wiring_fF` | 4,238 µm², 51 fF |
+| `switches.area_um2`, `switches.wiring_fF` | 4,238 µm², 43 fF |
 | `drivers.area_um2`, `drivers.wiring_fF` | 436 µm², 46 fF |
-| `dnl` | 0.262 LSB at fast_cold (limit 0.75) |
-| `inl` | 0.145 LSB at fast_cold (limit 1.0) |
-| `dnl_mc` | 0.168 LSB over 40 samples (limit 0.75) |
-| `inl_mc` | 0.134 LSB over 40 samples (limit 1.0) |
-| `switches_vx_settle` | 0.196 LSB at slow_hot (limit 0.25) |
-| `switches_injection_change` | 0.058 LSB at slow_hot (limit 0.25) |
-| `switches_vr_track` | 0.099 LSB at slow_hot (limit 0.25) |
-| `drivers_settle` | 0.000 at every corner, the bench's resolution being 1 µV at VX, about 0.0003 LSB (limit 0.25) |
-| `drivers_settle_1msps` | 0.097 LSB at slow_hot (stretch, limit 0.25) |
+| `dnl` | 0.264 LSB at fast_cold (limit 0.75) |
+| `inl` | 0.146 LSB at fast_cold (limit 1.0) |
+| `dnl_mc` | 0.197 LSB over 40 samples (limit 0.75) |
+| `inl_mc` | 0.132 LSB over 40 samples (limit 1.0) |
+| `switches_vx_settle` | 0.097 LSB at slow_hot (limit 0.25) |
+| `switches_injection_change` | 0.006 LSB at fast_cold (limit 0.25) |
+| `switches_vr_track` | 0.140 LSB at slow_hot (limit 0.25) |
+| `drivers_settle` | 1.4e-5 LSB at slow_hot (limit 0.25) |
+| `drivers_settle_1msps` | 0.098 LSB at slow_hot (stretch, limit 0.25) |
 
 The switches and drivers benches printed these figures on the extracted cells
 in the same run.
 
 | Figure | typical | slow_hot | fast_cold |
 |---|---|---|---|
-| `vx_settle_lsb` | 0.103 | 0.196 | 0.053 |
-| `vr_track_lsb` | 0.054 | 0.099 | 0.030 |
-| `injection_change_lsb` | 0.046 | 0.058 | 0.036 |
-| Charge left on VX with 3 pF, LSB | -0.303 | -0.206 | -0.410 |
-| `cxd_time_constants` | 53.6 | 51.0 | 56.5 |
-| `vx_on_ohm` | 584 | 1,043 | 329 |
-| `settle_20ns_lsb` | 0.0002 | 0.097 | 0.000 |
+| `vx_settle_lsb` | 0.046 | 0.097 | 0.023 |
+| `vr_track_lsb` | 0.069 | 0.140 | 0.040 |
+| `vx_vcm_change_lsb` | 0.577 | 1.094 | 0.310 |
+| `injection_change_lsb` | 0.0005 | 0.0056 | 0.0061 |
+| Charge left on VX with 3 pF, LSB | -0.043 | -0.022 | -0.067 |
+| `cxd_time_constants` | 42.9 | 34.8 | 50.2 |
+| `vx_on_ohm` | 2,691 | 4,913 | 1,504 |
+| `vr_on_ohm` | 4,145 | 7,727 | 2,300 |
+| `settle_lsb` | 1.4e-6 | 1.4e-5 | 8.1e-7 |
+| `settle_20ns_lsb` | 0.0003 | 0.098 | 1.2e-6 |
 | `msb_tau_up_ns` | 1.49 | 2.51 | 0.87 |
 | `msb_tau_down_ns` | 0.54 | 0.81 | 0.34 |
+
+After a change of the sensor, VCM is still recovering at the release, and VX
+stands up to 1.09 LSB away from it at slow_hot. VR follows VCM with nearly the
+same time constant, so the comparator sees 0.14 LSB of that.
+
+`make calculations` on 196525f gave each switch's time constant from the
+bench's on-resistance and the node's capacitance in the extracted cells.
+
+| Corner | VX switch | C at VX | τ at VX | VR switch | C at VR | τ at VR |
+|---|---|---|---|---|---|---|
+| typical | 2,691 Ω | 8.25 pF | 22.2 ns | 4,145 Ω | 5.02 pF | 20.8 ns |
+| slow_hot | 4,913 Ω | 8.75 pF | 43.0 ns | 7,727 Ω | 5.52 pF | 42.7 ns |
+| fast_cold | 1,504 Ω | 7.74 pF | 11.6 ns | 2,300 Ω | 4.52 pF | 10.4 ns |
 
 The sizes of both blocks come from recorded runs of the optimiser, each
 written into `design/cdc.toml` with `--write` and listed in
@@ -503,24 +553,25 @@ written into `design/cdc.toml` with `--write` and listed in
 
 | Block | Run | Trials | Simulator runs | Best at its worst corner | Gate area |
 |---|---|---|---|---|---|
-| `switches` | `--problem switches --trials 120 --seed 1` at b52f3a0 | 120, 43 feasible | 360 | `switches_vx_settle` 0.194 LSB at slow_hot, margin 0.029 against the guarded 0.2 | 21.4 µm² |
+| `switches` | `--problem switches --trials 160 --seed 1 --workers 8` at c182d91 | 160, 144 feasible | 480 | `switches_vr_track` 0.145 LSB at slow_hot, margin 0.276 against the guarded 0.2 | 8.78 µm² |
 | `drivers` | `--problem drivers --trials 200 --seed 2` at 27890e4 | 200, all feasible | 600 | every row met with a margin of 1.0 | 28.35 µm² |
 
-The switches run chose VX devices of 5.64 µm (n) and 1.77 µm (p), VR devices
-1.26 times as wide, 2.78 µm for VY and VYR, a KREF gate of 3.7 µm and 4.76 µm,
-4.08 µm for CXD to VSS and inverters of 2.13 µm and 4.26 µm. That run, and a
-second one of 300 trials with seed 2 at b2a34d3 that found nothing smaller,
-ran on the sampler from before 27890e4, which was told an infeasible
-candidate's margin as a value above every feasible candidate's gate area
-negated. The switches sizes stay as they are until their bench sees the worst
-sensor change, and they will be sized again then. The drivers run chose
-0.5 µm for both devices of the one-unit bit, the least widths of its space,
-since every row holds with room to spare there.
+The switches run chose VX devices of 1.24 µm (n) and 0.76 µm (p), VR devices
+0.67 times as wide, 1.76 µm for VY and VYR, a KREF gate of 0.73 µm and
+1.82 µm, 5.24 µm for CXD to VSS and inverters of 0.81 µm and 1.62 µm. The
+sizes they replace, from a run at b52f3a0 on the bench that measured a
+sensor change as its settling, had VR devices 1.26 times as wide as VX's and
+21.43 µm² of gate. With VX against VR as the binding row, the chosen sizes
+put the two time constants within 1 % of each other at slow_hot, where the
+row binds, and within 11 % at the other corners, as the table
+above shows. The drivers run chose 0.5 µm for both devices of the one-unit
+bit, the least widths of its space, since every row holds with room to spare
+there.
 
-Since 27890e4 the samplers see feasibility as a constraint apart from the
-objective. We ran both block problems again on that commit with the budget and
-seed of their earlier runs, TPE and random search side by side, at all three
-corners.
+At 27890e4, on the switches bench as it was then, we ran both block problems
+with the budget and seed of their earlier runs, TPE and random search side
+by side, at all three corners, after the samplers came to see feasibility as
+a constraint apart from the objective.
 
 | Problem | Search | Feasible trials | Best gate area | Its worst row at slow_hot |
 |---|---|---|---|---|
@@ -530,69 +581,73 @@ corners.
 | `drivers`, 80 trials, seed 1 | random search | 80 of 80 | 28.63 µm² | every row met with a margin of 1.0 |
 
 On the switches, TPE spent most of its trials on feasible candidates and
-ended with 44 % of the committed gate area, and random search with 66 %. Both
-drivers searches ended on their first trial, the committed 0.5 µm and
+ended with 44 % of the gate area it then had, and random search with 66 %.
+Both drivers searches ended on their first trial, the committed 0.5 µm and
 0.51 µm, a step from the corner of the box. The drivers problem has no row
 that binds near its least widths, so it is a search for that corner, and the
 run of 200 trials with seed 2 in the table above reached it. Every line is
 in the ledger, with earlier drivers runs at ab93ac4, b52f3a0 and 2d4ac26.
 
-`make calculations` held two bench figures against second calculations at
-typical on the extracted cells, on 99c4c39.
+`make calculations` held these bench figures against second calculations at
+typical on the extracted cells, on 196525f.
 
 | Figure | Bench | Second calculation | Ratio |
 |---|---|---|---|
-| VX switch on-resistance | 584.1 Ω | 585.6 Ω, its n and p devices alone in parallel | 0.997 |
-| B7 rising time constant | 1.489 ns | 1.385 ns, the p device's 1,127 Ω times the plate's 1.228 pF | 1.076 |
-| B7 falling time constant | 0.536 ns | 0.462 ns, the n device's 376 Ω times the same | 1.161 |
+| VX switch on-resistance | 2,691 Ω | 2,665 Ω, its n and p devices alone in parallel | 1.010 |
+| VR switch on-resistance | 4,145 Ω | 4,068 Ω, the same | 1.019 |
+| VX switch time constant | 22.19 ns | 22.45 ns, the lag behind the VCM ramp | 0.988 |
+| VR switch time constant | 20.83 ns | 20.88 ns, the same | 0.997 |
+| B7 rising time constant | 1.490 ns | 1.385 ns, the p device's resistance times the plate's capacitance | 1.076 |
+| B7 falling time constant | 0.536 ns | 0.462 ns, the n device's resistance times the same | 1.160 |
 
 The linearity bench printed these weights in LSB on the extracted array with
 the extracted switches in the same run.
 
 | Bit | typical | slow_hot | fast_cold |
 |---|---|---|---|
-| B7 | 127.962 | 127.960 | 127.939 |
-| B6 | 64.032 | 64.028 | 64.044 |
-| B5 | 32.010 | 32.013 | 32.019 |
-| B4 | 15.996 | 15.998 | 15.999 |
-| B3 | 7.987 | 7.921 | 8.069 |
-| B2 | 4.002 | 3.968 | 4.043 |
-| B1 | 1.986 | 1.970 | 2.004 |
-| B0 | 1.003 | 0.994 | 1.013 |
-| B3 to B0 | 14.977 | 14.854 | 15.129 |
-| R7 | 128.019 | 128.020 | 128.001 |
-| R6 | 64.025 | 64.029 | 64.020 |
-| R5 | 32.009 | 32.012 | 32.011 |
-| R4 | 15.996 | 15.998 | 15.995 |
-| R3 | 7.996 | 7.970 | 8.028 |
-| R2 | 3.991 | 3.979 | 4.007 |
-| R1 | 1.996 | 1.990 | 2.003 |
+| B7 | 127.951 | 127.963 | 127.937 |
+| B6 | 64.035 | 64.030 | 64.043 |
+| B5 | 32.017 | 32.010 | 32.022 |
+| B4 | 15.997 | 15.997 | 15.999 |
+| B3 | 7.988 | 7.923 | 8.070 |
+| B2 | 4.003 | 3.969 | 4.044 |
+| B1 | 1.986 | 1.971 | 2.005 |
+| B0 | 1.003 | 0.995 | 1.014 |
+| B3 to B0 | 14.980 | 14.856 | 15.133 |
+| R7 | 128.011 | 128.023 | 128.002 |
+| R6 | 64.022 | 64.023 | 64.027 |
+| R5 | 32.011 | 32.009 | 32.017 |
+| R4 | 15.997 | 15.995 | 16.000 |
+| R3 | 7.997 | 7.971 | 8.030 |
+| R2 | 3.992 | 3.980 | 4.008 |
+| R1 | 1.996 | 1.990 | 2.004 |
 | R0 | 1.009 | 1.005 | 1.014 |
-| R3 to R0 | 14.992 | 14.943 | 15.052 |
-| DNL | 0.054 | 0.165 | 0.262 |
-| INL | 0.058 | 0.139 | 0.145 |
-| Ranging gap | 1.028 | 1.075 | 1.014 |
+| R3 to R0 | 14.995 | 14.945 | 15.056 |
+| DNL | 0.084 | 0.167 | 0.264 |
+| INL | 0.070 | 0.136 | 0.146 |
+| Ranging gap | 1.020 | 1.074 | 1.014 |
 
 The trim that set these bridges is the last pair of lines in `runs/trim.csv`.
 With the switches in place of the ideal ones and their estimates, the bridges
 of 9.79 µm and 10.11 µm left the worst low-bit sum +0.181 LSB high at
 fast_cold, and one step to 9.77 µm and 10.09 µm brought it to -0.146 LSB at
-slow_hot against +0.129 LSB at fast_cold.
+slow_hot against +0.129 LSB at fast_cold. On the re-sized switches,
+`make trim-check` at 6ccd0a6 found the same bridges to be the fixed point,
+with the worst low-bit sum at -0.144 LSB at slow_hot.
 
-`make mc` at a141e53, with the trimmed bridges and the extracted switches,
-gave these figures, 200 samples at each capacitance extreme with seeds 1001
-to 1200, in 166 s of wall time and 765 s of ngspice CPU on 8 cores, while
-other runs shared the machine and before ngspice was held to one thread.
+`make mc` at 196525f, with the trimmed bridges and the re-sized extracted
+switches, gave these figures, 200 samples at each capacitance extreme with
+seeds 1001 to 1200, in 27 s of wall time and 149 s of ngspice CPU on 8 cores.
 Every sample is in `runs/mc.csv`.
 
 | Corner | Worst DNL (seed) | Mean DNL | Sigma | Worst INL (seed) | Mean INL | Sigma |
 |---|---|---|---|---|---|---|
-| slow_hot, cap wcs | 0.268 LSB (1011) | 0.187 | 0.027 | 0.206 LSB (1162) | 0.144 | 0.015 |
-| fast_cold, cap bcs | 0.458 LSB (1162) | 0.252 | 0.061 | 0.246 LSB (1162) | 0.155 | 0.023 |
+| slow_hot, cap wcs | 0.284 LSB (1073) | 0.189 | 0.029 | 0.179 LSB (1073) | 0.142 | 0.014 |
+| fast_cold, cap bcs | 0.419 LSB (1140) | 0.259 | 0.053 | 0.221 LSB (1140) | 0.160 | 0.022 |
 
 Both worst figures lie inside the limits of 0.75 and 1.0 LSB. The switches'
-device mismatch now counts too, and at fast_cold the worst sample adds
-0.196 LSB to the 0.262 LSB that signoff reads there without mismatch.
+device mismatch counts too, and at fast_cold the worst sample adds
+0.155 LSB to the 0.264 LSB that signoff reads there without mismatch.
 `tests/test_mc.py` holds the spread of B7's weight over 30 samples
 on the schematic array against the kit's cmim mismatch, 1 % over the square
 root of the area in µm² per unit, within 35 %.
@@ -603,42 +658,43 @@ extracted switches' wiring on VX, VY and VYR, at typical, and each agrees with
 the bench within 0.05 LSB.
 
 `doc/crossings.rst` holds the switches, drivers and linearity benches at four
-corners that break the locked pairs, from `make crossings` on 4dac9cb. Every
-binding row held at every crossing.
+corners that break the locked pairs, from `make crossings` on 196525f. Every
+binding row held at every crossing. The switches' rows come nearest their
+limits at slow_light_passives, slow devices at 85 °C with light passives,
+where `switches_vr_track` reads 0.158 LSB and `switches_vx_settle`
+0.101 LSB.
 
-The equation model's figures come from `make model` in the clean-clone run
-of `.ci/run` on 574ab50 (2 cores with taskset, empty HOME). The proof held the
-model against ngspice on all 12 cases of `tests/cases/`. Every case gave the
-same ranging code and code in both, none was a tie, and the largest
-difference of the fractional codes was 0.00049 LSB, in `injection`. The
-figures differ from those of the first proof at 1dad199 because the bridges
-have been trimmed since.
+The equation model's figures come from `make model` at 196525f, on 8 cores.
+The proof held the model against ngspice on all 12 cases of `tests/cases/`.
+Every case gave the same ranging code and code in both, none was a tie, and
+the largest difference of the fractional codes was 0.00049 LSB, in
+`injection`.
 
 | Case | Ranging code | Code | Model | ngspice |
 |---|---|---|---|---|
-| `sensor_0p5pf` | 15 | 36 | 36.7749 | 36.7749 |
-| `sensor_1p5pf` | 15 | 106 | 106.9980 | 106.9980 |
-| `sensor_3pf` | 15 | 210 | 210.7381 | 210.7381 |
-| `ranging_initial` | 190 | 106 | 106.0233 | 106.0233 |
-| `offset_plus_10mv` | 14 | 209 | 209.1121 | 209.1121 |
-| `offset_minus_10mv` | 17 | 210 | 210.7007 | 210.7007 |
-| `vx_parasitic_50pf` | 15 | 210 | 210.7381 | 210.7379 |
-| `injection` | 50 | 140 | 140.7738 | 140.7734 |
-| `cap_bcs_cold` | 15 | 234 | 234.4452 | 234.4452 |
-| `cap_wcs_hot` | 15 | 191 | 193.1868 | 193.1868 |
-| `supply_step` | 14 | 208 | 208.8433 | 208.8433 |
-| `array_parasitics` | 15 | 175 | 177.5447 | 177.5447 |
+| `sensor_0p5pf` | 15 | 36 | 36.8524 | 36.8524 |
+| `sensor_1p5pf` | 15 | 107 | 107.0994 | 107.0994 |
+| `sensor_3pf` | 15 | 210 | 210.8077 | 210.8077 |
+| `ranging_initial` | 190 | 106 | 106.1170 | 106.1170 |
+| `offset_plus_10mv` | 15 | 208 | 208.1096 | 208.1096 |
+| `offset_minus_10mv` | 17 | 210 | 210.7147 | 210.7147 |
+| `vx_parasitic_50pf` | 15 | 210 | 210.8077 | 210.8076 |
+| `injection` | 50 | 140 | 140.8308 | 140.8303 |
+| `cap_bcs_cold` | 15 | 234 | 234.5444 | 234.5444 |
+| `cap_wcs_hot` | 15 | 191 | 193.3121 | 193.3121 |
+| `supply_step` | 15 | 207 | 209.5021 | 209.5021 |
+| `array_parasitics` | 15 | 175 | 177.6713 | 177.6713 |
 
 The same run gave these screen figures for the committed sizing file. The
 highest and lowest codes are over every offset within ±10 mV.
 
 | Screen figure | Value | Where |
 |---|---|---|
-| 3 pF highest code | 234.54, ranging code 16 | fast_cold, -6.8438 mV |
-| 3 pF headroom | 20.46 codes | fast_cold |
-| 3 pF lowest code | 190.63, ranging code 15 | slow_hot, +8.9307 mV |
-| Ranging range | 3.054 pF of initial capacitance | fast_cold, -10 mV |
-| Ranging floor | 14.81 codes | slow_hot, +10 mV |
+| 3 pF highest code | 234.57, ranging code 16 | fast_cold, -6.8200 mV |
+| 3 pF headroom | 20.43 codes | fast_cold |
+| 3 pF lowest code | 190.66, ranging code 15 | slow_hot, +9.2489 mV |
+| Ranging range | 3.053 pF of initial capacitance | fast_cold, -10 mV |
+| Ranging floor | 14.87 codes | slow_hot, +10 mV |
 | Offset gain error | -0.921 LSB | fast_cold, +10 mV |
 | Supply shift | 0.466 LSB | fast_cold |
 
