@@ -98,6 +98,13 @@ bench at typical, the ramp of VCM on the switches and six small device decks.
 Whole run
 ---------
 
+The clean-clone run of ``.ci/run`` on 93d239f, pinned to two cores with an
+empty HOME, took 587 s of wall time. Of that, the 395 tests took 428 s, and
+signoff reported 49 s for the ``spec`` group, 12 s for ``drc`` and 28 s for
+its three faults. The ``spec`` group took 49 s against 50 s on e4ef0a6,
+though the switches deck now costs about twice the CPU. We did not look into
+why the group did not grow.
+
 The clean-clone run of ``.ci/run`` on e4ef0a6, pinned to two cores with an
 empty HOME, took 572 s of wall time. Of that, the 380 tests took 418 s, and
 signoff reported 50 s for the ``spec`` group, 13 s for ``drc`` and 29 s for

@@ -146,3 +146,12 @@ def test_sub_microvolt_injection_still_resolves(tmp_path):
     figure = float(next(line for line in run.stdout.splitlines() if line.startswith("injection_change_lsb"))
                    .split("=")[1])
     assert figure == pytest.approx(expected, rel=1e-5)
+
+
+def test_switched_plate_starts_at_ground_and_comes_in_before_the_first_change():
+    deck = (REPO / "benches" / "switches.sp").read_text()
+    assert ".ic v(cxd_switched_alternating)=0" in deck
+    # in at 3 clocks before frame 2, while CXD is at ground, and no switched part on the steady copies
+    source = next(line for line in deck.splitlines() if line.startswith("Vswitched_alternating"))
+    assert source.split("pwl(")[1].startswith("0 0 3.94e-06 0 3.941e-06 1 ")
+    assert "Vswitched_steady" not in deck and "Vswitched_empty" not in deck
