@@ -26,6 +26,8 @@ RAMP_V = 30e-3
 RAMP_START = 10e-9
 RAMP_TIME = 300e-9
 RAMP_STEP = 50e-12
+# the ramp deck holds the cells that the switches bench holds
+RAMP_CELLS = BENCHES["switches"].cells
 
 
 class CalculationError(ValueError):
@@ -100,7 +102,7 @@ def drive_capacitance(elements, plate, floating, loads=()):
     return total
 
 
-# the two checks
+# the benches' figures
 
 def _bench(name, sizing, corner, cells, folder):
     """A bench's figures at one corner on the given cells."""
@@ -193,7 +195,7 @@ def ramp_deck(sizing, corner):
     slope = RAMP_V / RAMP_TIME
     end = RAMP_START + RAMP_TIME
     lines = [f"* VX and VR behind a {RAMP_V * 1e3:g} mV ramp of VCM, both switches closed",
-             spice.corner_header(corner, 1, cells=("switches", "cdac")).rstrip(),
+             spice.corner_header(corner, 1, cells=RAMP_CELLS).rstrip(),
              "Vsupply vdd 0 dc {vdd}", "Vsample sample 0 dc {vdd}", "Vcharge charge 0 dc {vdd}",
              f"Vkref kref 0 dc {sizing.k * corner.vdd:.6g}",
              f"Vvcm vcm 0 pwl(0 {vcm:.6g} {RAMP_START:.6g} {vcm:.6g} {end:.6g} {vcm + RAMP_V:.6g})",
@@ -213,7 +215,7 @@ def ramp_deck(sizing, corner):
 
 def ramp_time_constants(sizing, corner, cells, folder, calculated):
     """The calculated time constants against the simulated lag behind a ramp of VCM."""
-    files = {f"{cell}.spice": cells[cell] for cell in ("switches", "cdac")}
+    files = {f"{cell}.spice": cells[cell] for cell in RAMP_CELLS}
     simulated = spice.run(ramp_deck(sizing, corner), Path(folder), ["vx_tau", "vr_tau"], files)
     return [compare(f"{c.node} switch time constant", c.tau_s * 1e9, simulated[f"{c.node.lower()}_tau"] * 1e9, "ns")
             for c in calculated]
