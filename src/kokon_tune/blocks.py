@@ -22,6 +22,11 @@ LEAST_LENGTH_UM = 0.45
 SWITCH_DEVICES = ("vx_n", "vx_p", "vr_n", "vr_p", "vy_n", "vyr_n", "kref_n", "kref_p", "cxd_n",
                   "inverter_n", "inverter_p")
 DRIVER_DEVICES = ("unit_n", "unit_p")
+COMPARATOR_DEVICES = ("input_n", "tail_n", "latch_n", "latch_p", "reset_p", "nand_n", "nand_p")
+
+# how many times each comparator device is drawn: the pair, the cross-coupled
+# inverters, the four reset devices and the two NAND gates
+COMPARATOR_COPIES = {"input_n": 2, "tail_n": 1, "latch_n": 2, "latch_p": 2, "reset_p": 4, "nand_n": 4, "nand_p": 4}
 
 
 @dataclass(frozen=True)
@@ -50,9 +55,14 @@ def fingers(w_um):
     return max(1, math.ceil(w_um / FINGER_UM - 1e-9))
 
 
-def on_finger_grid(w_um):
+def paired_fingers(w_um):
+    """Fingers of one side of the input pair: an even count, so that the pair interleaves about its centre."""
+    return 2 * max(1, math.ceil(w_um / (2 * FINGER_UM) - 1e-9))
+
+
+def on_finger_grid(w_um, count=None):
     """The total width nearest to w_um whose fingers each lie on the 10 nm grid."""
-    count = fingers(w_um)
+    count = count or fingers(w_um)
     finger = max(LEAST_FINGER_UM, round(round(w_um / count / FINGER_GRID_UM) * FINGER_GRID_UM, 6))
     return round(finger * count, 6)
 
@@ -130,6 +140,24 @@ class Drivers:
         return area
 
 
+@dataclass(frozen=True)
+class Comparator:
+    path: str
+    devices: dict
+
+    def __getitem__(self, name):
+        return self.devices[name]
+
+    @property
+    def gate_area_um2(self):
+        return sum(COMPARATOR_COPIES[name] * device.gate_area_um2 for name, device in self.devices.items())
+
+    @property
+    def pair_area_um2(self):
+        """W L of one input device, which sets the offset."""
+        return self.devices["input_n"].gate_area_um2
+
+
 def _fail(path, key, problem):
     raise SizingError(f"{path}: {key}: {problem}")
 
@@ -141,7 +169,7 @@ def _length(path, table, key, name):
     return float(value)
 
 
-def _device(path, table, prefix, name):
+def _device(path, table, prefix, name, split=None):
     key = f"{prefix}.{name}"
     entry = table.get(name)
     if not isinstance(entry, dict):
@@ -153,24 +181,26 @@ def _device(path, table, prefix, name):
     length = _length(path, entry, key, "l_um")
     if length < LEAST_LENGTH_UM - 1e-9:
         _fail(path, f"{key}.l_um", f"{length} is under the least hv length of {LEAST_LENGTH_UM} um")
-    if w / fingers(w) < LEAST_FINGER_UM - 1e-9:
-        _fail(path, f"{key}.w_um", f"{w} is under the least finger of {LEAST_FINGER_UM} um")
-    if abs(on_finger_grid(w) - w) > 1e-6:
-        _fail(path, f"{key}.w_um", f"{w} does not split into {fingers(w)} fingers on the "
-              f"{FINGER_GRID_UM} um grid; {on_finger_grid(w):g} does")
+    count = split(w) if split else fingers(w)
+    if w / count < LEAST_FINGER_UM - 1e-9:
+        _fail(path, f"{key}.w_um", f"{w} in {count} fingers is under the least finger of {LEAST_FINGER_UM} um")
+    if abs(on_finger_grid(w, count) - w) > 1e-6:
+        _fail(path, f"{key}.w_um", f"{w} does not split into {count} fingers on the "
+              f"{FINGER_GRID_UM} um grid; {on_finger_grid(w, count):g} does")
     if abs(length / FINGER_GRID_UM - round(length / FINGER_GRID_UM)) > 1e-6:
         _fail(path, f"{key}.l_um", f"{length} is off the {FINGER_GRID_UM} um grid")
-    return Device(name, w, length)
+    return Device(name, w, length, count if split else 0)
 
 
-def _devices(path, data, block, names):
+def _devices(path, data, block, names, splits=None):
     table = data.get(block, {}).get("devices") if isinstance(data.get(block), dict) else None
     if not isinstance(table, dict):
         _fail(path, f"{block}.devices", "missing")
     unknown = sorted(set(table) - set(names))
     if unknown:
         _fail(path, f"{block}.devices.{unknown[0]}", "not a device of the cell")
-    return {name: _device(path, table, f"{block}.devices", name) for name in names}
+    splits = splits or {}
+    return {name: _device(path, table, f"{block}.devices", name, splits.get(name)) for name in names}
 
 
 def load_switches(path):
@@ -207,3 +237,9 @@ def load_drivers(path, sizing):
     data = read_toml(path)
     devices = _devices(path, data, "drivers", DRIVER_DEVICES)
     return Drivers(str(path), with_inverter(devices), tuple(sizing.bits), sizing.pedestal)
+
+
+def load_comparator(path):
+    path = Path(path)
+    data = read_toml(path)
+    return Comparator(str(path), _devices(path, data, "comparator", COMPARATOR_DEVICES, {"input_n": paired_fingers}))

@@ -14,7 +14,7 @@ from .spice import SimulationError
 from .trim import TrimError
 
 # kept here so that the parser needs no import of the netlist renderer
-CELL_NAMES = ("cdac", "switches", "drivers")
+CELL_NAMES = ("cdac", "switches", "drivers", "comparator")
 BENCH_NAMES = ("linearity", "switches", "drivers")
 PROBLEM_NAMES = ("array", "switches", "drivers")
 

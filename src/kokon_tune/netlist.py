@@ -8,8 +8,9 @@ from . import blocks
 from . import sizing as sizing_file
 
 TEMPLATES = Path(__file__).parent / "templates"
-CELLS = ("cdac", "switches", "drivers")
+CELLS = ("cdac", "switches", "drivers", "comparator")
 SWITCH_PORTS = ("VX", "VR", "VCM", "VY", "VYR", "CXD", "KREF", "SAMPLE", "CHARGE", "VDD", "VSS")
+COMPARATOR_PORTS = ("VX", "VR", "CLK", "OUTP", "OUTN", "VDD", "VSS")
 
 
 class Attributes(dict):
@@ -38,6 +39,8 @@ def ports(cell, sizing):
         return list(SWITCH_PORTS)
     if cell == "drivers":
         return driver_ports(sizing)
+    if cell == "comparator":
+        return list(COMPARATOR_PORTS)
     raise ValueError(f"no cell {cell!r}; cells are {', '.join(CELLS)}")
 
 
@@ -45,15 +48,20 @@ def _mos(device):
     return Attributes(w=_metres(device.w_um), l=_metres(device.l_um), ng=device.fingers)
 
 
-def _switch_context(switches):
+def _device_line(block):
     def device(name, drain, gate, source, bulk, instance=None):
         model = "sg13_hv_nmos" if name.endswith("_n") else "sg13_hv_pmos"
-        size = _mos(switches[name])
+        size = _mos(block[name])
         return (f"XM{instance or name} {drain} {gate} {source} {bulk} {model} "
                 f"w={size.w} l={size.l} ng={size.ng}")
 
+    return device
+
+
+def _switch_context(switches):
     hold = switches.hold
-    return {"device": device, "hold": Attributes(count=hold.count, w=_metres(hold.w_um), l=_metres(hold.l_um))}
+    return {"device": _device_line(switches),
+            "hold": Attributes(count=hold.count, w=_metres(hold.w_um), l=_metres(hold.l_um))}
 
 
 def _driver_context(drivers):
@@ -64,7 +72,7 @@ def _driver_context(drivers):
     }
 
 
-def render(cell, sizing, switches=None, drivers=None):
+def render(cell, sizing, switches=None, drivers=None, comparator=None):
     """A cell's netlist; a block's sizes come from the sizing file unless a candidate's are given."""
     if cell not in CELLS:
         raise ValueError(f"no template for cell {cell!r}; cells are {', '.join(CELLS)}")
@@ -80,6 +88,9 @@ def render(cell, sizing, switches=None, drivers=None):
     if cell == "drivers":
         return template.render(source=sizing.path, ports=ports(cell, sizing),
                                **_driver_context(drivers or blocks.load_drivers(sizing.path, sizing)))
+    if cell == "comparator":
+        return template.render(source=sizing.path, ports=ports(cell, sizing),
+                               device=_device_line(comparator or blocks.load_comparator(sizing.path)))
     return template.render(
         source=sizing.path,
         ports=cdac_ports(sizing),
