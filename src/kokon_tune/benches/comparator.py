@@ -1,0 +1,304 @@
+"""The comparator bench: trip points, delay and decision noise of the comparator in one transient.
+
+VX and VR are driven while CLK is low and float on their capacitors while it
+evaluates, VX on 5.7 pF or 9.4 pF and VR on its 5 pF hold, as in a conversion.
+A binary search moves VX after every decision to the trip point, first on the
+small VX load and then on the large one. Two decisions 2 mV either side of the
+second trip point give the delay, and many decisions at small differences about
+it, with random current sources on the pair and the latch sized from `.noise`,
+give the rms noise from a Gaussian fitted to the share of high decisions.
+"""
+
+import math
+
+import numpy as np
+
+from .reader import BenchError
+
+NAME = "comparator"
+CELLS = ("comparator",)
+
+# loads of VX without and with the 3 pF sensor, and the VR hold
+VX_SMALL_F = 5.7e-12
+VX_LARGE_F = 9.4e-12
+VR_HOLD_F = 5e-12
+
+# Searches and delay trials on the bit cycle of a conversion at 500 kS/s, CLK
+# high for 40 ns. VX and VR are driven again before each decision, so only what
+# happens while CLK is high reaches it.
+BIT_CYCLE = 100e-9
+BIT_HOLD_END = 15e-9
+BIT_CLOCK_RISE = 20e-9
+BIT_CLOCK_FALL = 60e-9
+BIT_UPDATE = (65e-9, 75e-9)
+EDGE = 0.2e-9
+
+# binary search, whose first step reaches 64 mV either way
+SEARCH_STEPS = 14
+FIRST_STEP = 32e-3
+SEARCHES = ("small", "large")
+
+# delay trials, each after a decision the other way
+DELAY_INPUT = 2e-3
+PRESET = 20e-3
+DELAYS = ("above", "below")
+
+# Noise trials run first, on a short cycle and a transient of their own that
+# steps at most NOISE_STEP, after a short search that centres their levels on
+# the trip with the large VX load. The random currents live only from just
+# before CLK rises until the decision has long been taken.
+TRIAL = 6e-9
+HOLD_END = 1.0e-9
+CLOCK_RISE = 1.5e-9
+CLOCK_FALL = 4.6e-9
+READ = 4.5e-9
+UPDATE = (4.8e-9, 5.5e-9)
+NOISE_LEVELS = (-2e-3, -1e-3, -0.5e-3, -0.25e-3, 0.0, 0.25e-3, 0.5e-3, 1e-3, 2e-3)
+NOISE_TRIALS = 30
+NOISE_STEP = 50e-12
+NOISE_WINDOW = (1.3e-9, 4.3e-9)
+NOISE_FREQUENCY = 1e9
+NOISE_FILE = "comparator_noise.txt"
+
+# Random drain currents of the devices whose noise reaches the decision, each
+# sized from .noise of a device of its class at mid-supply. The tail's noise is
+# common to both sides, and the reset devices are off while the latch evaluates.
+NOISY = (
+    ("input_x", "input_n", "di_x", "tail"),
+    ("input_r", "input_n", "di_r", "tail"),
+    ("latch_n_x", "latch_n", "latch_x", "di_x"),
+    ("latch_n_r", "latch_n", "latch_r", "di_r"),
+    ("latch_p_x", "latch_p", "latch_x", "VDD"),
+    ("latch_p_r", "latch_p", "latch_r", "VDD"),
+)
+CLASSES = ("input_n", "latch_n", "latch_p")
+
+# unit capacitor charged from ground to VDD, which gives the LSB as a charge
+UNIT_RAMP = (5e-9, 55e-9)
+LSB_UNITS = 16
+
+NOISE_COUNT = NOISE_TRIALS * len(NOISE_LEVELS)
+NOISE_START = SEARCH_STEPS * TRIAL
+NOISE_STOP = NOISE_START + NOISE_COUNT * TRIAL
+
+
+SEARCH_START = NOISE_STOP
+DELAY_START = SEARCH_START + len(SEARCHES) * SEARCH_STEPS * BIT_CYCLE
+STOP = DELAY_START + 3 * BIT_CYCLE
+
+
+def names(trials=True):
+    """Every value the deck prints, or the deck without its noise trials."""
+    out = ("vdd_level", "unit_charge", *[f"trip_{search}" for search in SEARCHES],
+           *[f"{output}_{delay}" for delay in DELAYS for output in ("outp_delay", "outn_delay")])
+    if trials:
+        out += (*[f"noise_{kind}_a" for kind in CLASSES], *[f"high_{index}" for index in range(len(NOISE_LEVELS))])
+    return out
+
+
+def _pwl(points):
+    return " ".join(f"{time:.10g} {value:.10g}" for time, value in points)
+
+
+def _step(points, time, value, edge=EDGE):
+    """A change of a PWL source's level at `time`, over one edge."""
+    points += [(time, points[-1][1]), (time + edge, value)]
+
+
+class _Waves:
+    """PWL points of the clock, the input hold, the search's rate, the input level and the large load."""
+
+    def __init__(self, hold, wide):
+        self.points = {"clock": [(0.0, 0.0)], "hold": [(0.0, hold)], "rate": [(0.0, 0.0)], "level": [(0.0, 0.0)],
+                       "wide": [(0.0, wide)]}
+
+    def step(self, name, time, value):
+        _step(self.points[name], time, value)
+
+    def cycle(self, start, length, timing, last):
+        hold_end, rise, fall = timing
+        self.step("hold", start + hold_end, 0.0)
+        self.step("clock", start + rise, 1.0)
+        self.step("clock", start + fall, 0.0)
+        if start + length < last:
+            self.step("hold", start + length - EDGE, 1.0)
+
+    def search(self, start, length, update, timing, last):
+        for step in range(SEARCH_STEPS):
+            self.cycle(start + step * length, length, timing, last)
+            self.step("rate", start + step * length + update[0], FIRST_STEP / 2 ** step / (update[1] - update[0]))
+            self.step("rate", start + step * length + update[1], 0.0)
+
+    def pwl(self):
+        return {name: _pwl(points) for name, points in self.points.items()}
+
+
+def waveforms():
+    """The noise trials' waveforms, and those of the searches and delay trials, which idle until the noise trials end.
+
+    The search node is reset at the start of each search, so the searches run
+    the same in a deck without the noise trials.
+    """
+    short = (HOLD_END, CLOCK_RISE, CLOCK_FALL)
+    noise = _Waves(hold=1.0, wide=1.0)
+    noise.search(0.0, TRIAL, UPDATE, short, NOISE_STOP)
+    for index in range(NOISE_COUNT):
+        start = NOISE_START + index * TRIAL
+        noise.step("level", start, NOISE_LEVELS[index % len(NOISE_LEVELS)])
+        noise.cycle(start, TRIAL, short, NOISE_STOP)
+
+    bit = (BIT_HOLD_END, BIT_CLOCK_RISE, BIT_CLOCK_FALL)
+    search = _Waves(hold=1.0, wide=0.0)
+    reset = [(0.0, 0.0)]
+    for index in range(len(SEARCHES)):
+        start = SEARCH_START + index * SEARCH_STEPS * BIT_CYCLE
+        if index:
+            search.step("wide", start, 1.0)
+        _step(reset, start, 1.0)
+        _step(reset, start + BIT_HOLD_END / 2, 0.0)
+        search.search(start, BIT_CYCLE, BIT_UPDATE, bit, STOP)
+    for index, value in enumerate((-PRESET, DELAY_INPUT, -DELAY_INPUT)):
+        start = DELAY_START + index * BIT_CYCLE
+        search.step("level", start, value)
+        search.cycle(start, BIT_CYCLE, bit, STOP)
+    return {"noise": noise.pwl(), "search": {**search.pwl(), "reset": _pwl(reset)}}
+
+
+def context(sizing, trials=True):
+    """The deck's context; without trials it stops after the delay trials, as the optimiser's mismatch samples do."""
+    from .. import blocks, netlist
+
+    comparator = blocks.load_comparator(sizing.path)
+    static = {kind: netlist.Attributes(w=f"{comparator[kind].w_um:g}u", l=f"{comparator[kind].l_um:g}u",
+                                       ng=comparator[kind].fingers, model="sg13_hv_pmos" if kind.endswith("_p")
+                                       else "sg13_hv_nmos") for kind in CLASSES}
+
+    def node(name):
+        return "vdd" if name == "VDD" else f"xcomparator.{name}"
+
+    return {
+        "source": sizing.path,
+        "waves": waveforms(),
+        "vx_small": VX_SMALL_F, "vx_extra": VX_LARGE_F - VX_SMALL_F, "vr_hold": VR_HOLD_F,
+        "unit": netlist.Attributes(w=f"{sizing.unit_w_um:g}u", l=f"{sizing.unit_l_um:g}u"),
+        "unit_ramp": UNIT_RAMP,
+        "static": static,
+        "noisy": [netlist.Attributes(name=name, kind=kind, drain=node(drain), source=node(source))
+                  for name, kind, drain, source in NOISY],
+        "noise_step": NOISE_STEP, "noise_start": NOISE_START, "noise_stop": NOISE_STOP, "search_start": SEARCH_START,
+        "noise_frequency": NOISE_FREQUENCY, "noise_window": NOISE_WINDOW, "noise_file": NOISE_FILE,
+        "noise_points": round((NOISE_WINDOW[1] - NOISE_WINDOW[0]) / NOISE_STEP) + 1,
+        "trips": {search: SEARCH_START + (index + 1) * SEARCH_STEPS * BIT_CYCLE - BIT_CYCLE + BIT_UPDATE[1] + 1e-9
+                  for index, search in enumerate(SEARCHES)},
+        "delays": {delay: DELAY_START + (index + 1) * BIT_CYCLE for index, delay in enumerate(DELAYS)},
+        "bit_cycle": BIT_CYCLE, "trial": TRIAL, "read": READ, "noise_count": NOISE_COUNT,
+        "levels": len(NOISE_LEVELS),
+        "trials": trials,
+        "stop": STOP,
+    }
+
+
+def fit_gaussian(levels, highs, trials):
+    """Mean and sigma of the trip from the count of high decisions at each input level.
+
+    A decision is high when the input lies below the trip, with probability
+    Phi((mu - level) / sigma). We fit a = mu / sigma and b = 1 / sigma by
+    Newton's method on the log-likelihood, which is concave in them.
+    """
+    levels = np.asarray(levels, dtype=float)
+    highs = np.asarray(highs, dtype=float)
+    if len(levels) < 2 or len(levels) != len(highs):
+        raise BenchError("the fit needs a count of high decisions at each of two or more levels")
+    if not trials > 0 or np.any(highs < 0) or np.any(highs > trials) or np.any(highs != np.round(highs)):
+        raise BenchError(f"counts {highs.tolist()} are not whole numbers of high decisions out of {trials}")
+    if not np.any((highs > 0) & (highs < trials)) and not (np.any(highs == 0) and np.any(highs == trials)):
+        raise BenchError("every level gave the same decision, so the decisions fix no trip")
+    scale = max(np.ptp(levels), 1e-12)
+    x = levels / scale
+    lows = trials - highs
+
+    def log_likelihood(a, b):
+        z = a - b * x
+        return float(np.sum(highs * _log_phi(z) + lows * _log_phi(-z)))
+
+    # start from a slope that spans the levels
+    a, b = 0.0, 4.0
+    for _ in range(200):
+        z = a - b * x
+        ratio_high = _mills(z)
+        ratio_low = _mills(-z)
+        gradient_z = highs * ratio_high - lows * ratio_low
+        curvature = highs * ratio_high * (z + ratio_high) + lows * ratio_low * (-z + ratio_low)
+        gradient = np.array([np.sum(gradient_z), np.sum(-x * gradient_z)])
+        hessian = -np.array([[np.sum(curvature), np.sum(-x * curvature)],
+                             [np.sum(-x * curvature), np.sum(x * x * curvature)]])
+        try:
+            move = -np.linalg.solve(hessian, gradient)
+        except np.linalg.LinAlgError:
+            raise BenchError("the decision counts give a singular fit") from None
+        base = log_likelihood(a, b)
+        length = 1.0
+        while log_likelihood(a + length * move[0], b + length * move[1]) < base - 1e-12 and length > 1e-6:
+            length /= 2
+        a, b = a + length * move[0], b + length * move[1]
+        if abs(length * move[0]) < 1e-10 and abs(length * move[1]) < 1e-10:
+            break
+    else:
+        raise BenchError("the Gaussian fit did not converge")
+    if not b > 0 or not math.isfinite(a) or b > 1e6:
+        raise BenchError(f"the decisions fall the wrong way or step with no spread (slope {b:g}), "
+                         "so they give no sigma")
+    return a / b * scale, scale / b
+
+
+def _log_phi(z):
+    from math import erfc, log, sqrt
+
+    return np.array([log(max(0.5 * erfc(-value / sqrt(2)), 1e-300)) for value in np.atleast_1d(z)])
+
+
+def _mills(z):
+    """The normal density over the normal distribution at z, its inverse Mills ratio."""
+    from math import erfc, exp, pi, sqrt
+
+    out = []
+    for value in np.atleast_1d(z):
+        tail = 0.5 * erfc(-value / sqrt(2))
+        if tail > 1e-12:
+            out.append(exp(-value * value / 2) / sqrt(2 * pi) / tail)
+        else:
+            # asymptote of the ratio far down the lower tail
+            out.append(-value + 1 / -value if value < 0 else 0.0)
+    return np.array(out)
+
+
+def figures(values, trials=True):
+    """Offset, trip change, delay and noise of the comparator, without the noise for a deck without trials.
+
+    The trip change is the code error that the two trip points make between no
+    sensor and 3 pF, each trip times its VX load against the LSB's charge of
+    one sixteenth of a unit charged to VDD.
+    """
+    lsb_charge = values["unit_charge"] / LSB_UNITS
+    if not lsb_charge > 0:
+        raise BenchError(f"the unit capacitor took {values['unit_charge']:g} C, so there is no LSB")
+    trips = {search: values[f"trip_{search}"] for search in SEARCHES}
+    reach = 2 * FIRST_STEP * (1 - 2 ** -SEARCH_STEPS)
+    delays = [values[f"{output}_{delay}"] for delay in DELAYS for output in ("outp_delay", "outn_delay")]
+    if not all(delay > 0 for delay in delays):
+        raise BenchError(f"an output moved before the clock: delays {delays}")
+    out = {
+        "offset_abs_mv": max(abs(trip) for trip in trips.values()) * 1e3,
+        "trip_small_mv": trips["small"] * 1e3,
+        "trip_large_mv": trips["large"] * 1e3,
+        "search_at_reach": float(any(abs(trip) >= reach - FIRST_STEP / 2 ** (SEARCH_STEPS - 1)
+                                     for trip in trips.values())),
+        "trip_change_lsb": abs(trips["large"] * VX_LARGE_F - trips["small"] * VX_SMALL_F) / lsb_charge,
+        "delay_ns": max(delays) * 1e9,
+        "lsb_mv": lsb_charge / VX_LARGE_F * 1e3,
+    }
+    if trials:
+        mean, sigma = fit_gaussian(NOISE_LEVELS, [values[f"high_{index}"] for index in range(len(NOISE_LEVELS))],
+                                   NOISE_TRIALS)
+        out.update(noise_uv=sigma * 1e6, noise_mean_uv=mean * 1e6)
+    return out
