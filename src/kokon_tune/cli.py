@@ -16,7 +16,7 @@ from .trim import TrimError
 # kept here so that the parser needs no import of the netlist renderer
 CELL_NAMES = ("cdac", "switches", "drivers", "comparator")
 BENCH_NAMES = ("linearity", "switches", "drivers", "comparator")
-PROBLEM_NAMES = ("array", "switches", "drivers")
+PROBLEM_NAMES = ("array", "switches", "drivers", "comparator")
 
 
 def _build(arguments):
@@ -142,6 +142,8 @@ def _problem(arguments):
     if arguments.problem == "array":
         design_space, kref = space.load(arguments.sizing)
         return problem.Problem(sizing, design_space, kref, limits)
+    if arguments.problem == "comparator":
+        return block.ComparatorProblem(sizing, limits, arguments.config)
     return block.BlockProblem(arguments.problem, sizing, limits, arguments.config)
 
 

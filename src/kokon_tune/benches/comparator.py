@@ -198,6 +198,13 @@ def context(sizing, trials=True):
     }
 
 
+# Steepest slope of the fit, a sigma of 1e-4 of the levels' span, and a slope
+# that a fit still climbing past is taken as heading there. Counts that change
+# at one level only fit best with no spread at all.
+SHARPEST = 1e4
+STEEP = 100
+
+
 def fit_gaussian(levels, highs, trials):
     """Mean and sigma of the trip from the count of high decisions at each input level.
 
@@ -223,6 +230,7 @@ def fit_gaussian(levels, highs, trials):
 
     # start from a slope that spans the levels
     a, b = 0.0, 4.0
+    converged = False
     for _ in range(200):
         z = a - b * x
         ratio_high = _mills(z)
@@ -241,13 +249,17 @@ def fit_gaussian(levels, highs, trials):
         while log_likelihood(a + length * move[0], b + length * move[1]) < base - 1e-12 and length > 1e-6:
             length /= 2
         a, b = a + length * move[0], b + length * move[1]
-        if abs(length * move[0]) < 1e-10 and abs(length * move[1]) < 1e-10:
+        if b > SHARPEST or b < 0:
             break
-    else:
+        if abs(length * move[0]) < 1e-10 and abs(length * move[1]) < 1e-10:
+            converged = True
+            break
+    if not b > 0 or not math.isfinite(a):
+        raise BenchError(f"the decisions fall the wrong way (slope {b:g}), so they give no sigma")
+    if b > SHARPEST or (not converged and b > STEEP):
+        raise BenchError(f"the decisions step with no spread (slope {b:g}), so they give no sigma")
+    if not converged:
         raise BenchError("the Gaussian fit did not converge")
-    if not b > 0 or not math.isfinite(a) or b > 1e6:
-        raise BenchError(f"the decisions fall the wrong way or step with no spread (slope {b:g}), "
-                         "so they give no sigma")
     return a / b * scale, scale / b
 
 

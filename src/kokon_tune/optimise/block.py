@@ -83,6 +83,37 @@ def driver_parameters(drivers):
     return {"unit_n_um": drivers["unit_n"].w_um, "unit_p_um": drivers["unit_p"].w_um}
 
 
+# comparator
+
+COMPARATOR_VARIABLES = {"input_w_um": WIDTH_STEP, "input_l_um": WIDTH_STEP, "tail_um": WIDTH_STEP,
+                        "latch_n_um": WIDTH_STEP, "latch_p_um": WIDTH_STEP, "reset_um": WIDTH_STEP,
+                        "buffer_um": WIDTH_STEP, "nand_um": WIDTH_STEP}
+
+
+def comparator_candidate(comparator, parameters):
+    """The comparator with a candidate's sizes; each side of the pair keeps an even count of fingers."""
+    devices = dict(comparator.devices)
+    pair = parameters["input_w_um"]
+    count = blocks.paired_fingers(pair)
+    length = max(blocks.LEAST_LENGTH_UM, round(parameters["input_l_um"], 2))
+    devices["input_n"] = dataclasses.replace(devices["input_n"], w_um=blocks.on_finger_grid(pair, count),
+                                             l_um=length, count=count)
+    widths = {"tail_n": parameters["tail_um"], "latch_n": parameters["latch_n_um"],
+              "latch_p": parameters["latch_p_um"], "reset_p": parameters["reset_um"],
+              "buffer_n": parameters["buffer_um"], "buffer_p": parameters["buffer_um"],
+              "nand_n": parameters["nand_um"], "nand_p": parameters["nand_um"]}
+    for name, width in widths.items():
+        devices[name] = _resized(devices[name], width)
+    return dataclasses.replace(comparator, devices=devices)
+
+
+def comparator_parameters(comparator):
+    return {"input_w_um": comparator["input_n"].w_um, "input_l_um": comparator["input_n"].l_um,
+            "tail_um": comparator["tail_n"].w_um, "latch_n_um": comparator["latch_n"].w_um,
+            "latch_p_um": comparator["latch_p"].w_um, "reset_um": comparator["reset_p"].w_um,
+            "buffer_um": comparator["buffer_n"].w_um, "nand_um": comparator["nand_n"].w_um}
+
+
 @dataclass(frozen=True)
 class Kind:
     """What differs between the blocks: variables and how a candidate maps onto the cell.
@@ -108,6 +139,9 @@ KINDS = {
     "drivers": Kind("drivers", DRIVER_VARIABLES,
                     lambda sizing: blocks.load_drivers(sizing.path, sizing), driver_candidate, driver_parameters,
                     (), blocks.DRIVER_DEVICES),
+    "comparator": Kind("comparator", COMPARATOR_VARIABLES,
+                       lambda sizing: blocks.load_comparator(sizing.path), comparator_candidate,
+                       comparator_parameters, (), blocks.COMPARATOR_DEVICES),
 }
 
 
@@ -244,3 +278,70 @@ class BlockProblem:
         values = {name: f"{{ w_um = {writing.number(device.w_um)}, l_um = {writing.number(device.l_um)} }}"
                   for name, device in block.devices.items() if name in self.kind.devices}
         return writing.mark(writing.set_keys(text, table, values), table, note)
+
+
+class ComparatorProblem(BlockProblem):
+    """The comparator's problem: its own rows and the locked offset and noise rows on its bench.
+
+    Each candidate runs the whole bench at every judged corner, and the bench
+    without its noise trials on one mismatch sample for each seed of the offset
+    row, at the typical corner as signoff draws them. The offset row takes the
+    largest of the samples there and each corner's own figure elsewhere.
+    """
+
+    def __init__(self, sizing, limits, config):
+        super().__init__("comparator", sizing, limits, config)
+        self.offset_row = limits.row("comparator_offset")
+        self.samples = self.offset_row.samples
+        if self.samples < 1:
+            raise ValueError("the comparator_offset row draws no mismatch samples")
+
+    def rows(self):
+        locked = (self.limits.row("comparator_offset"), self.limits.row("comparator_noise"))
+        return [guarded(row, self.space.guard) for row in (*locked, *self.own_rows)]
+
+    def bench_text(self):
+        return super().bench_text() + self.sample_deck(1)
+
+    def sample_deck(self, seed):
+        from ..benches import comparator
+
+        key = ("sample", seed)
+        if key not in self.decks:
+            self.decks[key] = spice.render("benches/comparator.spice.j2", comparator.context(self.sizing, trials=False),
+                                           self.corners("typical")[0], seed=seed, cells=self.bench.cells,
+                                           mismatch=True)
+        return self.decks[key]
+
+    def jobs(self, block, corners, context, folder, seed):
+        from ..benches import comparator
+
+        cells = {"comparator.spice": netlist.render("comparator", self.sizing, comparator=block)}
+        out = [spice.Job(self.deck(corner, seed), Path(folder) / corner.name, self.bench.names, cells, TIMEOUT_S)
+               for corner in corners]
+        out += [spice.Job(self.sample_deck(sample), Path(folder) / f"sample_{sample}", comparator.names(False), cells,
+                          TIMEOUT_S) for sample in range(1, self.samples + 1)]
+        return out
+
+    def simulated(self, block, corners, outcomes):
+        """Each corner's figures, with the offset row at typical the largest over the samples.
+
+        A failed or unreadable sample leaves the offset row out, which makes the
+        candidate infeasible.
+        """
+        from ..benches import comparator
+
+        figures, objective = super().simulated(block, corners, outcomes[:len(corners)])
+        typical = self.corners("typical")[0].name
+        if typical in figures:
+            offsets = []
+            for outcome in outcomes[len(corners):]:
+                try:
+                    offsets.append(None if outcome.failed else
+                                   comparator.figures(outcome.figures, trials=False)["offset_abs_mv"])
+                except BenchError:
+                    offsets.append(None)
+            figures[typical].pop(self.offset_row.name, None)
+            if offsets and None not in offsets:
+                figures[typical][self.offset_row.name] = max(offsets)
+        return figures, objective
