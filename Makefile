@@ -7,7 +7,7 @@ KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
 SIZING := design/cdc.toml
-CELLS := cdac switches drivers
+CELLS := cdac switches drivers comparator
 NETLISTS := $(CELLS:%=cells/%.spice)
 BENCHES := linearity switches drivers
 BENCH_DECKS := $(BENCHES:%=benches/%.sp)
