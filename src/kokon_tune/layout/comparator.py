@@ -253,15 +253,22 @@ def span(points):
 def assign(points, risers, rail=None):
     """Tracks of one side of a channel: {net: index}, {net: (left, right)} and the count.
 
-    Nets that mirror each other share a track when they do not overlap, so that
-    both sides of the cell see the same wiring; the rail spans the whole width.
+    Nets that mirror each other share a track when they do not overlap. Mirror
+    pairs that cross each other take the tracks nearest the row, nested with the
+    first pair outermost, so that both nets of a pair see mirrored neighbours and
+    the other tracks stand between them and the next channel. The rail spans the
+    whole width.
     """
     intervals = {}
     for net, xs in points.items():
         reach = xs + [risers[net]] if net in risers else xs
         if len(reach) > 1 or net in risers:
             intervals[net] = span(reach)
-    units, seen = [], set()
+    # a net of both sides, such as the tail, runs the same way each side of the axis
+    for net, (left, right) in intervals.items():
+        if net not in MIRROR and net != rail and net in risers and risers[net] == 0.0:
+            intervals[net] = (-max(-left, right), max(-left, right))
+    units, crossing, seen = [], [], set()
     if rail in points:
         units.append([rail])
         seen.add(rail)
@@ -271,8 +278,10 @@ def assign(points, risers, rail=None):
         partner = MIRROR.get(net)
         if partner in intervals and partner not in seen:
             (a1, a2), (b1, b2) = intervals[net], intervals[partner]
-            apart = a2 + TRACK_SPACE <= b1 or b2 + TRACK_SPACE <= a1
-            units += [[net, partner]] if apart else [[net], [partner]]
+            if a2 + TRACK_SPACE <= b1 or b2 + TRACK_SPACE <= a1:
+                units.append([net, partner])
+            else:
+                crossing.append((net, partner))
             seen |= {net, partner}
         else:
             units.append([net])
@@ -290,7 +299,12 @@ def assign(points, risers, rail=None):
                 used.extend(intervals[net] for net in unit)
                 index.update({net: number for net in unit})
                 break
-    return index, intervals, len(tracks)
+    shells = len(crossing)
+    index = {net: number + 2 * shells for net, number in index.items()}
+    for shell, (near, far) in enumerate(crossing):
+        index[near] = shell
+        index[far] = 2 * shells - 1 - shell
+    return index, intervals, len(tracks) + 2 * shells
 
 
 def place_risers(wanted, fixed):
