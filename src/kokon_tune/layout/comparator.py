@@ -57,6 +57,7 @@ TRACK_PITCH = 0.6
 TRACK_SPACE = 0.3       # end to end on one track
 LEAST_TRACK = 0.6       # Metal2's least area of 0.144 um2 (M2.d)
 STRIP_WIDTH = 0.21
+LEAST_STRIP = 0.6       # a strip that meets no track, for Metal1's least area of 0.09 um2 (M1.d)
 GATE_BAR = (0.18, 0.48)
 GATE_PAD = (0.25, 0.4)
 CONTACT = 0.16
@@ -506,6 +507,10 @@ def generate(sizing_path, output):
                 end = track_y(side, net)
                 draw.square("Via1", centre, end, VIA)
                 end += outward * VIA_REACH
+            elif part.height < LEAST_STRIP and net not in local:
+                draw.box("Metal1", box.left, start - outward * part.height, box.right,
+                         start + outward * (LEAST_STRIP - part.height))
+                continue
             else:
                 continue
             draw.box("Metal1", centre - STRIP_WIDTH / 2, start, centre + STRIP_WIDTH / 2, end)
