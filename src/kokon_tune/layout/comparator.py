@@ -337,8 +337,7 @@ def place_risers(wanted, fixed):
     for net in list(placed):
         if net in MIRROR and MIRROR[net] not in placed:
             placed[MIRROR[net]] = -placed[net]
-            ranges[MIRROR[net]] = ranges[net]
-    return placed, ranges
+    return placed
 
 
 def generate(sizing_path, output):
@@ -428,14 +427,14 @@ def generate(sizing_path, output):
         for net in nets:
             low, high = channels.get(net, (99, -1))
             channels[net] = (min(low, channel_of[side]), max(high, channel_of[side]))
+    channels["CLK"] = (LATCH_DRAINS, LATCH_DRAINS)
     for net in BOTTOM_PORTS:
         channels[net] = (BOTTOM, channels[net][1])
     for net in TOP_PORTS:
-        channels[net] = (channels.get(net, (LATCH_DRAINS, LATCH_DRAINS))[0], TOP)
-    channels["CLK"] = (LATCH_DRAINS, TOP)
+        channels[net] = (channels[net][0], TOP)
     fixed = {"tail": (0.0, channels["tail"]), "CLK": (0.0, channels["CLK"])}
     beside = -pair_half - PAIR_CLEAR
-    riser_x, riser_channels = place_risers([
+    riser_x = place_risers([
         ("latch_x", -RISER_PITCH, channels["latch_x"], False),
         ("OUTN", -2 * RISER_PITCH, channels["OUTN"], False),
         ("di_x", beside, channels["di_x"], True),
@@ -446,9 +445,8 @@ def generate(sizing_path, output):
     rails = {"strips_high": "VSS"}
     tracks = {}
     for side in points:
-        nets = {net: xs for net, xs in points[side].items()}
-        risers = {net: x for net, x in riser_x.items() if net in nets and net != "CLK"}
-        tracks[side] = assign(nets, risers, rails.get(side))
+        risers = {net: x for net, x in riser_x.items() if net in points[side]}
+        tracks[side] = assign(points[side], risers, rails.get(side))
     count = {side: max(1, tracks[side][2]) for side in tracks}
 
     # heights from the bottom up
