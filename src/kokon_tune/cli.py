@@ -17,6 +17,11 @@ from .trim import TrimError
 CELL_NAMES = ("cdac", "switches", "drivers", "comparator")
 BENCH_NAMES = ("linearity", "switches", "drivers", "comparator")
 PROBLEM_NAMES = ("array", "switches", "drivers", "comparator")
+CROSSING_BENCHES = ("switches", "drivers", "linearity", "comparator")
+CROSSING_CELLS = ("cdac", "switches", "drivers", "comparator")
+
+# benches judged by rows of our own as well as the locked ones
+OWN_ROWS = ("switches", "drivers", "comparator")
 
 
 def _build(arguments):
@@ -346,9 +351,9 @@ def _crossings(arguments):
     sizing = sizing_file.load(arguments.sizing)
     rows = [*limits_file.load(arguments.limits).rows]
     for bench in arguments.bench:
-        if bench != "linearity":
+        if bench in OWN_ROWS:
             rows += limits_file.own_rows(arguments.config, bench)
-    cells = trim.extract(arguments.config, arguments.sizing, ("cdac", "switches", "drivers"))
+    cells = trim.extract(arguments.config, arguments.sizing, CROSSING_CELLS)
     results = crossings.run(sizing, cells, arguments.bench, Path("build/crossings"), arguments.workers)
     for result in results:
         if result.error:
@@ -449,8 +454,7 @@ def main(argv=None):
     second.set_defaults(run=_calculations)
 
     crossing = commands.add_parser("crossings", help="the blocks' benches at the crossings of the corners")
-    crossing.add_argument("--bench", nargs="+", choices=("switches", "drivers", "linearity"),
-                          default=["switches", "drivers", "linearity"])
+    crossing.add_argument("--bench", nargs="+", choices=CROSSING_BENCHES, default=list(CROSSING_BENCHES))
     crossing.add_argument("--output")
     crossing.add_argument("--workers", type=int)
     crossing.add_argument("--config", default="signoff/cdc.toml")
