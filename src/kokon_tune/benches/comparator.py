@@ -164,14 +164,21 @@ def waveforms():
     return {"noise": noise.pwl(), "search": {**search.pwl(), "reset": _pwl(reset)}}
 
 
+def static_device(comparator, kind):
+    """The instance attributes of one device of a class, as drawn."""
+    from .. import netlist
+
+    device = comparator[kind]
+    return netlist.Attributes(w=f"{device.w_um:g}u", l=f"{device.l_um:g}u", ng=device.fingers,
+                              model="sg13_hv_pmos" if kind.endswith("_p") else "sg13_hv_nmos")
+
+
 def context(sizing, trials=True):
     """The deck's context; without trials it stops after the delay trials, as the optimiser's mismatch samples do."""
     from .. import blocks, netlist
 
     comparator = blocks.load_comparator(sizing.path)
-    static = {kind: netlist.Attributes(w=f"{comparator[kind].w_um:g}u", l=f"{comparator[kind].l_um:g}u",
-                                       ng=comparator[kind].fingers, model="sg13_hv_pmos" if kind.endswith("_p")
-                                       else "sg13_hv_nmos") for kind in CLASSES}
+    static = {kind: static_device(comparator, kind) for kind in CLASSES}
 
     def node(name):
         return "vdd" if name == "VDD" else f"xcomparator.{name}"
