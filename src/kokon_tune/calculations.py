@@ -40,6 +40,7 @@ class Comparison:
     measured: float
     expected: float
     unit: str
+    tolerance: float = TOLERANCE
 
     @property
     def ratio(self):
@@ -47,14 +48,14 @@ class Comparison:
 
     @property
     def passed(self):
-        return abs(self.ratio - 1) <= TOLERANCE
+        return abs(self.ratio - 1) <= self.tolerance
 
 
-def compare(name, measured, expected, unit):
+def compare(name, measured, expected, unit, tolerance=TOLERANCE):
     for label, value in (("measured", measured), ("expected", expected)):
         if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
             raise CalculationError(f"{name}: the {label} figure is {value!r}, not a positive number")
-    return Comparison(name, float(measured), float(expected), unit)
+    return Comparison(name, float(measured), float(expected), unit, tolerance)
 
 
 # one device alone
