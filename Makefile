@@ -13,7 +13,7 @@ BENCHES := linearity switches drivers
 BENCH_DECKS := $(BENCHES:%=benches/%.sp)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all env netlists gds check-layout model trim-check calculations mc crossings signoff test test-ranking clean
+.PHONY: all env netlists gds check-layout model trim-check calculations calculations-comparator mc crossings signoff test test-ranking clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -56,6 +56,10 @@ trim-check: netlists gds | env
 # the switches and drivers benches against second calculations on the extracted cells
 calculations: netlists gds | env
 	$(PYTHON) -m kokon_tune.cli --sizing $(SIZING) calculations
+
+# the comparator's noise sources, offset and noise against second calculations, outside CI
+calculations-comparator: | env
+	$(PYTHON) -m kokon_tune.cli --sizing $(SIZING) calculations --block comparator
 
 # Linearity under mismatch at both capacitance extremes, 200 samples each, too long
 # for CI. The seeds start at 1001, well away from the 1 to 40 that signoff draws.

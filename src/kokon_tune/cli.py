@@ -305,6 +305,8 @@ def _calculations(arguments):
     sizing = sizing_file.load(arguments.sizing)
     limits = limits_file.load(arguments.limits)
     corner = limits.corner("typical")
+    if arguments.block == "comparator":
+        return _comparator_calculations(sizing, corner, Path("build/calculations/comparator"))
     cells = trim.extract(arguments.config, arguments.sizing, ("cdac", "switches", "drivers"))
     folder = Path("build/calculations")
 
@@ -330,6 +332,75 @@ def _calculations(arguments):
         print(f"{c.name:28s} {c.measured:10.4g} {c.expected:10.4g} {c.ratio:7.3f} {c.unit}"
               + ("" if c.passed else "  FAIL"))
     return 0 if all(c.passed for c in comparisons) else 1
+
+
+def _comparator_calculations(sizing, corner, folder):
+    import time
+
+    from . import blocks
+    from . import comparator_calculations as second
+    from .benches import comparator as bench
+
+    comparisons, failures = [], []
+
+    # noise sources against .noise
+    start = time.monotonic()
+    check = second.noise_check(second.noise_check_deck(sizing, corner), folder / "noise_check")
+    comparisons.append(check.comparison)
+    print(f"noise check on one {second.NOISE_KIND} device at {corner.name}: node {check.figures['node_ohm'] / 1e3:.1f} "
+          f"kohm, time constant {check.figures['node_tau'] * 1e9:.3f} ns, amplitude "
+          f"{check.figures[f'noise_{second.NOISE_KIND}_a'] * 1e9:.2f} nA, {time.monotonic() - start:.0f} s")
+    print()
+
+    # offset sigma of the pair
+    start = time.monotonic()
+    comparator = blocks.load_comparator(sizing.path)
+    pair = comparator["input_n"]
+    pair_model = bench.static_device(comparator, "input_n").model
+    mismatch = second.read_mismatch(second.models_folder(sizing.kit), pair_model, corner.process)
+    bias = second.pair_bias(corner, bench.static_device(comparator, "input_n"), folder / "bias")
+    expected = second.pelgrom(mismatch, pair, bias.current_over_gm_v)
+    print(f"{pair_model} mismatch: threshold {mismatch.threshold_v_um * 1e3:g} mV um, current factor "
+          f"{mismatch.current_factor_um * 100:g} % um, width {mismatch.width_m * 1e9:g} nm, length "
+          f"{mismatch.length_m * 1e9:g} nm")
+    print(f"input pair {pair.w_um:g} um / {pair.l_um:g} um in {pair.fingers} fingers a side, Id / gm "
+          f"{bias.current_over_gm_v:.3f} V at mid-supply: threshold {expected.threshold_v * 1e3:.3f} mV and "
+          f"current {expected.current_v * 1e3:.3f} mV a device, pair {expected.sigma_v * 1e3:.3f} mV")
+    print(f"{'mismatch on':14s} {'samples':>7s} {'mean mV':>8s} {'sigma mV':>9s} {'Pelgrom mV':>11s} {'ratio':>6s}")
+    for label, pair_only in (("every device", False), ("the pair", True)):
+        offsets = second.offset_samples(sizing, corner, folder / ("pair" if pair_only else "all"), pair_only)
+        comparison = second.offset_comparison(f"offset sigma, mismatch on {label}", offsets, expected.sigma_v)
+        comparisons.append(comparison)
+        print(f"{label:14s} {len(offsets.offsets_mv):7d} {offsets.mean_mv:8.3f} {offsets.sigma_mv:9.3f} "
+              f"{comparison.expected:11.3f} {comparison.ratio:6.3f}" + ("" if comparison.passed else "  FAIL"))
+        failures += [f"mismatch on {label}, seed {seed}: {error}" for seed, error in offsets.failed]
+    print(f"{second.OFFSET_SAMPLES} samples each at {corner.name}, trip_large about its mean, "
+          f"{time.monotonic() - start:.0f} s")
+    print()
+
+    # fitted noise against the static estimate
+    start = time.monotonic()
+    static = second.static_noise(sizing, corner, folder / "static")
+    print(f"static noise of the pair: {static.density_v * 1e9:.2f} nV/rtHz at the input over "
+          f"{static.bandwidth_hz / 1e9:.2f} GHz, from di_x's {static.node_f * 1e15:.2f} fF falling "
+          f"{static.swing_v:g} V at {static.bias.drain_current_a * 1e6:.1f} uA in {static.integration_s * 1e12:.1f} ps, "
+          f"{static.rms_v * 1e6:.1f} uV rms")
+    try:
+        fitted = second.fitted_noise(sizing, corner, folder / "bench")
+        print(f"bench's fitted noise {fitted:.1f} uV, {fitted / (static.rms_v * 1e6):.3f} of the static estimate, "
+              f"{time.monotonic() - start:.0f} s")
+    except SimulationError as error:
+        failures.append(f"comparator bench at {corner.name}: {error}")
+    print()
+
+    print(f"second calculations of the comparator at {corner.name}")
+    print(f"{'figure':44s} {'bench':>10s} {'second':>10s} {'ratio':>7s}")
+    for c in comparisons:
+        print(f"{c.name:44s} {c.measured:10.4g} {c.expected:10.4g} {c.ratio:7.3f} {c.unit} within {c.tolerance:.0%}"
+              + ("" if c.passed else "  FAIL"))
+    for failure in failures:
+        print(f"FAIL {failure}")
+    return 0 if all(c.passed for c in comparisons) and not failures else 1
 
 
 def _crossings(arguments):
@@ -444,6 +515,8 @@ def main(argv=None):
                                  "calculations on the extracted cells")
     second.add_argument("--config", default="signoff/cdc.toml")
     second.add_argument("--limits", default="signoff/cdc.limits.toml")
+    second.add_argument("--block", choices=("switches", "comparator"), default="switches",
+                        help="the switches and drivers on the extracted cells, or the comparator on its netlist")
     second.set_defaults(run=_calculations)
 
     crossing = commands.add_parser("crossings", help="the blocks' benches at the crossings of the corners")
