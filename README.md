@@ -458,6 +458,7 @@ These commands do everything on a fresh machine.
     make model    # the equation model's table and screens, and its proof against ngspice
     make mc       # the linearity bench under mismatch at both capacitance extremes, outside CI
     make calculations   # the switches and drivers benches against second calculations
+    make calculations-comparator   # the comparator's noise sources, offset and noise, outside CI
     make crossings      # the blocks' benches at the crossings of the corners, outside CI
 
 `make` creates `.venv` from `$PYTHON_EXE` (the kit's Python, which has the
