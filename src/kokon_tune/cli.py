@@ -15,7 +15,7 @@ from .trim import TrimError
 
 # kept here so that the parser needs no import of the netlist renderer
 CELL_NAMES = ("cdac", "switches", "drivers", "comparator")
-BENCH_NAMES = ("linearity", "switches", "drivers", "comparator")
+BENCH_NAMES = ("linearity", "switches", "drivers", "comparator", "kickback")
 PROBLEM_NAMES = ("array", "switches", "drivers")
 
 

@@ -8,7 +8,7 @@ template lives with the cell netlists' templates, under `templates/benches`.
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import comparator, drivers, linearity, reader, switches
+from . import comparator, drivers, kickback, linearity, reader, switches
 from .reader import BenchError
 
 
@@ -45,7 +45,7 @@ def _bench(module):
     return Bench(module.NAME, module.CELLS, module.context, module.names(), module.figures)
 
 
-BENCHES = {bench.name: bench for bench in map(_bench, (linearity, switches, drivers, comparator))}
+BENCHES = {bench.name: bench for bench in map(_bench, (linearity, switches, drivers, comparator, kickback))}
 
 
 def get(name):
