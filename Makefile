@@ -9,7 +9,7 @@ export KLAYOUT_PATH
 SIZING := design/cdc.toml
 CELLS := cdac switches drivers
 NETLISTS := $(CELLS:%=cells/%.spice)
-BENCHES := linearity switches drivers
+BENCHES := linearity switches drivers kickback
 BENCH_DECKS := $(BENCHES:%=benches/%.sp)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
