@@ -236,6 +236,35 @@ device's resistance, simulated alone, times the capacitance that the B7
 plate drives in the extracted array and drivers, with VX, VY and VYR floating
 and the sensor on VX.
 
+## The kickback bench
+
+`benches/kickback.sp` holds `comparator` on VX against VR, with `switches`,
+`cdac`, the 3 pF sensor and the VCM string of two 100 kΩ resistors. KREF is
+tied to ground, so the sensor's drive stays at VSS and VX leaves the sampling
+phase of a 500 kS/s frame at VCM, with VR on its hold. The pedestal R4 falls at
+CHARGE and leaves VX 16 LSB below VR. The comparator then runs a lead cycle and
+16 bit cycles of 100 ns with CLK high for 40 ns, every decision high. B4 rises
+alone, and a sixteenth of its step is the LSB. B5 follows, which puts VX 32 LSB
+above VR for a lead cycle and 16 cycles of low decisions. We read VX, VR and VX
+against VR in the reset half, 20 ns before a rising clock, after the lead cycle
+and after the last cycle, with the plates still between the two readings. The
+lead cycle gives both readings the same history of the pair's tail, which
+otherwise rests higher after the long reset of the sampling phase. The post
+script `benches/kickback.py` turns each group's change into a shift a cycle in
+LSB of the 3 pF sensor at the comparator. It fails unless OUTP stayed at least
+half the supply above OUTN through the first group and below it through the
+second.
+
+| Figure | Meaning |
+|---|---|
+| `residual_lsb` | Largest magnitude of the shifts a cycle of VX and of VX against VR, over both decisions |
+| `vx_high_lsb`, `vx_low_lsb` | Shift of VX a cycle with high and with low decisions |
+| `vx_vr_high_lsb`, `vx_vr_low_lsb` | Shift of VX against VR a cycle |
+| `vr_high_lsb`, `vr_low_lsb` | Shift of VR a cycle, printed and not judged |
+| `lsb_mv` | The LSB at the comparator |
+
+The locked row `kickback` holds `residual_lsb` to 0.1 LSB.
+
 ## The equation model
 
 `kokon_tune.model` is the tool's fast screen and the reference that every
