@@ -265,6 +265,32 @@ second.
 
 The locked row `kickback` holds `residual_lsb` to 0.1 LSB.
 
+Through the runner on the schematic cells at b4ac66d, the bench printed these
+figures, in LSB a cycle, and each corner took 5.1 s to 5.7 s of CPU.
+
+| Figure | typical | slow_hot | fast_cold |
+|---|---|---|---|
+| `residual_lsb` | 0.00034 | 0.00055 | 0.0016 |
+| `vx_high_lsb` | 0.00034 | 0.00055 | 0.00076 |
+| `vx_low_lsb` | 0.00029 | 0.00012 | 0.00051 |
+| `vx_vr_high_lsb` | -0.00012 | -0.00046 | -0.0016 |
+| `vx_vr_low_lsb` | -0.00027 | -0.00027 | 0.00035 |
+| `vr_high_lsb` | 0.00046 | 0.0010 | 0.0024 |
+| `vr_low_lsb` | 0.00056 | 0.00040 | 0.00016 |
+| `lsb_mv` | 4.08 | 3.84 | 4.28 |
+
+In the waveforms of the typical run, each evaluation pulls VX down by 8.9 mV
+and VR by 15.1 mV with high decisions, as the input pair's channels form and
+their drains fall from VDD. By hand, the channel's Cox W L of 93 fF times
+VX less a threshold near 0.7 V, and the overlap of 3.0 fF on each side times the
+drain's 3.3 V and the tail's 0.97 V, make 95 fC, or 11.7 mV on the 8.1 pF at
+VX. The depletion charge already under the gate in reset accounts for the
+rest. The reset brings every terminal of the pair back where it was, so the
+hand estimate of the net shift is zero, and what the bench reads is mostly
+ngspice's integration error. The same decks with `.options reltol=1e-5
+abstol=1e-14 vntol=1e-8` and a 0.1 ns step gave residuals of 4.0e-6, 7.6e-6
+and 5.1e-6 LSB at five to six times the CPU time.
+
 ## The equation model
 
 `kokon_tune.model` is the tool's fast screen and the reference that every
