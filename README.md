@@ -279,12 +279,12 @@ figures, in LSB a cycle, and each corner took 5.1 s to 5.7 s of CPU.
 | `vr_low_lsb` | 0.00056 | 0.00040 | 0.00016 |
 | `lsb_mv` | 4.08 | 3.84 | 4.28 |
 
-In the waveforms of the typical run, each evaluation pulls VX down by 8.9 mV
-and VR by 15.1 mV with high decisions, as the input pair's channels form and
-their drains fall from VDD. By hand, the channel's Cox W L of 93 fF times
-VX less a threshold near 0.7 V, and the overlap of 3.0 fF on each side times the
-drain's 3.3 V and the tail's 0.97 V, make 95 fC, or 11.7 mV on the 8.1 pF at
-VX. The depletion charge already under the gate in reset accounts for the
+A copy of the typical deck that also writes the waveforms shows each
+evaluation pulling VX down by 8.9 mV and VR by 15.1 mV with high decisions, as
+the input pair's channels form and their drains fall from VDD. By hand, the
+channel's Cox W L of 93 fF times 0.89 V (VX at 1.585 V less a threshold near
+0.7 V), and the overlap of 3.0 fF on each side times the drain's 3.3 V and the
+tail's 0.97 V, make 95 fC, or 11.7 mV on the 8.1 pF at VX. The depletion charge already under the gate in reset accounts for the
 rest. The reset brings every terminal of the pair back where it was, so the
 hand estimate of the net shift is zero, and what the bench reads is mostly
 ngspice's integration error. The same decks with `.options reltol=1e-5
