@@ -28,7 +28,7 @@ CLOCK_FALL = 60e-9
 CLOCK_EDGE = 0.2e-9
 
 # Each group opens with a lead cycle ahead of its first reading, so that both
-# readings come 40 ns after a decision and the pair's tail has the same history.
+# readings come 40 ns after CLK falls and the pair's tail has the same history.
 CYCLES = 16
 LEAD = 1
 DECISIONS = ("high", "low")
@@ -55,7 +55,7 @@ def names():
     return (*out, "lsb")
 
 
-def _levels(rises, falls=()):
+def _levels(rises, falls):
     """PWL points of a level from 0 to 1 and back, each change over one clock edge."""
     points = [(0.0, 0.0)]
     for time, level in sorted([(t, 1.0) for t in rises] + [(t, 0.0) for t in falls]):
