@@ -15,9 +15,9 @@ from .trim import TrimError
 
 # kept here so that the parser needs no import of the netlist renderer
 CELL_NAMES = ("cdac", "switches", "drivers", "comparator")
-BENCH_NAMES = ("linearity", "switches", "drivers", "comparator")
+BENCH_NAMES = ("linearity", "switches", "drivers", "comparator", "kickback")
 PROBLEM_NAMES = ("array", "switches", "drivers", "comparator")
-CROSSING_BENCHES = ("switches", "drivers", "linearity", "comparator")
+CROSSING_BENCHES = ("switches", "drivers", "linearity", "comparator", "kickback")
 CROSSING_CELLS = ("cdac", "switches", "drivers", "comparator")
 
 # benches judged by rows of our own as well as the locked ones

@@ -236,6 +236,61 @@ device's resistance, simulated alone, times the capacitance that the B7
 plate drives in the extracted array and drivers, with VX, VY and VYR floating
 and the sensor on VX.
 
+## The kickback bench
+
+`benches/kickback.sp` holds `comparator` on VX against VR, with `switches`,
+`cdac`, the 3 pF sensor and the VCM string of two 100 kΩ resistors. KREF is
+tied to ground, so the sensor's drive stays at VSS and VX leaves the sampling
+phase of a 500 kS/s frame at VCM, with VR on its hold. The pedestal R4 falls at
+CHARGE and leaves VX 16 LSB below VR. The comparator then runs a lead cycle and
+16 bit cycles of 100 ns with CLK high for 40 ns, every decision high. B4 rises
+alone, and a sixteenth of its step is the LSB. B5 follows, which puts VX 32 LSB
+above VR for a lead cycle and 16 cycles of low decisions. We read VX, VR and VX
+against VR in the reset half, 20 ns before a rising clock, after the lead cycle
+and after the last cycle, with the plates still between the two readings. The
+lead cycle gives both readings the same history of the pair's tail, which
+otherwise rests higher after the long reset of the sampling phase. The post
+script `benches/kickback.py` turns each group's change into a shift a cycle in
+LSB of the 3 pF sensor at the comparator. It fails unless OUTP stayed at least
+half the supply above OUTN through the first group and below it through the
+second.
+
+| Figure | Meaning |
+|---|---|
+| `residual_lsb` | Largest magnitude of the shifts a cycle of VX and of VX against VR, over both decisions |
+| `vx_high_lsb`, `vx_low_lsb` | Shift of VX a cycle with high and with low decisions |
+| `vx_vr_high_lsb`, `vx_vr_low_lsb` | Shift of VX against VR a cycle |
+| `vr_high_lsb`, `vr_low_lsb` | Shift of VR a cycle, printed and not judged |
+| `lsb_mv` | The LSB at the comparator |
+
+The locked row `kickback` holds `residual_lsb` to 0.1 LSB.
+
+Through the runner on the schematic cells at b4ac66d, the bench printed these
+figures, in LSB a cycle, and each corner took 5.1 s to 5.7 s of CPU.
+
+| Figure | typical | slow_hot | fast_cold |
+|---|---|---|---|
+| `residual_lsb` | 0.00034 | 0.00055 | 0.0016 |
+| `vx_high_lsb` | 0.00034 | 0.00055 | 0.00076 |
+| `vx_low_lsb` | 0.00029 | 0.00012 | 0.00051 |
+| `vx_vr_high_lsb` | -0.00012 | -0.00046 | -0.0016 |
+| `vx_vr_low_lsb` | -0.00027 | -0.00027 | 0.00035 |
+| `vr_high_lsb` | 0.00046 | 0.0010 | 0.0024 |
+| `vr_low_lsb` | 0.00056 | 0.00040 | 0.00016 |
+| `lsb_mv` | 4.08 | 3.84 | 4.28 |
+
+A copy of the typical deck that also writes the waveforms shows each
+evaluation pulling VX down by 8.9 mV and VR by 15.1 mV with high decisions, as
+the input pair's channels form and their drains fall from VDD. By hand, the
+channel's Cox W L of 93 fF times 0.89 V (VX at 1.585 V less a threshold near
+0.7 V), and the overlap of 3.0 fF on each side times the drain's 3.3 V and the
+tail's 0.97 V, make 95 fC, or 11.7 mV on the 8.1 pF at VX. The depletion charge already under the gate in reset accounts for the
+rest. The reset brings every terminal of the pair back where it was, so the
+hand estimate of the net shift is zero, and what the bench reads is mostly
+ngspice's integration error. The same decks with `.options reltol=1e-5
+abstol=1e-14 vntol=1e-8` and a 0.1 ns step gave residuals of 4.0e-6, 7.6e-6
+and 5.1e-6 LSB at five to six times the CPU time.
+
 ## The equation model
 
 `kokon_tune.model` is the tool's fast screen and the reference that every
