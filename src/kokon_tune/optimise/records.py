@@ -55,9 +55,10 @@ class Record:
     def of(cls, number, evaluation, worker):
         score = evaluation.score
         area = next((figures["area"] for figures in evaluation.figures.values() if "area" in figures), float("nan"))
-        return cls(number, dict(evaluation.parameters), score.feasible, score.margin, score.worst_row,
-                   score.worst_corner, score.objective, score.objective_corner, area, evaluation.simulator_runs,
-                   evaluation.screened, worker, score.stretch_margin)
+        # A bench's figures may be numpy numbers, which the study's JSON cannot store.
+        return cls(number, dict(evaluation.parameters), bool(score.feasible), float(score.margin), score.worst_row,
+                   score.worst_corner, float(score.objective), score.objective_corner, float(area),
+                   int(evaluation.simulator_runs), bool(evaluation.screened), worker, float(score.stretch_margin))
 
     @property
     def key(self):
