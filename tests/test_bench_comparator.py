@@ -44,7 +44,7 @@ def test_fit_recovers_a_known_sigma_from_exact_shares():
 
 
 def test_fit_recovers_a_known_sigma_from_drawn_decisions():
-    # 30 decisions a level, as the bench draws them, from a fixed seed
+    # as many decisions a level as the bench draws, from a fixed seed
     generator = np.random.default_rng(7)
     levels = np.array(comparator.NOISE_LEVELS)
     estimates = []
@@ -53,7 +53,7 @@ def test_fit_recovers_a_known_sigma_from_drawn_decisions():
         highs = np.sum(levels + noise < 0, axis=0)
         estimates.append(comparator.fit_gaussian(levels, highs, comparator.NOISE_TRIALS)[1])
     assert np.mean(estimates) == pytest.approx(0.6e-3, rel=0.05)
-    assert np.std(estimates) < 0.15 * 0.6e-3
+    assert np.std(estimates) < 0.2 * 0.6e-3
 
 
 def test_fit_with_two_mixed_levels_gives_a_small_sigma():
@@ -96,7 +96,10 @@ def test_figures_by_hand():
     assert result["trip_change_lsb"] == pytest.approx(0.7424, abs=1e-3)
     assert result["lsb_mv"] == pytest.approx(LSB_CHARGE / 9.4e-12 * 1e3)
     assert result["delay_ns"] == pytest.approx(1.0)
-    assert result["noise_uv"] == pytest.approx(500, rel=0.1)
+    counts = [out for name, out in sorted(values().items()) if name.startswith("high_")]
+    assert result["noise_uv"] == pytest.approx(
+        comparator.fit_gaussian(comparator.NOISE_LEVELS, counts, comparator.NOISE_TRIALS)[1] * 1e6)
+    assert result["noise_uv"] == pytest.approx(500, rel=0.2)
     assert result["search_at_reach"] == 0
 
 
@@ -159,7 +162,8 @@ def row(name):
 ], ids=["offset-in", "offset-out", "trip-in", "trip-out", "delay-in", "delay-out"])
 def test_figures_just_either_side_of_each_limit(name, figure, changes, inside):
     limit = row(name)
-    assert (limit.margin(comparator.figures(values(**changes))[figure]) >= 0) == inside
+    reduced = {key: value for key, value in values(**changes).items() if key in comparator.names(False)}
+    assert (limit.margin(comparator.figures(reduced, trials=False)[figure]) >= 0) == inside
 
 
 @pytest.mark.parametrize("sigma, inside", [(0.79e-3, True), (0.81e-3, False)])
@@ -263,3 +267,15 @@ def test_search_at_typical_on_the_schematic(tmp_path):
     assert result["offset_abs_mv"] < 10 and result["search_at_reach"] == 0
     assert 0.1 < result["delay_ns"] < 30
     assert 3.0 < result["lsb_mv"] < 4.0
+
+
+@pytest.mark.parametrize("delay, message", [(comparator.SLOWEST_FOR_NOISE * 0.99, None),
+                                            (comparator.SLOWEST_FOR_NOISE * 1.01, "noise trials allow")])
+def test_a_comparator_too_slow_for_the_noise_trials_fails(delay, message):
+    changed = values(outp_delay_above=delay)
+    if message is None:
+        assert comparator.figures(changed)["delay_ns"] == pytest.approx(delay * 1e9)
+    else:
+        with pytest.raises(BenchError, match=message):
+            comparator.figures(changed)
+        assert comparator.figures(changed, trials=False)["delay_ns"] == pytest.approx(delay * 1e9)

@@ -60,9 +60,10 @@ def corner_values(trip_large=0.2e-3):
     values = {name: 0.0 for name in comparator.names()}
     values.update(vdd_level=3.3, unit_charge=160e-15 * 3.3, trip_small=0.2e-3, trip_large=trip_large)
     values.update({name: 1e-9 for name in values if "_delay_" in name})
+    trials = comparator.NOISE_TRIALS
     for index, level in enumerate(comparator.NOISE_LEVELS):
-        values[f"high_{index}"] = 30 if level < 0 else (15 if level == 0 else 0)
-    values["high_3"], values["high_5"] = 25, 5
+        values[f"high_{index}"] = trials if level < 0 else (trials // 2 if level == 0 else 0)
+    values["high_3"], values["high_5"] = trials - 3, 3
     return values
 
 
@@ -120,3 +121,15 @@ def test_write_puts_every_device_in(tmp_path):
     written = blocks.load_comparator(path)
     assert (written["input_n"].w_um, written["input_n"].l_um, written["tail_n"].w_um) == (6.0, 1.5, 1.2)
     assert written.devices == chosen.candidate(point).devices
+def test_a_record_of_numpy_figures_is_stored_as_plain_numbers():
+    import json
+
+    import numpy as np
+
+    from kokon_tune.optimise import problem, records
+
+    score = ranking.score({"typical": {"comparator_noise": np.float64(500.0)}}, [make().rows()[1]], ["typical"],
+                          {"typical": np.float64(-60.0)})
+    evaluation = problem.Evaluation({"input_w_um": 10.0}, score, {"typical": {"area": np.float64(60.0)}}, {}, False, 43)
+    attributes = records.Record.of(0, evaluation, "main").attributes()
+    assert json.loads(json.dumps(attributes))["feasible"] is True

@@ -374,12 +374,16 @@ def _comparator_calculations(sizing, corner, folder):
           f"{bias.current_over_gm_v:.3f} V at mid-supply: threshold {expected.threshold_v * 1e3:.3f} mV and "
           f"current {expected.current_v * 1e3:.3f} mV a device, pair {expected.sigma_v * 1e3:.3f} mV")
     print(f"{'mismatch on':14s} {'samples':>7s} {'mean mV':>8s} {'sigma mV':>9s} {'Pelgrom mV':>11s} {'ratio':>6s}")
+    # Pelgrom's law covers the pair alone, so only that row is held to it. The
+    # other row shows how much the latch and the tail add to the bench's sigma.
     for label, pair_only in (("every device", False), ("the pair", True)):
         offsets = second.offset_samples(sizing, corner, folder / ("pair" if pair_only else "all"), pair_only)
         comparison = second.offset_comparison(f"offset sigma, mismatch on {label}", offsets, expected.sigma_v)
-        comparisons.append(comparison)
+        if pair_only:
+            comparisons.append(comparison)
+        verdict = ("" if comparison.passed else "  FAIL") if pair_only else "  no limit"
         print(f"{label:14s} {len(offsets.offsets_mv):7d} {offsets.mean_mv:8.3f} {offsets.sigma_mv:9.3f} "
-              f"{comparison.expected:11.3f} {comparison.ratio:6.3f}" + ("" if comparison.passed else "  FAIL"))
+              f"{comparison.expected:11.3f} {comparison.ratio:6.3f}" + verdict)
         failures += [f"mismatch on {label}, seed {seed}: {error}" for seed, error in offsets.failed]
     print(f"{second.OFFSET_SAMPLES} samples each at {corner.name}, trip_large about its mean, "
           f"{time.monotonic() - start:.0f} s")

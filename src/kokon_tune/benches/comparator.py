@@ -47,18 +47,21 @@ DELAYS = ("above", "below")
 # steps at most NOISE_STEP, after a short search that centres their levels on
 # the trip with the large VX load. The random currents live only from just
 # before CLK rises until the decision has long been taken.
-TRIAL = 6e-9
+TRIAL = 13e-9
 HOLD_END = 1.0e-9
 CLOCK_RISE = 1.5e-9
-CLOCK_FALL = 4.6e-9
-READ = 4.5e-9
-UPDATE = (4.8e-9, 5.5e-9)
+CLOCK_FALL = 11.5e-9
+READ = 11.4e-9
+UPDATE = (11.8e-9, 12.5e-9)
 NOISE_LEVELS = (-2e-3, -1e-3, -0.5e-3, -0.25e-3, 0.0, 0.25e-3, 0.5e-3, 1e-3, 2e-3)
-NOISE_TRIALS = 30
+NOISE_TRIALS = 20
 NOISE_STEP = 50e-12
-NOISE_WINDOW = (1.3e-9, 4.3e-9)
+NOISE_WINDOW = (1.3e-9, 7.3e-9)
 NOISE_FREQUENCY = 1e9
 NOISE_FILE = "comparator_noise.txt"
+
+# slowest decision at 2 mV, half the noise trials' time with CLK high
+SLOWEST_FOR_NOISE = (CLOCK_FALL - CLOCK_RISE) / 2
 
 # Random drain currents of the devices whose noise reaches the decision, each
 # sized from .noise of a device of its class at mid-supply. The tail's noise is
@@ -267,7 +270,7 @@ def fit_gaussian(levels, highs, trials):
         raise BenchError(f"the decisions step with no spread (slope {b:g}), so they give no sigma")
     if not converged:
         raise BenchError("the Gaussian fit did not converge")
-    return a / b * scale, scale / b
+    return float(a / b * scale), float(scale / b)
 
 
 def _log_phi(z):
@@ -317,7 +320,12 @@ def figures(values, trials=True):
         "lsb_mv": lsb_charge / VX_LARGE_F * 1e3,
     }
     if trials:
+        # A decision that has not settled when CLK falls leaves the last one in
+        # the set-reset latch, so a slow comparator's trials say nothing.
+        if max(delays) > SLOWEST_FOR_NOISE:
+            raise BenchError(f"the comparator takes {max(delays) * 1e9:.2f} ns to decide 2 mV, over the "
+                             f"{SLOWEST_FOR_NOISE * 1e9:g} ns that the noise trials allow")
         mean, sigma = fit_gaussian(NOISE_LEVELS, [values[f"high_{index}"] for index in range(len(NOISE_LEVELS))],
                                    NOISE_TRIALS)
-        out.update(noise_uv=sigma * 1e6, noise_mean_uv=mean * 1e6)
+        out.update(noise_uv=float(sigma) * 1e6, noise_mean_uv=float(mean) * 1e6)
     return out

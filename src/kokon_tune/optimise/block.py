@@ -86,16 +86,20 @@ def driver_parameters(drivers):
 # comparator
 
 COMPARATOR_VARIABLES = {"input_w_um": WIDTH_STEP, "input_l_um": WIDTH_STEP, "tail_um": WIDTH_STEP,
-                        "latch_n_um": WIDTH_STEP, "latch_p_um": WIDTH_STEP, "reset_um": WIDTH_STEP,
-                        "buffer_um": WIDTH_STEP, "nand_um": WIDTH_STEP}
+                        "latch_n_um": WIDTH_STEP, "latch_p_um": WIDTH_STEP, "latch_l_um": WIDTH_STEP,
+                        "reset_um": WIDTH_STEP, "buffer_um": WIDTH_STEP, "nand_um": WIDTH_STEP}
 
 
 def comparator_candidate(comparator, parameters):
-    """The comparator with a candidate's sizes; each side of the pair keeps an even count of fingers."""
+    """The comparator with a candidate's sizes; each side of the pair keeps an even count of fingers.
+
+    The latch's n and p devices share one length, since each pair of them
+    shares its gate poly.
+    """
     devices = dict(comparator.devices)
     pair = parameters["input_w_um"]
     count = blocks.paired_fingers(pair)
-    length = max(blocks.LEAST_LENGTH_UM, round(parameters["input_l_um"], 2))
+    length = _length(parameters["input_l_um"])
     devices["input_n"] = dataclasses.replace(devices["input_n"], w_um=blocks.on_finger_grid(pair, count),
                                              l_um=length, count=count)
     widths = {"tail_n": parameters["tail_um"], "latch_n": parameters["latch_n_um"],
@@ -104,13 +108,20 @@ def comparator_candidate(comparator, parameters):
               "nand_n": parameters["nand_um"], "nand_p": parameters["nand_um"]}
     for name, width in widths.items():
         devices[name] = _resized(devices[name], width)
+    for name in ("latch_n", "latch_p"):
+        devices[name] = dataclasses.replace(devices[name], l_um=_length(parameters["latch_l_um"]))
     return dataclasses.replace(comparator, devices=devices)
+
+
+def _length(value):
+    return max(blocks.LEAST_LENGTH_UM, round(value, 2))
 
 
 def comparator_parameters(comparator):
     return {"input_w_um": comparator["input_n"].w_um, "input_l_um": comparator["input_n"].l_um,
             "tail_um": comparator["tail_n"].w_um, "latch_n_um": comparator["latch_n"].w_um,
-            "latch_p_um": comparator["latch_p"].w_um, "reset_um": comparator["reset_p"].w_um,
+            "latch_p_um": comparator["latch_p"].w_um, "latch_l_um": comparator["latch_n"].l_um,
+            "reset_um": comparator["reset_p"].w_um,
             "buffer_um": comparator["buffer_n"].w_um, "nand_um": comparator["nand_n"].w_um}
 
 

@@ -114,6 +114,40 @@ and VSS a closed ring of p-tap bars, the cell's only substrate tie. When a
 unit's p device needs two fingers, each p device is split and its second half
 stands in a row above the rail, which keeps the cell 64.87 µm wide.
 
+## The comparator
+
+The fourth block is `comparator`, a StrongARM latch. While CLK is low, four p
+devices hold the latch nodes and the input pair's drains at VDD. When CLK
+rises, the tail turns on, the pair's drains fall at a rate set by VX and VR,
+and the cross-coupled inverters regenerate the difference. A NAND set-reset
+latch holds OUTP and OUTN through the next reset. Two inverters stand between
+each latch node and its NAND gate. A NAND input loads its node by the latch's
+state, and with the gates wired straight on, the comparator repeated its last
+decision for inputs of up to 10 mV. The `[comparator.devices]` table gives
+every device's width and length, and each side of the input pair is drawn in
+an even count of fingers.
+
+| Port | Meaning |
+|---|---|
+| VX | Comparison node, the gate of input_x |
+| VR | The held reference, the gate of input_r |
+| CLK | Evaluates while high, resets while low |
+| OUTP, OUTN | Decision, OUTP high when VX is below VR, held through the reset |
+| VDD, VSS | Supply, and the substrate ring |
+
+The input pair stands in two rows at the bottom of the cell. The lower row
+interleaves the two sides' fingers as A B B A and the upper row swaps them, so
+both sides share one centroid in x and y, and each side's drains get the same
+diffusion and end strips. Above the pair, the other devices stand in columns
+mirrored about the pair's axis, VX's side on the left, with each n device
+sharing its gate poly with the p device above it. VX and VR have Metal3 pins at
+the bottom edge, CLK, OUTN and OUTP at the top, VDD is pinned on the n-tap and
+VSS on the p-tap ring, each on its pin and text layers. At the start sizes the
+cell is 20.40 × 26.61 µm (546 µm²), and at the largest sizes the optimiser may
+choose about 1,270 µm². `tests/test_layout_comparator.py` traces the pair's
+gates to the VX and VR labels and holds each side's finger count and its
+centroid, at the start sizes and at the corners of the design space.
+
 ## The linearity bench
 
 `benches/linearity.sp` holds `cdac` loaded as in the converter, with the
@@ -235,6 +269,57 @@ ramp's slope. Each of B7's time constants is held against its output
 device's resistance, simulated alone, times the capacitance that the B7
 plate drives in the extracted array and drivers, with VX, VY and VYR floating
 and the sensor on VX.
+
+## The comparator bench
+
+`benches/comparator.sp` holds `comparator` with VX on 5.7 pF, the array's load
+without a sensor, or on 9.4 pF with the 3 pF sensor, and VR on a 5 pF hold.
+Ideal switches drive both inputs from VCM while CLK is low and let them float
+before CLK rises, so the charge that the pair couples onto them while it
+evaluates moves the trip point as it does in a conversion. A binary search of
+14 decisions on the bit cycle of 500 kS/s (100 ns, CLK high for 40 ns) finds
+the trip point on each load, each step half the last from 32 mV, to within
+4 µV. Two decisions 2 mV either side of the second trip point, each after a
+decision the other way, give the delay from CLK to both outputs settled.
+
+The noise trials come first in the deck, in a transient of their own. After a
+short search on the 9.4 pF load, 270 decisions on a 6 ns cycle sit at nine
+levels from -2 mV to 2 mV about its trip point. A random current stands across
+each input and latch device, drain to source, only from just before CLK rises
+until the decision has long been taken. Each is a unit Gaussian value every
+50 ps, linear between, scaled by the amplitude S^½ / (2 × 50 ps)^½, where S is
+the drain current noise of one device of its class at mid-supply from `.noise`
+at 1 GHz in the same deck and corner. The deck draws the values with ngspice's
+`sgauss` from the run's seed and writes them to a file that an XSPICE file
+source reads, so the figure is the same in every run. The share of high
+decisions at each level is fitted to a Gaussian by maximum likelihood, and its
+sigma is the noise.
+
+| Figure | Meaning |
+|---|---|
+| `offset_abs_mv` | The larger magnitude of the two trip points |
+| `trip_small_mv`, `trip_large_mv` | Trip point, VX against VR, with VX on 5.7 pF and on 9.4 pF |
+| `trip_change_lsb` | The code error between the two, each trip times its load, over the LSB's charge |
+| `delay_ns` | Latest output of the two delay trials, from CLK's mid-point to the output's |
+| `noise_uv` | The fitted sigma |
+| `noise_mean_uv` | The fitted mean about the searched trip point |
+| `search_at_reach` | 1 if a search ended at its reach of 64 mV, which makes its trip a bound |
+| `lsb_mv` | The LSB of the 3 pF sensor at the comparator |
+
+The LSB's charge is a sixteenth of a unit capacitor charged from ground to
+VDD, measured in the deck at the corner's capacitor section. A trip point of
+V on a load C puts a code error of V C over that charge into the conversion, so
+the two trip points make a gain error between no sensor and 3 pF of
+(V_9.4 × 9.4 pF - V_5.7 × 5.7 pF) over the LSB's charge. The deck takes a shunt
+of 1 TΩ on every node, which carries the transient through a metastable
+decision where the set-reset latch's node otherwise stalled it.
+
+| Row | Figure | Limit |
+|---|---|---|
+| `comparator_offset` (locked) | `comparator.offset_abs_mv` | 10 mV, every one of 40 mismatch samples |
+| `comparator_noise` (locked) | `comparator.noise_uv` | 800 µV |
+| `comparator_delay` | `comparator.delay_ns` | 30 ns |
+| `comparator_trip_change` | `comparator.trip_change_lsb` | 0.5 LSB |
 
 ## The kickback bench
 
