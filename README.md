@@ -283,17 +283,19 @@ the trip point on each load, each step half the last from 32 mV, to within
 decision the other way, give the delay from CLK to both outputs settled.
 
 The noise trials come first in the deck, in a transient of their own. After a
-short search on the 9.4 pF load, 270 decisions on a 6 ns cycle sit at nine
-levels from -2 mV to 2 mV about its trip point. A random current stands across
-each input and latch device, drain to source, only from just before CLK rises
-until the decision has long been taken. Each is a unit Gaussian value every
-50 ps, linear between, scaled by the amplitude S^½ / (2 × 50 ps)^½, where S is
-the drain current noise of one device of its class at mid-supply from `.noise`
-at 1 GHz in the same deck and corner. The deck draws the values with ngspice's
+short search on the 9.4 pF load, 180 decisions on a 13 ns cycle, CLK high for
+10 ns, sit at nine levels from -2 mV to 2 mV about its trip point. A random
+current stands across each input and latch device, drain to source, from just
+before CLK rises until 6 ns later. Each is a unit Gaussian value every 50 ps,
+linear between, scaled by the amplitude S^½ / (2 × 50 ps)^½, where S is the
+drain current noise of one device of its class at mid-supply from `.noise` at
+1 GHz in the same deck and corner. The deck draws the values with ngspice's
 `sgauss` from the run's seed and writes them to a file that an XSPICE file
 source reads, so the figure is the same in every run. The share of high
 decisions at each level is fitted to a Gaussian by maximum likelihood, and its
-sigma is the noise.
+sigma is the noise. A decision that has not settled when CLK falls would leave
+the last one in the set-reset latch, so the post script refuses the noise of a
+comparator that takes more than 5 ns to decide 2 mV.
 
 | Figure | Meaning |
 |---|---|
@@ -310,9 +312,11 @@ The LSB's charge is a sixteenth of a unit capacitor charged from ground to
 VDD, measured in the deck at the corner's capacitor section. A trip point of
 V on a load C puts a code error of V C over that charge into the conversion, so
 the two trip points make a gain error between no sensor and 3 pF of
-(V_9.4 × 9.4 pF - V_5.7 × 5.7 pF) over the LSB's charge. The deck takes a shunt
-of 1 TΩ on every node, which carries the transient through a metastable
-decision where the set-reset latch's node otherwise stalled it.
+(V_9.4 × 9.4 pF - V_5.7 × 5.7 pF) over the LSB's charge. The deck runs with a
+shunt of 1 TΩ on every node, Gear's method and a truncation error tolerance of
+1. Without them a search's last, metastable decisions stalled the transient on
+a step of 1e-21 s at the set-reset latch in about one mismatch sample in twenty
+of the first optimiser run.
 
 | Row | Figure | Limit |
 |---|---|---|
@@ -625,8 +629,8 @@ failed is on `signoff/pending`, the list of rows, cells and faults not built or
 met yet, which CI prints.
 
 The corners and limits are locked in `signoff/cdc.limits.toml` and included
-unchanged by `signoff/cdc.toml`, which adds our own rows on the switches and
-drivers benches and holds ngspice to one thread through `[spice] init`. The planted faults are patches in
+unchanged by `signoff/cdc.toml`, which adds our own rows on the switches,
+drivers and comparator benches and holds ngspice to one thread through `[spice] init`. The planted faults are patches in
 `tests/faults/`, each applied by `signoff` to a copy of the project.
 
 | Fault | Planted | Caught by |
@@ -634,6 +638,7 @@ drivers benches and holds ngspice to one thread through `[spice] init`. The plan
 | `vx_vy_short` | A TopMetal1 strap from a VX unit to the VY unit below it | `lvs` |
 | `cmim_spacing` | A dummy unit moved to 0.5 µm from its neighbour's MIM | `drc` |
 | `min_for_max` | The corner aggregation of the ranking takes the greatest margin | `make test-ranking`, the ranking tests |
+| `comparator_mismatch` | The comparator's layout draws the first finger of the pair's lower row on VR, so input_x has one finger too few and input_r one too many | `comparator_offset` |
 
 ## Results
 
