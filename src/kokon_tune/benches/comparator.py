@@ -327,5 +327,5 @@ def figures(values, trials=True):
                              f"{SLOWEST_FOR_NOISE * 1e9:g} ns that the noise trials allow")
         mean, sigma = fit_gaussian(NOISE_LEVELS, [values[f"high_{index}"] for index in range(len(NOISE_LEVELS))],
                                    NOISE_TRIALS)
-        out.update(noise_uv=float(sigma) * 1e6, noise_mean_uv=float(mean) * 1e6)
+        out.update(noise_uv=sigma * 1e6, noise_mean_uv=mean * 1e6)
     return out
