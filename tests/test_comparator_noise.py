@@ -5,6 +5,7 @@ from pathlib import Path
 
 import pytest
 
+from kokon_tune import blocks
 from kokon_tune import comparator_calculations as second
 from kokon_tune import limits as limits_file
 from kokon_tune import sizing as sizing_file
@@ -36,7 +37,8 @@ def test_the_deck_takes_the_bench_constants_and_its_source(deck):
     assert f"lin 1 {spice.number(bench.NOISE_FREQUENCY)} {spice.number(bench.NOISE_FREQUENCY)}" in deck
     assert "timerelative=false amplstep=false" in deck
     assert "noisy=0" in deck
-    assert "XMcheck drain static_bias 0 0 sg13_hv_nmos w=10u l=2u ng=4" in deck
+    device = bench.static_device(blocks.load_comparator(REPO / "design" / "cdc.toml"), second.NOISE_KIND)
+    assert f"XMcheck drain static_bias 0 0 sg13_hv_nmos w={device.w} l={device.l} ng={device.ng}" in deck
 
 
 def test_ngspice_leaves_a_resistor_of_noisy_0_out_of_noise(tmp_path):
@@ -62,9 +64,10 @@ def test_the_bench_source_gives_the_rms_of_noise(deck, tmp_path):
 
 @pytest.mark.parametrize("factor", [2.0, 0.5, math.sqrt(2), 1 / math.sqrt(2)])
 def test_a_source_wrong_by_two_in_amplitude_or_power_fails(deck, tmp_path, factor):
-    check = second.noise_check(scaled(deck, factor), tmp_path)
+    base = second.noise_check(deck, tmp_path / "base")
+    check = second.noise_check(scaled(deck, factor), tmp_path / "scaled")
     assert not check.comparison.passed, check.comparison
-    assert check.comparison.ratio == pytest.approx(factor, rel=0.1)
+    assert check.comparison.ratio == pytest.approx(factor * base.comparison.ratio, rel=0.05)
 
 
 def test_a_node_too_fast_for_the_steps_fails(deck, tmp_path):
