@@ -45,8 +45,10 @@ DELAYS = ("above", "below")
 
 # Noise trials run first, on a short cycle and a transient of their own that
 # steps at most NOISE_STEP, after a short search that centres their levels on
-# the trip with the large VX load. The random currents live only from just
-# before CLK rises until the decision has long been taken.
+# the trip with the large VX load. The search follows one lead decision, since
+# the first decision after the operating point can fall either way and the
+# search never returns past its first step. The random currents live only from
+# just before CLK rises until the decision has long been taken.
 TRIAL = 13e-9
 HOLD_END = 1.0e-9
 CLOCK_RISE = 1.5e-9
@@ -81,7 +83,7 @@ UNIT_RAMP = (5e-9, 55e-9)
 LSB_UNITS = 16
 
 NOISE_COUNT = NOISE_TRIALS * len(NOISE_LEVELS)
-NOISE_START = SEARCH_STEPS * TRIAL
+NOISE_START = (1 + SEARCH_STEPS) * TRIAL
 NOISE_STOP = NOISE_START + NOISE_COUNT * TRIAL
 
 
@@ -144,7 +146,8 @@ def waveforms():
     """
     short = (HOLD_END, CLOCK_RISE, CLOCK_FALL)
     noise = _Waves(hold=1.0, wide=1.0)
-    noise.search(0.0, TRIAL, UPDATE, short, NOISE_STOP)
+    noise.cycle(0.0, TRIAL, short, NOISE_STOP)
+    noise.search(TRIAL, TRIAL, UPDATE, short, NOISE_STOP)
     for index in range(NOISE_COUNT):
         start = NOISE_START + index * TRIAL
         noise.step("level", start, NOISE_LEVELS[index % len(NOISE_LEVELS)])
