@@ -255,13 +255,13 @@ def test_search_steps_halve_and_reach_the_first_step_twice():
     assert all(a / b == pytest.approx(2.0) for a, b in zip(levels, levels[1:]))
 
 
-def test_the_short_search_follows_one_lead_decision():
-    waves = comparator.waveforms()["noise"]
+@pytest.mark.parametrize("part", ["noise", "search"])
+def test_each_part_searches_after_one_lead_decision(part):
+    waves = comparator.waveforms()[part]
     rises = edges(parse(waves["clock"]), 1.0)
     rate = parse(waves["rate"])
     first_step = min(time for time, step in zip(rate[::2], rate[1::2]) if step)
     assert len([rise for rise in rises if rise < first_step]) == 2
-    assert comparator.NOISE_START == pytest.approx((1 + comparator.SEARCH_STEPS) * comparator.TRIAL)
 
 
 # one run of the deck without noise trials

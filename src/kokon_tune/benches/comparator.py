@@ -45,10 +45,8 @@ DELAYS = ("above", "below")
 
 # Noise trials run first, on a short cycle and a transient of their own that
 # steps at most NOISE_STEP, after a short search that centres their levels on
-# the trip with the large VX load. The search follows one lead decision, since
-# the first decision after the operating point can fall either way and the
-# search never returns past its first step. The random currents live only from
-# just before CLK rises until the decision has long been taken.
+# the trip with the large VX load. The random currents live only from just
+# before CLK rises until the decision has long been taken.
 TRIAL = 13e-9
 HOLD_END = 1.0e-9
 CLOCK_RISE = 1.5e-9
@@ -87,8 +85,12 @@ NOISE_START = (1 + SEARCH_STEPS) * TRIAL
 NOISE_STOP = NOISE_START + NOISE_COUNT * TRIAL
 
 
+# Each part searches after one lead decision. The first decision after the
+# operating point went high whatever the input, and a search never returns past
+# its first step, so it ended just above zero for any trip below it.
 SEARCH_START = NOISE_STOP
-DELAY_START = SEARCH_START + len(SEARCHES) * SEARCH_STEPS * BIT_CYCLE
+FIRST_SEARCH = SEARCH_START + BIT_CYCLE
+DELAY_START = FIRST_SEARCH + len(SEARCHES) * SEARCH_STEPS * BIT_CYCLE
 STOP = DELAY_START + 3 * BIT_CYCLE
 
 
@@ -155,9 +157,10 @@ def waveforms():
 
     bit = (BIT_HOLD_END, BIT_CLOCK_RISE, BIT_CLOCK_FALL)
     search = _Waves(hold=1.0, wide=0.0)
+    search.cycle(SEARCH_START, BIT_CYCLE, bit, STOP)
     reset = [(0.0, 0.0)]
     for index in range(len(SEARCHES)):
-        start = SEARCH_START + index * SEARCH_STEPS * BIT_CYCLE
+        start = FIRST_SEARCH + index * SEARCH_STEPS * BIT_CYCLE
         if index:
             search.step("wide", start, 1.0)
         _step(reset, start, 1.0)
@@ -201,7 +204,7 @@ def context(sizing, trials=True):
         "noise_step": NOISE_STEP, "noise_start": NOISE_START, "noise_stop": NOISE_STOP, "search_start": SEARCH_START,
         "noise_frequency": NOISE_FREQUENCY, "noise_window": NOISE_WINDOW, "noise_file": NOISE_FILE,
         "noise_points": round((NOISE_WINDOW[1] - NOISE_WINDOW[0]) / NOISE_STEP) + 1,
-        "trips": {search: SEARCH_START + (index + 1) * SEARCH_STEPS * BIT_CYCLE - BIT_CYCLE + BIT_UPDATE[1] + 1e-9
+        "trips": {search: FIRST_SEARCH + (index + 1) * SEARCH_STEPS * BIT_CYCLE - BIT_CYCLE + BIT_UPDATE[1] + 1e-9
                   for index, search in enumerate(SEARCHES)},
         "delays": {delay: DELAY_START + (index + 1) * BIT_CYCLE for index, delay in enumerate(DELAYS)},
         "bit_cycle": BIT_CYCLE, "trial": TRIAL, "read": READ, "noise_count": NOISE_COUNT,

@@ -279,7 +279,11 @@ before CLK rises, so the charge that the pair couples onto them while it
 evaluates moves the trip point as it does in a conversion. A binary search of
 14 decisions on the bit cycle of 500 kS/s (100 ns, CLK high for 40 ns) finds
 the trip point on each load, each step half the last from 32 mV, to within
-4 µV. Two decisions 2 mV either side of the second trip point, each after a
+4 µV. Each search part starts with one lead decision. The first decision after
+the operating point went high whatever the input, and a search never comes back
+past its first step. Without the lead decisions, the deck without noise trials
+read a trip just above zero for every trip below it, and the noise trials'
+levels sat 2 mV from the trip on the extracted cell. Two decisions 2 mV either side of the second trip point, each after a
 decision the other way, give the delay from CLK to both outputs settled.
 
 The noise trials come first in the deck, in a transient of their own. After a
