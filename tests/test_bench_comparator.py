@@ -20,6 +20,9 @@ SIZING = REPO / "design" / "cdc.toml"
 UNIT_CHARGE = 160e-15 * 3.3
 LSB_CHARGE = UNIT_CHARGE / 16
 
+# a grid of nine levels for the fit's own cases
+GRID = (-2e-3, -1e-3, -0.5e-3, -0.25e-3, 0.0, 0.25e-3, 0.5e-3, 1e-3, 2e-3)
+
 
 def expected_highs(mean, sigma, trials=comparator.NOISE_TRIALS):
     return [round(trials * 0.5 * math.erfc((level - mean) / sigma / math.sqrt(2))) for level in comparator.NOISE_LEVELS]
@@ -48,7 +51,7 @@ def test_fit_recovers_a_known_sigma_from_drawn_decisions():
     generator = np.random.default_rng(7)
     levels = np.array(comparator.NOISE_LEVELS)
     estimates = []
-    for _ in range(40):
+    for _ in range(200):
         noise = generator.normal(0.0, 0.6e-3, (comparator.NOISE_TRIALS, len(levels)))
         highs = np.sum(levels + noise < 0, axis=0)
         estimates.append(comparator.fit_gaussian(levels, highs, comparator.NOISE_TRIALS)[1])
@@ -58,7 +61,7 @@ def test_fit_recovers_a_known_sigma_from_drawn_decisions():
 
 def test_fit_with_two_mixed_levels_gives_a_small_sigma():
     counts = [30, 30, 30, 29, 15, 1, 0, 0, 0]
-    mean, sigma = comparator.fit_gaussian(comparator.NOISE_LEVELS, counts, 30)
+    mean, sigma = comparator.fit_gaussian(GRID, counts, 30)
     assert abs(mean) < 1e-5 and 0.05e-3 < sigma < 0.25e-3
 
 
@@ -73,7 +76,7 @@ def test_fit_with_two_mixed_levels_gives_a_small_sigma():
 ], ids=["all-low", "all-high", "rising", "over-trials", "fraction", "negative", "short"])
 def test_fit_refuses_counts_that_fix_no_sigma(counts, trials, message):
     with pytest.raises(BenchError, match=message):
-        comparator.fit_gaussian(comparator.NOISE_LEVELS, counts, trials)
+        comparator.fit_gaussian(GRID, counts, trials)
 
 
 @pytest.mark.parametrize("counts", [[30, 30, 30, 30, 30, 0, 0, 0, 0], [30, 30, 30, 30, 15, 0, 0, 0, 0]],
@@ -81,7 +84,7 @@ def test_fit_refuses_counts_that_fix_no_sigma(counts, trials, message):
 def test_fit_refuses_a_step_with_no_spread(counts):
     # noise far below the levels' spacing leaves the sigma unknown, not zero
     with pytest.raises(BenchError, match="no spread"):
-        comparator.fit_gaussian(comparator.NOISE_LEVELS, counts, 30)
+        comparator.fit_gaussian(GRID, counts, 30)
 
 
 # figures

@@ -47,16 +47,16 @@ DELAYS = ("above", "below")
 # steps at most NOISE_STEP, after a short search that centres their levels on
 # the trip with the large VX load. The random currents live only from just
 # before CLK rises until the decision has long been taken.
-TRIAL = 20e-9
+TRIAL = 25e-9
 HOLD_END = 1.0e-9
 CLOCK_RISE = 1.5e-9
-CLOCK_FALL = 18.5e-9
-READ = 18.4e-9
-UPDATE = (18.8e-9, 19.5e-9)
-NOISE_LEVELS = (-2e-3, -1e-3, -0.5e-3, -0.25e-3, 0.0, 0.25e-3, 0.5e-3, 1e-3, 2e-3)
+CLOCK_FALL = 13.5e-9
+READ = 13.4e-9
+UPDATE = (13.8e-9, 14.5e-9)
+NOISE_LEVELS = (-1e-3, -0.5e-3, -0.25e-3, 0.0, 0.25e-3, 0.5e-3, 1e-3)
 NOISE_TRIALS = 14
 NOISE_STEP = 50e-12
-NOISE_WINDOW = (1.3e-9, 10.3e-9)
+NOISE_WINDOW = (1.3e-9, 9.3e-9)
 NOISE_FREQUENCY = 1e9
 NOISE_FILE = "comparator_noise.txt"
 

@@ -287,10 +287,10 @@ levels sat 2 mV from the trip on the extracted cell. Two decisions 2 mV either s
 decision the other way, give the delay from CLK to both outputs settled.
 
 The noise trials come first in the deck, in a transient of their own. After a
-short search on the 9.4 pF load, 126 decisions on a 20 ns cycle, CLK high for
-17 ns, sit at nine levels from -2 mV to 2 mV about its trip point. A random
+short search on the 9.4 pF load, 98 decisions on a 25 ns cycle, CLK high for
+12 ns, sit at seven levels from -1 mV to 1 mV about its trip point. A random
 current stands across each input and latch device, drain to source, from just
-before CLK rises until 9 ns later. Each is a unit Gaussian value every 50 ps,
+before CLK rises until 8 ns later. Each is a unit Gaussian value every 50 ps,
 linear between, scaled by the amplitude S^½ / (2 × 50 ps)^½, where S is the
 drain current noise of one device of its class at mid-supply from `.noise` at
 1 GHz in the same deck and corner. The deck draws the values with ngspice's
@@ -299,9 +299,10 @@ source reads, so the figure is the same in every run. The share of high
 decisions at each level is fitted to a Gaussian by maximum likelihood, and its
 sigma is the noise. A decision that has not settled when CLK falls would leave
 the last one in the set-reset latch, so the post script refuses the noise of a
-comparator that takes more than 8.5 ns to decide 2 mV. The first cycle of 13 ns
-allowed 5 ns, which refused the slower candidates with long latch devices that
-the offset row needs.
+comparator that takes more than 6 ns to decide 2 mV. The cycle leaves 13 ns for
+the reset. The first cycle of 13 ns left 3 ns, in which a candidate with long
+latch devices and 0.75 µm reset devices kept its latch nodes 0.15 V apart at
+slow_hot and repeated its last decision.
 
 | Figure | Meaning |
 |---|---|
