@@ -159,6 +159,43 @@ def test_a_figure_just_past_the_guarded_limit_is_infeasible():
     assert not past.feasible and (past.worst_row, past.worst_corner) == ("drivers_settle", "slow_hot")
 
 
+def infeasible_run(tmp_path, monkeypatch):
+    """A sizing file's copy, the drivers problem and a fake search whose best misses drivers_settle."""
+    from kokon_tune.optimise import driver, ranking
+    from kokon_tune.optimise.problem import Evaluation
+    from kokon_tune.optimise.records import Record, Run
+
+    monkeypatch.chdir(REPO)
+    sizing = tmp_path / "cdc.toml"
+    sizing.write_text(SIZING.read_text())
+    chosen = make("drivers", sizing)
+    corners = [c.name for c in chosen.corners("all")]
+    figures = {c: {"drivers_settle": 0.1, "drivers_settle_1msps": 0.1, "area": 30.0} for c in corners}
+    figures["slow_hot"]["drivers_settle"] = 0.3
+    score = ranking.score(figures, chosen.rows(), corners, {c: -30.0 for c in corners})
+    parameters = {name: value * 1.5 for name, value in chosen.start().items()}
+    final = Evaluation(parameters, score, figures, {c: -30.0 for c in corners}, False, 3)
+    record = Record(0, parameters, False, score.margin, score.worst_row, score.worst_corner, -30.0,
+                    "typical", 30.0, 3, False, "main")
+
+    def fake(*arguments, **keywords):
+        return Run("fake", "optuna", "tpe", "all", 1, "main", [record], final, "drivers")
+
+    monkeypatch.setattr(driver, "optimise", fake)
+    return sizing
+
+
+def test_write_best_writes_an_infeasible_best_and_names_its_worst_row(tmp_path, monkeypatch, capsys):
+    sizing = infeasible_run(tmp_path, monkeypatch)
+    status = cli.main(["--sizing", str(sizing), "optimise", "--problem", "drivers", "--trials", "1", "--seed", "1",
+                       "--runs", str(tmp_path / "runs"), "--quiet", "--write-best"])
+    assert status == 0
+    assert "though it is infeasible" in capsys.readouterr().out
+    text = sizing.read_text()
+    assert text != SIZING.read_text()
+    assert "infeasible: worst row drivers_settle at slow_hot" in text
+
+
 def test_an_infeasible_best_is_not_written(tmp_path, monkeypatch, capsys):
     from kokon_tune.optimise import driver, ranking
     from kokon_tune.optimise.problem import Evaluation

@@ -187,14 +187,18 @@ def _optimise(arguments):
     print(driver.table(run.final, chosen.rows(), chosen.objective_label))
 
     # the best, into the sizing file
-    if arguments.write:
-        if not run.final.score.feasible:
+    if arguments.write or arguments.write_best:
+        score = run.final.score
+        if not score.feasible and not arguments.write_best:
             print(f"not written: the best candidate of {run.study} is not feasible at every corner")
             return 1
         path = Path(arguments.sizing)
         note = f"study {run.study}, {len(run.records)} trials, at commit {records.commit()}"
+        if not score.feasible:
+            note += (f", infeasible: worst row {score.worst_row} at {score.worst_corner}, "
+                     f"margin {score.margin:+.4f} against the guarded limits")
         path.write_text(chosen.write(path.read_text(), run.final.parameters, note))
-        print(f"wrote the best candidate into {path}")
+        print(f"wrote the best candidate into {path}" + ("" if score.feasible else ", though it is infeasible"))
     return 0
 
 
@@ -478,6 +482,9 @@ def main(argv=None):
     optimise = commands.add_parser("optimise", help="search a problem's design space on its worst corner")
     optimise.add_argument("--problem", choices=PROBLEM_NAMES, default="array")
     optimise.add_argument("--write", action="store_true", help="put the best feasible candidate into the sizing file")
+    optimise.add_argument("--write-best", action="store_true",
+                          help="put the best candidate into the sizing file even when none is feasible, "
+                               "with its worst row in the file's note")
     optimise.add_argument("--config", default="signoff/cdc.toml")
     optimise.add_argument("--driver", choices=("optuna", "nsga2"), default="optuna")
     optimise.add_argument("--trials", type=int, required=True)
