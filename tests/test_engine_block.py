@@ -193,7 +193,7 @@ def test_write_best_writes_an_infeasible_best_and_names_its_worst_row(tmp_path, 
     assert "though it is infeasible" in capsys.readouterr().out
     text = sizing.read_text()
     assert text != SIZING.read_text()
-    assert "infeasible: worst row drivers_settle at slow_hot" in text
+    assert "--write-best: study fake" in text and "infeasible: worst row drivers_settle at slow_hot" in text
 
 
 def test_an_infeasible_best_is_not_written(tmp_path, monkeypatch, capsys):

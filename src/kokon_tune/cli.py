@@ -197,7 +197,10 @@ def _optimise(arguments):
         if not score.feasible:
             note += (f", infeasible: worst row {score.worst_row} at {score.worst_corner}, "
                      f"margin {score.margin:+.4f} against the guarded limits")
-        path.write_text(chosen.write(path.read_text(), run.final.parameters, note))
+        if score.feasible:
+            path.write_text(chosen.write(path.read_text(), run.final.parameters, note))
+        else:
+            path.write_text(chosen.write(path.read_text(), run.final.parameters, note, "--write-best"))
         print(f"wrote the best candidate into {path}" + ("" if score.feasible else ", though it is infeasible"))
     return 0
 

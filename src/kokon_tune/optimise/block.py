@@ -282,13 +282,13 @@ class BlockProblem:
             objective[corner.name] = -area["area"]
         return figures, objective
 
-    def write(self, text, parameters, note):
+    def write(self, text, parameters, note, flag="--write"):
         """The sizing file's text with the candidate's device widths, marked with the run that found it."""
         block = self.candidate(parameters)
         table = f"{self.name}.devices"
         values = {name: f"{{ w_um = {writing.number(device.w_um)}, l_um = {writing.number(device.l_um)} }}"
                   for name, device in block.devices.items() if name in self.kind.devices}
-        return writing.mark(writing.set_keys(text, table, values), table, note)
+        return writing.mark(writing.set_keys(text, table, values), table, note, flag)
 
 
 class ComparatorProblem(BlockProblem):

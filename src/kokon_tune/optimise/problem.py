@@ -147,8 +147,8 @@ class Problem:
     def simulated(self, sizing, corners, outcomes):
         return simulated_figures(self, sizing, corners, outcomes)
 
-    def write(self, text, parameters, note):
-        return space_module.write(text, self.candidate(parameters), note)
+    def write(self, text, parameters, note, flag="--write"):
+        return space_module.write(text, self.candidate(parameters), note, flag)
 
 
 def corners_of(limits, which):

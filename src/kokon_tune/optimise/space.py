@@ -160,7 +160,7 @@ def start(space, sizing):
     return on_grid(space, parameters_of(sizing))
 
 
-def write(text, sizing, note):
+def write(text, sizing, note, flag="--write"):
     """The sizing file's text with the array candidate `sizing` in it, marked with the run that found it."""
     from . import writing
 
@@ -171,4 +171,4 @@ def write(text, sizing, note):
     for bridge in sizing.bridges:
         side = writing.number(bridge.w_um)
         text = writing.set_keys(text, f"bridges.{bridge.name}", {"w_um": side, "l_um": side})
-    return writing.mark(text, "unit", note)
+    return writing.mark(text, "unit", note, flag)

@@ -26,7 +26,7 @@ def set_keys(text, table, values):
     return text[:section.start(1)] + body + text[section.end(1):]
 
 
-def mark(text, table, note):
+def mark(text, table, note, flag="--write"):
     """The text with one line above [table] naming the run that sized it, in place of an older one."""
     section = _section(text, table)
     before = text[:section.start()]
@@ -34,7 +34,7 @@ def mark(text, table, note):
     if len(lines) >= 2 and lines[-2].startswith(MARK):
         lines = lines[:-2] + [""]
         before = "\n".join(lines)
-    return before + f"{MARK} --write: {note}\n" + text[section.start():]
+    return before + f"{MARK} {flag}: {note}\n" + text[section.start():]
 
 
 def number(value):
