@@ -23,7 +23,7 @@ from .calculations import CalculationError, compare
 # noise check on one input device
 NOISE_KIND = "input_n"
 LOAD_OHM = 100e3
-LOAD_F = 60e-15
+LOAD_F = 150e-15
 PROBE_FREQUENCY = 10e6
 NOISE_BAND = (1e6, 1 / (2 * bench.NOISE_STEP))
 PER_DECADE = 20

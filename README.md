@@ -142,9 +142,8 @@ diffusion and end strips. Above the pair, the other devices stand in columns
 mirrored about the pair's axis, VX's side on the left, with each n device
 sharing its gate poly with the p device above it. VX and VR have Metal3 pins at
 the bottom edge, CLK, OUTN and OUTP at the top, VDD is pinned on the n-tap and
-VSS on the p-tap ring, each on its pin and text layers. At the start sizes the
-cell is 20.40 × 26.61 µm (546 µm²), and at the largest sizes the optimiser may
-choose about 1,270 µm². `tests/test_layout_comparator.py` traces the pair's
+VSS on the p-tap ring, each on its pin and text layers. At the written sizes
+the cell is 20.58 × 27.64 µm (569 µm²). `tests/test_layout_comparator.py` traces the pair's
 gates to the VX and VR labels and holds each side's finger count and its
 centroid, at the start sizes and at the corners of the design space.
 
@@ -541,12 +540,19 @@ limit is tightened in the search by the `guard` share of its table.
 |---|---|---|---|
 | `switches` | VX n and p widths, the VR switch's ratio to them, VY and VYR width, KREF n and p widths, CXD width, inverter width | the three `switches_` rows, and `cxd`, at least 9 time constants of CXD in SAMPLE | 20 % |
 | `drivers` | n and p widths of a one-unit bit | `drivers_settle`, and the stretch row `drivers_settle_1msps` | 20 % |
+| `comparator` | input pair width and length, tail width, latch n and p widths and their length, reset, buffer and NAND widths | `comparator_offset` on 40 mismatch samples at typical, `comparator_noise`, `comparator_delay`, `comparator_trip_change` | 20 % |
+
+The comparator's problem runs the whole bench at each corner and the bench
+without its noise trials once for each of the 40 seeds of the offset row at
+typical, and takes the largest offset of those samples there.
 
 With `--write`, the search's best candidate goes into the block's table of
 `design/cdc.toml` (or the array's tables, with its derived k), with a line
 above it that names the study, its trials and the commit it ran on, provided
-that the best is feasible at all three corners. The layouts are then built
-from those sizes. NSGA-II trades the array's codes against its area, so it
+that the best is feasible at all three corners. `--write-best` writes the best
+candidate even when none is feasible, and the line above it then names its
+worst row, corner and margin against the guarded limits. The layouts are then
+built from those sizes. NSGA-II trades the array's codes against its area, so it
 runs the array's problem only.
 
     kokon-tune optimise --trials 60 --seed 1            # TPE on all three corners
@@ -851,6 +857,54 @@ highest and lowest codes are over every offset within ±10 mV.
 | Offset gain error | -0.921 LSB | fast_cold, +10 mV |
 | Supply shift | 0.466 LSB | fast_cold |
 
+The comparator's sizes come from `kokon-tune optimise --problem comparator
+--trials 48 --seed 3 --workers 8 --write-best` at a64dd5c's parent, after the
+search of study `comparator-tpe-all-seed3-trials48` had found no candidate
+feasible against the guarded limits. Its best, trial 44, missed the guarded
+trip change of 0.4 LSB at fast_cold by 0.017 LSB on the schematic, with the
+offset 0.24 mV over the guarded 8 mV at typical. Against the limits
+themselves, it met every row there. The two earlier searches, at 47bf9fb with
+seed 1 and with seed 2 in a wider box, found nothing feasible either, and
+their studies ran on the bench before the lead decisions and the 25 ns noise
+cycle, so their figures do not compare.
+
+| Block | Run | Trials | Simulator runs | Best at its worst corner | Gate area |
+|---|---|---|---|---|---|
+| `comparator` | `--problem comparator --trials 48 --seed 3 --workers 8 --write-best` at 6afda6d | 48, none feasible | 2,064 | `comparator_trip_change` 0.417 LSB at fast_cold, margin -0.042 against the guarded 0.4 | 48.72 µm² |
+
+The search traded the pair's area between the offset row at typical and the
+trip change at fast_cold. A larger pair lowers the offset and couples more
+charge onto VR's 5 pF hold as it evaluates, and that charge is what moves the
+trip between the two VX loads. Long latch devices did not lower the offset,
+and they raised the noise at slow_hot.
+
+`signoff run signoff/cdc.toml` on a64dd5c, on 8 cores, gave these figures on
+the extracted comparator. Its 40 mismatch samples at typical have trip points
+on the 9.4 pF load of -2.05 mV on average with a sigma of 3.01 mV, and sample
+13 is the worst at -9.88 mV, against the next at 6.00 mV.
+
+| Row | typical | slow_hot | fast_cold | Limit |
+|---|---|---|---|---|
+| `comparator_offset` | 9.879 mV (sample 13), 1.996 mV without mismatch | 1.996 mV | 1.996 mV | 10 mV |
+| `comparator_noise` | 610 µV | 653 µV | 458 µV | 800 µV |
+| `comparator_delay` | 1.166 ns | 1.704 ns | 0.809 ns | 30 ns |
+| `comparator_trip_change` | 0.394 LSB | 0.481 LSB | 0.401 LSB | 0.5 LSB |
+| `kickback` | 0.00012 LSB | 0.00020 LSB | 0.00040 LSB | 0.1 LSB |
+
+The cell is 571.7 µm² with 60.7 fF of wiring, and the `comparator_mismatch`
+fault raised the offset to 31.0 mV to 41.0 mV over all 40 samples.
+
+The trip points that the searches end on sit at or just inside multiples of
+1/8 mV, such as -1.996 mV and -0.996 mV, which a search of a comparator
+without memory would not do. On the extracted cell at typical, the comparator
+decided high at -0.9 mV and -0.6 mV after a decision at -20 mV, and low after
+one at +20 mV, while at -1.2 mV and -0.4 mV it decided the same way after
+either. The schematic gave the same decision after either at -0.6 mV and
+-0.3 mV. So the extracted cell remembers its last decision over a band of a
+few tenths of a millivolt, each search ends at that band's edge, and the noise
+trials see it too. We ran this probe by hand, and it stands on the pending
+list as `kokon-tune:miss:comparator_memory`.
+
 `doc/engine_study.rst` compares worst-corner TPE, typical-only TPE, random
 search and NSGA-II on the array problem's derived form over ten seeds, from
 one run of `kokon-tune study` at bd0810c, sets the figures of the
@@ -864,8 +918,8 @@ median of 56.5 of its 120 trials feasible at every corner, and random search
 searches differ by less than a code. What the array trades is its area, which
 NSGA-II's fronts show from 12,073 µm² up.
 
-Of the specification's benches only the linearity bench is built, beside the
-switches and drivers benches of our own rows, so the verdict is
-`SIGNOFF OPEN`.
+Of the specification's benches the linearity, comparator and kickback benches
+are built, beside the switches and drivers benches of our own rows, so the
+verdict is `SIGNOFF OPEN`.
 `doc/design_review.rst` lists the findings of the design review and where
 each is covered.
