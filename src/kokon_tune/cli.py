@@ -372,13 +372,14 @@ def _comparator_calculations(sizing, corner, folder):
     pair = comparator["input_n"]
     pair_model = bench.static_device(comparator, "input_n").model
     mismatch = second.read_mismatch(second.models_folder(sizing.kit), pair_model, corner.process)
-    bias = second.pair_bias(corner, bench.static_device(comparator, "input_n"), folder / "bias")
+    bias = second.pair_bias(corner, bench.static_device(comparator, "input_n"),
+                            bench.static_device(comparator, "tail_n"), folder / "bias")
     expected = second.pelgrom(mismatch, pair, bias.current_over_gm_v)
     print(f"{pair_model} mismatch: threshold {mismatch.threshold_v_um * 1e3:g} mV um, current factor "
           f"{mismatch.current_factor_um * 100:g} % um, width {mismatch.width_m * 1e9:g} nm, length "
           f"{mismatch.length_m * 1e9:g} nm")
     print(f"input pair {pair.w_um:g} um / {pair.l_um:g} um in {pair.fingers} fingers a side, Id / gm "
-          f"{bias.current_over_gm_v:.3f} V at mid-supply: threshold {expected.threshold_v * 1e3:.3f} mV and "
+          f"{bias.current_over_gm_v:.3f} V with the tail on: threshold {expected.threshold_v * 1e3:.3f} mV and "
           f"current {expected.current_v * 1e3:.3f} mV a device, pair {expected.sigma_v * 1e3:.3f} mV")
     print(f"{'mismatch on':14s} {'samples':>7s} {'mean mV':>8s} {'sigma mV':>9s} {'Pelgrom mV':>11s} {'ratio':>6s}")
     # Pelgrom's law covers the pair alone, so only that row is held to it. The

@@ -236,13 +236,21 @@ def read_mismatch(folder, model="sg13_hv_nmos", process="tt"):
 
 # the pair at its static bias
 
-def bias_deck(corner, device):
-    """A deck of one input device with gate and drain at mid-supply: its current, gm and drain noise density."""
+def bias_deck(corner, device, tail):
+    """One input device as the pair sits while it integrates: its current, gm and drain noise density.
+
+    Both pair devices have their gates at mid-supply and their drains at VDD,
+    and the tail is on. The gates swing in opposite phase, so the tail node
+    stays still and the drain current's response is the device's own gm.
+    """
     header = spice.corner_header(corner, 1)
-    return (f"* one input device at mid-supply\n{header}"
+    return (f"* one input device of the pair, the tail on\n{header}"
             "Vsupply vdd 0 dc {vdd}\nBbias bias 0 V = v(vdd) / 2\n"
-            "Vgate gate bias dc 0 ac 1\nVdrain bias drain dc 0\n"
-            f"XM drain gate 0 0 {device.model} w={device.w} l={device.l} ng={device.ng}\n"
+            "Vgate gate bias dc 0 ac 1\nVgate_twin twin_gate bias dc 0 ac 1 180\n"
+            "Vdrain vdd drain dc 0\nVdrain_twin vdd twin_drain dc 0\n"
+            f"XM drain gate tail 0 {device.model} w={device.w} l={device.l} ng={device.ng}\n"
+            f"XMtwin twin_drain twin_gate tail 0 {device.model} w={device.w} l={device.l} ng={device.ng}\n"
+            f"XMtail tail vdd 0 0 {tail.model} w={tail.w} l={tail.l} ng={tail.ng}\n"
             "Hcurrent current 0 Vdrain 1\n"
             ".control\nset numdgt = 12\nop\nlet drain_current = i(vdrain)\nprint drain_current\n"
             f"ac lin 1 {SIGNAL_FREQUENCY:g} {SIGNAL_FREQUENCY:g}\n"
@@ -262,12 +270,12 @@ class Bias:
         return self.drain_current_a / self.gm_s
 
 
-def pair_bias(corner, device, folder):
-    figures = spice.run(bias_deck(corner, device), folder, ["drain_current", "gm", "current_density"])
+def pair_bias(corner, device, tail, folder):
+    figures = spice.run(bias_deck(corner, device, tail), folder, ["drain_current", "gm", "current_density"])
     bias = Bias(figures["drain_current"], figures["gm"], figures["current_density"])
     for name, value in vars(bias).items():
         if not value > 0:
-            raise CalculationError(f"the input device at mid-supply gives {name} = {value:g}")
+            raise CalculationError(f"the input device with the tail on gives {name} = {value:g}")
     return bias
 
 
@@ -402,7 +410,8 @@ def node_deck(corner, comparator):
 
 def static_noise(sizing, corner, folder):
     comparator = blocks.load_comparator(sizing.path)
-    bias = pair_bias(corner, bench.static_device(comparator, "input_n"), Path(folder) / "bias")
+    bias = pair_bias(corner, bench.static_device(comparator, "input_n"), bench.static_device(comparator, "tail_n"),
+                     Path(folder) / "bias")
     node = spice.run(node_deck(corner, comparator), Path(folder) / "node", ["node_f"])["node_f"]
     if not node > 0:
         raise CalculationError(f"the pair's drain node shows {node:g} F")
