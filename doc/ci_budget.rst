@@ -95,6 +95,41 @@ it now takes inside the deck.
 cells again, runs the switches bench at all three corners and the drivers
 bench at typical, the ramp of VCM on the switches and six small device decks.
 
+Comparator and kickback benches
+-------------------------------
+
+``signoff`` runs the comparator bench once at each locked corner and once for
+each of the 40 mismatch samples of ``comparator_offset`` at typical, all on
+the extracted cell, and the ``comparator_mismatch`` fault runs the offset row
+again, corners and samples, with two jobs. Each run is one transient of noise
+trials with steps of at most 50 ps and one of the bit-cycle searches and delay
+trials. The kickback bench runs once at each corner.
+
+The deck times come from running the decks that ``signoff run`` wrote for
+a64dd5c again with ``ngspice -b``, four at a time on an 8-core machine that was
+also running ``make calculations-comparator``, with the kit's ``.spiceinit``
+held to one thread, and reading each run's CPU time from the operating system.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Deck CPU (s)
+   * - typical
+     - 41.1
+   * - slow_hot
+     - 39.1
+   * - fast_cold
+     - 43.1
+   * - mismatch sample 1
+     - 40.8
+
+The comparator thus costs about 43 × 41 s, or 29 CPU-minutes, in the
+``spec`` group and as much again in its fault. The fault's run in that
+``signoff run``, with two jobs, took 890 s of wall time. The noise trials take
+most of each run. Signoff runs the same deck for the mismatch samples, so they
+pay for the noise trials too, though their row needs only the searches.
+
 Whole run
 ---------
 

@@ -178,9 +178,10 @@ KLayout, and they pass ``drc``, ``lvs`` and ``pex`` in ``signoff``.
 Second review
 -------------
 
-All five cases concern parts that are not built yet, so no simulation has been
-run for any of them. Each held for the architecture as it stood, and the rule
-below is the one the part will follow when it is built.
+All five cases concerned parts that were not built yet when they were
+written, so no simulation was run for any of them then. Each held for the
+architecture as it stood, and the rule below is the one the part follows once
+it is built. The comparator bench of case 1 is built now.
 
 .. list-table::
    :header-rows: 1
@@ -206,8 +207,9 @@ below is the one the part will follow when it is built.
        devices and clocks it many times at several small input differences. The
        rms noise is fitted to the share of high decisions, and the other benches
        size their noise from that fit.
-     - ``kokon-tune:bench:comparator``, ``kokon-tune:bench:noise`` and
-       ``cdc:spec:comparator_noise``
+     - ``kokon-tune:bench:noise``. The comparator bench fits the noise from
+       its decisions, and ``comparator_noise`` is met in ``signoff run`` on
+       a64dd5c with 653 µV at slow_hot.
    * - 2
      - VX switch opening before CXD and the bottom plates move
      - When SAMPLE falls it opens the VX switch and moves CXD from KREF to
@@ -474,8 +476,11 @@ drivers are built, so T1 and the area part of T2 are covered now.
        bench's calculated codes taking the measured trip points, and the
        comparator's problem trading the pair's area between offset and this
        shift.
-     - Held by ``kokon-tune:cell:comparator`` and
-       ``kokon-tune:bench:comparator``.
+     - The row ``comparator_trip_change`` in ``signoff run`` on a64dd5c, met
+       on the extracted cell with 0.481 LSB at slow_hot. The crossing
+       slow_light_passives gives 0.586 LSB, held by
+       ``kokon-tune:miss:crossing_comparator_slow_light_passives``, and the
+       ``convert`` bench's part by ``kokon-tune:bench:convert``.
    * - T5
      - 1 MS/s does not fit a 50 MHz master clock
      - A 1 µs frame is 50 clocks. 26 sampling clocks and eight bits of three

@@ -858,9 +858,9 @@ highest and lowest codes are over every offset within ±10 mV.
 | Supply shift | 0.466 LSB | fast_cold |
 
 The comparator's sizes come from `kokon-tune optimise --problem comparator
---trials 48 --seed 3 --workers 8 --write-best` at a64dd5c's parent, after the
-search of study `comparator-tpe-all-seed3-trials48` had found no candidate
-feasible against the guarded limits. Its best, trial 44, missed the guarded
+--trials 48 --seed 3 --workers 8 --write-best` at 6afda6d, which took up the
+finished study `comparator-tpe-all-seed3-trials48` after its search had found
+no candidate feasible against the guarded limits. Its best, trial 44, missed the guarded
 trip change of 0.4 LSB at fast_cold by 0.017 LSB on the schematic, with the
 offset 0.24 mV over the guarded 8 mV at typical. Against the limits
 themselves, it met every row there. The two earlier searches, at 47bf9fb with
@@ -904,6 +904,35 @@ either. The schematic gave the same decision after either at -0.6 mV and
 few tenths of a millivolt, each search ends at that band's edge, and the noise
 trials see it too. We ran this probe by hand, and it stands on the pending
 list as `kokon-tune:miss:comparator_memory`.
+
+`make calculations-comparator` on 0d58992, with the pair's Id/gm
+read with the tail on, held the comparator bench against second
+calculations at typical on the schematic.
+
+| Figure | Bench | Second calculation | Ratio |
+|---|---|---|---|
+| Rms of one input device's drain on a noiseless 13.4 kΩ and 150 fF, with the bench's random current | 1.068 mV from the transient | 1.180 mV from `.noise` over 1 MHz to 10 GHz | 0.905 |
+| Offset sigma with mismatch on the pair alone, 40 samples | 2.093 mV | 2.717 mV from Pelgrom's law | 0.770 |
+| Offset sigma with mismatch on every device, 40 samples | 3.240 mV | 2.717 mV, the pair alone | 1.192, no limit |
+| Input-referred noise | 651.9 µV fitted | 262.0 µV, the static estimate | 2.488, no limit |
+
+The random current sets the drain's rms within 10 % of `.noise`. The
+transient carries white noise only, while `.noise` also integrates the
+device's flicker noise down to 1 MHz, which we take to be the missing part.
+Pelgrom's law uses the kit's 7 mV µm for the threshold and 0.5 % µm for the
+current factor, with Id/gm of 0.186 V, read from one input device with its
+twin and the tail on, gates at mid-supply and drains at VDD. The bench's sigma
+is 23 % under it. The pair's devices leave that bias as their drains fall,
+and the searches end on the edge of the band in which the extracted cell
+repeats its last decision, which may narrow the spread.
+
+The static estimate takes the pair's thermal noise, 4.46 nV/√Hz at the input,
+over the bandwidth of one integration, di_x's 16.84 fF falling 1.65 V at
+192 µA in 145 ps. The fitted noise is 2.5 times that. The estimate leaves out
+the latch devices, whose noise the bench carries and which still count while
+the latch has little gain, and it takes the pair's gm at its starting bias
+for the whole fall, so we read the ratio as the latch's share and the
+model's roughness together.
 
 `doc/engine_study.rst` compares worst-corner TPE, typical-only TPE, random
 search and NSGA-II on the array problem's derived form over ten seeds, from
