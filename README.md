@@ -706,9 +706,10 @@ bench's on-resistance and the node's capacitance in the extracted cells.
 | slow_hot | 4,913 Ω | 8.75 pF | 43.0 ns | 7,727 Ω | 5.52 pF | 42.7 ns |
 | fast_cold | 1,504 Ω | 7.74 pF | 11.6 ns | 2,300 Ω | 4.52 pF | 10.4 ns |
 
-The sizes of both blocks come from recorded runs of the optimiser, each
-written into `design/cdc.toml` with `--write` and listed in
-`runs/optimise.csv`. The layouts were built from those sizes.
+The sizes of the switches and drivers come from recorded runs of the
+optimiser, each written into `design/cdc.toml` with `--write` and listed in
+`runs/optimise.csv`, and the comparator's from a run with `--write-best`,
+given with its results further on. The layouts were built from those sizes.
 
 | Block | Run | Trials | Simulator runs | Best at its worst corner | Gate area |
 |---|---|---|---|---|---|
