@@ -153,3 +153,54 @@ def test_the_risers_and_devices_mirror_about_the_pair(drawn):
     for name in ("Activ", "GatPoly"):
         shapes = region(layout, cell, name).merged()
         assert (shapes ^ shapes.transformed(mirror)).is_empty(), f"{name} does not mirror about x = {axis:.3f}"
+
+
+WIRING = ("Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3")
+# Half the width about the axis where the crossings of mirror nets stand, the one
+# place where the wiring does not mirror.
+CROSSINGS_UM = 2.0
+
+
+def axis_of(layout, cell):
+    labels = texts(layout, cell, TEXTS["Metal3"])
+    return (labels["VX"].x + labels["VR"].x) / 2
+
+
+def test_the_wiring_mirrors_but_at_the_crossings(drawn):
+    layout, cell, _ = drawn
+    axis = axis_of(layout, cell)
+    mirror = db.Trans(db.Trans.M90, round(2 * axis / layout.dbu), 0)
+    window = db.Region(db.DBox(axis - CROSSINGS_UM, -1e3, axis + CROSSINGS_UM, 1e3).to_itype(layout.dbu))
+    for name in WIRING:
+        shapes = region(layout, cell, name).merged()
+        outside = (shapes ^ shapes.transformed(mirror)) - window
+        assert outside.is_empty(), f"{name} does not mirror at {outside.bbox().to_dtype(layout.dbu)}"
+
+
+def test_each_net_has_as_much_of_each_layer_as_its_mirror(drawn):
+    """Both nets of a crossing climb on Metal1 once, so that each net's wiring equals its mirror's."""
+    layout, cell, _ = drawn
+    axis = axis_of(layout, cell)
+    mirror = db.Trans(db.Trans.M90, round(2 * axis / layout.dbu), 0)
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+    stack = [l2n.make_layer(layout.layer(*DRAWING[name]), name) for name in ("GatPoly",) + WIRING]
+    for lower, upper in zip(stack, stack[1:]):
+        l2n.connect(lower)
+        l2n.connect(lower, upper)
+    l2n.connect(stack[-1])
+    l2n.extract_netlist()
+
+    # each net's shapes on the metals, and its mirror partner, the net its mirrored metal meets most
+    nets = {}
+    for net in l2n.netlist().top_circuit().each_net():
+        layers = {name: l2n.shapes_of_net(net, layer, True) for name, layer in zip(("GatPoly",) + WIRING, stack)}
+        metal = layers["Metal1"] + layers["Metal2"] + layers["Metal3"]
+        if not metal.is_empty():
+            nets[net.cluster_id] = (layers, metal.merged())
+    for key, (layers, metal) in nets.items():
+        image = metal.transformed(mirror)
+        partner = max(nets, key=lambda other: (nets[other][1] & image).area())
+        for name in WIRING:
+            ours, theirs = layers[name].merged().area(), nets[partner][0][name].merged().area()
+            assert ours == theirs, (f"a net at {metal.bbox().to_dtype(layout.dbu)} has {ours * layout.dbu ** 2:.4f} "
+                                    f"um2 of {name} and its mirror {theirs * layout.dbu ** 2:.4f} um2")

@@ -2,12 +2,14 @@
 
 Four rows of the kit's hv PCells stand over each other, mirrored about the
 cell's vertical axis with the VX side on the left and the VR side on the right:
-the input pair in two rows, then the n row of the latch, the tail and the NAND
-gates, then the p row of the latch, the reset devices and the NAND gates. Each
-n device shares a poly sheet with the p device over it, sources and drains
-reach Metal2 tracks in the channels between the rows, and each net climbs on a
-Metal3 riser, VX and VR to pins at the bottom edge and CLK, OUTN and OUTP to
-pins at the top edge.
+the input pair in two rows of two halves, then the n row of the latch, the
+tail and the NAND gates, then the p row of the latch, the reset devices and the
+NAND gates. Each n device shares a poly sheet with the p device over it,
+sources and drains reach Metal2 tracks in the channels between the rows, and
+each net climbs on a Metal3 riser, VX and VR to pins at the bottom edge and
+CLK, OUTN and OUTP to pins at the top edge. A net that must reach the other side
+of the axis crosses its mirror net there twice, once under it and once over it,
+so that the two sides match in their wiring as well as their devices.
 
 Usage: klayout -zz -r src/kokon_tune/layout/comparator.py -rd sizing=design/cdc.toml -rd output=build/gds/comparator.gds
 """
@@ -72,7 +74,7 @@ RISER_PITCH = 0.6
 PAIR_CLEAR = 0.45       # pair Activ to the risers that pass beside it
 CROSS_RUN = 0.6         # axis to a crossing's step and step to its end, TRACK_SPACE between Metal2 ends
 CROSS_CLEAR = 0.45      # a crossing's Metal1 to a gate pad that passes it
-PAIR_AXIS = 1.2         # axis to the pair's nearest gate or drain, where the crossings end
+PAIR_AXIS = 1.65        # axis to the pair's nearest gate or drain, past the crossings' far ends and a via
 VIA_SPACE = 0.41        # Via1 centres, V1.a and V1.b
 VIA_PAD = 0.29          # Metal1 around a Via1, V1.c1 on every side
 PIN_LENGTH = 0.6
@@ -237,7 +239,7 @@ def reflected(column):
 
 
 def columns_of(comparator):
-    tail = comparator["tail_n"]
+    tail_n = comparator["tail_n"]
     latch_n = single("latch_n_x", "nmosHV", comparator["latch_n"], "di_x", "latch_x", "latch_r")
     latch_p = single("latch_p_x", "pmosHV", comparator["latch_p"], "VDD", "latch_x", "latch_r")
     nand_n, nand_p = nand_stacks(comparator)
@@ -248,11 +250,14 @@ def columns_of(comparator):
         inverter(comparator, "latch_x", "sense_x"),
         Column([latch_n], [latch_p], sheet=True),
     ]
-    # two fingers about a tail strip on the axis, since one would put VSS on one side and the tail on the other
-    tail = blocks.Device("tail_n", tail.w_um, tail.l_um, 2)
-    centre = Column([Part("tail", "nmosHV", tail, ["VSS", "tail", "VSS"], ["CLK", "CLK"])],
-                    [reset, mirrored(reset, "reset_r")],
-                    sheet=True)
+    # Two fingers about a tail strip on the axis, since one puts VSS on one side
+    # and the tail on the other. A tail under two least fingers keeps one.
+    if tail_n.w_um >= 2 * blocks.LEAST_FINGER_UM - 1e-9:
+        tail = Part("tail", "nmosHV", blocks.Device("tail_n", tail_n.w_um, tail_n.l_um, 2), ["VSS", "tail", "VSS"],
+                    ["CLK", "CLK"])
+    else:
+        tail = single("tail", "nmosHV", tail_n, "VSS", "tail", "CLK")
+    centre = Column([tail], [reset, mirrored(reset, "reset_r")], sheet=True)
     right = [reflected(column) for column in reversed(left[1:])]
     return left + [centre] + right + [Column([nand_n], [nand_p], sheet=False)]
 
@@ -319,10 +324,10 @@ def crossing(climbing, jogging, points, risers, whole=True):
 
     The half with the climbing net's riser takes the near track, since a riser
     passes the far track on Metal3, where a strip or a pad would meet the
-    crossing's Metal1. Each end lies CROSS_RUN further out than the one before,
-    or on a point of the net a little beyond, whose via it then shares. A
-    crossing that is not whole reaches only the point of each half nearest
-    the axis.
+    crossing's Metal1. The near end lies CROSS_RUN from the axis, or on a point
+    of the net a little beyond, whose via it then shares, and the far end
+    CROSS_RUN beyond it, clear of the net's points. A crossing that is not
+    whole reaches only the point of each half nearest the axis.
     """
     reach = {net: points.get(net, []) + ([risers[net]] if net in risers else []) for net in (climbing, jogging)}
     if not whole:
@@ -332,16 +337,18 @@ def crossing(climbing, jogging, points, risers, whole=True):
     side = 1 if anchor > 0 else -1
     halves = {"near": [x for x in reach[climbing] if x * side > 0],
               "far": [x for x in reach[climbing] if x * side < 0]}
-    ends, vias, least = [], [], CROSS_RUN
-    for track, sign in (("near", side), ("far", -side)):
-        nearest = min(abs(x) for x in halves[track])
-        if nearest < least - 1e-9:
-            raise LayoutError(f"{climbing} reaches {nearest:.2f} um from the axis, inside its crossing")
-        end = sign * (nearest if nearest < least + VIA_SPACE else least)
-        ends.append(end)
+    ends, vias = [], []
+    nearest = min(abs(x) for x in halves["near"])
+    if nearest < CROSS_RUN - 1e-9:
+        raise LayoutError(f"{climbing} reaches {nearest:.2f} um from the axis, inside its crossing")
+    ends.append(side * (nearest if nearest < CROSS_RUN + VIA_SPACE else CROSS_RUN))
+    ends.append(-side * (abs(ends[0]) + CROSS_RUN))
+    if min(abs(x) for x in halves["far"]) < abs(ends[1]) + VIA_SPACE - 1e-9:
+        raise LayoutError(f"{climbing} reaches {min(abs(x) for x in halves['far']):.2f} um from the axis, "
+                          f"inside its crossing")
+    for end, track in zip(ends, ("near", "far")):
         if end not in points.get(climbing, []):
             vias.append((end, track))
-        least = abs(end) + CROSS_RUN
     near = {
         half(climbing, side): span(halves["near"] + [ends[0]], side),
         half(jogging, -side): span([x for x in reach[jogging] if x * side < 0] + [-ends[0]], -side),
@@ -418,14 +425,15 @@ def assign(points, risers, rail=None):
                 break
 
     # Crossing pairs outermost, near, far, far and near, each net climbing once,
-    # the left one first. The second crossing, the mirror image of the first,
-    # reaches only the point of each half nearest the axis. The pair whose risers stand nearest the axis crosses
-    # nearest the row, which puts the latch nodes on the n row's side of the
-    # latch channel, away from CLK's contact.
+    # the left one first, and a free track on either side of each pair. The
+    # second crossing, the mirror image of the first, reaches only the point of
+    # each half nearest the axis. The pair whose risers stand nearest the axis
+    # crosses nearest the row, which puts the latch nodes on the n row's side of
+    # the latch channel, away from CLK's contact.
     pairs.sort(key=lambda pair: abs(risers.get(pair[0], 0.0)))
     crossings, inner = [], {}
     for first, pair in enumerate(pairs):
-        base = len(tracks) + 4 * first
+        base = len(tracks) + 1 + 5 * first
         for whole, (climbing, jogging), (near, far) in ((True, pair, (base, base + 1)),
                                                         (False, pair[::-1], (base + 3, base + 2))):
             ends, vias, near_halves, far_halves, reached = crossing(climbing, jogging, points, risers, whole)
@@ -438,7 +446,8 @@ def assign(points, risers, rail=None):
                         inner.update({(net, x): [track] for net, x in reached if half(net, x) == key})
             crossings.append(Crossing(climbing, jogging, near, far, ends,
                                       [(x, near if track == "near" else far) for x, track in vias]))
-    channel = Channel(index, intervals, len(tracks) + 4 * len(pairs), crossings, inner)
+    count = len(tracks) + 1 + 5 * len(pairs) if pairs else len(tracks)
+    channel = Channel(index, intervals, count, crossings, inner)
 
     # strips and pads that meet a crossing's Metal1 on their way out
     for item in crossings:
@@ -512,11 +521,11 @@ def generate(sizing_path, output):
     for column in columns:
         column.x = x
         x += column.width + COLUMN_GAP
-    # the two halves of each row apart, so that their gates and drains keep clear of the crossings
+    # the halves of each row apart, so that their gates and drains keep clear of the crossings
     inner = min(part.activ.right - (box.left + box.right) / 2 for part in (lower[0], upper[0])
                 for box, net in part.strip_nets() + part.finger_nets() if net != "tail")
-    gap = max(COLUMN_GAP / 2, PAIR_AXIS - inner)
-    pair_half = lower[0].width + gap
+    clear = max(COLUMN_GAP / 2, PAIR_AXIS - inner)
+    pair_half = lower[0].width + clear
 
     # strip and gate points of each side of each channel, by column x alone
     def part_x(column, parts, part):
@@ -538,7 +547,7 @@ def generate(sizing_path, output):
             for part in parts:
                 placements[part.name] = part_x(column, parts, part)
     for row in (lower, upper):
-        placements[row[0].name], placements[row[1].name] = -pair_half, gap
+        placements[row[0].name], placements[row[1].name] = -pair_half, clear
 
     def row_xs(row, xs):
         return [item for part in row for item in xs(part, placements[part.name])]
@@ -658,12 +667,13 @@ def generate(sizing_path, output):
         start = part.activ.top if outward > 0 else part.activ.bottom
         for box, net in part.strip_nets():
             centre = box.center().x
+            ys = track_ys(side, net, centre)
             if side == "drains" and net == "VDD":
                 end = tap_centre
-            elif track_ys(side, net, centre):
-                for end in track_ys(side, net, centre):
-                    draw.square("Via1", centre, end, VIA)
-                end += outward * VIA_REACH
+            elif ys:
+                for y in ys:
+                    draw.square("Via1", centre, y, VIA)
+                end = ys[-1] + outward * VIA_REACH
             elif part.height < LEAST_STRIP and net not in local:
                 draw.box("Metal1", box.left, start - outward * part.height, box.right,
                          start + outward * (LEAST_STRIP - part.height))
@@ -673,7 +683,8 @@ def generate(sizing_path, output):
             draw.box("Metal1", centre - STRIP_WIDTH / 2, start, centre + STRIP_WIDTH / 2, end)
 
     # gates of the pair, a contact on each finger and Metal1 out to its track
-    for part, side, outward in [(part, "gates_low", 1) for part in lower] + [(part, "gates_high", -1) for part in upper]:
+    pads = [(part, "gates_low", 1) for part in lower] + [(part, "gates_high", -1) for part in upper]
+    for part, side, outward in pads:
         edge = part.activ.top if outward > 0 else part.activ.bottom
         contact = edge + outward * GATE_FIRST
         for box, net in part.finger_nets():
