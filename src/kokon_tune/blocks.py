@@ -58,7 +58,7 @@ def fingers(w_um):
 
 
 def paired_fingers(w_um):
-    """Fingers of one side of the input pair: an even count, so that each of its two rows holds half of them."""
+    """Fingers of one side of the input pair: an even count, so that the pair interleaves about its centre."""
     return 2 * max(1, math.ceil(w_um / (2 * FINGER_UM) - 1e-9))
 
 

@@ -2,14 +2,12 @@
 
 Four rows of the kit's hv PCells stand over each other, mirrored about the
 cell's vertical axis with the VX side on the left and the VR side on the right:
-the input pair in two rows of two halves, then the n row of the latch, the
-tail and the NAND gates, then the p row of the latch, the reset devices and the
-NAND gates. Each n device shares a poly sheet with the p device over it,
-sources and drains reach Metal2 tracks in the channels between the rows, and
-each net climbs on a Metal3 riser, VX and VR to pins at the bottom edge and
-CLK, OUTN and OUTP to pins at the top edge. A net that must reach the other side
-of the axis crosses its mirror net there twice, once under it and once over it,
-so that the two sides match in their wiring as well as their devices.
+the input pair in two rows, then the n row of the latch, the tail and the NAND
+gates, then the p row of the latch, the reset devices and the NAND gates. Each
+n device shares a poly sheet with the p device over it, sources and drains
+reach Metal2 tracks in the channels between the rows, and each net climbs on a
+Metal3 riser, VX and VR to pins at the bottom edge and CLK, OUTN and OUTP to
+pins at the top edge.
 
 Usage: klayout -zz -r src/kokon_tune/layout/comparator.py -rd sizing=design/cdc.toml -rd output=build/gds/comparator.gds
 """
@@ -72,11 +70,6 @@ CLOCK_STUB = 0.3
 RISER_WIDTH = 0.3
 RISER_PITCH = 0.6
 PAIR_CLEAR = 0.45       # pair Activ to the risers that pass beside it
-CROSS_RUN = 0.6         # axis to a crossing's step and step to its end, TRACK_SPACE between Metal2 ends
-CROSS_CLEAR = 0.45      # a crossing's Metal1 to a gate pad that passes it
-PAIR_AXIS = 1.65        # axis to the pair's nearest gate or drain, past the crossings' far ends and a via
-VIA_SPACE = 0.41        # Via1 centres, V1.a and V1.b
-VIA_PAD = 0.29          # Metal1 around a Via1, V1.c1 on every side
 PIN_LENGTH = 0.6
 
 
@@ -156,20 +149,15 @@ def alternate(count, source, drain):
     return [source if index % 2 == 0 else drain for index in range(count + 1)]
 
 
-def pair_row(name, pair, left):
-    """One row of the input pair, as two PCells either side of the axis: `left`'s fingers and the other side's.
-
-    Each half alternates drain and tail strips out from a tail strip at the
-    axis, and the right half mirrors the left with its nets swapped. Two rows
-    of opposite order make a common-centroid quad. The gap between the halves
-    gives the crossings of the pair's gates and drains room at the axis.
-    """
-    count = pair.fingers // 2
-    drain = {"VX": "di_x", "VR": "di_r"}[left]
-    strips = ["tail" if (count - index) % 2 == 0 else drain for index in range(count + 1)]
+def pair_row(name, pair, near, far):
+    """One row of the input pair: each side's drains on every fourth strip, the tail between them."""
+    count = pair.fingers
+    drains = {"VX": "di_x", "VR": "di_r"}
+    gates = interleaved(count, near, far)
+    # every even strip k is the drain of the fingers k - 1 and k, which share a side
+    strips = [drains[gates[min(index, count - 1)]] if index % 2 == 0 else "tail" for index in range(count + 1)]
     device = blocks.Device(name, round(pair.finger_um * count, 6), pair.l_um, count)
-    half = Part(f"{name}_x" if left == "VX" else f"{name}_r", "nmosHV", device, strips, [left] * count)
-    return [half, mirrored(half, f"{name}_r" if left == "VX" else f"{name}_x")]
+    return Part(name, "nmosHV", device, strips, gates)
 
 
 def nand_stacks(comparator):
@@ -239,7 +227,7 @@ def reflected(column):
 
 
 def columns_of(comparator):
-    tail_n = comparator["tail_n"]
+    tail = comparator["tail_n"]
     latch_n = single("latch_n_x", "nmosHV", comparator["latch_n"], "di_x", "latch_x", "latch_r")
     latch_p = single("latch_p_x", "pmosHV", comparator["latch_p"], "VDD", "latch_x", "latch_r")
     nand_n, nand_p = nand_stacks(comparator)
@@ -250,216 +238,74 @@ def columns_of(comparator):
         inverter(comparator, "latch_x", "sense_x"),
         Column([latch_n], [latch_p], sheet=True),
     ]
-    # Two fingers about a tail strip on the axis, since one puts VSS on one side
-    # and the tail on the other. A tail under two least fingers keeps one.
-    if tail_n.w_um >= 2 * blocks.LEAST_FINGER_UM - 1e-9:
-        tail = Part("tail", "nmosHV", blocks.Device("tail_n", tail_n.w_um, tail_n.l_um, 2), ["VSS", "tail", "VSS"],
-                    ["CLK", "CLK"])
-    else:
-        tail = single("tail", "nmosHV", tail_n, "VSS", "tail", "CLK")
-    centre = Column([tail], [reset, mirrored(reset, "reset_r")], sheet=True)
+    centre = Column([single("tail", "nmosHV", tail, "VSS", "tail", "CLK")], [reset, mirrored(reset, "reset_r")],
+                    sheet=True)
     right = [reflected(column) for column in reversed(left[1:])]
     return left + [centre] + right + [Column([nand_n], [nand_p], sheet=False)]
 
 
-def span(points, outward=0):
-    """A track's extent over its vias, grown to LEAST_TRACK, to both ends or only away from the axis."""
+def span(points):
+    """A track's extent over its vias, at least LEAST_TRACK long."""
     low, high = min(points) - VIA_REACH, max(points) + VIA_REACH
-    grow = max(0.0, LEAST_TRACK - (high - low))
-    if outward > 0:
-        return low, high + grow
-    if outward < 0:
-        return low - grow, high
-    return low - grow / 2, high + grow / 2
-
-
-def half(net, x):
-    return (net, "right" if x > 0 else "left")
-
-
-@dataclass
-class Crossing:
-    """Two mirror nets that change sides at the axis, between a near and a far track next to each other.
-
-    The climbing net leaves its near track at x = ends[0] on Metal1 and runs
-    along the far track to x = ends[1], across the axis. The jogging net
-    leaves its near track at -ends[0] on Metal2 and runs along the far track
-    over the climbing net's Metal1. The vias are the Via1s that the crossing
-    adds at the climbing net's ends, as (x, track).
-    """
-    climbing: str
-    jogging: str
-    near: int
-    far: int
-    ends: tuple
-    vias: list
-
-
-@dataclass
-class Channel:
-    """Tracks of one side of a channel, counted from the row out.
-
-    A net has one track, or when it crosses its mirror net two halves, keyed
-    (net, "left") and (net, "right"), with a second track for the point of
-    each half nearest the axis, in `inner`. Intervals are keyed by the net or
-    half and the track.
-    """
-    index: dict
-    intervals: dict
-    count: int
-    crossings: list
-    inner: dict = field(default_factory=dict)
-
-    def key(self, net, x):
-        return half(net, x) if half(net, x) in self.index else net
-
-    def numbers(self, net, x):
-        extra = [track for (name, inner), tracks in self.inner.items() if name == net and abs(inner - x) < 1e-6
-                 for track in tracks]
-        return self.index.get(self.key(net, x), []) + extra
-
-
-def crossing(climbing, jogging, points, risers, whole=True):
-    """The climbing net's ends, the near and the far halves of a crossing with their intervals, and its points.
-
-    The half with the climbing net's riser takes the near track, since a riser
-    passes the far track on Metal3, where a strip or a pad would meet the
-    crossing's Metal1. The near end lies CROSS_RUN from the axis, or on a point
-    of the net a little beyond, whose via it then shares, and the far end
-    CROSS_RUN beyond it, clear of the net's points. A crossing that is not
-    whole reaches only the point of each half nearest the axis.
-    """
-    reach = {net: points.get(net, []) + ([risers[net]] if net in risers else []) for net in (climbing, jogging)}
-    if not whole:
-        reach = {net: [min((x for x in xs if x < 0), key=abs), min((x for x in xs if x > 0), key=abs)]
-                 for net, xs in reach.items()}
-    anchor = risers.get(climbing, min(reach[climbing], key=abs))
-    side = 1 if anchor > 0 else -1
-    halves = {"near": [x for x in reach[climbing] if x * side > 0],
-              "far": [x for x in reach[climbing] if x * side < 0]}
-    ends, vias = [], []
-    nearest = min(abs(x) for x in halves["near"])
-    if nearest < CROSS_RUN - 1e-9:
-        raise LayoutError(f"{climbing} reaches {nearest:.2f} um from the axis, inside its crossing")
-    ends.append(side * (nearest if nearest < CROSS_RUN + VIA_SPACE else CROSS_RUN))
-    ends.append(-side * (abs(ends[0]) + CROSS_RUN))
-    if min(abs(x) for x in halves["far"]) < abs(ends[1]) + VIA_SPACE - 1e-9:
-        raise LayoutError(f"{climbing} reaches {min(abs(x) for x in halves['far']):.2f} um from the axis, "
-                          f"inside its crossing")
-    for end, track in zip(ends, ("near", "far")):
-        if end not in points.get(climbing, []):
-            vias.append((end, track))
-    near = {
-        half(climbing, side): span(halves["near"] + [ends[0]], side),
-        half(jogging, -side): span([x for x in reach[jogging] if x * side < 0] + [-ends[0]], -side),
-    }
-    far = {
-        half(climbing, -side): span(halves["far"] + [ends[1]], -side),
-        half(jogging, side): span([x for x in reach[jogging] if x * side > 0] + [-ends[0]], side),
-    }
-    return tuple(ends), vias, near, far, [(net, x) for net, xs in reach.items() for x in xs]
+    grow = max(0.0, LEAST_TRACK - (high - low)) / 2
+    return low - grow, high + grow
 
 
 def assign(points, risers, rail=None):
-    """The tracks of one side of a channel.
+    """Tracks of one side of a channel: {net: index}, {net: (left, right)} and the count.
 
     Nets that mirror each other share a track when they do not overlap. Mirror
-    nets that cross each other take the outermost tracks and change sides
-    twice, each net climbing on Metal1 once, so that neither sees more of the
-    substrate, the poly or the risers than the other. The second crossing is
-    the mirror image of the first, upside down, so that the tracks where the
-    two nets differ face each other and the outer ones are mirror images but
-    for a via. Any other net, such as the tail, runs the same way each side of
-    the axis, and the rail spans the whole width.
+    pairs that cross each other take the tracks nearest the row, nested with the
+    first pair outermost, so that both nets of a pair see mirrored neighbours and
+    the other tracks stand between them and the next channel. The rail spans the
+    whole width.
     """
-    spans = {}
+    intervals = {}
     for net, xs in points.items():
         reach = xs + [risers[net]] if net in risers else xs
         if len(reach) > 1 or net in risers:
-            spans[net] = span(reach)
-    for net, (left, right) in spans.items():
+            intervals[net] = span(reach)
+    # a net of both sides, such as the tail, runs the same way each side of the axis
+    for net, (left, right) in intervals.items():
         if net not in MIRROR and net != rail and net in risers and risers[net] == 0.0:
-            spans[net] = (-max(-left, right), max(-left, right))
-
-    # units of one track, and pairs that cross
-    def both_sides(net):
-        reach = points[net] + ([risers[net]] if net in risers else [])
-        return min(reach) < 0 < max(reach)
-
-    units, pairs, seen = [], [], set()
+            intervals[net] = (-max(-left, right), max(-left, right))
+    units, crossing, seen = [], [], set()
     if rail in points:
         units.append([rail])
         seen.add(rail)
-    for net in sorted(spans, key=lambda name: (min(points[name]), name)):
+    for net in sorted(intervals, key=lambda name: (min(points[name]), name)):
         if net in seen:
             continue
         partner = MIRROR.get(net)
-        if partner in spans and partner not in seen:
-            (a1, a2), (b1, b2) = spans[net], spans[partner]
+        if partner in intervals and partner not in seen:
+            (a1, a2), (b1, b2) = intervals[net], intervals[partner]
             if a2 + TRACK_SPACE <= b1 or b2 + TRACK_SPACE <= a1:
                 units.append([net, partner])
-            elif both_sides(net) and both_sides(partner):
-                left = risers.get(net, min(points[net])) < risers.get(partner, min(points[partner]))
-                pairs.append((net, partner) if left else (partner, net))
             else:
-                units += [[net], [partner]]
+                crossing.append((net, partner))
             seen |= {net, partner}
         else:
             units.append([net])
             seen.add(net)
     if rail in points:
-        spans[rail] = (-1e6, 1e6)
-
-    tracks, index, intervals = [], {}, {}
+        intervals[rail] = (-1e6, 1e6)
+    tracks, index = [], {}
     for unit in units:
         for number in range(len(tracks) + 1):
             if number == len(tracks):
                 tracks.append([])
             used = tracks[number]
-            if all(spans[net][1] + TRACK_SPACE <= left or right + TRACK_SPACE <= spans[net][0]
+            if all(intervals[net][1] + TRACK_SPACE <= left or right + TRACK_SPACE <= intervals[net][0]
                    for net in unit for left, right in used):
-                used.extend(spans[net] for net in unit)
-                for net in unit:
-                    index[net] = [number]
-                    intervals[net, number] = spans[net]
+                used.extend(intervals[net] for net in unit)
+                index.update({net: number for net in unit})
                 break
-
-    # Crossing pairs outermost, near, far, far and near, each net climbing once,
-    # the left one first, and a free track on either side of each pair. The
-    # second crossing, the mirror image of the first, reaches only the point of
-    # each half nearest the axis. The pair whose risers stand nearest the axis
-    # crosses nearest the row, which puts the latch nodes on the n row's side of
-    # the latch channel, away from CLK's contact.
-    pairs.sort(key=lambda pair: abs(risers.get(pair[0], 0.0)))
-    crossings, inner = [], {}
-    for first, pair in enumerate(pairs):
-        base = len(tracks) + 1 + 5 * first
-        for whole, (climbing, jogging), (near, far) in ((True, pair, (base, base + 1)),
-                                                        (False, pair[::-1], (base + 3, base + 2))):
-            ends, vias, near_halves, far_halves, reached = crossing(climbing, jogging, points, risers, whole)
-            for halves, track in ((near_halves, near), (far_halves, far)):
-                for key, interval in halves.items():
-                    intervals[key, track] = interval
-                    if whole:
-                        index[key] = [track]
-                    else:
-                        inner.update({(net, x): [track] for net, x in reached if half(net, x) == key})
-            crossings.append(Crossing(climbing, jogging, near, far, ends,
-                                      [(x, near if track == "near" else far) for x, track in vias]))
-    count = len(tracks) + 1 + 5 * len(pairs) if pairs else len(tracks)
-    channel = Channel(index, intervals, count, crossings, inner)
-
-    # strips and pads that meet a crossing's Metal1 on their way out
-    for item in crossings:
-        low, high = sorted(item.ends)
-        for net, xs in points.items():
-            for x in xs:
-                if net == item.climbing or not channel.numbers(net, x):
-                    continue
-                passes = max(channel.numbers(net, x)) >= min(item.near, item.far)
-                if passes and low - CROSS_CLEAR < x < high + CROSS_CLEAR:
-                    raise LayoutError(f"{net} at x = {x:.2f} um meets the crossing of {item.climbing}")
-    return channel
+    shells = len(crossing)
+    index = {net: number + 2 * shells for net, number in index.items()}
+    for shell, (near, far) in enumerate(crossing):
+        index[near] = shell
+        index[far] = 2 * shells - 1 - shell
+    return index, intervals, len(tracks) + 2 * shells
 
 
 def place_risers(wanted, fixed):
@@ -505,12 +351,12 @@ def generate(sizing_path, output):
     draw = Drawing(layout, top)
 
     # the pair in two rows, the upper one with its sides swapped
-    lower = pair_row("input_lower", pair, "VX")
-    upper = pair_row("input_upper", pair, "VR")
+    lower = pair_row("input_lower", pair, "VX", "VR")
+    upper = pair_row("input_upper", pair, "VR", "VX")
     columns = columns_of(comparator)
     n_parts = [part for column in columns for part in column.n]
     p_parts = [part for column in columns for part in column.p]
-    for part in lower + upper + n_parts + p_parts:
+    for part in [lower, upper] + n_parts + p_parts:
         part.make(layout)
 
     # columns from the left, centred on the axis
@@ -521,11 +367,7 @@ def generate(sizing_path, output):
     for column in columns:
         column.x = x
         x += column.width + COLUMN_GAP
-    # the halves of each row apart, so that their gates and drains keep clear of the crossings
-    inner = min(part.activ.right - (box.left + box.right) / 2 for part in (lower[0], upper[0])
-                for box, net in part.strip_nets() + part.finger_nets() if net != "tail")
-    clear = max(COLUMN_GAP / 2, PAIR_AXIS - inner)
-    pair_half = lower[0].width + clear
+    pair_half = lower.width / 2
 
     # strip and gate points of each side of each channel, by column x alone
     def part_x(column, parts, part):
@@ -546,14 +388,10 @@ def generate(sizing_path, output):
         for parts in (column.n, column.p):
             for part in parts:
                 placements[part.name] = part_x(column, parts, part)
-    for row in (lower, upper):
-        placements[row[0].name], placements[row[1].name] = -pair_half, clear
+    placements[lower.name] = placements[upper.name] = -pair_half
 
-    def row_xs(row, xs):
-        return [item for part in row for item in xs(part, placements[part.name])]
-
-    sides = {"sources_low": row_xs(lower, strip_xs), "gates_low": row_xs(lower, finger_xs),
-             "gates_high": row_xs(upper, finger_xs), "strips_low": row_xs(upper, strip_xs),
+    sides = {"sources_low": strip_xs(lower, -pair_half), "gates_low": finger_xs(lower, -pair_half),
+             "gates_high": finger_xs(upper, -pair_half), "strips_low": strip_xs(upper, -pair_half),
              "strips_high": [], "latch_gates": [], "drains": []}
     local = {column.output for column in columns if column.output}
     for part in n_parts:
@@ -609,21 +447,22 @@ def generate(sizing_path, output):
     for side in points:
         risers = {net: x for net, x in riser_x.items() if net in points[side]}
         tracks[side] = assign(points[side], risers, rails.get(side))
-    count = {side: max(1, tracks[side].count) for side in tracks}
+    count = {side: max(1, tracks[side][2]) for side in tracks}
 
     # heights from the bottom up
     lowest = RING + FLOOR
     lower_y = lowest + STRIP_FIRST + (count["sources_low"] - 1) * TRACK_PITCH
-    lower_top = lower_y + lower[0].height
+    lower_top = lower_y + lower.height
     upper_y = lower_top + 2 * GATE_FIRST + (count["gates_low"] + count["gates_high"] - 1) * TRACK_PITCH
-    upper_top = upper_y + upper[0].height
+    upper_top = upper_y + upper.height
     n_height = max(part.height for part in n_parts)
     n_far = upper_top + 2 * STRIP_FIRST + (count["strips_low"] + count["strips_high"] - 1) * TRACK_PITCH
     n_top = n_far + n_height
     p_y = n_top + max(WELL_GAP, 2 * GATE_FIRST + (count["latch_gates"] - 1) * TRACK_PITCH)
     p_far = p_y + max(part.height for part in p_parts)
 
-    def level(side, index):
+    def track_y(side, net):
+        index = tracks[side][0][net]
         return {
             "sources_low": lower_y - STRIP_FIRST - index * TRACK_PITCH,
             "gates_low": lower_top + GATE_FIRST + index * TRACK_PITCH,
@@ -634,25 +473,18 @@ def generate(sizing_path, output):
             "drains": p_far + STRIP_FIRST + index * TRACK_PITCH,
         }[side]
 
-    def track_ys(side, net, x):
-        """The heights of a point's tracks, nearest the row first."""
-        return [level(side, index) for index in sorted(tracks[side].numbers(net, x))]
-
     # transistors
-    for part in lower:
-        part.place(top, placements[part.name], lower_y)
-    for part in upper:
-        part.place(top, placements[part.name], upper_y)
+    lower.place(top, -pair_half, lower_y)
+    upper.place(top, -pair_half, upper_y)
     for part in n_parts:
         part.place(top, placements[part.name], n_top - part.height)
     for part in p_parts:
         part.place(top, placements[part.name], p_y)
 
     oxide = pya.DBox()
-    for part in lower + upper + n_parts + p_parts:
+    for part in [lower, upper] + n_parts + p_parts:
         oxide += part.box_of(layout, "ThickGateOx")
-    last_drain = max((level("drains", index) for numbers in tracks["drains"].index.values() for index in numbers),
-                     default=p_far)
+    last_drain = max((track_y("drains", net) for net in tracks["drains"][0]), default=p_far)
     tap_y = max(oxide.top + TAP_OXIDE_SPACE, last_drain + VIA_REACH + TAP_METAL_SPACE)
     tap_top = tap_y + TAP
     tap_centre = tap_y + TAP / 2
@@ -660,20 +492,19 @@ def generate(sizing_path, output):
     p_right = max(part.activ.right for part in p_parts)
 
     # strips out to their tracks, VDD up to the n-tap
-    faces = [(part, "sources_low", -1) for part in lower] + [(part, "strips_low", 1) for part in upper] \
-        + [(part, "strips_high", -1) for part in n_parts] \
+    faces = [(lower, "sources_low", -1), (upper, "strips_low", 1)] + [(part, "strips_high", -1) for part in n_parts] \
         + [(part, "drains", 1) for part in p_parts]
     for part, side, outward in faces:
+        index = tracks[side][0]
         start = part.activ.top if outward > 0 else part.activ.bottom
         for box, net in part.strip_nets():
             centre = box.center().x
-            ys = track_ys(side, net, centre)
             if side == "drains" and net == "VDD":
                 end = tap_centre
-            elif ys:
-                for y in ys:
-                    draw.square("Via1", centre, y, VIA)
-                end = ys[-1] + outward * VIA_REACH
+            elif net in index:
+                end = track_y(side, net)
+                draw.square("Via1", centre, end, VIA)
+                end += outward * VIA_REACH
             elif part.height < LEAST_STRIP and net not in local:
                 draw.box("Metal1", box.left, start - outward * part.height, box.right,
                          start + outward * (LEAST_STRIP - part.height))
@@ -683,20 +514,18 @@ def generate(sizing_path, output):
             draw.box("Metal1", centre - STRIP_WIDTH / 2, start, centre + STRIP_WIDTH / 2, end)
 
     # gates of the pair, a contact on each finger and Metal1 out to its track
-    pads = [(part, "gates_low", 1) for part in lower] + [(part, "gates_high", -1) for part in upper]
-    for part, side, outward in pads:
+    for part, side, outward in ((lower, "gates_low", 1), (upper, "gates_high", -1)):
         edge = part.activ.top if outward > 0 else part.activ.bottom
         contact = edge + outward * GATE_FIRST
         for box, net in part.finger_nets():
             centre = box.center().x
             draw.box("GatPoly", box.left, edge + outward * GATE_BAR[0], box.right, edge + outward * GATE_BAR[1])
             draw.square("Cont", centre, contact, CONTACT)
-            ys = track_ys(side, net, centre)
-            reach = max(GATE_PAD[1] / 2, abs(ys[-1] - contact) + VIA_REACH)
+            y = track_y(side, net)
+            reach = max(GATE_PAD[1] / 2, abs(y - contact) + VIA_REACH)
             draw.box("Metal1", centre - GATE_PAD[0] / 2, contact - outward * GATE_PAD[1] / 2,
                      centre + GATE_PAD[0] / 2, contact + outward * reach)
-            for y in ys:
-                draw.square("Via1", centre, y, VIA)
+            draw.square("Via1", centre, y, VIA)
 
     # gate sheets and bars between the n and p rows, and their contacts
     sheet_low, sheet_high = n_top + GATE_BAR[0], p_y - GATE_BAR[0]
@@ -710,14 +539,11 @@ def generate(sizing_path, output):
                 draw.box("GatPoly", box.left, sheet_low, box.right, sheet_high)
     jog_y = (n_top + p_y) / 2
     for x, net in contacts:
-        ys = [jog_y] if net in local else track_ys("latch_gates", net, x)
-        draw.square("Cont", x, ys[0], CONTACT)
-        for y in ys:
-            draw.rect("Metal1", x, y, GATE_PAD)
-        draw.box("Metal1", x - GATE_PAD[0] / 2, ys[0], x + GATE_PAD[0] / 2, ys[-1])
+        y = jog_y if net in local else track_y("latch_gates", net)
+        draw.square("Cont", x, y, CONTACT)
+        draw.rect("Metal1", x, y, GATE_PAD)
         if net not in local:
-            for y in ys:
-                draw.square("Via1", x, y, VIA)
+            draw.square("Via1", x, y, VIA)
 
     # each buffer's drains joined across the channel, and on to the gate beside it
     for column in columns:
@@ -742,24 +568,13 @@ def generate(sizing_path, output):
     draw.square("Via2", 0.0, clock_y, VIA)
 
     # Metal2 tracks
-    for side, channel in tracks.items():
-        for (key, index), (left, right) in channel.intervals.items():
-            if key == rails.get(side):
+    for side, (index, intervals, _) in tracks.items():
+        for net in index:
+            if net == rails.get(side):
                 continue
-            y = level(side, index)
+            left, right = intervals[net]
+            y = track_y(side, net)
             draw.box("Metal2", left, y - TRACK_WIDTH / 2, right, y + TRACK_WIDTH / 2)
-
-    # crossings, one net on Metal1 under the other's Metal2
-    for side, channel in tracks.items():
-        for item in channel.crossings:
-            near, far = level(side, item.near), level(side, item.far)
-            step, end = item.ends
-            draw.box("Metal1", step - WIRE / 2, near, step + WIRE / 2, far)
-            draw.box("Metal1", min(step, end) - WIRE / 2, far - WIRE / 2, max(step, end) + WIRE / 2, far + WIRE / 2)
-            draw.box("Metal2", -step - TRACK_WIDTH / 2, near, -step + TRACK_WIDTH / 2, far)
-            for x, index in item.vias:
-                draw.square("Metal1", x, level(side, index), VIA_PAD)
-                draw.square("Via1", x, level(side, index), VIA)
 
     # thick oxide over all rows, one NWell and one pSD over the p row
     draw.box("ThickGateOx", oxide.left, oxide.bottom, oxide.right, oxide.top)
@@ -780,10 +595,10 @@ def generate(sizing_path, output):
     metal = pya.DBox()
     for x in riser_x.values():
         metal += pya.DBox(x - RISER_WIDTH / 2, lowest, x + RISER_WIDTH / 2, tap_top)
-    for side, channel in tracks.items():
-        for (key, _), (left, right) in channel.intervals.items():
-            if key != rails.get(side):
-                metal += pya.DBox(left, lowest, right, tap_top)
+    for side, (index, intervals, _) in tracks.items():
+        for net in index:
+            if net != rails.get(side):
+                metal += pya.DBox(intervals[net][0], lowest, intervals[net][1], tap_top)
     inner_left = min(oxide.left - OXIDE_CLEAR, nwell.left - OXIDE_CLEAR, metal.left - OXIDE_CLEAR)
     inner_right = max(oxide.right + OXIDE_CLEAR, nwell.right + OXIDE_CLEAR, metal.right + OXIDE_CLEAR)
     inner_top = tap_top + TAP_REACH + BURIED_CLEAR
@@ -792,7 +607,7 @@ def generate(sizing_path, output):
     draw.pin("Metal1", "VSS", outer.left + RING_INSET, RING_INSET, outer.left + RING - RING_INSET, RING + 1.0)
 
     # VSS rail in the channel under the n row, down to the ring at both sides
-    y = level("strips_high", tracks["strips_high"].index["VSS"][0])
+    y = track_y("strips_high", "VSS")
     left, right = outer.left + RING / 2, outer.right - RING / 2
     draw.box("Metal2", left - VIA_REACH, y - TRACK_WIDTH / 2, right + VIA_REACH, y + TRACK_WIDTH / 2)
     for x in (left, right):
@@ -800,7 +615,7 @@ def generate(sizing_path, output):
 
     # risers and port pins
     for net, x in riser_x.items():
-        ys = [y for side in tracks for y in track_ys(side, net, x)]
+        ys = [track_y(side, net) for side in tracks if net in tracks[side][0]]
         if net == "CLK":
             ys = [clock_y]
         for y in ys:

@@ -135,53 +135,17 @@ an even count of fingers.
 | OUTP, OUTN | Decision, OUTP high when VX is below VR, held through the reset |
 | VDD, VSS | Supply, and the substrate ring |
 
-The input pair stands in two rows at the bottom of the cell. Each row is two
-PCells either side of the cell's axis, one side's fingers on the left and the
-other's on the right, and the upper row swaps them, so that both sides share
-one centroid in x and y and each half-row is the mirror image of the other.
-Above the pair, the other devices stand in columns mirrored about the same
-axis, VX's side on the left, with each n device sharing its gate poly with the
-p device above it. The tail is drawn in two fingers about a tail strip on the
-axis, or in one when it is narrower than two 0.3 µm fingers. VX and VR have
-Metal3 pins at the bottom edge, CLK, OUTN and OUTP at the top, VDD is pinned
-on the n-tap and VSS on the p-tap ring, each on its pin and text layers.
-
-Four pairs of mirror nets have to reach the other side of the axis: VX and VR
-the upper row's gates, di_x and di_r its drains, each latch node the other
-side's latch gates, and OUTP and OUTN the other NAND gate. Each pair crosses
-twice at the axis, on four Metal2 tracks with a free track either side. In one
-crossing the left net steps across on Metal1 under the right net's Metal2, and
-in the other the right net does, so that both nets of a pair carry the same
-Metal1, Metal2 and vias. With a single crossing for each pair, one net of a
-pair carried up to 0.15 fF more than the other, which gave the extracted cell
-about 2 mV of offset. The second crossings and the free tracks make the cell
-7.8 µm taller than the earlier layout, 172 µm² more at the earlier sizes
-(input pair 9.92 µm / 0.91 µm, latch 5.6 µm and 2.08 µm at 0.45 µm).
-
-At the written sizes the cell is 20.58 × 35.44 µm (729 µm²), and at the
-largest sizes the optimiser may choose about 1,170 µm².
-`tests/test_layout_comparator.py` traces the pair's gates to the VX and VR
-labels and holds each side's finger count and its centroid. It also checks
-that the wiring mirrors about the axis outside the crossings, and that every
-net has as much of each metal and via as its mirror net, at the committed
-sizes and at the corners of the design space.
-
-The layout's share of the offset is half the difference between the trips of
-the comparator bench on the extracted cell and on the same cell with VX and VR,
-and OUTP and OUTN, swapped. At typical, with the search-only deck:
-
-| Sizes | Layout | trip_small, straight and swapped | Layout's share |
-|---|---|---|---|
-| Earlier | earlier, A B B A rows | −2.00 mV, +1.06 mV | −1.53 mV |
-| Earlier | mirrored, double crossings | −0.12 mV, 0.00 mV | −0.06 mV |
-| input 16/1.2, latch_n 7, latch_p 3, latch L 1.5 | earlier, A B B A rows | −1.75 mV, +0.53 mV | −1.14 mV |
-| input 16/1.2, latch_n 7, latch_p 3, latch L 1.5 | mirrored, double crossings | −0.50 mV, −0.25 mV | −0.13 mV |
-
-The comparator still leans towards its last decision by 0.2 to 0.4 mV, so
-a binary search settles on a step of its grid rather than on the trip itself.
-Swept inputs after a forced high and a forced low decision give a layout
-share of −0.17 mV at the earlier sizes and −0.12 mV at the second point, against
-−1.55 mV and −1.20 mV before.
+The input pair stands in two rows at the bottom of the cell. The lower row
+interleaves the two sides' fingers as A B B A and the upper row swaps them, so
+both sides share one centroid in x and y, and each side's drains get the same
+diffusion and end strips. Above the pair, the other devices stand in columns
+mirrored about the pair's axis, VX's side on the left, with each n device
+sharing its gate poly with the p device above it. VX and VR have Metal3 pins at
+the bottom edge, CLK, OUTN and OUTP at the top, VDD is pinned on the n-tap and
+VSS on the p-tap ring, each on its pin and text layers. At the written sizes
+the cell is 20.58 × 27.64 µm (569 µm²). `tests/test_layout_comparator.py` traces the pair's
+gates to the VX and VR labels and holds each side's finger count and its
+centroid, at the start sizes and at the corners of the design space.
 
 ## The linearity bench
 
@@ -687,7 +651,7 @@ drivers and comparator benches and holds ngspice to one thread through `[spice] 
 | `vx_vy_short` | A TopMetal1 strap from a VX unit to the VY unit below it | `lvs` |
 | `cmim_spacing` | A dummy unit moved to 0.5 µm from its neighbour's MIM | `drc` |
 | `min_for_max` | The corner aggregation of the ranking takes the greatest margin | `make test-ranking`, the ranking tests |
-| `comparator_mismatch` | The comparator's layout draws the first finger of the pair's lower row with its gate on VR, so VX drives one finger too few and VR one too many | `comparator_offset` |
+| `comparator_mismatch` | The comparator's layout draws the first finger of the pair's lower row on VR, so input_x has one finger too few and input_r one too many | `comparator_offset` |
 
 ## Results
 
