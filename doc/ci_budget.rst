@@ -133,6 +133,13 @@ pay for the noise trials too, though their row needs only the searches.
 Whole run
 ---------
 
+The clean-clone run of ``.ci/run`` on c82f232, pinned to two cores with an
+empty HOME, took 3,358 s of wall time, while a whole ``signoff run`` shared
+the machine's other six cores. Of that, the 517 tests took 421 s, and signoff
+reported 1,101 s for the ``spec`` group and 1,748 s for its four faults, most
+of both in the comparator bench's 43 runs. This is within the hour, but with
+little to spare, and the comparator's deck is where time can be won.
+
 The clean-clone run of ``.ci/run`` on 93d239f, pinned to two cores with an
 empty HOME, took 587 s of wall time. Of that, the 395 tests took 428 s, and
 signoff reported 49 s for the ``spec`` group, 12 s for ``drc`` and 28 s for
