@@ -197,26 +197,7 @@ def test_write_best_writes_an_infeasible_best_and_names_its_worst_row(tmp_path, 
 
 
 def test_an_infeasible_best_is_not_written(tmp_path, monkeypatch, capsys):
-    from kokon_tune.optimise import driver, ranking
-    from kokon_tune.optimise.problem import Evaluation
-    from kokon_tune.optimise.records import Record, Run
-
-    monkeypatch.chdir(REPO)
-    sizing = tmp_path / "cdc.toml"
-    sizing.write_text(SIZING.read_text())
-    chosen = make("drivers", sizing)
-    corners = [c.name for c in chosen.corners("all")]
-    figures = {c: {"drivers_settle": 0.1, "drivers_settle_1msps": 0.1, "area": 30.0} for c in corners}
-    figures["slow_hot"]["drivers_settle"] = 0.3
-    score = ranking.score(figures, chosen.rows(), corners, {c: -30.0 for c in corners})
-    final = Evaluation(chosen.start(), score, figures, {c: -30.0 for c in corners}, False, 3)
-    record = Record(0, chosen.start(), False, score.margin, score.worst_row, score.worst_corner, -30.0,
-                    "typical", 30.0, 3, False, "main")
-
-    def fake(*arguments, **keywords):
-        return Run("fake", "optuna", "tpe", "all", 1, "main", [record], final, "drivers")
-
-    monkeypatch.setattr(driver, "optimise", fake)
+    sizing = infeasible_run(tmp_path, monkeypatch)
     status = cli.main(["--sizing", str(sizing), "optimise", "--problem", "drivers", "--trials", "1", "--seed", "1",
                        "--runs", str(tmp_path / "runs"), "--quiet", "--write"])
     assert status == 1

@@ -194,13 +194,12 @@ def _optimise(arguments):
             return 1
         path = Path(arguments.sizing)
         note = f"study {run.study}, {len(run.records)} trials, at commit {records.commit()}"
+        flag = "--write"
         if not score.feasible:
+            flag = "--write-best"
             note += (f", infeasible: worst row {score.worst_row} at {score.worst_corner}, "
                      f"margin {score.margin:+.4f} against the guarded limits")
-        if score.feasible:
-            path.write_text(chosen.write(path.read_text(), run.final.parameters, note))
-        else:
-            path.write_text(chosen.write(path.read_text(), run.final.parameters, note, "--write-best"))
+        path.write_text(chosen.write(path.read_text(), run.final.parameters, note, flag))
         print(f"wrote the best candidate into {path}" + ("" if score.feasible else ", though it is infeasible"))
     return 0
 
