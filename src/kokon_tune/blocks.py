@@ -22,12 +22,12 @@ LEAST_LENGTH_UM = 0.45
 SWITCH_DEVICES = ("vx_n", "vx_p", "vr_n", "vr_p", "vy_n", "vyr_n", "kref_n", "kref_p", "cxd_n",
                   "inverter_n", "inverter_p")
 DRIVER_DEVICES = ("unit_n", "unit_p")
-COMPARATOR_DEVICES = ("input_n", "tail_n", "latch_n", "latch_p", "reset_p", "buffer_n", "buffer_p", "nand_n",
-                      "nand_p")
+COMPARATOR_DEVICES = ("input_n", "neutral_n", "tail_n", "latch_n", "latch_p", "reset_p", "buffer_n", "buffer_p",
+                      "nand_n", "nand_p")
 
-# how many times each comparator device is drawn: the pair, the cross-coupled
-# inverters, the four reset devices, two buffer inverters a side and the two NAND gates
-COMPARATOR_COPIES = {"input_n": 2, "tail_n": 1, "latch_n": 2, "latch_p": 2, "reset_p": 4, "buffer_n": 4,
+# how many times each comparator device is drawn: the pair and its two neutralisers, the
+# cross-coupled inverters, the four reset devices, two buffer inverters a side and the two NAND gates
+COMPARATOR_COPIES = {"input_n": 2, "neutral_n": 2, "tail_n": 1, "latch_n": 2, "latch_p": 2, "reset_p": 4, "buffer_n": 4,
                      "buffer_p": 4, "nand_n": 4, "nand_p": 4}
 
 

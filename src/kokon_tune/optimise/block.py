@@ -85,7 +85,8 @@ def driver_parameters(drivers):
 
 # comparator
 
-COMPARATOR_VARIABLES = {"input_w_um": WIDTH_STEP, "input_l_um": WIDTH_STEP, "tail_um": WIDTH_STEP,
+COMPARATOR_VARIABLES = {"input_w_um": WIDTH_STEP, "input_l_um": WIDTH_STEP, "neutral_ratio": RATIO_STEP,
+                        "tail_um": WIDTH_STEP,
                         "latch_n_um": WIDTH_STEP, "latch_p_um": WIDTH_STEP, "latch_l_um": WIDTH_STEP,
                         "reset_um": WIDTH_STEP, "buffer_um": WIDTH_STEP, "nand_um": WIDTH_STEP}
 
@@ -94,7 +95,7 @@ def comparator_candidate(comparator, parameters):
     """The comparator with a candidate's sizes; each side of the pair keeps an even count of fingers.
 
     The latch's n and p devices share one length, since each pair of them
-    shares its gate poly.
+    shares its gate poly, and the neutralisers take the pair's length.
     """
     devices = dict(comparator.devices)
     pair = parameters["input_w_um"]
@@ -102,6 +103,8 @@ def comparator_candidate(comparator, parameters):
     length = _length(parameters["input_l_um"])
     devices["input_n"] = dataclasses.replace(devices["input_n"], w_um=blocks.on_finger_grid(pair, count),
                                              l_um=length, count=count)
+    devices["neutral_n"] = dataclasses.replace(devices["neutral_n"], w_um=_width(pair * parameters["neutral_ratio"]),
+                                               l_um=length)
     widths = {"tail_n": parameters["tail_um"], "latch_n": parameters["latch_n_um"],
               "latch_p": parameters["latch_p_um"], "reset_p": parameters["reset_um"],
               "buffer_n": parameters["buffer_um"], "buffer_p": parameters["buffer_um"],
@@ -119,6 +122,7 @@ def _length(value):
 
 def comparator_parameters(comparator):
     return {"input_w_um": comparator["input_n"].w_um, "input_l_um": comparator["input_n"].l_um,
+            "neutral_ratio": comparator["neutral_n"].w_um / comparator["input_n"].w_um,
             "tail_um": comparator["tail_n"].w_um, "latch_n_um": comparator["latch_n"].w_um,
             "latch_p_um": comparator["latch_p"].w_um, "latch_l_um": comparator["latch_n"].l_um,
             "reset_um": comparator["reset_p"].w_um,
