@@ -61,8 +61,9 @@ calculations: netlists gds | env
 calculations-comparator: | env
 	$(PYTHON) -m kokon_tune.cli --sizing $(SIZING) calculations --block comparator
 
-# Linearity under mismatch at both capacitance extremes, 200 samples each, too long
-# for CI. The seeds start at 1001, well away from the 1 to 40 that signoff draws.
+# Linearity at both capacitance extremes and the comparator's offset at typical, 200
+# mismatch samples each, too long for CI. The seeds start at 1001, well away from the
+# 1 to 40 that signoff draws.
 mc: netlists gds | env
 	$(PYTHON) -m kokon_tune.cli --sizing $(SIZING) mc --samples 200 --seed 1001
 

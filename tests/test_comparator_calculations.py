@@ -1,12 +1,19 @@
-"""Offset sigma of the comparator's pair from the kit's mismatch parameters, and the static noise estimate."""
+"""Offset sigma of the comparator's pair from the kit's mismatch parameters, and the noise calculations."""
 
 import math
+import os
+import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from kokon_tune import blocks
+from kokon_tune import blocks, spice
 from kokon_tune import comparator_calculations as second
+from kokon_tune import limits as limits_file
+from kokon_tune import sizing as sizing_file
+from kokon_tune.benches import BENCHES
+from kokon_tune.benches import comparator as bench
 from kokon_tune.calculations import CalculationError
 
 REPO = Path(__file__).resolve().parents[1]
@@ -90,17 +97,122 @@ def test_sample_sigma_about_the_mean():
             second.sample_sigma(garbled)
 
 
-def test_just_inside_and_just_past_30_percent_either_way():
-    bar = second.OFFSET_TOLERANCE
-    for offsets, expected_v in ((second.Offsets([0.0, 2.0], []), 2 ** 0.5 / (1 + bar - 0.001) * 1e-3),
-                                (second.Offsets([0.0, 2.0], []), 2 ** 0.5 / (1 - bar + 0.001) * 1e-3)):
-        assert second.offset_comparison("offset", offsets, expected_v).passed
-    for offsets, expected_v in ((second.Offsets([0.0, 2.0], []), 2 ** 0.5 / (1 + bar + 0.001) * 1e-3),
-                                (second.Offsets([0.0, 2.0], []), 2 ** 0.5 / (1 - bar - 0.001) * 1e-3)):
-        assert not second.offset_comparison("offset", offsets, expected_v).passed
-    # a factor of two either way
-    assert not second.offset_comparison("offset", second.Offsets([0.0, 2.0], []), 2 * 2 ** 0.5 * 1e-3).passed
-    assert not second.offset_comparison("offset", second.Offsets([0.0, 2.0], []), 2 ** 0.5 / 2 * 1e-3).passed
+def test_pelgrom_a_finger_an_instance_by_hand():
+    mismatch = second.Mismatch("sg13_hv_nmos", 7e-3, 5e-3, 3e-9, 3e-9)
+    pair = blocks.Device("input_n", 19.44, 0.8, 6)
+    # a finger is 3.24 um by 0.8 um, and a side averages six of them
+    threshold = 7e-3 / math.sqrt(2.592) / math.sqrt(6)
+    finger = math.sqrt((5e-3 / math.sqrt(2.592)) ** 2 + (3e-9 / 3.24e-6) ** 2 + (3e-9 / 0.8e-6) ** 2)
+    current = 0.186 * finger / math.sqrt(6)
+    fingers = second.pelgrom(mismatch, pair, 0.186, instances=6)
+    assert fingers.threshold_v == pytest.approx(threshold) == pytest.approx(1.7750e-3, rel=1e-4)
+    assert fingers.current_v == pytest.approx(current) == pytest.approx(0.37635e-3, rel=1e-4)
+    assert fingers.sigma_v == pytest.approx(2.5661e-3, rel=1e-4)
+    assert second.pelgrom(mismatch, pair, 0.186).sigma_v == pytest.approx(2.7180e-3, rel=1e-4)
+
+    # the width term grows by the root of the finger count and the length term falls by it
+    width = second.Mismatch("sg13_hv_nmos", 1e-12, 1e-12, 3e-9, 0.0)
+    length = second.Mismatch("sg13_hv_nmos", 1e-12, 1e-12, 0.0, 3e-9)
+    for only, factor in ((width, math.sqrt(6)), (length, 1 / math.sqrt(6))):
+        ratio = second.pelgrom(only, pair, 0.186, 6).current_v / second.pelgrom(only, pair, 0.186).current_v
+        assert ratio == pytest.approx(factor, rel=1e-6)
+    for instances in (0, 1.5):
+        with pytest.raises(CalculationError, match="instances"):
+            second.pelgrom(mismatch, pair, 0.186, instances)
+
+
+def test_just_inside_and_just_past_the_pair_tolerance_either_way():
+    bar = second.PAIR_TOLERANCE
+    offsets = [0.0, 2.0]
+    for expected_mv in (2 ** 0.5 / (1 + bar - 0.001), 2 ** 0.5 / (1 - bar + 0.001)):
+        assert second.pair_comparison("offset", offsets, expected_mv * 1e-3).passed
+    for expected_mv in (2 ** 0.5 / (1 + bar + 0.001), 2 ** 0.5 / (1 - bar - 0.001), 2 * 2 ** 0.5, 2 ** 0.5 / 2):
+        assert not second.pair_comparison("offset", offsets, expected_mv * 1e-3).passed
+
+
+def outcome(figures=None, error=None):
+    return spice.Outcome(spice.Job("", Path("run"), ()), figures=figures, error=error)
+
+
+def test_pair_offsets_by_hand_and_a_bad_sample_fails():
+    good = {"drain_x": 100e-6, "drain_r": 101e-6, "gm": 1e-3}
+    assert second.pair_offsets([outcome(good), outcome({**good, "drain_r": 99e-6})], [1, 2]) == \
+        pytest.approx([1.0, -1.0])
+    failed = outcome(error=spice.SimulationError("run", "figure gm is garbled: 'gm = 1.0x'"))
+    with pytest.raises(CalculationError, match="1 of 2 pair samples failed, the first with seed 7: .*garbled"):
+        second.pair_offsets([outcome(good), failed], [6, 7])
+    for spoiled in ({**good, "gm": 0.0}, {**good, "gm": float("nan")}, {"drain_x": 1e-4, "gm": 1e-3}):
+        with pytest.raises(CalculationError, match="seed 2"):
+            second.pair_offsets([outcome(good), outcome(spoiled)], [1, 2])
+    with pytest.raises(CalculationError, match="did not act"):
+        second.pair_offsets([outcome(good), outcome(good)], [1, 2])
+    with pytest.raises(CalculationError, match="for 3 seeds"):
+        second.pair_offsets([outcome(good)], [1, 2, 3])
+
+
+# Stand-in for ngspice on the pair deck: currents moved by the seed, and one
+# figure spoiled for the seed that FAULT names.
+FAKE_PAIR = """\
+import os, re, sys
+deck = open(sys.argv[2]).read()
+seed = int(re.search(r"^\\.options seed=(\\d+)$", deck, re.M)[1])
+fault, _, spoiled = os.environ.get("FAULT", "none:0").partition(":")
+lines = [f"drain_x = {1e-4 * (1 + seed * 1e-3):.12e}", "drain_r = 1.0e-04", "gm = 1.0e-03"]
+if seed == int(spoiled):
+    lines[2] = {"garbled": "gm = 1.0x-03", "missing": "gm missing"}[fault]
+print("\\n".join(lines))
+"""
+
+
+@pytest.fixture
+def sizing():
+    return sizing_file.load(REPO / "design" / "cdc.toml")
+
+
+@pytest.fixture
+def typical():
+    return limits_file.load(REPO / "signoff" / "cdc.limits.toml").corner("typical")
+
+
+@pytest.mark.parametrize("fault", ["garbled", "missing"])
+def test_a_garbled_or_missing_pair_sample_fails_the_set(tmp_path, monkeypatch, sizing, typical, fault):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    (folder / "ngspice").write_text(f"#!{sys.executable}\n" + FAKE_PAIR)
+    (folder / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+    offsets = second.pair_samples(sizing, typical, tmp_path / "good", samples=3, workers=2)
+    assert offsets == pytest.approx([-0.1, -0.2, -0.3])
+    monkeypatch.setenv("FAULT", f"{fault}:2")
+    with pytest.raises(CalculationError, match=f"1 of 3 pair samples failed, the first with seed 2: .*gm is {fault}"):
+        second.pair_samples(sizing, typical, tmp_path / fault, samples=3, workers=2)
+
+
+def test_the_pair_deck_draws_the_pair_alone(sizing, typical):
+    pair = blocks.load_comparator(sizing.path)["input_n"]
+    tail = bench.static_device(blocks.load_comparator(sizing.path), "tail_n")
+    schematic = second.pair_deck(typical, pair, tail, 5)
+    extracted = second.pair_deck(typical, pair, tail, 5, instances=pair.fingers)
+    assert ".lib cornerMOShv.lib mos_tt_mismatch" in schematic and ".options seed=5" in schematic
+    assert f"XMx0 drain_x gate_x tail 0 sg13_hv_nmos w={pair.w_um:g}u l={pair.l_um:g}u ng={pair.fingers}" in schematic
+    finger = f"w={pair.finger_um:g}u l={pair.l_um:g}u ng=1"
+    assert sum(finger in line for line in extracted.splitlines() if line.startswith("XM")) == 2 * pair.fingers
+    for deck in (schematic, extracted):
+        assert [line for line in deck.splitlines() if "mm_ok" in line] == [
+            f"XMtail tail vdd 0 0 {tail.model} w={tail.w} l={tail.l} ng={tail.ng} mm_ok=0"]
+
+
+def test_the_offset_balances_the_drains_to_first_order(tmp_path, sizing, typical):
+    comparator = blocks.load_comparator(sizing.path)
+    deck = second.pair_deck(typical, comparator["input_n"], bench.static_device(comparator, "tail_n"), 3)
+    figures = spice.run(deck, tmp_path / "sample", second.PAIR_FIGURES)
+    offset_v = second.pair_offset_mv(figures) * 1e-3
+    assert 0.1e-3 < abs(offset_v) < 10e-3
+    moved = deck.replace("Vgate_x gate_x bias dc 0", f"Vgate_x gate_x bias dc {offset_v / 2:.9g}")
+    moved = moved.replace("Vgate_r gate_r bias dc 0", f"Vgate_r gate_r bias dc {-offset_v / 2:.9g}")
+    balanced = spice.run(moved, tmp_path / "balanced", second.PAIR_FIGURES)
+    before = abs(figures["drain_x"] - figures["drain_r"])
+    assert abs(balanced["drain_x"] - balanced["drain_r"]) < 0.01 * before
 
 
 @pytest.mark.parametrize("name", ["delvto", "factuo", "dw", "dl"])
@@ -147,7 +259,7 @@ def test_the_pair_only_netlist_holds_every_other_device_at_nominal():
 
     sizing = sizing_file.load(REPO / "design" / "cdc.toml")
     lines = [line for line in second.offset_cell(sizing, True).splitlines() if line.startswith("XM")]
-    assert len(lines) == 27
+    assert len(lines) == 29
     for line in lines:
         assert line.endswith("mm_ok=0") == (line.split()[0] not in second.PAIR), line
     assert "mm_ok" not in second.offset_cell(sizing, False)
@@ -159,3 +271,79 @@ def test_static_noise_by_hand():
     assert noise.integration_s == pytest.approx(100e-12)
     assert noise.bandwidth_hz == pytest.approx(5e9)
     assert noise.rms_v == pytest.approx(math.sqrt(2) * 2e-9 * math.sqrt(5e9))
+
+
+# fitted noise over seeds and with known input noise
+
+def test_root_sum_of_squares_and_just_past_20_percent_either_way():
+    assert second.root_sum_square(600.0, 800.0) == pytest.approx(1000.0)
+    bar = second.KNOWN_TOLERANCE
+    for raised in (1000.0 * (1 + bar - 0.001), 1000.0 * (1 - bar + 0.001)):
+        assert second.known_noise_comparison(600.0, raised, 800.0).passed
+    for raised in (1000.0 * (1 + bar + 0.001), 1000.0 * (1 - bar - 0.001)):
+        assert not second.known_noise_comparison(600.0, raised, 800.0).passed
+
+
+def test_a_factor_of_2_in_the_added_noise_shows():
+    own, added = 610.0, second.ADDED_NOISE_V * 1e6
+    for wrong in (2 * added, added / 2):
+        raised = second.root_sum_square(own, wrong)
+        assert not second.known_noise_comparison(own, raised, added).passed
+
+
+def test_relative_spread_and_just_past_the_aim():
+    mean, relative = second.spread([90.0, 110.0])
+    assert mean == pytest.approx(100.0) and relative == pytest.approx(math.sqrt(200) / 100)
+    aim = second.SPREAD_AIM
+    for margin, under in ((-0.001, True), (0.001, False)):
+        step = (aim + margin) * 100 / math.sqrt(2)
+        assert (second.spread([100 - step, 100 + step])[1] < aim) is under
+    for garbled in ([100.0], [100.0, float("nan")], [-1.0, 1.0]):
+        with pytest.raises(CalculationError):
+            second.spread(garbled)
+
+
+@pytest.fixture
+def deck(sizing, typical):
+    return BENCHES["comparator"].job(sizing, typical, Path("run"), {"comparator": "*"}, seed=3).deck
+
+
+def levels(deck):
+    values = [float(value) for value in second.LEVEL.search(deck)[2].split()]
+    return np.array(values[0::2]), np.array(values[1::2])
+
+
+def test_known_noise_moves_each_trial_level_alone(deck):
+    raised = second.with_input_noise(deck, 600e-6, 3)
+    changed = [(a, b) for a, b in zip(deck.splitlines(), raised.splitlines()) if a != b]
+    assert len(changed) == 1 and changed[0][0].startswith("Vnoise_level ")
+    times, before = levels(deck)
+    assert np.array_equal(times, levels(raised)[0])
+    added = levels(raised)[1] - before
+    inside = times >= bench.NOISE_START + bench.EDGE / 2
+    assert not np.any(added[~inside])
+
+    # held from each trial's step to the next
+    trials = np.floor((times[inside] - bench.NOISE_START - bench.EDGE / 2) / bench.TRIAL).astype(int)
+    per_trial = {}
+    for trial, value in zip(trials, added[inside]):
+        assert per_trial.setdefault(trial, value) == value
+    assert sorted(per_trial) == list(range(bench.NOISE_COUNT))
+    values = np.array([per_trial[trial] for trial in range(bench.NOISE_COUNT)])
+    assert values == pytest.approx(np.random.default_rng(3).normal(0.0, 600e-6, bench.NOISE_COUNT), abs=1e-12)
+    assert second.with_input_noise(deck, 600e-6, 3) == raised
+
+
+def test_a_deck_without_the_noise_level_or_with_its_steps_moved_fails(deck):
+    with pytest.raises(CalculationError, match="0 noise level sources"):
+        second.with_input_noise(deck.replace("Vnoise_level ", "Vnoise_other "), 600e-6, 1)
+    line = second.LEVEL.search(deck)
+    late = f"{line[1]}{line[2]} {bench.NOISE_START + (bench.NOISE_COUNT + 1) * bench.TRIAL:.10g} 0{line[3]}"
+    with pytest.raises(CalculationError, match="after the last noise trial"):
+        second.with_input_noise(deck.replace(line[0], late), 600e-6, 1)
+    times, values = levels(deck)
+    shifted = " ".join(f"{t + 0.1e-9 * (t > bench.NOISE_START):.10g} {v:.10g}" for t, v in zip(times, values))
+    with pytest.raises(CalculationError, match="noise trials"):
+        second.with_input_noise(deck.replace(line[2], shifted), 600e-6, 1)
+    with pytest.raises(CalculationError, match="not numbers"):
+        second.with_input_noise(deck.replace(line[2], line[2] + " 1x"), 600e-6, 1)

@@ -158,3 +158,83 @@ def test_b7_spread_against_the_cmim_model(sizing, limits, tmp_path):
     others = sum(bit.units for bit in sizing.bits if bit.node == "VX") - 8
     expected = unit * math.sqrt((1 - ratio) ** 2 / 8 + others * (ratio / 8) ** 2)
     assert relative == pytest.approx(expected, rel=0.35)
+
+
+# the comparator's offset
+
+# Stand-in for ngspice on the comparator's sample form: trips moved by the
+# seed, and one figure spoiled for the seed that FAULT names.
+FAKE_COMPARATOR = """\
+import os, re, sys
+deck = open(sys.argv[2]).read()
+seed = int(re.search(r"^\\.options seed=(\\d+)$", deck, re.M)[1])
+fault, _, spoiled = os.environ.get("FAULT", "none:0").partition(":")
+values = {"vdd_level": 3.3, "unit_charge": 1e-13, "trip_small": -1e-3 * (seed % 7), "trip_large": 1e-3 * (seed % 5),
+          "outp_delay_above": 1e-9, "outn_delay_above": 1e-9, "outp_delay_below": 1e-9, "outn_delay_below": 1e-9}
+for name, value in values.items():
+    line = f"{name} = {value:.12e}"
+    if seed == int(spoiled) and name == "trip_large":
+        line = {"garbled": "trip_large = 0.0x4", "missing": "trip_large missing"}[fault]
+    print(line)
+"""
+
+
+@pytest.fixture
+def fake_comparator(tmp_path, monkeypatch):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    script = folder / "ngspice"
+    script.write_text(f"#!{sys.executable}\n" + FAKE_COMPARATOR)
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+
+
+def test_comparator_samples_run_the_sample_form(fake_comparator, sizing, limits, tmp_path):
+    samples = mc.simulate_comparator(sizing, limits.corner("typical"), "* extracted\n", 3, 1001, tmp_path / "mc",
+                                     workers=2)
+    assert [s.seed for s in samples] == [1001, 1002, 1003]
+    assert [s.figures["offset_abs_mv"] for s in samples] == pytest.approx([1.0, 2.0, 3.0])
+    deck = (tmp_path / "mc" / "sample_002" / "deck.sp").read_text()
+    assert ".options seed=1003" in deck and ".lib cornerMOShv.lib mos_tt_mismatch" in deck
+    assert "Vnoise_on" not in deck and "tran 0.5n" in deck
+    assert (tmp_path / "mc" / "sample_002" / "comparator.spice").read_text() == "* extracted\n"
+
+    mc.write_csv(tmp_path / "mc_comparator.csv", {"typical": samples}, mc.COMPARATOR_FIGURES)
+    rows = list(csv.DictReader((tmp_path / "mc_comparator.csv").open()))
+    assert len(rows) == 3 and rows[2]["seed"] == "1003" and rows[2]["trip_small_mv"] == "-2.000000"
+    assert list(rows[0]) == ["corner", "sample", "seed", *mc.COMPARATOR_FIGURES, "commit"]
+
+
+@pytest.mark.parametrize("fault", ["garbled", "missing"])
+def test_a_spoiled_comparator_sample_fails_the_set(fake_comparator, sizing, limits, tmp_path, monkeypatch, fault):
+    monkeypatch.setenv("FAULT", f"{fault}:1002")
+    with pytest.raises(mc.MonteCarloError, match=rf"1 of 3 comparator runs .* seed 1002: .*trip_large is {fault}"):
+        mc.simulate_comparator(sizing, limits.corner("typical"), "*\n", 3, 1001, tmp_path, workers=2)
+
+
+def offset_sample(index, seed, small, large):
+    return mc.Sample("typical", index, seed, {"offset_abs_mv": max(abs(small), abs(large)), "trip_small_mv": small,
+                                              "trip_large_mv": large})
+
+
+def test_largest_offset_by_magnitude_in_both_orders():
+    first, second = offset_sample(0, 1001, 1.0, -6.0), offset_sample(1, 1002, -2.5, 4.0)
+    for order in ([first, second], [second, first]):
+        large = mc.largest(order, "trip_large_mv")
+        small = mc.largest(order, "trip_small_mv")
+        assert (large.worst, large.worst_seed, small.worst, small.worst_seed) == (-6.0, 1001, -2.5, 1002)
+        assert large.mean == pytest.approx(-1.0) and large.sigma == pytest.approx(10 / math.sqrt(2))
+    tie = [offset_sample(0, 1001, 0.0, 3.0), offset_sample(1, 1002, 0.0, -3.0)]
+    assert mc.largest(tie, "trip_large_mv").worst_seed == 1001
+    with pytest.raises(mc.MonteCarloError):
+        mc.largest([], "trip_large_mv")
+
+
+def test_offset_table_just_inside_and_just_past_the_row(limits):
+    row = limits.row("comparator_offset")
+    inside = [offset_sample(0, 1001, 1.0, row.limit - 0.001), offset_sample(1, 1002, -2.0, 1.0)]
+    text, met = mc.offset_table(inside, row)
+    assert met and "every sample lies inside 10 mV" in text
+    past = [offset_sample(0, 1001, 1.0, 1.0), offset_sample(1, 1002, -(row.limit + 0.001), 1.0)]
+    text, met = mc.offset_table(past, row)
+    assert not met and "FAIL comparator_offset: 1 of 2 samples" in text and "with seed 1002" in text

@@ -272,38 +272,55 @@ def _mc(arguments):
 
     mc.check_counts(arguments.samples, arguments.workers)
     limits = limits_file.load(arguments.limits)
-    corners = mc.extremes(limits)
-    rows = [limits.row("dnl_mc"), limits.row("inl_mc")]
     sizing = sizing_file.load(arguments.sizing)
-    extracted = trim.extract(arguments.config, arguments.sizing)
-
-    # samples, timed on the pool alone
-    started = time.perf_counter()
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    samples = mc.simulate(sizing, corners, extracted, arguments.samples, arguments.seed, workers=arguments.workers)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    wall = time.perf_counter() - started
-    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-
-    # report
-    path = mc.write_csv(Path(arguments.runs) / "mc.csv", samples)
-    summaries = [mc.summarise(samples[corner.name]) for corner in corners]
-    print(f"linearity of the extracted cdac under mismatch, seeds {arguments.seed} to "
-          f"{arguments.seed + arguments.samples - 1} at each corner")
-    print(mc.table(summaries, corners))
-    print(f"{arguments.samples * len(corners)} runs in {wall:.1f} s wall and {cpu:.1f} s of ngspice CPU; "
-          f"every sample in {path}")
-
-    # held to the mismatch rows
+    last = arguments.seed + arguments.samples - 1
     misses = 0
-    for row in rows:
-        figure = row.figure.split(".")[-1]
-        for summary in summaries:
-            spread = summary.spreads[figure]
-            if spread.worst > row.limit:
-                misses += 1
-                print(f"FAIL {row.name}: {spread.worst:.4f} {row.unit} at {summary.corner} with seed "
-                      f"{spread.worst_seed}, limit {row.limit:g}")
+
+    def timed(simulate):
+        started = time.perf_counter()
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        out = simulate()
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+        return out, time.perf_counter() - started, cpu
+
+    # linearity at the capacitance extremes
+    if "linearity" in arguments.bench:
+        corners = mc.extremes(limits)
+        rows = [limits.row("dnl_mc"), limits.row("inl_mc")]
+        extracted = trim.extract(arguments.config, arguments.sizing)
+        samples, wall, cpu = timed(lambda: mc.simulate(sizing, corners, extracted, arguments.samples, arguments.seed,
+                                                       workers=arguments.workers))
+        path = mc.write_csv(Path(arguments.runs) / "mc.csv", samples)
+        summaries = [mc.summarise(samples[corner.name]) for corner in corners]
+        print(f"linearity of the extracted cdac under mismatch, seeds {arguments.seed} to {last} at each corner")
+        print(mc.table(summaries, corners))
+        print(f"{arguments.samples * len(corners)} runs in {wall:.1f} s wall and {cpu:.1f} s of ngspice CPU; "
+              f"every sample in {path}")
+        for row in rows:
+            figure = row.figure.split(".")[-1]
+            for summary in summaries:
+                spread = summary.spreads[figure]
+                if spread.worst > row.limit:
+                    misses += 1
+                    print(f"FAIL {row.name}: {spread.worst:.4f} {row.unit} at {summary.corner} with seed "
+                          f"{spread.worst_seed}, limit {row.limit:g}")
+
+    # the comparator's offset at typical
+    if "comparator" in arguments.bench:
+        if "linearity" in arguments.bench:
+            print()
+        corner = limits.corner(mc.COMPARATOR_CORNER)
+        cell = trim.extract(arguments.config, arguments.sizing, ("comparator",))["comparator"]
+        samples, wall, cpu = timed(lambda: mc.simulate_comparator(sizing, corner, cell, arguments.samples,
+                                                                  arguments.seed, workers=arguments.workers))
+        path = mc.write_csv(Path(arguments.runs) / "mc_comparator.csv", {corner.name: samples},
+                            mc.COMPARATOR_FIGURES)
+        text, inside = mc.offset_table(samples, limits.row("comparator_offset"))
+        print(f"offset of the extracted comparator under mismatch at {corner.name}, seeds {arguments.seed} to {last}")
+        print(text)
+        print(f"{arguments.samples} runs in {wall:.1f} s wall and {cpu:.1f} s of ngspice CPU; every sample in {path}")
+        misses += not inside
     return 1 if misses else 0
 
 
@@ -319,7 +336,7 @@ def _calculations(arguments):
     limits = limits_file.load(arguments.limits)
     corner = limits.corner("typical")
     if arguments.block == "comparator":
-        return _comparator_calculations(sizing, corner, Path("build/calculations/comparator"))
+        return _comparator_calculations(sizing, corner, Path("build/calculations/comparator"), arguments.workers)
     cells = trim.extract(arguments.config, arguments.sizing, ("cdac", "switches", "drivers"))
     folder = Path("build/calculations")
 
@@ -347,7 +364,7 @@ def _calculations(arguments):
     return 0 if all(c.passed for c in comparisons) else 1
 
 
-def _comparator_calculations(sizing, corner, folder):
+def _comparator_calculations(sizing, corner, folder, workers=None):
     import time
 
     from . import blocks
@@ -365,7 +382,7 @@ def _comparator_calculations(sizing, corner, folder):
           f"{check.figures[f'noise_{second.NOISE_KIND}_a'] * 1e9:.2f} nA, {time.monotonic() - start:.0f} s")
     print()
 
-    # offset sigma of the pair
+    # Pelgrom's law for the pair, as drawn and as extracted
     start = time.monotonic()
     comparator = blocks.load_comparator(sizing.path)
     pair = comparator["input_n"]
@@ -373,52 +390,89 @@ def _comparator_calculations(sizing, corner, folder):
     mismatch = second.read_mismatch(second.models_folder(sizing.kit), pair_model, corner.process)
     bias = second.pair_bias(corner, bench.static_device(comparator, "input_n"),
                             bench.static_device(comparator, "tail_n"), folder / "bias")
-    expected = second.pelgrom(mismatch, pair, bias.current_over_gm_v)
+    forms = (("schematic", 1), ("extracted", pair.fingers))
+    expected = {name: second.pelgrom(mismatch, pair, bias.current_over_gm_v, instances) for name, instances in forms}
     print(f"{pair_model} mismatch: threshold {mismatch.threshold_v_um * 1e3:g} mV um, current factor "
           f"{mismatch.current_factor_um * 100:g} % um, width {mismatch.width_m * 1e9:g} nm, length "
-          f"{mismatch.length_m * 1e9:g} nm")
+          f"{mismatch.length_m * 1e9:g} nm, each drawn once an instance")
     print(f"input pair {pair.w_um:g} um / {pair.l_um:g} um in {pair.fingers} fingers a side, Id / gm "
-          f"{bias.current_over_gm_v:.3f} V with the tail on: threshold {expected.threshold_v * 1e3:.3f} mV and "
-          f"current {expected.current_v * 1e3:.3f} mV a device, pair {expected.sigma_v * 1e3:.3f} mV")
-    print(f"{'mismatch on':14s} {'samples':>7s} {'mean mV':>8s} {'sigma mV':>9s} {'Pelgrom mV':>11s} {'ratio':>6s}")
-    # Pelgrom's law covers the pair alone, so only that row is held to it. The
-    # other row shows how much the latch and the tail add to the bench's sigma.
+          f"{bias.current_over_gm_v:.3f} V with the tail on")
+    print(f"{'Pelgrom':10s} {'instances':>9s} {'threshold mV':>13s} {'current mV':>11s} {'pair mV':>8s}")
+    for name, instances in forms:
+        print(f"{name:10s} {instances:9d} {expected[name].threshold_v * 1e3:13.3f} "
+              f"{expected[name].current_v * 1e3:11.3f} {expected[name].sigma_v * 1e3:8.3f}")
+    print("threshold and current terms a device; the extracted cell draws each finger as an instance")
+    print()
+
+    # DC samples of the pair against Pelgrom
+    print(f"{'pair drawn as':14s} {'samples':>7s} {'mean mV':>8s} {'sigma mV':>9s} {'Pelgrom mV':>11s} {'ratio':>6s}")
+    for name, instances in forms:
+        offsets = second.pair_samples(sizing, corner, folder / f"pair_{name}", instances, workers=workers)
+        comparison = second.pair_comparison(f"offset sigma of the pair, {name}, DC samples", offsets,
+                                            expected[name].sigma_v)
+        comparisons.append(comparison)
+        mean, sigma = second.sample_sigma(offsets)
+        print(f"{name:14s} {len(offsets):7d} {mean:8.3f} {sigma:9.3f} {comparison.expected:11.3f} "
+              f"{comparison.ratio:6.3f}" + ("" if comparison.passed else "  FAIL"))
+    print(f"seeds 1 to {second.PAIR_SAMPLES} at {corner.name}, the pair alone with the tail on, gates at mid-supply "
+          f"and drains at VDD, offset the drain difference over gm, within {second.PAIR_TOLERANCE:.0%}")
+    print()
+
+    # the bench's own mismatch samples, beside them
+    print(f"{'bench, mismatch on':19s} {'samples':>7s} {'mean mV':>8s} {'sigma mV':>9s} {'Pelgrom mV':>11s} "
+          f"{'ratio':>6s}")
     for label, pair_only in (("every device", False), ("the pair", True)):
-        offsets = second.offset_samples(sizing, corner, folder / ("pair" if pair_only else "all"), pair_only)
-        comparison = second.offset_comparison(f"offset sigma, mismatch on {label}", offsets, expected.sigma_v)
-        if pair_only:
-            comparisons.append(comparison)
-        verdict = ("" if comparison.passed else "  FAIL") if pair_only else "  no limit"
-        print(f"{label:14s} {len(offsets.offsets_mv):7d} {offsets.mean_mv:8.3f} {offsets.sigma_mv:9.3f} "
-              f"{comparison.expected:11.3f} {comparison.ratio:6.3f}" + verdict)
-        failures += [f"mismatch on {label}, seed {seed}: {error}" for seed, error in offsets.failed]
-    print(f"{second.OFFSET_SAMPLES} samples each at {corner.name}, trip_large about its mean, "
-          f"{time.monotonic() - start:.0f} s")
+        offsets = second.offset_samples(sizing, corner, folder / ("pair" if pair_only else "all"), pair_only,
+                                        workers=workers)
+        failures += [f"bench with mismatch on {label}, seed {seed}: {error}" for seed, error in offsets.failed]
+        if len(offsets.offsets_mv) < 2:
+            continue
+        pelgrom_mv = expected["schematic"].sigma_v * 1e3
+        print(f"{label:19s} {len(offsets.offsets_mv):7d} {offsets.mean_mv:8.3f} {offsets.sigma_mv:9.3f} "
+              f"{pelgrom_mv:11.3f} {offsets.sigma_mv / pelgrom_mv:6.3f}  no limit")
+    print(f"seeds 1 to {second.OFFSET_SAMPLES} of the bench without its noise trials on the schematic netlist, "
+          f"trip_large about its mean, {time.monotonic() - start:.0f} s for the offsets")
+    print()
+
+    # fitted noise over seeds, alone and with a known input noise
+    start = time.monotonic()
+    seeds = second.NOISE_SEEDS
+    added_uv = second.ADDED_NOISE_V * 1e6
+    own = second.noise_fits(sizing, corner, folder / "noise", seeds, workers=workers)
+    raised = second.noise_fits(sizing, corner, folder / "known_noise", seeds, second.ADDED_NOISE_V, workers=workers)
+    print(f"fitted noise of the bench at {corner.name}, and with {added_uv:g} uV of Gaussian input noise added to "
+          f"each noise trial's level")
+    print(f"{'seed':>4s} {'fitted uV':>10s} {'with added uV':>14s} {'expected uV':>12s}")
+    for seed, alone, with_added in zip(seeds, own, raised):
+        print(f"{seed:4d} {alone:10.1f} {with_added:14.1f} {second.root_sum_square(alone, added_uv):12.1f}")
+    own_mean, own_spread = second.spread(own)
+    raised_mean, raised_spread = second.spread(raised)
+    print(f"{'mean':>4s} {own_mean:10.1f} {raised_mean:14.1f} {second.root_sum_square(own_mean, added_uv):12.1f}")
+    print(f"{'spread':6s}{own_spread:9.1%} {raised_spread:14.1%}")
+    spread_met = own_spread < second.SPREAD_AIM
+    print(f"relative spread of the fitted noise over {len(seeds)} seeds {own_spread:.1%}, "
+          + (f"under the {second.SPREAD_AIM:.0%} aim" if spread_met else f"FAIL over the {second.SPREAD_AIM:.0%} aim")
+          + f", {time.monotonic() - start:.0f} s")
+    comparisons.append(second.known_noise_comparison(own_mean, raised_mean, added_uv))
     print()
 
     # fitted noise against the static estimate
-    start = time.monotonic()
     static = second.static_noise(sizing, corner, folder / "static")
     print(f"static noise of the pair: {static.density_v * 1e9:.2f} nV/rtHz at the input over "
           f"{static.bandwidth_hz / 1e9:.2f} GHz, from di_x's {static.node_f * 1e15:.2f} fF falling "
           f"{static.swing_v:g} V at {static.bias.drain_current_a * 1e6:.1f} uA in {static.integration_s * 1e12:.1f} ps, "
           f"{static.rms_v * 1e6:.1f} uV rms")
-    try:
-        fitted = second.fitted_noise(sizing, corner, folder / "bench")
-        print(f"bench's fitted noise {fitted:.1f} uV, {fitted / (static.rms_v * 1e6):.3f} of the static estimate, "
-              f"{time.monotonic() - start:.0f} s")
-    except SimulationError as error:
-        failures.append(f"comparator bench at {corner.name}: {error}")
+    print(f"bench's mean fitted noise {own_mean:.1f} uV, {own_mean / (static.rms_v * 1e6):.3f} of the static estimate")
     print()
 
     print(f"second calculations of the comparator at {corner.name}")
-    print(f"{'figure':44s} {'bench':>10s} {'second':>10s} {'ratio':>7s}")
+    print(f"{'figure':48s} {'bench':>10s} {'second':>10s} {'ratio':>7s}")
     for c in comparisons:
-        print(f"{c.name:44s} {c.measured:10.4g} {c.expected:10.4g} {c.ratio:7.3f} {c.unit} within {c.tolerance:.0%}"
+        print(f"{c.name:48s} {c.measured:10.4g} {c.expected:10.4g} {c.ratio:7.3f} {c.unit} within {c.tolerance:.0%}"
               + ("" if c.passed else "  FAIL"))
     for failure in failures:
         print(f"FAIL {failure}")
-    return 0 if all(c.passed for c in comparisons) and not failures else 1
+    return 0 if all(c.passed for c in comparisons) and spread_met and not failures else 1
 
 
 def _crossings(arguments):
@@ -523,7 +577,10 @@ def main(argv=None):
     trimming.add_argument("--workers", type=int)
     trimming.set_defaults(run=_trim)
 
-    mismatch = commands.add_parser("mc", help="linearity bench under mismatch at the capacitance extremes")
+    mismatch = commands.add_parser("mc", help="linearity at the capacitance extremes and the comparator's offset "
+                                   "at typical, under mismatch")
+    mismatch.add_argument("--bench", nargs="+", choices=("linearity", "comparator"),
+                          default=["linearity", "comparator"])
     mismatch.add_argument("--samples", type=int, required=True)
     mismatch.add_argument("--seed", type=int, required=True)
     mismatch.add_argument("--workers", type=int)
@@ -538,6 +595,7 @@ def main(argv=None):
     second.add_argument("--limits", default="signoff/cdc.limits.toml")
     second.add_argument("--block", choices=("switches", "comparator"), default="switches",
                         help="the switches and drivers on the extracted cells, or the comparator on its netlist")
+    second.add_argument("--workers", type=int, help="ngspice runs at once for the comparator")
     second.set_defaults(run=_calculations)
 
     crossing = commands.add_parser("crossings", help="the blocks' benches at the crossings of the corners")

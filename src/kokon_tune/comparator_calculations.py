@@ -4,11 +4,14 @@ The noise check loads one input device with a noiseless RC and finds the rms
 of its drain twice, from .noise and from a transient that carries the bench's
 random drain current in place of the device's noise. The Pelgrom calculation
 reads the kit's mismatch parameters and works out the offset sigma of the
-input pair, which mismatch samples of the bench must match. The static noise
-estimate sets the pair's input-referred density against the bench's fitted
-noise, as an explanation rather than a limit.
+input pair, which DC mismatch samples of the pair must match. The bench's fit
+of its noise trials is run over several seeds for its scatter, and again with
+a known Gaussian input noise added, which must raise it by root sum of
+squares. The static noise estimate sets the pair's input-referred density
+against the fitted noise, as an explanation rather than a limit.
 """
 
+import dataclasses
 import math
 import os
 import re
@@ -16,7 +19,10 @@ import statistics
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
 from . import blocks, netlist, spice
+from .benches import BenchError
 from .benches import comparator as bench
 from .calculations import CalculationError, compare
 
@@ -38,15 +44,25 @@ LEAST_TAUS_PER_RUN = 1000
 # drain of the device under check against mid-supply
 BIAS_SHIFT_V = 1e-3
 
-# offset sigma of the pair against mismatch samples of the bench
+# offset sigma of the pair against DC samples, and the bench's samples beside it
+PAIR_SAMPLES = 200
+# The 99.7 % chi-square interval of the sigma of 200 samples is 0.85 to 1.15 of
+# the true sigma, so 15 % passes a right estimate and still fails a factor of 2.
+PAIR_TOLERANCE = 0.15
 OFFSET_SAMPLES = 40
-OFFSET_TOLERANCE = 0.30
 PAIR = ("XMinput_x", "XMinput_r")
 MODELS = Path("libs.tech") / "ngspice" / "models"
 CORNER_FILE = "cornerMOShv.lib"
 
 # static noise estimate
 SIGNAL_FREQUENCY = 1e3
+
+# Fitted noise over eight seeds, and again with a known Gaussian input noise
+# near the comparator's own, so that a factor of 2 in it shows.
+NOISE_SEEDS = tuple(range(1, 9))
+SPREAD_AIM = 0.10
+ADDED_NOISE_V = 600e-6
+KNOWN_TOLERANCE = 0.20
 
 
 # noise check
@@ -292,11 +308,25 @@ class Pelgrom:
         return math.sqrt(2 * (self.threshold_v ** 2 + self.current_v ** 2))
 
 
-def pelgrom(mismatch, device, current_over_gm_v):
-    """The pair's offset terms for one device as drawn; the kit scales by total W L, so fingers do not enter."""
+def pelgrom(mismatch, device, current_over_gm_v, instances=1):
+    """The pair's offset terms for each side drawn as `instances` equal devices in parallel.
+
+    The kit draws every term once an instance. The threshold and current
+    factor terms go with one over the root of an instance's area, so any split
+    of the side averages back to the figure of the whole device. An instance's
+    width term is dw over its own width and its length term dl over the
+    length, and the average of n instances takes each down by the root of n.
+    Against the whole device, the width term thus grows by the root of n and
+    the length term falls by it.
+    """
     if not current_over_gm_v > 0 or not math.isfinite(current_over_gm_v):
         raise CalculationError(f"Id / gm of {current_over_gm_v!r} V is not a positive number")
-    return Pelgrom(mismatch.threshold_v(device), mismatch.current_factor(device) * current_over_gm_v)
+    if not isinstance(instances, int) or instances < 1:
+        raise CalculationError(f"a side of {instances!r} instances")
+    part = blocks.Device(device.name, device.w_um / instances, device.l_um, 1)
+    average = 1 / math.sqrt(instances)
+    return Pelgrom(mismatch.threshold_v(part) * average,
+                   mismatch.current_factor(part) * current_over_gm_v * average)
 
 
 def sample_sigma(offsets):
@@ -338,11 +368,10 @@ class Offsets:
 
 def offset_samples(sizing, corner, folder, pair_only=False, samples=OFFSET_SAMPLES, workers=None):
     """trip_large of the bench without its noise trials, one mismatch sample a seed from 1; failures by seed."""
-    files = {"comparator.spice": offset_cell(sizing, pair_only)}
-    context = bench.context(sizing, trials=False)
-    jobs = [spice.Job(spice.render("benches/comparator.spice.j2", context, corner, seed=seed, cells=bench.CELLS,
-                                   mismatch=True), Path(folder) / f"seed{seed}", bench.names(False), files)
-            for seed in range(1, samples + 1)]
+    from .mc import comparator_job
+
+    cell = offset_cell(sizing, pair_only)
+    jobs = [comparator_job(sizing, corner, Path(folder) / f"seed{seed}", cell, seed) for seed in range(1, samples + 1)]
     offsets, failed = [], []
     for seed, outcome in enumerate(spice.run_jobs(jobs, workers=workers, kit=sizing.kit), start=1):
         if outcome.failed:
@@ -352,8 +381,78 @@ def offset_samples(sizing, corner, folder, pair_only=False, samples=OFFSET_SAMPL
     return Offsets(offsets, failed)
 
 
-def offset_comparison(name, offsets, expected_v):
-    return compare(name, offsets.sigma_mv, expected_v * 1e3, "mV", OFFSET_TOLERANCE)
+# DC samples of the pair
+
+def pair_deck(corner, pair, tail, seed, instances=1):
+    """The pair as it sits while it integrates, one mismatch sample, each side `instances` equal devices.
+
+    The gates sit at mid-supply, the drains at VDD and the tail is on, held at
+    its nominal. The deck prints both drain currents, and the pair's
+    transconductance to the input difference from an AC run.
+    """
+    header = spice.corner_header(corner, seed, mismatch=True)
+    fingers = pair.fingers if instances == 1 else 1
+    size = f"w={pair.w_um / instances:.6g}u l={pair.l_um:g}u ng={fingers}"
+    sides = "".join(f"XM{side}{index} drain_{side} gate_{side} tail 0 sg13_hv_nmos {size}\n"
+                    for side in ("x", "r") for index in range(instances))
+    return (f"* the comparator's input pair with the tail on, one mismatch sample\n{header}"
+            "Vsupply vdd 0 dc {vdd}\nBbias bias 0 V = v(vdd) / 2\n"
+            "Vgate_x gate_x bias dc 0 ac 0.5\nVgate_r gate_r bias dc 0 ac 0.5 180\n"
+            "Vdrain_x vdd drain_x dc 0\nVdrain_r vdd drain_r dc 0\n"
+            + sides
+            + f"XMtail tail vdd 0 0 {tail.model} w={tail.w} l={tail.l} ng={tail.ng} mm_ok=0\n"
+            ".control\nset numdgt = 12\nop\nlet drain_x = i(vdrain_x)\nlet drain_r = i(vdrain_r)\n"
+            "print drain_x\nprint drain_r\n"
+            f"ac lin 1 {SIGNAL_FREQUENCY:g} {SIGNAL_FREQUENCY:g}\n"
+            "let gm = real(i(vdrain_x) - i(vdrain_r))\nprint gm\n.endc\n.end\n")
+
+
+PAIR_FIGURES = ("drain_x", "drain_r", "gm")
+
+
+def pair_offset_mv(figures):
+    """The input difference VX - VR that balances the drains, to first order: their difference over gm."""
+    for name in PAIR_FIGURES:
+        value = figures.get(name)
+        if not isinstance(value, (int, float)) or not math.isfinite(value) or not value > 0:
+            raise CalculationError(f"the pair sample gives {name} = {value!r}")
+    return (figures["drain_r"] - figures["drain_x"]) / figures["gm"] * 1e3
+
+
+def pair_offsets(outcomes, seeds):
+    """Each sample's offset in mV, in seed order; a failed or garbled sample fails the set."""
+    outcomes, seeds = list(outcomes), list(seeds)
+    if not outcomes or len(outcomes) != len(seeds):
+        raise CalculationError(f"{len(outcomes)} pair samples for {len(seeds)} seeds")
+    failed = [(seed, outcome.error) for seed, outcome in zip(seeds, outcomes) if outcome.failed]
+    if failed:
+        seed, error = failed[0]
+        raise CalculationError(f"{len(failed)} of {len(seeds)} pair samples failed, the first with seed {seed}: "
+                               f"{error}")
+    offsets = []
+    for seed, outcome in zip(seeds, outcomes):
+        try:
+            offsets.append(pair_offset_mv(outcome.figures))
+        except CalculationError as error:
+            raise CalculationError(f"pair sample with seed {seed}: {error}") from None
+    if len(set(offsets)) == 1 and len(offsets) > 1:
+        raise CalculationError(f"all {len(offsets)} pair samples gave {offsets[0]:g} mV, so the mismatch models "
+                               f"did not act")
+    return offsets
+
+
+def pair_samples(sizing, corner, folder, instances=1, samples=PAIR_SAMPLES, workers=None):
+    """The pair's offsets over seeds 1 to `samples`, each side drawn as `instances` devices."""
+    comparator = blocks.load_comparator(sizing.path)
+    tail = bench.static_device(comparator, "tail_n")
+    seeds = range(1, samples + 1)
+    jobs = [spice.Job(pair_deck(corner, comparator["input_n"], tail, seed, instances), Path(folder) / f"seed{seed}",
+                      PAIR_FIGURES) for seed in seeds]
+    return pair_offsets(spice.run_jobs(jobs, workers=workers, kit=sizing.kit), seeds)
+
+
+def pair_comparison(name, offsets_mv, expected_v):
+    return compare(name, sample_sigma(offsets_mv)[1], expected_v * 1e3, "mV", PAIR_TOLERANCE)
 
 
 # static noise estimate
@@ -418,10 +517,81 @@ def static_noise(sizing, corner, folder):
     return StaticNoise(bias, node, corner.vdd / 2)
 
 
-def fitted_noise(sizing, corner, folder):
-    """The bench's fitted noise_uv at the corner, on the comparator's schematic netlist."""
+# fitted noise over seeds, and with a known input noise added
+
+def with_input_noise(deck, sigma_v, seed):
+    """The bench's deck with a Gaussian value of `sigma_v` added to each noise trial's input level.
+
+    Each value holds from the trial's level step to the next one, and numpy
+    draws them from `seed`. Nothing else in the deck changes.
+    """
+    found = [match[2] for match in LEVEL.finditer(deck)]
+    if len(found) != 1:
+        raise CalculationError(f"the deck holds {len(found)} noise level sources, not one")
+    try:
+        values = [float(value) for value in found[0].split()]
+    except ValueError:
+        raise CalculationError("the noise level source's points are not numbers") from None
+    if not values or len(values) % 2:
+        raise CalculationError("the noise level source's points are not time and value pairs")
+    added = np.random.default_rng(seed).normal(0.0, sigma_v, bench.NOISE_COUNT)
+
+    # trial of each point, the one whose level it holds
+    points, stepped = [], set()
+    for time, level in zip(values[0::2], values[1::2]):
+        trial = math.floor((time - bench.NOISE_START - bench.EDGE / 2) / bench.TRIAL)
+        if trial >= bench.NOISE_COUNT:
+            raise CalculationError(f"the noise level steps at {time:g} s, after the last noise trial")
+        if trial >= 0:
+            level += added[trial]
+            if math.isclose(time, bench.NOISE_START + trial * bench.TRIAL + bench.EDGE, abs_tol=1e-15):
+                stepped.add(trial)
+        points.append(f"{time:.10g} {level:.10g}")
+    if len(stepped) != bench.NOISE_COUNT:
+        raise CalculationError(f"the noise level steps at the start of {len(stepped)} of "
+                               f"{bench.NOISE_COUNT} noise trials")
+    return LEVEL.sub(lambda match: f"{match[1]}{' '.join(points)}{match[3]}", deck)
+
+
+LEVEL = re.compile(r"^(Vnoise_level noise_level 0 pwl\()([^)]*)(\))$", re.MULTILINE)
+
+
+def noise_fits(sizing, corner, folder, seeds=NOISE_SEEDS, added_v=0.0, workers=None):
+    """The bench's fitted noise_uv on the schematic netlist for each seed, with `added_v` of input noise if set."""
     from .benches import BENCHES
 
     comparator = BENCHES["comparator"]
-    job = comparator.job(sizing, corner, folder, {"comparator": netlist.render("comparator", sizing)})
-    return comparator.figures(spice.run(job.deck, job.folder, job.figures, job.files))["noise_uv"]
+    cells = {"comparator": netlist.render("comparator", sizing)}
+    jobs = []
+    for seed in seeds:
+        job = comparator.job(sizing, corner, Path(folder) / f"seed{seed}", cells, seed=seed)
+        if added_v:
+            job = dataclasses.replace(job, deck=with_input_noise(job.deck, added_v, seed))
+        jobs.append(job)
+    fits = []
+    for seed, outcome in zip(seeds, spice.run_jobs(jobs, workers=workers, kit=sizing.kit)):
+        if outcome.failed:
+            raise CalculationError(f"the comparator bench with seed {seed} failed: {outcome.error}")
+        try:
+            fits.append(comparator.figures(outcome.figures)["noise_uv"])
+        except BenchError as error:
+            raise CalculationError(f"the comparator bench with seed {seed}: {error}") from None
+    return fits
+
+
+def spread(fits):
+    """Mean of the fits and their sample sigma over that mean."""
+    mean, sigma = sample_sigma(fits)
+    if not mean > 0:
+        raise CalculationError(f"fits of mean {mean:g} give no relative spread")
+    return mean, sigma / mean
+
+
+def root_sum_square(*values):
+    return math.sqrt(sum(value * value for value in values))
+
+
+def known_noise_comparison(own_uv, raised_uv, added_uv):
+    """The fit with input noise added against the root sum of squares of the comparator's own and the added."""
+    return compare("fitted noise with known input noise added", raised_uv, root_sum_square(own_uv, added_uv), "uV",
+                   KNOWN_TOLERANCE)

@@ -1,9 +1,11 @@
-"""Linearity of the extracted array under mismatch at the two capacitance extremes.
+"""Linearity of the extracted array and offset of the extracted comparator under mismatch.
 
-Every sample is one run of the linearity bench on the extracted array, with the
-kit's mismatch sections of its corner and a seed of its own, in a run folder of
-its own. We reduce each run to the bench's figures and give, per corner, the
-worst DNL and INL with the seed that gave each, their mean and their spread.
+Every sample is one run of a bench on extracted cells, with the kit's mismatch
+sections of its corner and a seed of its own, in a run folder of its own. The
+linearity bench runs at the two capacitance extremes and the comparator
+bench's sample form at typical. We reduce each run to the bench's figures and
+give the worst of each figure with the seed that gave it, its mean and its
+spread.
 """
 
 import csv
@@ -19,7 +21,12 @@ FOLDER = Path("build/mc")
 SPREAD = ("dnl_lsb", "inl_lsb")
 CSV_FIGURES = ("dnl_lsb", "inl_lsb", "vy_sum_lsb", "vyr_sum_lsb", "full_scale_lsb", "ranging_gap_lsb",
                "direction_error_lsb")
-CSV_FIELDS = ("corner", "sample", "seed", *CSV_FIGURES, "commit")
+
+# the comparator's offset at typical, worst by magnitude
+COMPARATOR_CORNER = "typical"
+COMPARATOR_FOLDER = FOLDER / "comparator"
+OFFSETS = ("offset_abs_mv", "trip_small_mv", "trip_large_mv")
+COMPARATOR_FIGURES = (*OFFSETS, "trip_change_lsb", "delay_ns")
 
 
 class MonteCarloError(ValueError):
@@ -122,18 +129,18 @@ def summarise(samples):
     return Summary(samples[0].corner, len(samples), {figure: spread(samples, figure) for figure in SPREAD})
 
 
-def write_csv(path, samples_by_corner):
+def write_csv(path, samples_by_corner, figures=CSV_FIGURES):
     """Every sample's figures, one row a sample, over any earlier file."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     revision = commit()
     with path.open("w", newline="") as handle:
-        writer = csv.DictWriter(handle, CSV_FIELDS)
+        writer = csv.DictWriter(handle, ("corner", "sample", "seed", *figures, "commit"))
         writer.writeheader()
         for samples in samples_by_corner.values():
             for sample in samples:
                 row = {"corner": sample.corner, "sample": sample.index, "seed": sample.seed, "commit": revision}
-                row.update({name: f"{sample.figures[name]:.6f}" for name in CSV_FIGURES})
+                row.update({name: f"{sample.figures[name]:.6f}" for name in figures})
                 writer.writerow(row)
     return path
 
@@ -152,3 +159,76 @@ def table(summaries, corners):
         lines.append(f"{summary.corner:10s} {caps[summary.corner]:4s} {summary.samples:7d}{cells}")
     lines.append("DNL and INL in LSB; worst over the samples with the seed that gave it, mean and sample sigma")
     return "\n".join(lines)
+
+
+# the comparator's offset
+
+def comparator_job(sizing, corner, folder, cell, seed):
+    """The comparator bench's sample form on `cell`, one mismatch sample: its searches, no noise trials."""
+    from .benches import comparator as bench
+
+    deck = spice.render("benches/comparator.spice.j2", bench.context(sizing, trials=False), corner, seed=seed,
+                        cells=bench.CELLS, mismatch=True)
+    return spice.Job(deck, Path(folder), bench.names(False), {"comparator.spice": cell})
+
+
+def simulate_comparator(sizing, corner, cell, samples, seed, folder=COMPARATOR_FOLDER, workers=None):
+    """Every sample of the comparator at one corner on the netlist `cell`, sample i with seed + i."""
+    from .benches import comparator as bench
+
+    check_counts(samples, workers)
+    seeds = [seed + index for index in range(samples)]
+    jobs = [comparator_job(sizing, corner, Path(folder) / f"sample_{index:03d}", cell, sample_seed)
+            for index, sample_seed in enumerate(seeds)]
+    outcomes = spice.run_jobs(jobs, workers, kit=sizing.kit)
+
+    failed = [(sample_seed, outcome) for sample_seed, outcome in zip(seeds, outcomes) if outcome.failed]
+    if failed:
+        first_seed, outcome = failed[0]
+        raise MonteCarloError(f"{len(failed)} of {len(jobs)} comparator runs failed, the first with seed "
+                              f"{first_seed}: {outcome.error}")
+    out = []
+    for index, (sample_seed, outcome) in enumerate(zip(seeds, outcomes)):
+        try:
+            figures = bench.figures(outcome.figures, trials=False)
+        except BenchError as error:
+            raise MonteCarloError(f"comparator with seed {sample_seed}: {error}") from None
+        out.append(Sample(corner.name, index, sample_seed, figures))
+    if len(out) > 1 and len({tuple(sorted(s.figures.items())) for s in out}) == 1:
+        raise MonteCarloError(f"all {len(out)} comparator samples gave the same figures, "
+                              f"so the mismatch models did not act")
+    return out
+
+
+def largest(samples, figure):
+    """The value of largest magnitude over the samples with its seed, the first on a tie, and the mean and sigma."""
+    if not samples:
+        raise MonteCarloError("no sample to summarise")
+    values = [sample.figures[figure] for sample in samples]
+    worst = max(samples, key=lambda sample: abs(sample.figures[figure]))
+    sigma = statistics.stdev(values) if len(values) > 1 else None
+    return Spread(worst.figures[figure], worst.seed, statistics.fmean(values), sigma)
+
+
+def offset_table(samples, row):
+    """Each offset figure's largest magnitude with its seed, mean and sigma, and whether all lie inside the row."""
+    figure = row.figure.split(".")[-1]
+    spreads = {name: largest(samples, name) for name in OFFSETS}
+    if figure not in spreads:
+        raise MonteCarloError(f"{row.name} judges {row.figure}, which the comparator samples do not give")
+    outside = [sample for sample in samples if abs(sample.figures[figure]) > row.limit]
+
+    def sigma(value):
+        return f"{value:8.3f}" if value is not None else f"{'n/a':>8s}"
+
+    lines = [f"{'figure':14s} {'samples':>7s} {'largest':>8s} {'seed':>6s} {'mean':>8s} {'sigma':>8s}"]
+    for name, spread in spreads.items():
+        lines.append(f"{name:14s} {len(samples):7d} {spread.worst:8.3f} {spread.worst_seed:6d} {spread.mean:8.3f} "
+                     f"{sigma(spread.sigma)}")
+    lines.append("in mV; the largest magnitude over the samples with the seed that gave it, mean and sample sigma")
+    if outside:
+        lines.append(f"FAIL {row.name}: {len(outside)} of {len(samples)} samples lie outside {row.limit:g} {row.unit}, "
+                     f"the largest {spreads[figure].worst:.3f} {row.unit} with seed {spreads[figure].worst_seed}")
+    else:
+        lines.append(f"{row.name}: every sample lies inside {row.limit:g} {row.unit}")
+    return "\n".join(lines), not outside
