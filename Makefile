@@ -10,7 +10,7 @@ SIZING := design/cdc.toml
 CELLS := cdac switches drivers comparator
 NETLISTS := $(CELLS:%=cells/%.spice)
 BENCHES := linearity switches drivers comparator kickback
-BENCH_DECKS := $(BENCHES:%=benches/%.sp)
+BENCH_DECKS := $(BENCHES:%=benches/%.sp) benches/comparator_sample.sp
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
 .PHONY: all env netlists gds check-layout model trim-check calculations calculations-comparator mc crossings signoff test test-ranking clean
@@ -32,6 +32,10 @@ cells/%.spice: $(SIZING) src/kokon_tune/templates/%.spice.j2 src/kokon_tune/netl
 
 benches/%.sp: $(SIZING) src/kokon_tune/templates/benches/%.spice.j2 src/kokon_tune/templates/benches/difference.j2 src/kokon_tune/netlist.py src/kokon_tune/spice.py src/kokon_tune/sizing.py $(wildcard src/kokon_tune/benches/*.py) | env
 	$(PYTHON) -m kokon_tune.cli --sizing $(SIZING) build --bench $*
+
+# the comparator bench's sample form, which its mismatch samples run
+benches/comparator_sample.sp: benches/comparator.sp
+	$(PYTHON) -m kokon_tune.cli --sizing $(SIZING) build --bench comparator_sample
 
 # klayout runs its own Python, so the layout needs no environment. Each run gets
 # its own TMPDIR because the kit's PCell library writes fixed file names there.

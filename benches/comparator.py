@@ -1,4 +1,4 @@
-"""Post script of the comparator bench: reads the deck's log and prints the bench's figures."""
+"""Command of the comparator bench: the whole deck at a corner and the sample form in a mismatch sample."""
 
 import os
 import sys
@@ -8,5 +8,7 @@ os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
 from kokon_tune.benches import BENCHES, reader  # noqa: E402
 
+DECKS = {True: "benches/comparator.sp", False: "benches/comparator_sample.sp"}
+
 if __name__ == "__main__":
-    sys.exit(reader.main(sys.argv, BENCHES["comparator"]))
+    sys.exit(reader.command(sys.argv, BENCHES["comparator"], DECKS))

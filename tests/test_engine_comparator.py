@@ -38,10 +38,32 @@ def test_pair_keeps_an_even_count_of_fingers_on_the_grid():
 def test_rows_are_the_locked_rows_and_the_own_rows_guarded():
     chosen = make()
     rows = {row.name: row for row in chosen.rows()}
-    assert list(rows) == ["comparator_offset", "comparator_noise", "comparator_delay", "comparator_trip_change"]
-    assert rows["comparator_offset"].limit == pytest.approx(10 * (1 - chosen.space.guard))
+    assert list(rows) == ["comparator_offset", "comparator_noise", "comparator_delay", "comparator_trip_change",
+                          "comparator_memory", "comparator_current"]
+    assert rows["comparator_offset"].limit == pytest.approx(10 * (1 - chosen.space.guards["comparator_offset"]))
+    assert rows["comparator_offset"].limit == pytest.approx(5.0)
     assert rows["comparator_noise"].limit == pytest.approx(800 * (1 - chosen.space.guard))
+    assert rows["comparator_current"].limit == pytest.approx(8 * (1 - chosen.space.guard))
     assert chosen.samples == 40
+
+
+def test_a_guard_on_no_row_of_the_problem_fails(tmp_path):
+    text = SIZING.read_text().replace("guards = { comparator_offset = 0.5 }", "guards = { comparator_offsett = 0.5 }")
+    assert "comparator_offsett" in text
+    path = tmp_path / "cdc.toml"
+    path.write_text(text)
+    with pytest.raises(sizing_file.SizingError, match="comparator_offsett"):
+        block.ComparatorProblem(sizing_file.load(path), limits_file.load(REPO / "signoff" / "cdc.limits.toml"),
+                                REPO / "signoff" / "cdc.toml")
+
+
+@pytest.mark.parametrize("share", ["1.0", "-0.1", "true", '"half"'])
+def test_a_row_guard_outside_a_share_fails(tmp_path, share):
+    text = SIZING.read_text().replace("guards = { comparator_offset = 0.5 }", f"guards = {{ comparator_offset = {share} }}")
+    path = tmp_path / "cdc.toml"
+    path.write_text(text)
+    with pytest.raises(sizing_file.SizingError, match="guards.comparator_offset"):
+        block.load_space(path, block.KINDS["comparator"])
 
 
 def test_jobs_are_the_corners_then_one_sample_a_seed(tmp_path):
@@ -56,9 +78,10 @@ def test_jobs_are_the_corners_then_one_sample_a_seed(tmp_path):
     assert "filesource" in jobs[0].deck and "_mismatch" not in jobs[0].deck
 
 
-def corner_values(trip_large=0.2e-3):
+def corner_values():
     values = {name: 0.0 for name in comparator.names()}
-    values.update(vdd_level=3.3, unit_charge=160e-15 * 3.3, trip_small=0.2e-3, trip_large=trip_large)
+    values.update(vdd_level=3.3, unit_charge=160e-15 * 3.3, supply_charge=0.5e-12)
+    values.update({name: 0.2e-3 for name in values if name.startswith("trip_")})
     values.update({name: 1e-9 for name in values if "_delay_" in name})
     trials = comparator.NOISE_TRIALS
     for index, level in enumerate(comparator.NOISE_LEVELS):
@@ -68,8 +91,7 @@ def corner_values(trip_large=0.2e-3):
 
 
 def sample_values(offset):
-    values = {name: value for name, value in corner_values(trip_large=offset).items() if name in comparator.names(False)}
-    return values
+    return {"vdd_level": 3.3, "unit_charge": 160e-15 * 3.3, "trip_large": offset}
 
 
 def outcomes(offsets, failed=()):
@@ -101,7 +123,7 @@ def test_a_failed_sample_leaves_the_offset_out_and_the_candidate_infeasible():
     assert not score.feasible and (score.worst_row, score.worst_corner) == ("comparator_offset", "typical")
 
 
-@pytest.mark.parametrize("offset, feasible", [(7.99e-3, True), (8.01e-3, False)])
+@pytest.mark.parametrize("offset, feasible", [(4.99e-3, True), (5.01e-3, False)])
 def test_a_sample_just_past_the_guarded_offset_is_infeasible(offset, feasible):
     chosen = make()
     corners = chosen.corners("all")

@@ -15,7 +15,7 @@ from .trim import TrimError
 
 # kept here so that the parser needs no import of the netlist renderer
 CELL_NAMES = ("cdac", "switches", "drivers", "comparator")
-BENCH_NAMES = ("linearity", "switches", "drivers", "comparator", "kickback")
+BENCH_NAMES = ("linearity", "switches", "drivers", "comparator", "comparator_sample", "kickback")
 PROBLEM_NAMES = ("array", "switches", "drivers", "comparator")
 CROSSING_BENCHES = ("switches", "drivers", "linearity", "comparator", "kickback")
 CROSSING_CELLS = ("cdac", "switches", "drivers", "comparator")
@@ -30,7 +30,7 @@ def _build(arguments):
     everything = not arguments.cell and not arguments.bench
     for cell in netlist.CELLS if everything else arguments.cell or ():
         print(f"wrote {netlist.write(cell, arguments.sizing, f'{arguments.cells}/{cell}.spice')}")
-    for bench in benches.BENCHES if everything else arguments.bench or ():
+    for bench in [*benches.BENCHES, *benches.FORMS] if everything else arguments.bench or ():
         print(f"wrote {benches.write(bench, arguments.sizing, f'{arguments.benches}/{bench}.sp')}")
     return 0
 

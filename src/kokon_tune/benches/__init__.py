@@ -14,23 +14,26 @@ from .reader import BenchError
 
 @dataclass(frozen=True)
 class Bench:
+    """A bench, and the names and figures of its sample form where mismatch samples run a shorter deck."""
     name: str
     cells: tuple
     context: object
     names: tuple
     figures: object
+    sample_names: tuple = ()
+    sample_figures: object = None
 
     def read(self, text):
         """The deck's values from its log."""
         return reader.read_values(text, self.names)
 
-    def render(self, sizing, corner=None, seed=1, mismatch=False):
+    def render(self, sizing, corner=None, seed=1, mismatch=False, **form):
         """The deck, for signoff without a corner, or for the runner with one and its cells included."""
         from .. import spice
 
         cells = self.cells if corner is not None else ()
-        return spice.render(f"benches/{self.name}.spice.j2", self.context(sizing), corner, seed=seed, cells=cells,
-                            mismatch=mismatch)
+        return spice.render(f"benches/{self.name}.spice.j2", self.context(sizing, **form), corner, seed=seed,
+                            cells=cells, mismatch=mismatch)
 
     def job(self, sizing, corner, folder, cells, seed=1, mismatch=False, timeout_s=600):
         """A runner job of the deck at one corner, with the netlist of each cell it holds taken from `cells`."""
@@ -45,7 +48,12 @@ def _bench(module):
     return Bench(module.NAME, module.CELLS, module.context, module.names(), module.figures)
 
 
-BENCHES = {bench.name: bench for bench in map(_bench, (linearity, switches, drivers, comparator, kickback))}
+BENCHES = {bench.name: bench for bench in map(_bench, (linearity, switches, drivers, kickback))}
+BENCHES["comparator"] = Bench(comparator.NAME, comparator.CELLS, comparator.context, comparator.names(),
+                              comparator.figures, comparator.names(False), comparator.sample_figures)
+
+# decks of another form of a bench, each built beside the bench's own deck
+FORMS = {"comparator_sample": ("comparator", {"trials": False})}
 
 
 def get(name):
@@ -55,13 +63,14 @@ def get(name):
 
 
 def write(name, sizing_path, output):
-    """The deck for signoff, rendered from the sizing file into `output`."""
+    """The deck for signoff of a bench or a form of one, rendered from the sizing file into `output`."""
     from .. import sizing as sizing_file
 
+    bench, form = FORMS.get(name, (name, {}))
     output = Path(output)
     output.parent.mkdir(parents=True, exist_ok=True)
-    output.write_text(get(name).render(sizing_file.load(sizing_path)))
+    output.write_text(get(bench).render(sizing_file.load(sizing_path), **form))
     return output
 
 
-__all__ = ["BENCHES", "Bench", "BenchError", "get", "write"]
+__all__ = ["BENCHES", "Bench", "BenchError", "FORMS", "get", "write"]

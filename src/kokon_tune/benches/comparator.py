@@ -1,12 +1,14 @@
-"""The comparator bench: trip points, delay and decision noise of the comparator in one transient.
+"""The comparator bench: trip points, memory, delay, current and decision noise of the comparator.
 
 VX and VR are driven while CLK is low and float on their capacitors while it
 evaluates, VX on 5.7 pF or 9.4 pF and VR on its 5 pF hold, as in a conversion.
-A binary search moves VX after every decision to the trip point, first on the
-small VX load and then on the large one. Two decisions 2 mV either side of the
-second trip point give the delay, and many decisions at small differences about
-it, with random current sources on the pair and the latch sized from `.noise`,
-give the rms noise from a Gaussian fitted to the share of high decisions.
+A binary search moves VX after every decision to the trip point on each load.
+At a corner each search runs twice, every step after a decision high and then
+after one low, which shows how far the last decision moves the trip. Many
+decisions at small differences about the trip, with random current sources on
+the pair and the latch sized from `.noise`, give the rms noise from a Gaussian
+fitted to the share of high decisions. A mismatch sample runs the sample form,
+one search a load after a lead decision and no noise trials.
 """
 
 import math
@@ -33,15 +35,26 @@ BIT_CLOCK_FALL = 60e-9
 BIT_UPDATE = (65e-9, 75e-9)
 EDGE = 0.2e-9
 
-# binary search, whose first step reaches 64 mV either way
-SEARCH_STEPS = 14
-FIRST_STEP = 32e-3
-SEARCHES = ("small", "large")
+# Binary search, whose first step reaches 32 mV either way. A corner's searches
+# end within 8 uV, and a sample's, which only the 10 mV offset row reads,
+# within 31 uV.
+FIRST_STEP = 16e-3
+SEARCH_STEPS = 12
+SAMPLE_STEPS = 10
+LOADS = ("small", "large")
+
+# Decisions before each search step at a corner, OUTP high with VX 20 mV below
+# the search's level and low with it 20 mV above
+PRESET = 20e-3
+HISTORIES = {"high": -PRESET, "low": PRESET}
 
 # delay trials, each after a decision the other way
 DELAY_INPUT = 2e-3
-PRESET = 20e-3
 DELAYS = ("above", "below")
+
+# the comparator's share of a 500 kS/s frame, eight decisions in 2 us
+FRAME = 2e-6
+DECISIONS_PER_FRAME = 8
 
 # Noise trials run first, on a short cycle and a transient of their own that
 # steps at most NOISE_STEP, after a short search that centres their levels on
@@ -54,7 +67,7 @@ CLOCK_FALL = 13.5e-9
 READ = 13.4e-9
 UPDATE = (13.8e-9, 14.5e-9)
 NOISE_LEVELS = (-1e-3, -0.5e-3, -0.25e-3, 0.0, 0.25e-3, 0.5e-3, 1e-3)
-NOISE_TRIALS = 14
+NOISE_TRIALS = 56
 NOISE_STEP = 50e-12
 NOISE_WINDOW = (1.3e-9, 9.3e-9)
 NOISE_FREQUENCY = 1e9
@@ -85,21 +98,61 @@ NOISE_START = (1 + SEARCH_STEPS) * TRIAL
 NOISE_STOP = NOISE_START + NOISE_COUNT * TRIAL
 
 
-# Each part searches after one lead decision. The first decision after the
+# The searches start after one lead decision. The first decision after the
 # operating point went high whatever the input, and a search never returns past
 # its first step, so it ended just above zero for any trip below it.
-SEARCH_START = NOISE_STOP
-FIRST_SEARCH = SEARCH_START + BIT_CYCLE
-DELAY_START = FIRST_SEARCH + len(SEARCHES) * SEARCH_STEPS * BIT_CYCLE
-STOP = DELAY_START + 3 * BIT_CYCLE
+def search_start(trials=True):
+    """Where the searches begin: after the noise trials' time, whose waveforms share the deck, or at once."""
+    return NOISE_STOP if trials else 0.0
+
+
+def first_search(trials=True):
+    return search_start(trials) + BIT_CYCLE
+
+
+def searches(trials=True):
+    """The search parts as (load, history): each load after both histories at a corner, the large load in a sample.
+
+    A sample's trip on the large load carries all of its mismatch, since the
+    loads differ only in the pair's neutralised kick.
+    """
+    if trials:
+        return tuple((load, history) for load in LOADS for history in HISTORIES)
+    return (("large", None),)
+
+
+def search_name(load, history):
+    return load if history is None else f"{load}_{history}"
+
+
+def steps(trials=True):
+    return SEARCH_STEPS if trials else SAMPLE_STEPS
+
+
+def step_length(history):
+    return BIT_CYCLE * (1 if history is None else 2)
+
+
+def delay_start(trials=True):
+    return first_search(trials) + sum(steps(trials) * step_length(history) for _, history in searches(trials))
+
+
+def stop(trials=True):
+    """The end of the searches, and at a corner of the three delay trials after them."""
+    return delay_start(trials) + 3 * BIT_CYCLE * trials
+
+
+def reach(trials=True):
+    """The largest trip a search can find."""
+    return 2 * FIRST_STEP * (1 - 2 ** -steps(trials))
 
 
 def names(trials=True):
-    """Every value the deck prints, or the deck without its noise trials."""
-    out = ("vdd_level", "unit_charge", *[f"trip_{search}" for search in SEARCHES],
-           *[f"{output}_{delay}" for delay in DELAYS for output in ("outp_delay", "outn_delay")])
+    """Every value the deck prints, or the sample form's."""
+    out = ("vdd_level", "unit_charge", *[f"trip_{search_name(*search)}" for search in searches(trials)])
     if trials:
-        out += (*[f"noise_{kind}_a" for kind in CLASSES], *[f"high_{index}" for index in range(len(NOISE_LEVELS))])
+        out += ("supply_charge", *[f"{output}_{delay}" for delay in DELAYS for output in ("outp_delay", "outn_delay")],
+                *[f"noise_{kind}_a" for kind in CLASSES], *[f"high_{index}" for index in range(len(NOISE_LEVELS))])
     return out
 
 
@@ -130,21 +183,29 @@ class _Waves:
         if start + length < last:
             self.step("hold", start + length - EDGE, 1.0)
 
-    def search(self, start, length, update, timing, last):
-        for step in range(SEARCH_STEPS):
-            self.cycle(start + step * length, length, timing, last)
-            self.step("rate", start + step * length + update[0], FIRST_STEP / 2 ** step / (update[1] - update[0]))
-            self.step("rate", start + step * length + update[1], 0.0)
+    def search(self, start, length, update, timing, last, count=SEARCH_STEPS, history=None):
+        """A binary search, each step a decision at the search's level, after one at `history` where given."""
+        for step in range(count):
+            trial = start + step * (length if history is None else 2 * length)
+            if history is not None:
+                self.step("level", trial, history)
+                self.cycle(trial, length, timing, last)
+                trial += length
+                self.step("level", trial, 0.0)
+            self.cycle(trial, length, timing, last)
+            self.step("rate", trial + update[0], FIRST_STEP / 2 ** step / (update[1] - update[0]))
+            self.step("rate", trial + update[1], 0.0)
 
     def pwl(self):
         return {name: _pwl(points) for name, points in self.points.items()}
 
 
-def waveforms():
-    """The noise trials' waveforms, and those of the searches and delay trials, which idle until the noise trials end.
+def waveforms(trials=True):
+    """The noise trials' waveforms, and those of the searches and delay trials.
 
-    The search node is reset at the start of each search, so the searches run
-    the same in a deck without the noise trials.
+    With noise trials the searches idle until the trials' time has passed,
+    since both transients run from zero on the same sources, and the search
+    node is reset at the start of each search part.
     """
     short = (HOLD_END, CLOCK_RISE, CLOCK_FALL)
     noise = _Waves(hold=1.0, wide=1.0)
@@ -156,21 +217,32 @@ def waveforms():
         noise.cycle(start, TRIAL, short, NOISE_STOP)
 
     bit = (BIT_HOLD_END, BIT_CLOCK_RISE, BIT_CLOCK_FALL)
+    last = stop(trials)
     search = _Waves(hold=1.0, wide=0.0)
-    search.cycle(SEARCH_START, BIT_CYCLE, bit, STOP)
+    search.cycle(search_start(trials), BIT_CYCLE, bit, last)
     reset = [(0.0, 0.0)]
-    for index in range(len(SEARCHES)):
-        start = FIRST_SEARCH + index * SEARCH_STEPS * BIT_CYCLE
-        if index:
-            search.step("wide", start, 1.0)
+    start = first_search(trials)
+    for load, history in searches(trials):
+        search.step("wide", start, float(load == "large"))
         _step(reset, start, 1.0)
         _step(reset, start + BIT_HOLD_END / 2, 0.0)
-        search.search(start, BIT_CYCLE, BIT_UPDATE, bit, STOP)
-    for index, value in enumerate((-PRESET, DELAY_INPUT, -DELAY_INPUT)):
-        start = DELAY_START + index * BIT_CYCLE
+        search.search(start, BIT_CYCLE, BIT_UPDATE, bit, last, steps(trials),
+                      None if history is None else HISTORIES[history])
+        start += steps(trials) * step_length(history)
+    for index, value in enumerate((-PRESET, DELAY_INPUT, -DELAY_INPUT) if trials else ()):
+        start = delay_start(trials) + index * BIT_CYCLE
         search.step("level", start, value)
-        search.cycle(start, BIT_CYCLE, bit, STOP)
+        search.cycle(start, BIT_CYCLE, bit, last)
     return {"noise": noise.pwl(), "search": {**search.pwl(), "reset": _pwl(reset)}}
+
+
+def trip_times(trials=True):
+    """When each search part's trip is read, just after its last step's update."""
+    out, start = {}, first_search(trials)
+    for load, history in searches(trials):
+        start += steps(trials) * step_length(history)
+        out[search_name(load, history)] = start - BIT_CYCLE + BIT_UPDATE[1] + 1e-9
+    return out
 
 
 def static_device(comparator, kind):
@@ -183,34 +255,34 @@ def static_device(comparator, kind):
 
 
 def context(sizing, trials=True):
-    """The deck's context; without trials it stops after the delay trials, as the optimiser's mismatch samples do."""
+    """The deck's context, at a corner or, without trials, in the sample form that mismatch samples run."""
     from .. import blocks, netlist
 
     comparator = blocks.load_comparator(sizing.path)
     static = {kind: static_device(comparator, kind) for kind in CLASSES}
 
     def node(name):
-        return "vdd" if name == "VDD" else f"xcomparator.{name}"
+        return "comparator_vdd" if name == "VDD" else f"xcomparator.{name}"
 
     return {
         "source": sizing.path,
-        "waves": waveforms(),
+        "waves": waveforms(trials),
         "vx_small": VX_SMALL_F, "vx_extra": VX_LARGE_F - VX_SMALL_F, "vr_hold": VR_HOLD_F,
         "unit": netlist.Attributes(w=f"{sizing.unit_w_um:g}u", l=f"{sizing.unit_l_um:g}u"),
         "unit_ramp": UNIT_RAMP,
         "static": static,
         "noisy": [netlist.Attributes(name=name, kind=kind, drain=node(drain), source=node(source))
                   for name, kind, drain, source in NOISY],
-        "noise_step": NOISE_STEP, "noise_start": NOISE_START, "noise_stop": NOISE_STOP, "search_start": SEARCH_START,
+        "noise_step": NOISE_STEP, "noise_start": NOISE_START, "noise_stop": NOISE_STOP, "search_start": search_start(trials),
         "noise_frequency": NOISE_FREQUENCY, "noise_window": NOISE_WINDOW, "noise_file": NOISE_FILE,
         "noise_points": round((NOISE_WINDOW[1] - NOISE_WINDOW[0]) / NOISE_STEP) + 1,
-        "trips": {search: FIRST_SEARCH + (index + 1) * SEARCH_STEPS * BIT_CYCLE - BIT_CYCLE + BIT_UPDATE[1] + 1e-9
-                  for index, search in enumerate(SEARCHES)},
-        "delays": {delay: DELAY_START + (index + 1) * BIT_CYCLE for index, delay in enumerate(DELAYS)},
+        "trips": trip_times(trials),
+        "delays": {delay: delay_start() + (index + 1) * BIT_CYCLE for index, delay in enumerate(DELAYS)},
+        "supply_window": (delay_start() + BIT_CYCLE, delay_start() + 3 * BIT_CYCLE),
         "bit_cycle": BIT_CYCLE, "trial": TRIAL, "read": READ, "noise_count": NOISE_COUNT,
         "levels": len(NOISE_LEVELS),
         "trials": trials,
-        "stop": STOP,
+        "stop": stop(trials),
     }
 
 
@@ -301,37 +373,60 @@ def _mills(z):
 
 
 def figures(values, trials=True):
-    """Offset, trip change, delay and noise of the comparator, without the noise for a deck without trials.
+    """Offset, trip change, memory, delay, current and noise of the comparator at a corner, or a sample's offset.
 
     The trip change is the code error that the two trip points make between no
     sensor and 3 pF, each trip times its VX load against the LSB's charge of
-    one sixteenth of a unit charged to VDD.
+    one sixteenth of a unit charged to VDD. Each load has a trip after either
+    history, and the trip change is the worse of the four pairings. The memory
+    is the band between the trips after a high and after a low decision on the
+    large load, as a charge in LSB.
     """
     lsb_charge = values["unit_charge"] / LSB_UNITS
     if not lsb_charge > 0:
         raise BenchError(f"the unit capacitor took {values['unit_charge']:g} C, so there is no LSB")
-    trips = {search: values[f"trip_{search}"] for search in SEARCHES}
-    reach = 2 * FIRST_STEP * (1 - 2 ** -SEARCH_STEPS)
+    trips = {load: [values[f"trip_{search_name(part, history)}"] for part, history in searches(trials) if part == load]
+             for load in LOADS}
+    every = trips["small"] + trips["large"]
+    out = {
+        "offset_abs_mv": max(abs(trip) for trip in every) * 1e3,
+        "trip_large_mv": float(np.mean(trips["large"])) * 1e3,
+        "search_at_reach": float(any(abs(trip) >= reach(trials) - FIRST_STEP / 2 ** (steps(trials) - 1)
+                                     for trip in every)),
+        "lsb_mv": lsb_charge / VX_LARGE_F * 1e3,
+    }
+    if not trials:
+        return out
+
     delays = [values[f"{output}_{delay}"] for delay in DELAYS for output in ("outp_delay", "outn_delay")]
     if not all(delay > 0 for delay in delays):
         raise BenchError(f"an output moved before the clock: delays {delays}")
-    out = {
-        "offset_abs_mv": max(abs(trip) for trip in trips.values()) * 1e3,
-        "trip_small_mv": trips["small"] * 1e3,
-        "trip_large_mv": trips["large"] * 1e3,
-        "search_at_reach": float(any(abs(trip) >= reach - FIRST_STEP / 2 ** (SEARCH_STEPS - 1)
-                                     for trip in trips.values())),
-        "trip_change_lsb": abs(trips["large"] * VX_LARGE_F - trips["small"] * VX_SMALL_F) / lsb_charge,
+    supply_charge = values["supply_charge"]
+    if not supply_charge > 0:
+        raise BenchError(f"the comparator drew {supply_charge:g} C over two decisions")
+    band = values["trip_large_high"] - values["trip_large_low"]
+    out.update({
+        "trip_small_mv": float(np.mean(trips["small"])) * 1e3,
+        "trip_change_lsb": max(abs(large * VX_LARGE_F - small * VX_SMALL_F)
+                               for large in trips["large"] for small in trips["small"]) / lsb_charge,
+        "memory_mv": band * 1e3,
+        "memory_lsb": abs(band) * VX_LARGE_F / lsb_charge,
         "delay_ns": max(delays) * 1e9,
-        "lsb_mv": lsb_charge / VX_LARGE_F * 1e3,
-    }
-    if trials:
-        # A decision that has not settled when CLK falls leaves the last one in
-        # the set-reset latch, so a slow comparator's trials say nothing.
-        if max(delays) > SLOWEST_FOR_NOISE:
-            raise BenchError(f"the comparator takes {max(delays) * 1e9:.2f} ns to decide 2 mV, over the "
-                             f"{SLOWEST_FOR_NOISE * 1e9:g} ns that the noise trials allow")
-        mean, sigma = fit_gaussian(NOISE_LEVELS, [values[f"high_{index}"] for index in range(len(NOISE_LEVELS))],
-                                   NOISE_TRIALS)
-        out.update(noise_uv=sigma * 1e6, noise_mean_uv=mean * 1e6)
+        "current_ua": supply_charge / len(DELAYS) * DECISIONS_PER_FRAME / FRAME * 1e6,
+        **{f"trip_{load}_{history}_mv": values[f"trip_{load}_{history}"] * 1e3
+           for load in LOADS for history in HISTORIES},
+    })
+
+    # A decision that has not settled when CLK falls leaves the last one in
+    # the set-reset latch, so a slow comparator's trials say nothing.
+    if max(delays) > SLOWEST_FOR_NOISE:
+        raise BenchError(f"the comparator takes {max(delays) * 1e9:.2f} ns to decide 2 mV, over the "
+                         f"{SLOWEST_FOR_NOISE * 1e9:g} ns that the noise trials allow")
+    mean, sigma = fit_gaussian(NOISE_LEVELS, [values[f"high_{index}"] for index in range(len(NOISE_LEVELS))],
+                               NOISE_TRIALS)
+    out.update(noise_uv=sigma * 1e6, noise_mean_uv=mean * 1e6)
     return out
+
+
+def sample_figures(values):
+    return figures(values, trials=False)

@@ -1,4 +1,4 @@
-"""Reading a bench's log, and the post script that prints its figures."""
+"""Reading a bench's log, the post script that prints its figures, and the command that runs a bench's decks."""
 
 import math
 import os
@@ -57,6 +57,45 @@ def main(argv, bench):
         return 1
     except ValueError as error:
         print(f"{script}: {log}: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+def command(argv, bench, decks):
+    """Run the deck of this run's form on signoff's header and netlist, and print the bench's figures.
+
+    `decks` maps a form's flag to its deck: True for a corner, False for a
+    mismatch sample, which signoff marks by a seed in SIGNOFF_SEED. Exits 1 on
+    a failed run or a bad log and 2 on bad use.
+    """
+    from .. import spice
+
+    script = Path(argv[0]).name
+    if len(argv) != 1:
+        print(f"usage: {script}, with signoff's SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_SEED",
+              file=sys.stderr)
+        return 2
+    missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_SEED")
+               if name not in os.environ]
+    if missing:
+        print(f"{script}: {', '.join(missing)} not set, so this is no signoff run", file=sys.stderr)
+        return 2
+    corner = not os.environ["SIGNOFF_SEED"].strip()
+    deck = Path(decks[corner])
+    try:
+        title, body = deck.read_text().split("\n", 1)
+        included = "".join(f'.include "{Path(os.environ[name]).resolve()}"\n'
+                           for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+        names = bench.names if corner else bench.sample_names
+        found = spice.run(f"{title}\n{included}{body}", Path(os.environ["SIGNOFF_DIR"]) / "ngspice", names)
+        values = bench.figures(found) if corner else bench.sample_figures(found)
+    except OSError as error:
+        print(f"{script}: {deck}: cannot be read: {error.strerror}", file=sys.stderr)
+        return 1
+    except (ValueError, spice.SimulationError) as error:
+        print(f"{script}: {error}", file=sys.stderr)
         return 1
     for name, value in values.items():
         print(f"{name} = {value:.6g}")

@@ -162,20 +162,33 @@ KINDS = {
 
 @dataclass(frozen=True)
 class Space:
+    """A block's bounds, its guard band and the rows that take a guard of their own."""
     bounds: dict
     guard: float
+    guards: dict = dataclasses.field(default_factory=dict)
+
+    def guard_of(self, row):
+        return self.guards.get(row, self.guard)
+
+
+def _share(path, key, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 <= value < 1:
+        raise SizingError(f"{path}: {key}: must be a share from 0 up to 1, not {value!r}")
+    return float(value)
 
 
 def load_space(path, kind):
-    """The [space.NAME] bounds of a block's variables, as [low, high] pairs, and its guard band."""
+    """The [space.NAME] bounds of a block's variables, as [low, high] pairs, its guard band and any row's own."""
     data = read_toml(path)
     table = data.get("space", {}).get(kind.name) if isinstance(data.get("space"), dict) else None
     if not isinstance(table, dict):
         raise SizingError(f"{path}: space.{kind.name}: missing")
-    guard = table.get("guard")
-    if isinstance(guard, bool) or not isinstance(guard, (int, float)) or not 0 <= guard < 1:
-        raise SizingError(f"{path}: space.{kind.name}.guard: must be a share from 0 up to 1, not {guard!r}")
-    unknown = sorted(set(table) - set(kind.variables) - {"guard"})
+    guard = _share(path, f"space.{kind.name}.guard", table.get("guard"))
+    guards = table.get("guards", {})
+    if not isinstance(guards, dict):
+        raise SizingError(f"{path}: space.{kind.name}.guards: must be a table of row names and shares")
+    guards = {row: _share(path, f"space.{kind.name}.guards.{row}", share) for row, share in guards.items()}
+    unknown = sorted(set(table) - set(kind.variables) - {"guard", "guards"})
     if unknown:
         raise SizingError(f"{path}: space.{kind.name}.{unknown[0]}: not a variable of the {kind.name} problem")
     bounds = {}
@@ -192,7 +205,7 @@ def load_space(path, kind):
             raise SizingError(f"{path}: space.{kind.name}.{name}: {pair[0]} is under the least finger of "
                               f"{blocks.LEAST_FINGER_UM} um")
         bounds[name] = (float(pair[0]), float(pair[1]))
-    return Space(bounds, float(guard))
+    return Space(bounds, guard, guards)
 
 
 def guarded(row, guard):
@@ -233,7 +246,13 @@ class BlockProblem:
         The search runs on the schematic array, so the guard keeps room for
         the extracted wiring of both cells, which signoff judges on.
         """
-        return [guarded(row, self.space.guard) for row in (*self.own_rows, *self.kind.extra_rows)]
+        return self._guarded((*self.own_rows, *self.kind.extra_rows))
+
+    def _guarded(self, rows):
+        unknown = sorted(set(self.space.guards) - {row.name for row in rows})
+        if unknown:
+            raise SizingError(f"{self.sizing.path}: space.{self.name}.guards.{unknown[0]}: not a row of the problem")
+        return [guarded(row, self.space.guard_of(row.name)) for row in rows]
 
     def corners(self, which):
         return corners_of(self.limits, which)
@@ -313,7 +332,7 @@ class ComparatorProblem(BlockProblem):
 
     def rows(self):
         locked = (self.limits.row("comparator_offset"), self.limits.row("comparator_noise"))
-        return [guarded(row, self.space.guard) for row in (*locked, *self.own_rows)]
+        return self._guarded((*locked, *self.own_rows))
 
     def bench_text(self):
         return super().bench_text() + self.sample_deck(1)
