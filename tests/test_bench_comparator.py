@@ -396,14 +396,15 @@ def test_levels_and_search_steps_move_only_while_the_inputs_are_held_or_the_cloc
                 assert value_at(clock, time) == 0.0, (part, time)
 
 
-@pytest.mark.parametrize("trials, count", [(True, comparator.SEARCH_STEPS), (False, comparator.SAMPLE_STEPS)],
-                         ids=["corner", "sample"])
-def test_search_steps_halve_from_the_first_step(trials, count):
+@pytest.mark.parametrize("trials, count, first", [(True, comparator.SEARCH_STEPS, 16e-3),
+                                                  (False, comparator.SAMPLE_STEPS, 32e-3)], ids=["corner", "sample"])
+def test_search_steps_halve_from_the_first_step(trials, count, first):
     rate = parse(comparator.waveforms(trials)["search"]["rate"])
     levels = sorted({value for value in rate[1::2] if value}, reverse=True)
     assert len(levels) == count
     width = comparator.BIT_UPDATE[1] - comparator.BIT_UPDATE[0]
-    assert levels[0] * width == pytest.approx(comparator.FIRST_STEP)
+    assert levels[0] * width == pytest.approx(first)
+    assert levels[-1] * width < 32e-6
     assert all(a / b == pytest.approx(2.0) for a, b in zip(levels, levels[1:]))
     assert len(updates(rate)) == count * len(comparator.searches(trials))
 

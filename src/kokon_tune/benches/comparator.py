@@ -35,12 +35,14 @@ BIT_CLOCK_FALL = 60e-9
 BIT_UPDATE = (65e-9, 75e-9)
 EDGE = 0.2e-9
 
-# Binary search, whose first step reaches 32 mV either way. A corner's searches
-# end within 8 uV, and a sample's, which only the 10 mV offset row reads,
-# within 31 uV.
+# Binary searches, each step half the last. A corner's reach 32 mV either way
+# and end within 8 uV. A sample's, which only the 10 mV offset row reads, end
+# within 31 uV and reach 64 mV, so that a mis-sized pair's trips of 30 to
+# 40 mV are found and not all cut at one bound.
 FIRST_STEP = 16e-3
 SEARCH_STEPS = 12
-SAMPLE_STEPS = 10
+SAMPLE_FIRST_STEP = 32e-3
+SAMPLE_STEPS = 11
 LOADS = ("small", "large")
 
 # Decisions before each search step at a corner, OUTP high with VX 20 mV below
@@ -129,6 +131,10 @@ def steps(trials=True):
     return SEARCH_STEPS if trials else SAMPLE_STEPS
 
 
+def first_step(trials=True):
+    return FIRST_STEP if trials else SAMPLE_FIRST_STEP
+
+
 def step_length(history):
     return BIT_CYCLE * (1 if history is None else 2)
 
@@ -144,7 +150,7 @@ def stop(trials=True):
 
 def reach(trials=True):
     """The largest trip a search can find."""
-    return 2 * FIRST_STEP * (1 - 2 ** -steps(trials))
+    return 2 * first_step(trials) * (1 - 2 ** -steps(trials))
 
 
 def names(trials=True):
@@ -183,7 +189,7 @@ class _Waves:
         if start + length < last:
             self.step("hold", start + length - EDGE, 1.0)
 
-    def search(self, start, length, update, timing, last, count=SEARCH_STEPS, history=None):
+    def search(self, start, length, update, timing, last, count=SEARCH_STEPS, first=FIRST_STEP, history=None):
         """A binary search, each step a decision at the search's level, after one at `history` where given."""
         for step in range(count):
             trial = start + step * (length if history is None else 2 * length)
@@ -193,7 +199,7 @@ class _Waves:
                 trial += length
                 self.step("level", trial, 0.0)
             self.cycle(trial, length, timing, last)
-            self.step("rate", trial + update[0], FIRST_STEP / 2 ** step / (update[1] - update[0]))
+            self.step("rate", trial + update[0], first / 2 ** step / (update[1] - update[0]))
             self.step("rate", trial + update[1], 0.0)
 
     def pwl(self):
@@ -226,7 +232,7 @@ def waveforms(trials=True):
         search.step("wide", start, float(load == "large"))
         _step(reset, start, 1.0)
         _step(reset, start + BIT_HOLD_END / 2, 0.0)
-        search.search(start, BIT_CYCLE, BIT_UPDATE, bit, last, steps(trials),
+        search.search(start, BIT_CYCLE, BIT_UPDATE, bit, last, steps(trials), first_step(trials),
                       None if history is None else HISTORIES[history])
         start += steps(trials) * step_length(history)
     for index, value in enumerate((-PRESET, DELAY_INPUT, -DELAY_INPUT) if trials else ()):
@@ -391,7 +397,7 @@ def figures(values, trials=True):
     out = {
         "offset_abs_mv": max(abs(trip) for trip in every) * 1e3,
         "trip_large_mv": float(np.mean(trips["large"])) * 1e3,
-        "search_at_reach": float(any(abs(trip) >= reach(trials) - FIRST_STEP / 2 ** (steps(trials) - 1)
+        "search_at_reach": float(any(abs(trip) >= reach(trials) - first_step(trials) / 2 ** (steps(trials) - 1)
                                      for trip in every)),
         "lsb_mv": lsb_charge / VX_LARGE_F * 1e3,
     }

@@ -127,6 +127,16 @@ decision for inputs of up to 10 mV. The `[comparator.devices]` table gives
 every device's width and length, and each side of the input pair is drawn in
 an even count of fingers.
 
+Under each input stands a neutraliser, an n device with its gate on VX or VR
+and its drain and source on CLK. When CLK rises the tail pulls the pair's
+sources down and their channels form, which draws the same charge from VX and
+from VR. On VX's 9.4 pF and VR's 5 pF that charge moved VR further, and
+without the neutralisers the trip sat 1.5 mV below zero on the schematic at
+typical. As CLK rises the neutralisers' channels empty and return charge to
+both inputs. A channel of the pair's length and a fifth of its width cancels
+the kick at every corner, since both charges follow the same oxide and
+threshold. The optimiser sizes it as a share of the pair's width.
+
 | Port | Meaning |
 |---|---|
 | VX | Comparison node, the gate of input_x |
@@ -276,42 +286,60 @@ without a sensor, or on 9.4 pF with the 3 pF sensor, and VR on a 5 pF hold.
 Ideal switches drive both inputs from VCM while CLK is low and let them float
 before CLK rises, so the charge that the pair couples onto them while it
 evaluates moves the trip point as it does in a conversion. A binary search of
-14 decisions on the bit cycle of 500 kS/s (100 ns, CLK high for 40 ns) finds
-the trip point on each load, each step half the last from 32 mV, to within
-4 µV. Each search part starts with one lead decision. The first decision after
-the operating point went high whatever the input, and a search never comes back
-past its first step. Without the lead decisions, the deck without noise trials
-read a trip just above zero for every trip below it, and the noise trials'
-levels sat 2 mV from the trip on the extracted cell. Two decisions 2 mV either side of the second trip point, each after a
-decision the other way, give the delay from CLK to both outputs settled.
+12 decisions on the bit cycle of 500 kS/s (100 ns, CLK high for 40 ns) finds
+the trip point on each load, each step half the last from 16 mV, to within
+8 µV. The searches start after one lead decision, since the first decision
+after the operating point goes high whatever the input.
+
+The comparator's trip can depend on its last decision, so each load is
+searched twice. In the first search every step is preceded by a decision with
+VX 20 mV below the search's level (OUTP high), in the second by one with VX
+20 mV above it (OUTP low). The two trips on the 9.4 pF load give the memory
+band, and their centre is the trip we print. Two decisions 2 mV either side
+of the last trip point, each after a decision the other way, give the delay
+from CLK to both outputs settled, and the supply charge over those two bit
+cycles gives the comparator's current at eight decisions a 2 µs frame.
 
 The noise trials come first in the deck, in a transient of their own. After a
-short search on the 9.4 pF load, 98 decisions on a 25 ns cycle, CLK high for
-12 ns, sit at seven levels from -1 mV to 1 mV about its trip point. A random
-current stands across each input and latch device, drain to source, from just
-before CLK rises until 8 ns later. Each is a unit Gaussian value every 50 ps,
-linear between, scaled by the amplitude S^½ / (2 × 50 ps)^½, where S is the
-drain current noise of one device of its class at mid-supply from `.noise` at
-1 GHz in the same deck and corner. The deck draws the values with ngspice's
-`sgauss` from the run's seed and writes them to a file that an XSPICE file
-source reads, so the figure is the same in every run. The share of high
-decisions at each level is fitted to a Gaussian by maximum likelihood, and its
-sigma is the noise. A decision that has not settled when CLK falls would leave
-the last one in the set-reset latch, so the post script refuses the noise of a
-comparator that takes more than 6 ns to decide 2 mV. The cycle leaves 13 ns for
-the reset. The first cycle of 13 ns left 3 ns, in which a candidate with long
-latch devices and 0.75 µm reset devices kept its latch nodes 0.15 V apart at
-slow_hot and repeated its last decision.
+short search on the 9.4 pF load, 392 decisions on a 25 ns cycle, CLK high for
+12 ns, sit at seven levels from -1 mV to 1 mV about its trip point, 56 at
+each. A random current stands across each input and latch device, drain to
+source, from just before CLK rises until 8 ns later. Each is a unit Gaussian
+value every 50 ps, linear between, scaled by the amplitude S^½ / (2 × 50 ps)^½,
+where S is the drain current noise of one device of its class at mid-supply
+from `.noise` at 1 GHz in the same deck and corner. The deck draws the values
+with ngspice's `sgauss` from the run's seed and writes them to a file that an
+XSPICE file source reads, so the figure is the same in every run. The share of
+high decisions at each level is fitted to a Gaussian by maximum likelihood,
+and its sigma is the noise. A decision that has not settled when CLK falls
+would leave the last one in the set-reset latch, so the bench refuses the
+noise of a comparator that takes more than 6 ns to decide 2 mV. The cycle
+leaves 13 ns for the reset.
+
+A mismatch sample runs `benches/comparator_sample.sp`, a sample form of the
+same deck with one search of 11 decisions on the 9.4 pF load after a lead
+decision, from 32 mV to within 31 µV, and no noise or delay trials. Its reach
+of 64 mV lets a mis-sized pair's trips show as they are. The loads differ
+only in the pair's kick, which the neutralisers cancel, so the trip on the
+large load carries all of a sample's mismatch. `signoff` runs the bench as a
+command, `benches/comparator.py`, which takes the sample form when signoff
+gives the run a seed (`SIGNOFF_SEED`) and the whole deck when it does not,
+includes signoff's models and extracted netlist, and exits non-zero on any
+failed run or unreadable figure. The noise trials and the history searches
+cost about 160 CPU-seconds a corner, a sample about 3.
 
 | Figure | Meaning |
 |---|---|
-| `offset_abs_mv` | The larger magnitude of the two trip points |
-| `trip_small_mv`, `trip_large_mv` | Trip point, VX against VR, with VX on 5.7 pF and on 9.4 pF |
-| `trip_change_lsb` | The code error between the two, each trip times its load, over the LSB's charge |
+| `offset_abs_mv` | The largest magnitude of the trip points, over both loads and both histories, or a sample's trip |
+| `trip_small_mv`, `trip_large_mv` | Trip point, VX against VR, with VX on 5.7 pF and on 9.4 pF, the centre of the two histories |
+| `trip_small_high_mv` and the like | Each load's trip after a high and after a low decision |
+| `trip_change_lsb` | The code error between the two loads, each trip times its load, over the LSB's charge, on the worse of the four pairings of histories |
+| `memory_mv`, `memory_lsb` | The trip after a high decision less the trip after a low one on the 9.4 pF load, and its magnitude as a charge in LSB |
 | `delay_ns` | Latest output of the two delay trials, from CLK's mid-point to the output's |
+| `current_ua` | Average supply current at 500 kS/s, from the charge of the two delay trials |
 | `noise_uv` | The fitted sigma |
 | `noise_mean_uv` | The fitted mean about the searched trip point |
-| `search_at_reach` | 1 if a search ended at its reach of 64 mV, which makes its trip a bound |
+| `search_at_reach` | 1 if a search ended at its reach of 32 mV, which makes its trip a bound |
 | `lsb_mv` | The LSB of the 3 pF sensor at the comparator |
 
 The LSB's charge is a sixteenth of a unit capacitor charged from ground to
@@ -330,6 +358,8 @@ of the first optimiser run.
 | `comparator_noise` (locked) | `comparator.noise_uv` | 800 µV |
 | `comparator_delay` | `comparator.delay_ns` | 30 ns |
 | `comparator_trip_change` | `comparator.trip_change_lsb` | 0.5 LSB |
+| `comparator_memory` | `comparator.memory_lsb` | 0.05 LSB |
+| `comparator_current` | `comparator.current_ua` | 8 µA, the comparator's share of the current budget at fast_cold |
 
 ## The kickback bench
 
