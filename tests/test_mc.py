@@ -169,8 +169,7 @@ import os, re, sys
 deck = open(sys.argv[2]).read()
 seed = int(re.search(r"^\\.options seed=(\\d+)$", deck, re.M)[1])
 fault, _, spoiled = os.environ.get("FAULT", "none:0").partition(":")
-values = {"vdd_level": 3.3, "unit_charge": 1e-13, "trip_small": -1e-3 * (seed % 7), "trip_large": 1e-3 * (seed % 5),
-          "outp_delay_above": 1e-9, "outn_delay_above": 1e-9, "outp_delay_below": 1e-9, "outn_delay_below": 1e-9}
+values = {"vdd_level": 3.3, "unit_charge": 1e-13, "trip_large": -1e-3 * (seed % 5)}
 for name, value in values.items():
     line = f"{name} = {value:.12e}"
     if seed == int(spoiled) and name == "trip_large":
@@ -194,14 +193,15 @@ def test_comparator_samples_run_the_sample_form(fake_comparator, sizing, limits,
                                      workers=2)
     assert [s.seed for s in samples] == [1001, 1002, 1003]
     assert [s.figures["offset_abs_mv"] for s in samples] == pytest.approx([1.0, 2.0, 3.0])
+    assert [s.figures["trip_large_mv"] for s in samples] == pytest.approx([-1.0, -2.0, -3.0])
     deck = (tmp_path / "mc" / "sample_002" / "deck.sp").read_text()
     assert ".options seed=1003" in deck and ".lib cornerMOShv.lib mos_tt_mismatch" in deck
-    assert "Vnoise_on" not in deck and "tran 0.5n" in deck
+    assert "Vnoise_on" not in deck and "meas tran trip_large find" in deck and "trip_small" not in deck
     assert (tmp_path / "mc" / "sample_002" / "comparator.spice").read_text() == "* extracted\n"
 
     mc.write_csv(tmp_path / "mc_comparator.csv", {"typical": samples}, mc.COMPARATOR_FIGURES)
     rows = list(csv.DictReader((tmp_path / "mc_comparator.csv").open()))
-    assert len(rows) == 3 and rows[2]["seed"] == "1003" and rows[2]["trip_small_mv"] == "-2.000000"
+    assert len(rows) == 3 and rows[2]["seed"] == "1003" and rows[2]["trip_large_mv"] == "-3.000000"
     assert list(rows[0]) == ["corner", "sample", "seed", *mc.COMPARATOR_FIGURES, "commit"]
 
 
@@ -212,29 +212,29 @@ def test_a_spoiled_comparator_sample_fails_the_set(fake_comparator, sizing, limi
         mc.simulate_comparator(sizing, limits.corner("typical"), "*\n", 3, 1001, tmp_path, workers=2)
 
 
-def offset_sample(index, seed, small, large):
-    return mc.Sample("typical", index, seed, {"offset_abs_mv": max(abs(small), abs(large)), "trip_small_mv": small,
-                                              "trip_large_mv": large})
+def offset_sample(index, seed, large):
+    return mc.Sample("typical", index, seed, {"offset_abs_mv": abs(large), "trip_large_mv": large})
 
 
 def test_largest_offset_by_magnitude_in_both_orders():
-    first, second = offset_sample(0, 1001, 1.0, -6.0), offset_sample(1, 1002, -2.5, 4.0)
+    first, second = offset_sample(0, 1001, -6.0), offset_sample(1, 1002, 4.0)
     for order in ([first, second], [second, first]):
-        large = mc.largest(order, "trip_large_mv")
-        small = mc.largest(order, "trip_small_mv")
-        assert (large.worst, large.worst_seed, small.worst, small.worst_seed) == (-6.0, 1001, -2.5, 1002)
-        assert large.mean == pytest.approx(-1.0) and large.sigma == pytest.approx(10 / math.sqrt(2))
-    tie = [offset_sample(0, 1001, 0.0, 3.0), offset_sample(1, 1002, 0.0, -3.0)]
+        signed = mc.largest(order, "trip_large_mv")
+        magnitude = mc.largest(order, "offset_abs_mv")
+        assert (signed.worst, signed.worst_seed, magnitude.worst, magnitude.worst_seed) == (-6.0, 1001, 6.0, 1001)
+        assert signed.mean == pytest.approx(-1.0) and signed.sigma == pytest.approx(10 / math.sqrt(2))
+    tie = [offset_sample(0, 1001, 3.0), offset_sample(1, 1002, -3.0)]
     assert mc.largest(tie, "trip_large_mv").worst_seed == 1001
+    assert mc.largest(tie[::-1], "trip_large_mv").worst_seed == 1002
     with pytest.raises(mc.MonteCarloError):
         mc.largest([], "trip_large_mv")
 
 
 def test_offset_table_just_inside_and_just_past_the_row(limits):
     row = limits.row("comparator_offset")
-    inside = [offset_sample(0, 1001, 1.0, row.limit - 0.001), offset_sample(1, 1002, -2.0, 1.0)]
+    inside = [offset_sample(0, 1001, row.limit - 0.001), offset_sample(1, 1002, -2.0)]
     text, met = mc.offset_table(inside, row)
     assert met and "every sample lies inside 10 mV" in text
-    past = [offset_sample(0, 1001, 1.0, 1.0), offset_sample(1, 1002, -(row.limit + 0.001), 1.0)]
+    past = [offset_sample(0, 1001, 1.0), offset_sample(1, 1002, -(row.limit + 0.001))]
     text, met = mc.offset_table(past, row)
     assert not met and "FAIL comparator_offset: 1 of 2 samples" in text and "with seed 1002" in text

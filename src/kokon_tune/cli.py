@@ -430,8 +430,8 @@ def _comparator_calculations(sizing, corner, folder, workers=None):
         pelgrom_mv = expected["schematic"].sigma_v * 1e3
         print(f"{label:19s} {len(offsets.offsets_mv):7d} {offsets.mean_mv:8.3f} {offsets.sigma_mv:9.3f} "
               f"{pelgrom_mv:11.3f} {offsets.sigma_mv / pelgrom_mv:6.3f}  no limit")
-    print(f"seeds 1 to {second.OFFSET_SAMPLES} of the bench without its noise trials on the schematic netlist, "
-          f"trip_large about its mean, {time.monotonic() - start:.0f} s for the offsets")
+    print(f"seeds 1 to {second.OFFSET_SAMPLES} of the bench's sample form on the schematic netlist, trip_large "
+          f"about its mean, {time.monotonic() - start:.0f} s for the offsets")
     print()
 
     # fitted noise over seeds, alone and with a known input noise

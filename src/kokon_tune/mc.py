@@ -25,8 +25,8 @@ CSV_FIGURES = ("dnl_lsb", "inl_lsb", "vy_sum_lsb", "vyr_sum_lsb", "full_scale_ls
 # the comparator's offset at typical, worst by magnitude
 COMPARATOR_CORNER = "typical"
 COMPARATOR_FOLDER = FOLDER / "comparator"
-OFFSETS = ("offset_abs_mv", "trip_small_mv", "trip_large_mv")
-COMPARATOR_FIGURES = (*OFFSETS, "trip_change_lsb", "delay_ns")
+OFFSETS = ("offset_abs_mv", "trip_large_mv")
+COMPARATOR_FIGURES = (*OFFSETS, "search_at_reach")
 
 
 class MonteCarloError(ValueError):
@@ -164,18 +164,14 @@ def table(summaries, corners):
 # the comparator's offset
 
 def comparator_job(sizing, corner, folder, cell, seed):
-    """The comparator bench's sample form on `cell`, one mismatch sample: its searches, no noise trials."""
-    from .benches import comparator as bench
-
-    deck = spice.render("benches/comparator.spice.j2", bench.context(sizing, trials=False), corner, seed=seed,
-                        cells=bench.CELLS, mismatch=True)
-    return spice.Job(deck, Path(folder), bench.names(False), {"comparator.spice": cell})
+    """The comparator bench's sample form on `cell`, one mismatch sample: its search, no noise trials."""
+    bench = BENCHES["comparator"]
+    deck = bench.render(sizing, corner, seed=seed, mismatch=True, trials=False)
+    return spice.Job(deck, Path(folder), bench.sample_names, {"comparator.spice": cell})
 
 
 def simulate_comparator(sizing, corner, cell, samples, seed, folder=COMPARATOR_FOLDER, workers=None):
     """Every sample of the comparator at one corner on the netlist `cell`, sample i with seed + i."""
-    from .benches import comparator as bench
-
     check_counts(samples, workers)
     seeds = [seed + index for index in range(samples)]
     jobs = [comparator_job(sizing, corner, Path(folder) / f"sample_{index:03d}", cell, sample_seed)
@@ -190,7 +186,7 @@ def simulate_comparator(sizing, corner, cell, samples, seed, folder=COMPARATOR_F
     out = []
     for index, (sample_seed, outcome) in enumerate(zip(seeds, outcomes)):
         try:
-            figures = bench.figures(outcome.figures, trials=False)
+            figures = BENCHES["comparator"].sample_figures(outcome.figures)
         except BenchError as error:
             raise MonteCarloError(f"comparator with seed {sample_seed}: {error}") from None
         out.append(Sample(corner.name, index, sample_seed, figures))
