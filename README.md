@@ -361,6 +361,13 @@ of the first optimiser run.
 | `comparator_memory` | `comparator.memory_lsb` | 0.05 LSB |
 | `comparator_current` | `comparator.current_ua` | 8 µA, the comparator's share of the current budget at fast_cold |
 
+`make mc` also runs the sample form on the extracted comparator at typical,
+200 mismatch samples with the seeds 1001 to 1200, as the linearity part does.
+It prints the largest offset with the seed that gave it, the mean and the
+sigma, says whether every sample lies inside the 10 mV of `comparator_offset`
+and fails if one does not. Every sample goes to `runs/mc_comparator.csv` with
+the commit. `kokon-tune mc --bench comparator` runs that part alone.
+
 ## The kickback bench
 
 `benches/kickback.sp` holds `comparator` on VX against VR, with `switches`,
@@ -643,7 +650,7 @@ These commands do everything on a fresh machine.
     make          # environment on first use, netlists, layouts, layout rule, then signoff
     make test     # the tests
     make model    # the equation model's table and screens, and its proof against ngspice
-    make mc       # the linearity bench under mismatch at both capacitance extremes, outside CI
+    make mc       # linearity at both capacitance extremes and the comparator's offset, under mismatch, outside CI
     make calculations   # the switches and drivers benches against second calculations
     make calculations-comparator   # the comparator's noise sources, offset and noise, outside CI
     make crossings      # the blocks' benches at the crossings of the corners, outside CI
@@ -936,30 +943,74 @@ few tenths of a millivolt, each search ends at that band's edge, and the noise
 trials see it too. We ran this probe by hand, and it stands on the pending
 list as `kokon-tune:miss:comparator_memory`.
 
-`make calculations-comparator` on 0d58992, with the pair's Id/gm
-read with the tail on, held the comparator bench against second
-calculations at typical on the schematic.
+`kokon-tune calculations --block comparator --workers 3` at 5aa824c, the
+command of `make calculations-comparator` on three workers, held the
+comparator bench against second calculations at typical on the schematic.
+It took 20 minutes of wall time and 51 CPU-minutes.
 
-| Figure | Bench | Second calculation | Ratio |
-|---|---|---|---|
-| Rms of one input device's drain on a noiseless 13.4 kΩ and 150 fF, with the bench's random current | 1.068 mV from the transient | 1.180 mV from `.noise` over 1 MHz to 10 GHz | 0.905 |
-| Offset sigma with mismatch on the pair alone, 40 samples | 2.093 mV | 2.717 mV from Pelgrom's law | 0.770 |
-| Offset sigma with mismatch on every device, 40 samples | 3.240 mV | 2.717 mV, the pair alone | 1.192, no limit |
-| Input-referred noise | 651.9 µV fitted | 262.0 µV, the static estimate | 2.488, no limit |
+| Figure | Bench or samples | Second calculation | Ratio | Tolerance |
+|---|---|---|---|---|
+| Rms of one input device's drain on a noiseless 13.4 kΩ and 150 fF, with the bench's random current | 1.068 mV from the transient | 1.180 mV from `.noise` over 1 MHz to 10 GHz | 0.905 | 20 % |
+| Offset sigma of the pair alone as drawn, 200 DC samples | 2.691 mV | 2.717 mV from Pelgrom's law | 0.990 | 15 % |
+| Offset sigma of the pair alone with a finger an instance, 200 DC samples | 2.837 mV | 2.566 mV from Pelgrom's law | 1.106 | 15 % |
+| Fitted noise with 600 µV of Gaussian input noise added, mean of eight seeds | 789.9 µV | 816.6 µV, root sum of squares with the bench's own | 0.967 | 20 % |
+| Offset sigma of the bench, mismatch on the pair alone, 40 samples | 2.090 mV | 2.717 mV, the pair as drawn | 0.769 | no limit |
+| Offset sigma of the bench, mismatch on every device, 40 samples | 3.094 mV | 2.717 mV, the pair as drawn | 1.139 | no limit |
+| Input-referred noise, mean of eight seeds | 553.9 µV fitted | 262.0 µV, the static estimate | 2.114 | no limit |
 
 The random current sets the drain's rms within 10 % of `.noise`. The
 transient carries white noise only, while `.noise` also integrates the
 device's flicker noise down to 1 MHz, which we take to be the missing part.
+
 Pelgrom's law uses the kit's 7 mV µm for the threshold and 0.5 % µm for the
-current factor, with Id/gm of 0.186 V, read from one input device with its
-twin and the tail on, gates at mid-supply and drains at VDD. The bench's sigma
-is 23 % under it. The pair's devices leave that bias as their drains fall,
-and the searches end on the edge of the band in which the extracted cell
-repeats its last decision, which may narrow the spread.
+current factor, with 3 nm each on width and length, and Id/gm of 0.186 V, read
+from one input device with its twin and the tail on, gates at mid-supply and
+drains at VDD. The DC samples hold the pair alone at that bias, with the tail
+at its nominal, one mismatch sample of the kit's `mos_tt_mismatch` section for
+each of the seeds 1 to 200. A sample's offset is the drains' difference over
+gm, and the tests show that this difference, put on the gates, balances the
+drains to within 1 % of it. The tolerance of 15 % is the 99.7 % chi-square
+interval of the sigma of 200 samples, so it passes a right estimate and fails
+a factor of 2. The pair as drawn gives 2.691 mV against 2.717 mV. We had read a
+gap of 23 % from the bench's 40 samples, and put it down to the pair leaving
+its bias as the drains fall. That does not hold. The seeds 1 to 40 were a low
+draw. The bench gives 2.090 mV on them, and the first 40 of the same run's DC
+samples give 2.065 mV, read from their logs. The 99 % interval of 40 samples
+runs from 0.72 to 1.30 of the true sigma, too wide to test a factor. With every device drawn, the bench's 40 samples give 3.094 mV, so the
+latch and the tail add about as much as the pair.
+
+The extracted cell has an instance for each finger, and the kit draws every
+mismatch term once an instance. The threshold and current factor terms go with
+one over the root of an instance's area, so the six fingers of a side average
+them back to the figure of the whole device. A 3.24 µm finger's width term is
+six times the whole device's and the average of six takes it down by √6, so it
+grows by √6. The length term is the same for a finger as for the whole device,
+so the average takes it down by √6. The length term is the larger at 0.8 µm,
+and the extracted pair's estimate comes out at 2.566 mV, under the 2.717 mV as
+drawn. The DC samples with six instances a side give 2.837 mV. Had the length
+term grown by √6 as well, the estimate would be 3.50 mV, and those samples
+would sit 19 % under it.
+
+The bench's fitted noise over the seeds 1 to 8, each the deck's `.option
+seed` that drives `sgauss`, and again on a copy of each deck that adds a
+Gaussian value to each noise trial's input level, drawn by numpy from the same
+seed with a sigma of 600 µV and held through the trial:
+
+| Seed | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | Mean | Spread |
+|---|---|---|---|---|---|---|---|---|---|---|
+| Fitted noise | 531.0 µV | 622.8 µV | 557.2 µV | 568.5 µV | 577.2 µV | 545.1 µV | 541.6 µV | 488.1 µV | 553.9 µV | 7.0 % |
+| With 600 µV added | 758.3 µV | 812.6 µV | 772.3 µV | 779.9 µV | 968.5 µV | 847.5 µV | 635.1 µV | 745.1 µV | 789.9 µV | 12.0 % |
+
+The spread is the sample sigma over the mean, and the command fails it over
+10 %. The 392 decisions of the noise trials bring it to 7.0 %, where the
+98 decisions of the earlier bench scattered by about 19 %. The added noise
+raises the mean fit to 0.967 of the root sum of squares of the bench's own
+mean and 600 µV, which is held within 20 %. An added noise of twice or half
+the stated sigma would read 1.62 or 0.77 of it.
 
 The static estimate takes the pair's thermal noise, 4.46 nV/√Hz at the input,
 over the bandwidth of one integration, di_x's 16.84 fF falling 1.65 V at
-192 µA in 145 ps. The fitted noise is 2.5 times that. The estimate leaves out
+192 µA in 145 ps. The fitted noise is 2.1 times that. The estimate leaves out
 the latch devices, whose noise the bench carries and which still count while
 the latch has little gain, and it takes the pair's gm at its starting bias
 for the whole fall, so we read the ratio as the latch's share and the
