@@ -339,7 +339,7 @@ cost about 160 CPU-seconds a corner, a sample about 3.
 | `current_ua` | Average supply current at 500 kS/s, from the charge of the two delay trials |
 | `noise_uv` | The fitted sigma |
 | `noise_mean_uv` | The fitted mean about the searched trip point |
-| `search_at_reach` | 1 if a search ended at its reach of 32 mV, which makes its trip a bound |
+| `search_at_reach` | 1 if a search ended at its reach, 32 mV at a corner and 64 mV in a sample, which makes its trip a bound |
 | `lsb_mv` | The LSB of the 3 pF sensor at the comparator |
 
 The LSB's charge is a sixteenth of a unit capacitor charged from ground to
