@@ -17,17 +17,17 @@ BOTTOM = ("VX", "VR")
 TOP = ("CLK", "OUTN", "OUTP")
 
 # W and L of each device in um, at the corners of [space.comparator] and at a long
-# pair with a small latch
+# pair with a small latch, the neutralisers at the least width and at half the pair's
 CASES = {
-    "low": {"input_n": (1.0, 0.45), "tail_n": (0.5, 0.45), "latch_n": (0.5, 0.45), "latch_p": (0.5, 0.45),
-            "reset_p": (0.5, 0.45), "buffer_n": (0.5, 0.45), "buffer_p": (0.5, 0.45), "nand_n": (0.5, 0.45),
-            "nand_p": (0.5, 0.45)},
-    "high": {"input_n": (32.0, 4.0), "tail_n": (16.0, 0.45), "latch_n": (8.0, 3.0), "latch_p": (8.0, 3.0),
-             "reset_p": (4.0, 0.45), "buffer_n": (4.0, 0.45), "buffer_p": (4.0, 0.45), "nand_n": (4.0, 0.45),
-             "nand_p": (4.0, 0.45)},
-    "long_pair": {"input_n": (24.0, 4.0), "tail_n": (16.0, 0.45), "latch_n": (0.5, 0.45), "latch_p": (0.5, 0.45),
-                  "reset_p": (0.5, 0.45), "buffer_n": (4.0, 0.45), "buffer_p": (4.0, 0.45), "nand_n": (0.5, 0.45),
-                  "nand_p": (0.5, 0.45)},
+    "low": {"input_n": (1.0, 0.45), "neutral_n": (0.3, 0.45), "tail_n": (0.5, 0.45), "latch_n": (0.5, 0.45),
+            "latch_p": (0.5, 0.45), "reset_p": (0.5, 0.45), "buffer_n": (0.5, 0.45), "buffer_p": (0.5, 0.45),
+            "nand_n": (0.5, 0.45), "nand_p": (0.5, 0.45)},
+    "high": {"input_n": (32.0, 4.0), "neutral_n": (16.0, 4.0), "tail_n": (16.0, 0.45), "latch_n": (8.0, 3.0),
+             "latch_p": (8.0, 3.0), "reset_p": (4.0, 0.45), "buffer_n": (4.0, 0.45), "buffer_p": (4.0, 0.45),
+             "nand_n": (4.0, 0.45), "nand_p": (4.0, 0.45)},
+    "long_pair": {"input_n": (24.0, 4.0), "neutral_n": (1.2, 4.0), "tail_n": (16.0, 0.45), "latch_n": (0.5, 0.45),
+                  "latch_p": (0.5, 0.45), "reset_p": (0.5, 0.45), "buffer_n": (4.0, 0.45), "buffer_p": (4.0, 0.45),
+                  "nand_n": (0.5, 0.45), "nand_p": (0.5, 0.45)},
 }
 
 
@@ -72,11 +72,16 @@ def region(layout, cell, name):
     return db.Region() if index is None else db.Region(cell.begin_shapes_rec(index))
 
 
-def gates_by_net(layout, cell):
-    """The pair's gates, as {port: [gate boxes]}, traced from each gate through the wiring to its label."""
+def channels(layout, cell):
+    """Each gate over its channel as (gate net, source and drain nets, box), traced through the wiring to
+    the Metal3 labels; a net without a label is None."""
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
     stack = [l2n.make_layer(layout.layer(*DRAWING[name]), name)
              for name in ("GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3")]
+    diffusion = l2n.make_layer(layout.layer(*DRAWING["Activ"]), "Activ") - stack[0]
+    l2n.register(diffusion, "diffusion")
+    l2n.connect(diffusion)
+    l2n.connect(diffusion, stack[1])
     for lower, upper in zip(stack, stack[1:]):
         l2n.connect(lower)
         l2n.connect(lower, upper)
@@ -84,13 +89,27 @@ def gates_by_net(layout, cell):
     label = l2n.make_text_layer(layout.layer(*TEXTS["Metal3"]), "Metal3.text")
     l2n.connect(stack[-1], label)
     l2n.extract_netlist()
+
+    def name(layer, point):
+        net = l2n.probe_net(layer, point)
+        return None if net is None else net.name
+
+    found = []
     gates = (region(layout, cell, "GatPoly") & region(layout, cell, "Activ")).merged()
-    found = {}
     for polygon in gates.each():
         box = polygon.bbox().to_dtype(layout.dbu)
-        net = l2n.probe_net(stack[0], box.center())
-        if net is not None and net.name in BOTTOM:
-            found.setdefault(net.name, []).append(box)
+        y = box.center().y
+        sides = (name(diffusion, db.DPoint(box.left - 0.02, y)), name(diffusion, db.DPoint(box.right + 0.02, y)))
+        found.append((name(stack[0], box.center()), sides, box))
+    return found
+
+
+def gates_by_net(layout, cell, neutralisers=False):
+    """The pair's gates, or the neutralisers' with both sides on CLK, as {port: [gate boxes]}."""
+    found = {}
+    for gate, sides, box in channels(layout, cell):
+        if gate in BOTTOM and (sides == ("CLK", "CLK")) == neutralisers:
+            found.setdefault(gate, []).append(box)
     return found
 
 
@@ -153,3 +172,32 @@ def test_the_risers_and_devices_mirror_about_the_pair(drawn):
     for name in ("Activ", "GatPoly"):
         shapes = region(layout, cell, name).merged()
         assert (shapes ^ shapes.transformed(mirror)).is_empty(), f"{name} does not mirror about x = {axis:.3f}"
+
+
+def test_the_neutralisers_stand_beside_their_inputs_in_mirror_image(drawn):
+    layout, cell, comparator = drawn
+    labels = texts(layout, cell, TEXTS["Metal3"])
+    axis = (labels["VX"].x + labels["VR"].x) / 2
+    found = gates_by_net(layout, cell, neutralisers=True)
+    neutral = comparator["neutral_n"]
+    assert sorted(found) == sorted(BOTTOM), f"the neutralisers' gates reach {sorted(found)}"
+    for port, boxes in found.items():
+        assert len(boxes) == neutral.fingers, f"the {port} neutraliser has {len(boxes)} fingers, not {neutral.fingers}"
+        for box in boxes:
+            assert abs(box.width() - neutral.l_um) < 1e-3, f"a {port} neutraliser finger is {box.width()} um long"
+            assert abs(box.height() - neutral.finger_um) < 1e-3, \
+                f"a {port} neutraliser finger is {box.height()} um wide"
+    assert all(box.right < axis for box in found["VX"]), "the VX neutraliser is not on VX's side"
+    assert all(box.left > axis for box in found["VR"]), "the VR neutraliser is not on VR's side"
+    pair = db.DBox()
+    for boxes in gates_by_net(layout, cell).values():
+        for box in boxes:
+            pair += box
+    assert all(box.right < pair.left for box in found["VX"]) and all(box.left > pair.right for box in found["VR"])
+
+    def corners(box):
+        return round(box.left, 3), round(box.bottom, 3), round(box.right, 3), round(box.top, 3)
+
+    reflected = {corners(db.DBox(2 * axis - box.right, box.bottom, 2 * axis - box.left, box.top))
+                 for box in found["VX"]}
+    assert reflected == {corners(box) for box in found["VR"]}

@@ -2,16 +2,20 @@
 
 Four rows of the kit's hv PCells stand over each other, mirrored about the
 cell's vertical axis with the VX side on the left and the VR side on the right:
-the input pair in two rows, then the n row of the latch, the tail and the NAND
-gates, then the p row of the latch, the reset devices and the NAND gates. Each
-n device shares a poly sheet with the p device over it, sources and drains
-reach Metal2 tracks in the channels between the rows, and each net climbs on a
-Metal3 riser, VX and VR to pins at the bottom edge and CLK, OUTN and OUTP to
-pins at the top edge.
+the input pair in two rows with a neutraliser beside each input's side, then
+the n row of the latch, the tail and the NAND gates, then the p row of the
+latch, the reset devices and the NAND gates. Each n device shares a poly sheet
+with the p device over it, sources and drains reach Metal2 tracks in the
+channels between the rows, and each net climbs on a Metal3 riser, VX and VR to
+pins at the bottom edge and CLK, OUTN and OUTP to pins at the top edge. Each
+output rises at the outer edge beside its NAND gate and crosses to the other
+gate over a VDD shield on the n-tap, clear of the latch nodes and the pair's
+drains.
 
 Usage: klayout -zz -r src/kokon_tune/layout/comparator.py -rd sizing=design/cdc.toml -rd output=build/gds/comparator.gds
 """
 
+import math
 import os
 import sys
 from dataclasses import dataclass, field
@@ -29,11 +33,17 @@ from kokon_tune.layout.layers import LAYERS  # noqa: E402
 BOTTOM_PORTS = ("VX", "VR")
 TOP_PORTS = ("CLK", "OUTN", "OUTP")
 MIRROR = {"VX": "VR", "di_x": "di_r", "latch_x": "latch_r", "OUTN": "OUTP", "nand_outn": "nand_outp",
-          "sense_x": "sense_r", "set_x": "set_r"}
+          "sense_x": "sense_r", "set_x": "set_r", "OUTP_far": "OUTN_far", "clock_x": "clock_r"}
 MIRROR.update({right: left for left, right in MIRROR.items()})
 
+# Each output is routed as two pieces: its own, from its NAND gate's drains to
+# its pin, and a far one from the other NAND gate's hold input, joined over the
+# n-tap. The neutralisers' sources and drains reach CLK on a riser each side.
+FAR = {"OUTN": "OUTN_far", "OUTP": "OUTP_far"}
+NETS = {far: net for net, far in FAR.items()}
+
 # channels from the bottom edge up; a riser spans a range of them
-BOTTOM, PAIR_SOURCES, PAIR_GATES, LATCH_SOURCES, LATCH_GATES, LATCH_DRAINS, TOP = range(7)
+BOTTOM, PAIR_SOURCES, PAIR_GATES, LATCH_SOURCES, LATCH_GATES, LATCH_DRAINS, CROSSING, TOP = range(8)
 
 # rows and columns
 RING = 0.5              # p-tap ring width
@@ -64,13 +74,20 @@ CONTACT = 0.16
 VIA = 0.19
 VIA_REACH = 0.15
 WIRE = 0.2
-STACK_PAD = (0.56, 0.28)
 CLOCK_CONTACT = 0.25    # P Activ edge to CLK's contact in the gap
 CLOCK_STUB = 0.3
+SHIELD_FIRST = 0.2      # n-tap edge to the VDD shield under the crossings
 RISER_WIDTH = 0.3
 RISER_PITCH = 0.6
 PAIR_CLEAR = 0.45       # pair Activ to the risers that pass beside it
 PIN_LENGTH = 0.6
+GRID = 0.005            # the kit's drawing grid
+
+# An output's tracks are assigned as if they still ran to these slots beside the
+# axis, though drawn only out to its risers, so that the latch's and the pair's
+# nets keep their tracks and the rows their heights.
+AXIS_SLOTS = {"OUTN": -2 * RISER_PITCH, "OUTP": 2 * RISER_PITCH, "OUTN_far": -2 * RISER_PITCH,
+              "OUTP_far": 2 * RISER_PITCH}
 
 
 def um(value):
@@ -247,28 +264,30 @@ def columns_of(comparator):
 def span(points):
     """A track's extent over its vias, at least LEAST_TRACK long."""
     low, high = min(points) - VIA_REACH, max(points) + VIA_REACH
-    grow = max(0.0, LEAST_TRACK - (high - low)) / 2
+    grow = math.ceil(round(max(0.0, LEAST_TRACK - (high - low)) / 2 / GRID, 6)) * GRID
     return low - grow, high + grow
 
 
-def assign(points, risers, rail=None):
+def assign(points, risers, rail=None, slots=None):
     """Tracks of one side of a channel: {net: index}, {net: (left, right)} and the count.
 
     Nets that mirror each other share a track when they do not overlap. Mirror
     pairs that cross each other take the tracks nearest the row, nested with the
     first pair outermost, so that both nets of a pair see mirrored neighbours and
     the other tracks stand between them and the next channel. The rail spans the
-    whole width.
+    whole width. A net with a slot is assigned as if it reached the slot too.
     """
-    intervals = {}
+    intervals, held = {}, {}
+    slots = slots or {}
     for net, xs in points.items():
         reach = xs + [risers[net]] if net in risers else xs
         if len(reach) > 1 or net in risers:
             intervals[net] = span(reach)
+            held[net] = span(reach + [slots[net]]) if net in slots else intervals[net]
     # a net of both sides, such as the tail, runs the same way each side of the axis
     for net, (left, right) in intervals.items():
         if net not in MIRROR and net != rail and net in risers and risers[net] == 0.0:
-            intervals[net] = (-max(-left, right), max(-left, right))
+            intervals[net] = held[net] = (-max(-left, right), max(-left, right))
     units, crossing, seen = [], [], set()
     if rail in points:
         units.append([rail])
@@ -278,7 +297,7 @@ def assign(points, risers, rail=None):
             continue
         partner = MIRROR.get(net)
         if partner in intervals and partner not in seen:
-            (a1, a2), (b1, b2) = intervals[net], intervals[partner]
+            (a1, a2), (b1, b2) = held[net], held[partner]
             if a2 + TRACK_SPACE <= b1 or b2 + TRACK_SPACE <= a1:
                 units.append([net, partner])
             else:
@@ -288,16 +307,16 @@ def assign(points, risers, rail=None):
             units.append([net])
             seen.add(net)
     if rail in points:
-        intervals[rail] = (-1e6, 1e6)
+        intervals[rail] = held[rail] = (-1e6, 1e6)
     tracks, index = [], {}
     for unit in units:
         for number in range(len(tracks) + 1):
             if number == len(tracks):
                 tracks.append([])
             used = tracks[number]
-            if all(intervals[net][1] + TRACK_SPACE <= left or right + TRACK_SPACE <= intervals[net][0]
+            if all(held[net][1] + TRACK_SPACE <= left or right + TRACK_SPACE <= held[net][0]
                    for net in unit for left, right in used):
-                used.extend(intervals[net] for net in unit)
+                used.extend(held[net] for net in unit)
                 index.update({net: number for net in unit})
                 break
     shells = len(crossing)
@@ -353,10 +372,13 @@ def generate(sizing_path, output):
     # the pair in two rows, the upper one with its sides swapped
     lower = pair_row("input_lower", pair, "VX", "VR")
     upper = pair_row("input_upper", pair, "VR", "VX")
+    neutral_x = single("neutral_x", "nmosHV", comparator["neutral_n"], "clock_x", "clock_x", "VX")
+    neutral_r = mirrored(neutral_x, "neutral_r")
+    neutrals = [neutral_x, neutral_r]
     columns = columns_of(comparator)
     n_parts = [part for column in columns for part in column.n]
     p_parts = [part for column in columns for part in column.p]
-    for part in [lower, upper] + n_parts + p_parts:
+    for part in [lower, upper] + neutrals + n_parts + p_parts:
         part.make(layout)
 
     # columns from the left, centred on the axis
@@ -410,7 +432,7 @@ def generate(sizing_path, output):
                                               finger_xs(p_part, placements[p_part.name])):
                 if abs(x - x_p) > 1e-6 or net != net_p:
                     raise LayoutError(f"{n_part.name} and {p_part.name} do not line up finger for finger")
-                contacts.append((x, net))
+                contacts.append((x, FAR.get(net, net)))
     sides["latch_gates"] = [(x, net) for x, net in contacts if net not in local]
     channel_of = {"sources_low": PAIR_SOURCES, "gates_low": PAIR_GATES, "gates_high": PAIR_GATES,
                   "strips_low": LATCH_SOURCES, "strips_high": LATCH_SOURCES, "latch_gates": LATCH_GATES,
@@ -420,6 +442,7 @@ def generate(sizing_path, output):
         points[side] = {}
         for x, net in items:
             points[side].setdefault(net, []).append(x)
+    points["drains"]["CLK"] = [0.0]
 
     # risers: the tail and CLK on the axis, the rest placed on the left and mirrored
     channels = {}
@@ -432,26 +455,50 @@ def generate(sizing_path, output):
         channels[net] = (BOTTOM, channels[net][1])
     for net in TOP_PORTS:
         channels[net] = (channels[net][0], TOP)
+    for net, far in FAR.items():
+        channels[far] = channels[net]
+    for net in ("clock_x", "clock_r"):
+        channels[net] = (PAIR_SOURCES, CROSSING)
     fixed = {"tail": (0.0, channels["tail"]), "CLK": (0.0, channels["CLK"])}
     beside = -pair_half - PAIR_CLEAR
     riser_x = place_risers([
         ("latch_x", -RISER_PITCH, channels["latch_x"], False),
-        ("OUTN", -2 * RISER_PITCH, channels["OUTN"], False),
         ("di_x", beside, channels["di_x"], True),
         ("VX", beside, channels["VX"], True),
     ], fixed)
+
+    # the neutralisers outside the inputs' risers, their gates on the inputs' lower gate tracks
+    neutral_right = min(riser_x["VX"], riser_x["di_x"]) - PAIR_CLEAR
+    placements[neutral_x.name] = neutral_right - neutral_x.width
+    placements[neutral_r.name] = -neutral_right
+    for part in neutrals:
+        for x, net in finger_xs(part, placements[part.name]):
+            points["gates_low"][net].append(x)
+
+    # The outputs rise at the outer edges beside their NAND gates. Swap the
+    # right-hand places that place_risers mirrors, so that each output's far
+    # riser stands at its own riser's mirror image and both of its risers and its
+    # crossing are symmetric about the axis.
+    own = points["drains"]["OUTN"]
+    riser_x = place_risers([
+        ("clock_x", placements[neutral_x.name] - PAIR_CLEAR, channels["clock_x"], True),
+        ("OUTN", sum(own) / len(own), channels["OUTN"], False),
+        ("OUTP_far", min(points["latch_gates"]["OUTP_far"]), channels["OUTP_far"], False),
+    ], {net: (x, channels[net]) for net, x in riser_x.items()})
+    riser_x["OUTP"], riser_x["OUTN_far"] = riser_x["OUTN_far"], riser_x["OUTP"]
 
     # tracks of each side of each channel
     rails = {"strips_high": "VSS"}
     tracks = {}
     for side in points:
         risers = {net: x for net, x in riser_x.items() if net in points[side]}
-        tracks[side] = assign(points[side], risers, rails.get(side))
+        tracks[side] = assign(points[side], risers, rails.get(side), AXIS_SLOTS)
     count = {side: max(1, tracks[side][2]) for side in tracks}
 
-    # heights from the bottom up
+    # heights from the bottom up, with room under the neutralisers for their CLK bars
     lowest = RING + FLOOR
-    lower_y = lowest + STRIP_FIRST + (count["sources_low"] - 1) * TRACK_PITCH
+    lower_y = lowest + STRIP_FIRST + max((count["sources_low"] - 1) * TRACK_PITCH,
+                                         neutral_x.height - lower.height)
     lower_top = lower_y + lower.height
     upper_y = lower_top + 2 * GATE_FIRST + (count["gates_low"] + count["gates_high"] - 1) * TRACK_PITCH
     upper_top = upper_y + upper.height
@@ -476,22 +523,27 @@ def generate(sizing_path, output):
     # transistors
     lower.place(top, -pair_half, lower_y)
     upper.place(top, -pair_half, upper_y)
+    for part in neutrals:
+        part.place(top, placements[part.name], lower_top - part.height)
     for part in n_parts:
         part.place(top, placements[part.name], n_top - part.height)
     for part in p_parts:
         part.place(top, placements[part.name], p_y)
 
     oxide = pya.DBox()
-    for part in [lower, upper] + n_parts + p_parts:
+    for part in [lower, upper] + neutrals + n_parts + p_parts:
         oxide += part.box_of(layout, "ThickGateOx")
     last_drain = max((track_y("drains", net) for net in tracks["drains"][0]), default=p_far)
     tap_y = max(oxide.top + TAP_OXIDE_SPACE, last_drain + VIA_REACH + TAP_METAL_SPACE)
     tap_top = tap_y + TAP
     tap_centre = tap_y + TAP / 2
+    shield_y = tap_y + SHIELD_FIRST
+    crossing_y = {net: shield_y + (index + 1) * TRACK_PITCH for index, net in enumerate(("OUTN", "CLK", "OUTP"))}
     p_left = min(part.activ.left for part in p_parts)
     p_right = max(part.activ.right for part in p_parts)
 
     # strips out to their tracks, VDD up to the n-tap
+    vdd_xs = []
     faces = [(lower, "sources_low", -1), (upper, "strips_low", 1)] + [(part, "strips_high", -1) for part in n_parts] \
         + [(part, "drains", 1) for part in p_parts]
     for part, side, outward in faces:
@@ -501,6 +553,7 @@ def generate(sizing_path, output):
             centre = box.center().x
             if side == "drains" and net == "VDD":
                 end = tap_centre
+                vdd_xs.append(centre)
             elif net in index:
                 end = track_y(side, net)
                 draw.square("Via1", centre, end, VIA)
@@ -513,8 +566,22 @@ def generate(sizing_path, output):
                 continue
             draw.box("Metal1", centre - STRIP_WIDTH / 2, start, centre + STRIP_WIDTH / 2, end)
 
-    # gates of the pair, a contact on each finger and Metal1 out to its track
-    for part, side, outward in ((lower, "gates_low", 1), (upper, "gates_high", -1)):
+    # each neutraliser's strips down to a CLK bar under it, out to its riser
+    stops = {net: [] for net in riser_x}
+    for part in neutrals:
+        net = part.strips[0]
+        y = part.activ.bottom - STRIP_FIRST
+        xs = [box.center().x for box in part.strip_boxes]
+        for x in xs:
+            draw.square("Via1", x, y, VIA)
+            draw.box("Metal1", x - STRIP_WIDTH / 2, part.activ.bottom, x + STRIP_WIDTH / 2, y - VIA_REACH)
+        left, right = span(xs + [riser_x[net]])
+        draw.box("Metal2", left, y - TRACK_WIDTH / 2, right, y + TRACK_WIDTH / 2)
+        stops[net].append(y)
+
+    # gates of the pair and the neutralisers, a contact on each finger and Metal1 out to its track
+    gates = [(lower, "gates_low", 1), (upper, "gates_high", -1)] + [(part, "gates_low", 1) for part in neutrals]
+    for part, side, outward in gates:
         edge = part.activ.top if outward > 0 else part.activ.bottom
         contact = edge + outward * GATE_FIRST
         for box, net in part.finger_nets():
@@ -558,14 +625,33 @@ def generate(sizing_path, output):
         target = min((x_gate for x_gate, net in contacts if net == column.output), key=lambda x_gate: abs(x_gate - x))
         draw.box("Metal1", min(x, target), jog_y - WIRE / 2, max(x, target), jog_y + WIRE / 2)
 
-    # CLK's contact on a poly stub between the two reset devices
+    # CLK's contact on a poly stub between the two reset devices, and Metal1 up
+    # between them to its track over the p row. Its vias stand there, between the
+    # latch nodes' drain tracks at one height, and not in the gap, where latch_r's
+    # gate track would pass closer to them than latch_x's.
     clock_y = p_y + CLOCK_CONTACT
     draw.box("GatPoly", -CLOCK_STUB / 2, sheet_high - 0.01, CLOCK_STUB / 2, clock_y + CONTACT / 2 + 0.07)
     draw.square("Cont", 0.0, clock_y, CONTACT)
     draw.rect("Metal1", 0.0, clock_y, GATE_PAD)
-    draw.square("Via1", 0.0, clock_y, VIA)
-    draw.rect("Metal2", 0.0, clock_y, STACK_PAD)
-    draw.square("Via2", 0.0, clock_y, VIA)
+    y = track_y("drains", "CLK")
+    draw.box("Metal1", -STRIP_WIDTH / 2, clock_y, STRIP_WIDTH / 2, y + VIA_REACH)
+    draw.square("Via1", 0.0, y, VIA)
+
+    # VDD on Metal2 over the n-tap, a shield under the crossings
+    draw.box("Metal2", p_left, shield_y - TRACK_WIDTH / 2, p_right, shield_y + TRACK_WIDTH / 2)
+    for x in vdd_xs:
+        draw.square("Via1", x, shield_y, VIA)
+
+    # Each output crosses over the shield from its own riser to its far riser, and
+    # CLK between them to the neutralisers' risers, all clear of the latch nodes.
+    for net, ends in (("OUTN", ("OUTN", "OUTN_far")), ("CLK", ("clock_x", "clock_r")),
+                      ("OUTP", ("OUTP_far", "OUTP"))):
+        y = crossing_y[net]
+        left, right = sorted(riser_x[end] for end in ends)
+        draw.box("Metal2", left - VIA_REACH, y - TRACK_WIDTH / 2, right + VIA_REACH, y + TRACK_WIDTH / 2)
+        for end in ends:
+            stops[end].append(y)
+    stops["CLK"].append(crossing_y["CLK"])
 
     # Metal2 tracks
     for side, (index, intervals, _) in tracks.items():
@@ -615,13 +701,14 @@ def generate(sizing_path, output):
 
     # risers and port pins
     for net, x in riser_x.items():
-        ys = [track_y(side, net) for side in tracks if net in tracks[side][0]]
-        if net == "CLK":
-            ys = [clock_y]
+        ys = [track_y(side, net) for side in tracks if net in tracks[side][0]] + stops[net]
         for y in ys:
             draw.square("Via2", x, y, VIA)
+        # a far riser spans as far down as its output's own riser, and up to the top edge
+        if net in FAR.values():
+            ys.append(min(track_y(side, NETS[net]) for side in tracks if NETS[net] in tracks[side][0]))
         low = 0.0 if net in BOTTOM_PORTS else min(ys) - VIA_REACH
-        high = outer.top if net in TOP_PORTS else max(ys) + VIA_REACH
+        high = outer.top if net in TOP_PORTS or net in FAR.values() else max(ys) + VIA_REACH
         draw.box("Metal3", x - RISER_WIDTH / 2, low, x + RISER_WIDTH / 2, high)
         if net in BOTTOM_PORTS:
             draw.pin("Metal3", net, x - RISER_WIDTH / 2, 0.0, x + RISER_WIDTH / 2, PIN_LENGTH)
