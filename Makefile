@@ -13,7 +13,7 @@ BENCHES := linearity switches drivers comparator kickback
 BENCH_DECKS := $(BENCHES:%=benches/%.sp)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all env netlists gds check-layout model trim-check calculations calculations-comparator mc crossings signoff test test-ranking clean
+.PHONY: all env netlists gds check-layout check-coupling model trim-check calculations calculations-comparator mc crossings signoff test test-ranking clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -44,6 +44,11 @@ build/gds/%.gds: $(SIZING) src/kokon_tune/layout/%.py src/kokon_tune/layout/laye
 check-layout: build/gds/cdac.gds | env
 	$(PYTHON) -m kokon_tune.cli --sizing $(SIZING) check-layout $<
 
+# each comparator output's coupling to both latch nodes and both pair drains, on the extracted cell
+check-coupling: build/gds/comparator.gds cells/comparator.spice | env
+	signoff extract signoff/cdc.toml comparator
+	$(PYTHON) -m kokon_tune.cli check-coupling build/extracted/comparator.spice
+
 # equation model: code table and screens, then the proof against ngspice
 model: | env
 	$(PYTHON) -m kokon_tune.cli --sizing $(SIZING) model
@@ -70,7 +75,7 @@ mc: netlists gds | env
 crossings: netlists gds | env
 	$(PYTHON) -m kokon_tune.cli --sizing $(SIZING) crossings --output doc/crossings.rst
 
-signoff: netlists gds check-layout
+signoff: netlists gds check-layout check-coupling
 	signoff run signoff/cdc.toml
 
 # The worker tests need PostgreSQL: KOKON_TUNE_POSTGRES names a server, or one is started for the run.

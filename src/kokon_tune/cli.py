@@ -48,6 +48,21 @@ def _check_layout(arguments):
     return 0
 
 
+def _check_coupling(arguments):
+    from . import coupling
+
+    results = coupling.couplings(arguments.netlist)
+    print(f"coupling of the outputs in {arguments.netlist}, each output's two sides within "
+          f"{coupling.TOLERANCE:.0%} of the larger, or both under {coupling.FLOOR_F * 1e15:g} fF")
+    print(coupling.table(results))
+    misses = [result for result in results if not result.met]
+    for result in misses:
+        print(f"FAIL {result.output} to {result.first} and to {result.second} differ by {result.difference:.1%} "
+              f"of the larger")
+    print(f"coupling check: {'fail' if misses else 'pass'} on {arguments.netlist}")
+    return 1 if misses else 0
+
+
 def _model(arguments):
     from . import limits as limits_file
     from . import sizing as sizing_file
@@ -469,6 +484,11 @@ def main(argv=None):
     check = commands.add_parser("check-layout", help="run the array layout rule on a GDS")
     check.add_argument("gds")
     check.set_defaults(run=_check_layout)
+
+    coupled = commands.add_parser("check-coupling", help="hold each comparator output's coupling to both latch "
+                                  "nodes and both pair drains equal on the extracted netlist")
+    coupled.add_argument("netlist")
+    coupled.set_defaults(run=_check_coupling)
 
     model = commands.add_parser("model", help="codes, ranging range and screens of the equation model")
     model.add_argument("--limits", default="signoff/cdc.limits.toml")
