@@ -147,7 +147,7 @@ def test_the_pair_only_netlist_holds_every_other_device_at_nominal():
 
     sizing = sizing_file.load(REPO / "design" / "cdc.toml")
     lines = [line for line in second.offset_cell(sizing, True).splitlines() if line.startswith("XM")]
-    assert len(lines) == 27
+    assert len(lines) == 29
     for line in lines:
         assert line.endswith("mm_ok=0") == (line.split()[0] not in second.PAIR), line
     assert "mm_ok" not in second.offset_cell(sizing, False)
