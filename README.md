@@ -142,10 +142,28 @@ diffusion and end strips. Above the pair, the other devices stand in columns
 mirrored about the pair's axis, VX's side on the left, with each n device
 sharing its gate poly with the p device above it. VX and VR have Metal3 pins at
 the bottom edge, CLK, OUTN and OUTP at the top, VDD is pinned on the n-tap and
-VSS on the p-tap ring, each on its pin and text layers. At the written sizes
-the cell is 20.58 × 27.64 µm (569 µm²). `tests/test_layout_comparator.py` traces the pair's
+VSS on the p-tap ring, each on its pin and text layers.
+
+The neutralisers stand beside the lower row of the pair, outside the inputs'
+risers, the VX one on the left and the VR one on the right in mirror image. Each
+takes its gate from its input's gate track and reaches CLK on a riser of its
+own. Each output leaves its NAND gate on a riser at the outer edge and crosses
+over the n-tap to the other NAND gate, where a second riser stands at the
+first one's mirror image. A VDD track on Metal2 lies between the crossings and
+the tracks below, so no output wire runs beside a latch node or a pair drain.
+At the written sizes the cell is still 20.58 × 27.64 µm (569 µm²), and
+`make check-coupling` at 0987d46 reads these couplings from the extracted cell,
+every one of them under the check's floor.
+
+| Coupling, fF | latch_x | latch_r | di_x | di_r |
+|---|---|---|---|---|
+| OUTN | 0.0016 | 0.0018 | 0.0077 | 0.0015 |
+| OUTP | 0.0012 | 0.0011 | 0.0000 | 0.0067 |
+
+`tests/test_layout_comparator.py` traces the pair's and the neutralisers'
 gates to the VX and VR labels and holds each side's finger count and its
-centroid, at the start sizes and at the corners of the design space.
+centroid, and each neutraliser's side, finger count and mirror image, at the
+start sizes and at the corners of the design space.
 
 ## The linearity bench
 
@@ -610,7 +628,7 @@ minute with 1, 2 and 4 workers on one study.
 
 These commands do everything on a fresh machine.
 
-    make          # environment on first use, netlists, layouts, layout rule, then signoff
+    make          # environment on first use, netlists, layouts, layout rule, coupling check, then signoff
     make test     # the tests
     make model    # the equation model's table and screens, and its proof against ngspice
     make mc       # the linearity bench under mismatch at both capacitance extremes, outside CI
@@ -621,8 +639,8 @@ These commands do everything on a fresh machine.
 `make` creates `.venv` from `$PYTHON_EXE` (the kit's Python, which has the
 klayout module) on first use and installs numpy, Jinja2, sympy, Optuna, pymoo,
 matplotlib and psycopg into it from PyPI. It then renders `cells/*.spice`,
-builds `build/gds/*.gds` with KLayout and the kit's SG13_dev PCells, runs our own layout rule and then
-`signoff run signoff/cdc.toml`. The machine needs `$PDK_ROOT` with
+builds `build/gds/*.gds` with KLayout and the kit's SG13_dev PCells, runs our own layout rule and the
+comparator's coupling check, and then `signoff run signoff/cdc.toml`. The machine needs `$PDK_ROOT` with
 ihp-sg13g2, KLayout, Magic, Netgen, ngspice and PostgreSQL.
 
 `kokon-tune build` renders the netlists, and `kokon-tune check-layout GDS`
@@ -631,6 +649,12 @@ through the drawn wiring to its labelled port, and checks that every bit of two
 or more units has its centroid within 0.1 µm of the array centre, that each
 single-unit bit sits half a pitch from it in both axes, that every edge position
 holds a dummy, that all units are one cell and that the guard ring is closed.
+
+`kokon-tune check-coupling NETLIST` reads the comparator's flat extracted
+netlist and fails unless each output's couplings to latch_x and to latch_r, and
+to di_x and to di_r, differ by at most 10 % of the larger, or both lie under
+0.01 fF. `make check-coupling` extracts the cell with `signoff extract` and
+runs it, and CI runs it after the layouts.
 
 ## Sign-off
 
