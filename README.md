@@ -1040,6 +1040,18 @@ the latch has little gain, and it takes the pair's gm at its starting bias
 for the whole fall, so we read the ratio as the latch's share and the
 model's roughness together.
 
+`kokon-tune mc --bench comparator --samples 200 --seed 1001 --workers 3` at
+06157ac, the comparator part of `make mc`, ran the sample form on the
+extracted comparator with its neutralisers drawn, at typical, in 267 s of wall
+time and 757 s of ngspice CPU. Every sample is in `runs/mc_comparator.csv`.
+
+| Samples | Largest offset (seed) | Next (seed) | Mean trip on 9.4 pF | Sigma |
+|---|---|---|---|---|
+| 200, seeds 1001 to 1200 | 9.219 mV (1016) | 8.531 mV (1072) | -0.988 mV | 2.683 mV |
+
+Every sample lies inside the 10 mV of `comparator_offset`, the largest by
+0.78 mV. Both of the largest trips are negative, on the side of the mean.
+
 `doc/engine_study.rst` compares worst-corner TPE, typical-only TPE, random
 search and NSGA-II on the array problem's derived form over ten seeds, from
 one run of `kokon-tune study` at bd0810c, sets the figures of the
