@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from kokon_tune import blocks, spice
+from kokon_tune import blocks, netlist, spice
 from kokon_tune import comparator_calculations as second
 from kokon_tune import limits as limits_file
 from kokon_tune import sizing as sizing_file
@@ -347,3 +347,15 @@ def test_a_deck_without_the_noise_level_or_with_its_steps_moved_fails(deck):
         second.with_input_noise(deck.replace(line[2], shifted), 600e-6, 1)
     with pytest.raises(CalculationError, match="not numbers"):
         second.with_input_noise(deck.replace(line[2], line[2] + " 1x"), 600e-6, 1)
+
+
+def test_the_netlist_without_neutralisers_loses_exactly_their_two_lines():
+    cell = netlist.render("comparator", sizing_file.load(REPO / "design" / "cdc.toml"))
+    stripped = second.without_neutralisers(cell)
+    assert len(cell.splitlines()) - len(stripped.splitlines()) == 2
+    assert "XMneutral" not in stripped and "XMinput_x" in stripped
+
+
+def test_a_netlist_without_neutralisers_to_take_out_fails():
+    with pytest.raises(CalculationError, match="neutralisers"):
+        second.without_neutralisers("XMinput_x di_x VX tail VSS sg13_hv_nmos w=1u l=1u ng=1\n")

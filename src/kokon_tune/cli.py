@@ -351,7 +351,7 @@ def _calculations(arguments):
     limits = limits_file.load(arguments.limits)
     corner = limits.corner("typical")
     if arguments.block == "comparator":
-        return _comparator_calculations(sizing, corner, Path("build/calculations/comparator"), arguments.workers)
+        return _comparator_calculations(sizing, limits, Path("build/calculations/comparator"), arguments.workers)
     cells = trim.extract(arguments.config, arguments.sizing, ("cdac", "switches", "drivers"))
     folder = Path("build/calculations")
 
@@ -379,13 +379,14 @@ def _calculations(arguments):
     return 0 if all(c.passed for c in comparisons) else 1
 
 
-def _comparator_calculations(sizing, corner, folder, workers=None):
+def _comparator_calculations(sizing, limits, folder, workers=None):
     import time
 
     from . import blocks
     from . import comparator_calculations as second
     from .benches import comparator as bench
 
+    corner = limits.corner("typical")
     comparisons, failures = [], []
 
     # noise sources against .noise
@@ -417,6 +418,14 @@ def _comparator_calculations(sizing, corner, folder, workers=None):
         print(f"{name:10s} {instances:9d} {expected[name].threshold_v * 1e3:13.3f} "
               f"{expected[name].current_v * 1e3:11.3f} {expected[name].sigma_v * 1e3:8.3f}")
     print("threshold and current terms a device; the extracted cell draws each finger as an instance")
+    print()
+
+    # the neutralisers' share of the trip
+    trips = second.neutraliser_trips(sizing, limits.corners, folder / "neutralisers", workers=workers)
+    print(f"{'trip on 9.4 pF, mV':18s} " + " ".join(f"{c.name:>10s}" for c in limits.corners))
+    for form in ("with", "without"):
+        print(f"{form + ' neutralisers':18s} " + " ".join(f"{trips[(c.name, form)]:10.3f}" for c in limits.corners))
+    print("the sample form on the schematic, without mismatch")
     print()
 
     # DC samples of the pair against Pelgrom

@@ -455,6 +455,40 @@ def pair_comparison(name, offsets_mv, expected_v):
     return compare(name, sample_sigma(offsets_mv)[1], expected_v * 1e3, "mV", PAIR_TOLERANCE)
 
 
+# the large load's trip with and without the neutralisers
+
+NEUTRALISERS = ("XMneutral_x", "XMneutral_r")
+
+
+def without_neutralisers(cell):
+    """The comparator netlist with its two neutralisers taken out."""
+    lines = cell.splitlines()
+    kept = [line for line in lines if line.split()[:1] not in ([name] for name in NEUTRALISERS)]
+    if len(lines) - len(kept) != len(NEUTRALISERS):
+        raise CalculationError(f"the comparator netlist does not hold the neutralisers {', '.join(NEUTRALISERS)}")
+    return "\n".join(kept) + "\n"
+
+
+def neutraliser_trips(sizing, corners, folder, workers=None):
+    """trip_large_mv of the sample form on the schematic at each corner, keyed by corner and 'with' or 'without'."""
+    cell = netlist.render("comparator", sizing)
+    cells = {"with": cell, "without": without_neutralisers(cell)}
+    context = bench.context(sizing, trials=False)
+    keys, jobs = [], []
+    for corner in corners:
+        deck = spice.render("benches/comparator.spice.j2", context, corner, cells=bench.CELLS)
+        for form, text in cells.items():
+            keys.append((corner.name, form))
+            jobs.append(spice.Job(deck, Path(folder) / corner.name / form, bench.names(False),
+                                  {"comparator.spice": text}))
+    trips = {}
+    for key, outcome in zip(keys, spice.run_jobs(jobs, workers=workers, kit=sizing.kit)):
+        if outcome.failed:
+            raise CalculationError(f"the sample form at {key[0]} {key[1]} the neutralisers failed: {outcome.error}")
+        trips[key] = bench.sample_figures(outcome.figures)["trip_large_mv"]
+    return trips
+
+
 # static noise estimate
 
 @dataclass(frozen=True)
