@@ -686,3 +686,104 @@ text of the decks at every corner and the code that reads them, and
 ``test_block_bench_text_follows_the_deck_and_the_reader`` in
 ``tests/test_engine_driver.py`` hold it. We ran the new switches search under
 a study name of its own, with 160 trials.
+
+Review after the comparator landed
+----------------------------------
+
+When the comparator had landed, the plan's design review ran decks of its own
+on the extracted comparator and found four faults in it and its bench, F2 to
+F5, and three of the fixes it first proposed were corrected in a later review
+of the plan, R2, R3 and R5. Those decks are not part of the project, so each
+case names the project's own test or run. The figures after each fix are from
+``signoff run`` on @SIGNOFF@, on the extracted cells, unless the entry says
+otherwise. F1 belongs to the references and F6, F7 and R4 to the engine, and
+their own work items cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 30 30 22
+
+   * - No.
+     - Case
+     - What went wrong
+     - Fix
+     - Covered by
+   * - F2
+     - The extracted comparator remembered its last decision
+     - Its trip at typical was -2.361 mV after a decision at +20 mV and
+       -1.717 mV after one at -20 mV, a band of 0.63 mV in every sample,
+       against 0.012 mV in the schematic. OUTN coupled 2.24 fF to latch_x and
+       1.03 fF to latch_r, and OUTP the mirror of that.
+     - Each output leaves its NAND gate at the cell's outer edge and crosses
+       to the other gate over a VDD track on the n-tap, so no output wire
+       runs beside a latch node or a pair drain. The bench reads the band as
+       the own row ``comparator_memory``, 0.05 LSB.
+     - ``make check-coupling`` in CI holds each output's coupling to both
+       latch nodes and to both drains equal within 10 %, or both under
+       0.01 fF, with its cases in ``tests/test_coupling.py``.
+       ``comparator_memory`` is @MEMORY@.
+   * - F3
+     - The bench's trips were the edges of that band
+     - A binary search ends wherever it entered the band, so the figures
+       depended on the history of the search's last steps, and the trip
+       change on the worse pairing of histories was 0.56 to 0.60 LSB.
+     - At a corner each load is searched twice, every step after a decision
+       high and then after one low. ``offset_abs_mv`` is the largest of the
+       four trips, ``trip_change_lsb`` the worse of the four pairings, and
+       the trips' centres are printed.
+     - ``test_offset_is_the_largest_trip_of_either_load_and_history``,
+       ``test_trip_change_takes_the_worse_pairing_of_histories`` and
+       ``test_every_corner_search_step_follows_a_decision_of_its_history`` in
+       ``tests/test_bench_comparator.py``. ``comparator_trip_change`` is
+       @TRIP@.
+   * - F4
+     - The offset's margin was 2.3 to 2.7 sigma
+     - Mean -2.05 mV and sigma 3.01 mV over the 40 samples put the 10 mV row
+       2.64 sigma away. The 2 mV of mean came from the tail's kick on VX's
+       9.4 pF and VR's 5 pF, and the devices other than the pair added about
+       as much sigma as the pair.
+     - A neutraliser under each input, a channel of the pair's length on
+       CLK, returns the charge that the pair draws as it turns on, and the
+       optimiser sizes it with the pair and the latch, aiming at 5 mV at the
+       largest of 40 samples.
+     - ``kokon-tune calculations --block comparator`` prints the trip with and
+       without the neutralisers at each corner. ``comparator_offset`` is
+       @OFFSET@, and ``make mc``'s comparator part @MC@. The 200 DC
+       samples of the pair give 2.691 mV against Pelgrom's 2.717 mV
+       (calculations at 5aa824c).
+   * - F5
+     - The noise fit scattered by 19 % and the bench cost most of CI
+     - Fits of 98 decisions ran from 494 to 726 µV at a true 610 µV, and the
+       same noise trials ran in all 40 samples and again in the fault, 86
+       runs of 41 CPU-seconds.
+     - 392 noise decisions at each corner, and a sample form of one search
+       for the mismatch samples, which the bench's command picks by the seed
+       that signoff gives a sample.
+     - Eight seeds at typical gave 488 to 623 µV, a spread of 7.0 % (calculations
+       at 5aa824c). ``test_command_runs_the_sample_deck_with_a_seed`` and its
+       neighbours in ``tests/test_bench_comparator.py``, and the bench's
+       costs in ``doc/ci_budget.rst``.
+   * - R2
+     - A tail precharge breaks the current row
+     - Holding the tail low while the reset devices hold the drains at VDD
+       draws 0.25 to 0.4 mA a side while CLK is low.
+     - No precharge. The neutralisers lower the offset instead, and the
+       comparator's current is an own row, ``comparator_current``, 8 µA, its
+       share of the budget at fast_cold.
+     - ``comparator_current`` is @CURRENT@.
+   * - R3
+     - The VR hold cannot grow to VX's load
+     - The blocks leave room for about 6 pF of hold within the area budget.
+     - The hold stays at 5 pF and out of the comparator's space.
+     - The ``area`` row, held by ``cdc:spec:area`` until ``cdc_core``
+       exists.
+   * - R5
+     - The comparator's share of CI did not close
+     - Both-history searches in all 40 samples and four times the noise
+       decisions made about 2,156 decisions, 13.6 CPU-minutes, and 5.1 more
+       for the fault and the kickback bench.
+     - Both histories at the corners only, once the band is under its row.
+       The samples search once, on the large load after a lead decision,
+       and the fault re-runs only those searches.
+     - ``doc/ci_budget.rst``, with the decision count and the measured CPU
+       time.
