@@ -16,8 +16,11 @@ METALS = {"VDD": "Metal1", "VSS": "Metal1"}
 BOTTOM = ("VX", "VR")
 TOP = ("CLK", "OUTN", "OUTP")
 
-# W and L of each device in um, at the corners of [space.comparator] and at a long
-# pair with a small latch, the neutralisers at the least width and at half the pair's
+# W and L of each device in um, at the corners of an earlier, wider space and at a long
+# pair with a small latch, the neutralisers at the least width and at half the pair's.
+# Then the corners of [space.comparator], and the sizes of design/cdc.toml with the
+# pair or the latch's length at the ends of the box, where the NAND gates move out
+# past the pair's risers or their columns narrow and widen.
 CASES = {
     "low": {"input_n": (1.0, 0.45), "neutral_n": (0.3, 0.45), "tail_n": (0.5, 0.45), "latch_n": (0.5, 0.45),
             "latch_p": (0.5, 0.45), "reset_p": (0.5, 0.45), "buffer_n": (0.5, 0.45), "buffer_p": (0.5, 0.45),
@@ -28,6 +31,16 @@ CASES = {
     "long_pair": {"input_n": (24.0, 4.0), "neutral_n": (1.2, 4.0), "tail_n": (16.0, 0.45), "latch_n": (0.5, 0.45),
                   "latch_p": (0.5, 0.45), "reset_p": (0.5, 0.45), "buffer_n": (4.0, 0.45), "buffer_p": (4.0, 0.45),
                   "nand_n": (0.5, 0.45), "nand_p": (0.5, 0.45)},
+    "box_low": {"input_n": (6.0, 0.6), "neutral_n": (0.3, 0.6), "tail_n": (0.5, 0.45), "latch_n": (3.0, 0.45),
+                "latch_p": (1.0, 0.45), "reset_p": (0.5, 0.45), "buffer_n": (1.0, 0.45), "buffer_p": (1.0, 0.45),
+                "nand_n": (0.5, 0.45), "nand_p": (0.5, 0.45)},
+    "box_high": {"input_n": (32.0, 1.6), "neutral_n": (16.0, 1.6), "tail_n": (2.0, 0.45), "latch_n": (8.0, 2.5),
+                 "latch_p": (4.0, 2.5), "reset_p": (2.5, 0.45), "buffer_n": (3.0, 0.45), "buffer_p": (3.0, 0.45),
+                 "nand_n": (2.0, 0.45), "nand_p": (2.0, 0.45)},
+    "wide_pair": {"input_n": (32.0, 1.6), "neutral_n": (6.08, 1.6)},
+    "narrow_pair": {"input_n": (6.0, 0.6), "neutral_n": (1.14, 0.6)},
+    "long_latch": {"latch_n": (3.09, 2.5), "latch_p": (2.2, 2.5)},
+    "short_latch": {"latch_n": (3.09, 0.45), "latch_p": (2.2, 0.45)},
 }
 
 

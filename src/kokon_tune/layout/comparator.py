@@ -9,8 +9,9 @@ with the p device over it, sources and drains reach Metal2 tracks in the
 channels between the rows, and each net climbs on a Metal3 riser, VX and VR to
 pins at the bottom edge and CLK, OUTN and OUTP to pins at the top edge. Each
 output rises at the outer edge beside its NAND gate and crosses to the other
-gate over a VDD shield on the n-tap, clear of the latch nodes and the pair's
-drains.
+gate over a VDD shield on the n-tap. A VDD riser inside each NAND gate and the
+set buffer's VSS strip screen the outputs from the latch nodes and the pair's
+drains, and the NAND gates move out past the pair's risers when the pair is wide.
 
 Usage: klayout -zz -r src/kokon_tune/layout/comparator.py -rd sizing=design/cdc.toml -rd output=build/gds/comparator.gds
 """
@@ -33,7 +34,8 @@ from kokon_tune.layout.layers import LAYERS  # noqa: E402
 BOTTOM_PORTS = ("VX", "VR")
 TOP_PORTS = ("CLK", "OUTN", "OUTP")
 MIRROR = {"VX": "VR", "di_x": "di_r", "latch_x": "latch_r", "OUTN": "OUTP", "nand_outn": "nand_outp",
-          "sense_x": "sense_r", "set_x": "set_r", "OUTP_far": "OUTN_far", "clock_x": "clock_r"}
+          "sense_x": "sense_r", "set_x": "set_r", "OUTP_far": "OUTN_far", "clock_x": "clock_r",
+          "shield_x": "shield_r"}
 MIRROR.update({right: left for left, right in MIRROR.items()})
 
 # Each output is routed as two pieces: its own, from its NAND gate's drains to
@@ -77,6 +79,7 @@ WIRE = 0.2
 CLOCK_CONTACT = 0.25    # P Activ edge to CLK's contact in the gap
 CLOCK_STUB = 0.3
 SHIELD_FIRST = 0.2      # n-tap edge to the VDD shield under the crossings
+SHIELD_INSET = 0.3      # a NAND gate's inner Activ edge to its shield riser
 RISER_WIDTH = 0.3
 RISER_PITCH = 0.6
 PAIR_CLEAR = 0.45       # pair Activ to the risers that pass beside it
@@ -328,10 +331,12 @@ def assign(points, risers, rail=None, slots=None):
 
 
 def place_risers(wanted, fixed):
-    """x of each riser: wanted is [(net, preferred x, channels, leftward only)], placed in order.
+    """x of each riser: wanted is [(net, preferred x, channels, direction)], placed in order.
 
     A riser keeps RISER_PITCH from every other whose channels it shares. The
-    left side is placed and the right side mirrors it.
+    left side is placed and the right side mirrors it. A riser moves only
+    leftward from its preferred x for a direction of -1, only rightward for 1,
+    and to the nearer clear place either way for 0.
     """
     ranges = {net: channels for net, (_, channels) in fixed.items()}
     placed = {net: x for net, (x, _) in fixed.items()}
@@ -342,8 +347,8 @@ def place_risers(wanted, fixed):
                    if ranges[net][0] <= channels[1] and channels[0] <= ranges[net][1]) \
             and abs(2 * x) >= RISER_PITCH - 1e-9
 
-    for net, preferred, channels, leftward in wanted:
-        steps = [-0.01 * k for k in range(2000)] if leftward else \
+    for net, preferred, channels, direction in wanted:
+        steps = [direction * 0.01 * k for k in range(2000)] if direction else \
             [step for k in range(2000) for step in ((-0.01 * k, 0.01 * k) if k else (0.0,))]
         for step in steps:
             x = round(preferred + step, 2)
@@ -390,6 +395,14 @@ def generate(sizing_path, output):
         column.x = x
         x += column.width + COLUMN_GAP
     pair_half = lower.width / 2
+    beside = -pair_half - PAIR_CLEAR
+
+    # Move the NAND gates out past the pair's drain risers when the pair is wide,
+    # leaving room for their shield risers, or the outputs' tracks would cross them.
+    nand_edge = round(beside, 2) - 2 * RISER_PITCH - SHIELD_INSET
+    move = max(0.0, columns[0].x + columns[0].width - nand_edge)
+    columns[0].x -= move
+    columns[-1].x += move
 
     # strip and gate points of each side of each channel, by column x alone
     def part_x(column, parts, part):
@@ -460,11 +473,10 @@ def generate(sizing_path, output):
     for net in ("clock_x", "clock_r"):
         channels[net] = (PAIR_SOURCES, CROSSING)
     fixed = {"tail": (0.0, channels["tail"]), "CLK": (0.0, channels["CLK"])}
-    beside = -pair_half - PAIR_CLEAR
     riser_x = place_risers([
-        ("latch_x", -RISER_PITCH, channels["latch_x"], False),
-        ("di_x", beside, channels["di_x"], True),
-        ("VX", beside, channels["VX"], True),
+        ("latch_x", -RISER_PITCH, channels["latch_x"], 0),
+        ("di_x", beside, channels["di_x"], -1),
+        ("VX", beside, channels["VX"], -1),
     ], fixed)
 
     # the neutralisers outside the inputs' risers, their gates on the inputs' lower gate tracks
@@ -475,17 +487,29 @@ def generate(sizing_path, output):
         for x, net in finger_xs(part, placements[part.name]):
             points["gates_low"][net].append(x)
 
-    # The outputs rise at the outer edges beside their NAND gates. Swap the
-    # right-hand places that place_risers mirrors, so that each output's far
-    # riser stands at its own riser's mirror image and both of its risers and its
-    # crossing are symmetric about the axis.
+    # The outputs rise at the outer edges beside their NAND gates, moving only
+    # outward past a riser in the way. Swap the right-hand places that
+    # place_risers mirrors, so that each output's far riser stands at its own
+    # riser's mirror image and both of its risers and its crossing are symmetric
+    # about the axis.
     own = points["drains"]["OUTN"]
     riser_x = place_risers([
-        ("clock_x", placements[neutral_x.name] - PAIR_CLEAR, channels["clock_x"], True),
-        ("OUTN", sum(own) / len(own), channels["OUTN"], False),
-        ("OUTP_far", min(points["latch_gates"]["OUTP_far"]), channels["OUTP_far"], False),
+        ("clock_x", placements[neutral_x.name] - PAIR_CLEAR, channels["clock_x"], -1),
+        ("OUTN", sum(own) / len(own), channels["OUTN"], -1),
+        ("OUTP_far", min(points["latch_gates"]["OUTP_far"]), channels["OUTP_far"], -1),
     ], {net: (x, channels[net]) for net, x in riser_x.items()})
     riser_x["OUTP"], riser_x["OUTN_far"] = riser_x["OUTN_far"], riser_x["OUTP"]
+
+    # A VDD riser inside each NAND gate screens the outputs' risers and strips
+    # from the pair's drain riser, since Magic couples each edge to the nearest
+    # facing metal within 8 um.
+    shield_reach = (LATCH_SOURCES, CROSSING)
+    shield_x = place_risers([("shield_x", columns[0].x + columns[0].width + SHIELD_INSET, shield_reach, 1)],
+                            {net: (x, channels[net]) for net, x in riser_x.items()})["shield_x"]
+    if max(riser_x["OUTN"], riser_x["OUTP_far"]) > shield_x or shield_x + RISER_PITCH > riser_x["di_x"] + 1e-9:
+        raise LayoutError(f"the shield riser at {shield_x} um does not stand between the outputs' risers at "
+                          f"{riser_x['OUTN']} and {riser_x['OUTP_far']} um and di_x's at {riser_x['di_x']} um")
+    shields = {"shield_x": shield_x, "shield_r": -shield_x}
 
     # tracks of each side of each channel
     rails = {"strips_high": "VSS"}
@@ -542,7 +566,10 @@ def generate(sizing_path, output):
     p_left = min(part.activ.left for part in p_parts)
     p_right = max(part.activ.right for part in p_parts)
 
-    # strips out to their tracks, VDD up to the n-tap
+    # Strips out to their tracks, VDD up to the n-tap. The VSS strip of the set
+    # buffer beside each NAND gate reaches down past the output's strip, which
+    # would otherwise face the latch's di strip below the VSS rail.
+    screens = {columns[1].n[0].name: "OUTN", columns[-2].n[0].name: "OUTP"}
     vdd_xs = []
     faces = [(lower, "sources_low", -1), (upper, "strips_low", 1)] + [(part, "strips_high", -1) for part in n_parts] \
         + [(part, "drains", 1) for part in p_parts]
@@ -558,6 +585,8 @@ def generate(sizing_path, output):
                 end = track_y(side, net)
                 draw.square("Via1", centre, end, VIA)
                 end += outward * VIA_REACH
+                if net == "VSS" and part.name in screens:
+                    end = min(end, track_y(side, screens[part.name]) - VIA_REACH)
             elif part.height < LEAST_STRIP and net not in local:
                 draw.box("Metal1", box.left, start - outward * part.height, box.right,
                          start + outward * (LEAST_STRIP - part.height))
@@ -641,6 +670,12 @@ def generate(sizing_path, output):
     draw.box("Metal2", p_left, shield_y - TRACK_WIDTH / 2, p_right, shield_y + TRACK_WIDTH / 2)
     for x in vdd_xs:
         draw.square("Via1", x, shield_y, VIA)
+
+    # the shield risers, from the outputs' lowest track up to that VDD track
+    low = min(track_y(side, net) for side in tracks for net in FAR if net in tracks[side][0]) - VIA_REACH
+    for x in shields.values():
+        draw.box("Metal3", x - RISER_WIDTH / 2, low, x + RISER_WIDTH / 2, shield_y + VIA_REACH)
+        draw.square("Via2", x, shield_y, VIA)
 
     # Each output crosses over the shield from its own riser to its far riser, and
     # CLK between them to the neutralisers' risers, all clear of the latch nodes.
