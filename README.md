@@ -160,20 +160,61 @@ takes its gate from its input's gate track and reaches CLK on a riser of its
 own. Each output leaves its NAND gate on a riser at the outer edge and crosses
 over the n-tap to the other NAND gate, where a second riser stands at the
 first one's mirror image. A VDD track on Metal2 lies between the crossings and
-the tracks below, so no output wire runs beside a latch node or a pair drain.
-At the written sizes the cell is still 20.58 × 27.64 µm (569 µm²), and
-`make check-coupling` at 0987d46 reads these couplings from the extracted cell,
-every one of them under the check's floor.
+the tracks below.
+
+Distance alone does not keep the outputs off the pair's drains, because Magic
+couples each edge to the nearest facing metal up to 8 µm away. At the re-sized
+pair each NAND gate's output strip and riser saw its own side's drain riser and
+the latch's di strip across open space, about 0.012 fF, and a wide pair put
+the drain riser among the outputs' risers. So a VDD riser stands inside each
+NAND gate, from the outputs' lowest track up to the VDD track over the n-tap,
+and the VSS strip of the set buffer beside each NAND gate reaches down past the
+output's strip under the VSS rail. The outputs' risers move only outward when a
+place is taken. When the pair is wide enough that its drain risers would reach
+the NAND gates, the NAND gates move out past them with room for the shield, and
+the set buffers reach them on a longer Metal1 jog. At the written sizes the
+cell is 20.78 × 27.42 µm (570 µm²), as it was without the shields, and
+`make gds check-coupling` at 2399e17 reads these couplings from the extracted
+cell, every one of them under the check's floor.
 
 | Coupling, fF | latch_x | latch_r | di_x | di_r |
 |---|---|---|---|---|
-| OUTN | 0.0016 | 0.0018 | 0.0077 | 0.0015 |
-| OUTP | 0.0012 | 0.0011 | 0.0000 | 0.0067 |
+| OUTN | 0.0016 | 0.0017 | 0.0019 | 0.0015 |
+| OUTP | 0.0012 | 0.0011 | 0.0000 | 0.0000 |
+
+We checked the box of `[space.comparator]` the same way, with throwaway sizing
+files and `make gds check-coupling SIZING=...` at 2399e17. The high corner puts
+the pair at 32/1.6 µm, the neutralisers at 16 µm, the tail at 2 µm, the latch at
+8 and 4 µm and 2.5 µm long, the reset devices at 2.5 µm, the buffers at 3 µm and
+the NAND gates at 2 µm. The low corner puts the pair at 6/0.6 µm, the
+neutralisers at 0.3 µm, the tail at 0.5 µm, the latch at 3 and 1 µm and 0.45 µm
+long, the reset devices at 0.5 µm, the buffers at 1 µm and the NAND gates at
+0.5 µm. The other rows change only the devices they name and keep the written
+sizes for the rest, with the neutralisers at the pair's length. The table gives
+the cell and the largest of each output's four couplings. All of them lie under
+the floor, and they are largest where the NAND gates have moved out past the
+pair. `signoff run signoff/cdc.toml --only drc,lvs,pex` passes at 2399e17 on both
+corners and on the pair at 32/1.6 µm.
+
+| Sizing | Cell, µm | OUTN, fF | OUTP, fF |
+|---|---|---|---|
+| Written | 20.78 × 27.42 | 0.0019 | 0.0012 |
+| High corner | 38.32 × 32.21 | 0.0022 | 0.0016 |
+| Low corner | 20.40 × 24.41 | 0.0018 | 0.0012 |
+| Pair 32/1.6, neutralisers 6.08 | 30.40 × 28.90 | 0.0064 | 0.0054 |
+| Pair 32/1.6, neutralisers 1.6 | 26.74 × 28.90 | 0.0064 | 0.0054 |
+| Pair 24/1.6, neutralisers 4.8 | 26.44 × 28.90 | 0.0048 | 0.0038 |
+| Pair 32/0.6, neutralisers 6.4 | 20.80 × 28.90 | 0.0019 | 0.0012 |
+| Pair 6/0.6, neutralisers 1.14 | 20.78 × 25.70 | 0.0018 | 0.0013 |
+| Latch 2.5 µm long | 24.50 × 27.42 | 0.0021 | 0.0015 |
+| Latch 0.45 µm long | 20.40 × 27.42 | 0.0020 | 0.0012 |
+| High corner's pair and neutralisers, the rest at the low corner | 38.32 × 27.61 | 0.0063 | 0.0053 |
 
 `tests/test_layout_comparator.py` traces the pair's and the neutralisers'
 gates to the VX and VR labels and holds each side's finger count and its
 centroid, and each neutraliser's side, finger count and mirror image, at the
-start sizes and at the corners of the design space.
+start sizes, at the corners of the design space and of an earlier, wider one,
+and with the pair or the latch's length at the ends of the box.
 
 ## The linearity bench
 
