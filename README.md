@@ -173,14 +173,14 @@ output's strip under the VSS rail. The outputs' risers move only outward when a
 place is taken. When the pair is wide enough that its drain risers would reach
 the NAND gates, the NAND gates move out past them with room for the shield, and
 the set buffers reach them on a longer Metal1 jog. At the written sizes the
-cell is 20.78 × 27.42 µm (570 µm²), as it was without the shields, and
-`make gds check-coupling` at 2399e17 reads these couplings from the extracted
-cell, every one of them under the check's floor.
+cell is 24.44 × 29.20 µm (714 µm²), and `make gds check-coupling` at 1c04d3e
+reads these couplings from the extracted cell, every one of them under the
+check's floor.
 
 | Coupling, fF | latch_x | latch_r | di_x | di_r |
 |---|---|---|---|---|
-| OUTN | 0.0016 | 0.0017 | 0.0019 | 0.0015 |
-| OUTP | 0.0012 | 0.0011 | 0.0000 | 0.0000 |
+| OUTN | 0.0012 | 0.0012 | 0.0065 | 0.0020 |
+| OUTP | 0.0000 | 0.0000 | 0.0000 | 0.0054 |
 
 We checked the box of `[space.comparator]` the same way, with throwaway sizing
 files and `make gds check-coupling SIZING=...` at 2399e17. The high corner puts
@@ -189,8 +189,8 @@ the pair at 32/1.6 µm, the neutralisers at 16 µm, the tail at 2 µm, the latch
 the NAND gates at 2 µm. The low corner puts the pair at 6/0.6 µm, the
 neutralisers at 0.3 µm, the tail at 0.5 µm, the latch at 3 and 1 µm and 0.45 µm
 long, the reset devices at 0.5 µm, the buffers at 1 µm and the NAND gates at
-0.5 µm. The other rows change only the devices they name and keep the written
-sizes for the rest, with the neutralisers at the pair's length. The table gives
+0.5 µm. The other rows change only the devices they name and keep the sizes
+written at 2399e17 for the rest, with the neutralisers at the pair's length. The table gives
 the cell and the largest of each output's four couplings. All of them lie under
 the floor, and they are largest where the NAND gates have moved out past the
 pair. `signoff run signoff/cdc.toml --only drc,lvs,pex` passes at 2399e17 on both
@@ -198,7 +198,7 @@ corners and on the pair at 32/1.6 µm.
 
 | Sizing | Cell, µm | OUTN, fF | OUTP, fF |
 |---|---|---|---|
-| Written | 20.78 × 27.42 | 0.0019 | 0.0012 |
+| Written at 2399e17, before the seed 5 search | 20.78 × 27.42 | 0.0019 | 0.0012 |
 | High corner | 38.32 × 32.21 | 0.0022 | 0.0016 |
 | Low corner | 20.40 × 24.41 | 0.0018 | 0.0012 |
 | Pair 32/1.6, neutralisers 6.08 | 30.40 × 28.90 | 0.0064 | 0.0054 |
@@ -961,52 +961,56 @@ highest and lowest codes are over every offset within ±10 mV.
 | Supply shift | 0.466 LSB | fast_cold |
 
 The comparator's sizes come from `kokon-tune optimise --problem comparator
---trials 48 --seed 3 --workers 8 --write-best` at 6afda6d, which took up the
-finished study `comparator-tpe-all-seed3-trials48` after its search had found
-no candidate feasible against the guarded limits. Its best, trial 44, missed the guarded
-trip change of 0.4 LSB at fast_cold by 0.017 LSB on the schematic, with the
-offset 0.24 mV over the guarded 8 mV at typical. Against the limits
-themselves, it met every row there. The two earlier searches, at 47bf9fb with
-seed 1 and with seed 2 in a wider box, found nothing feasible either, and
-their studies ran on the bench before the lead decisions and the 25 ns noise
-cycle, so their figures do not compare.
+--trials 24 --seed 5 --batch 4 --workers 5 --write-best` at 027443f, the
+second of two searches on the bench that searches after both histories and
+holds the memory and current rows. The problem guards the offset row by half,
+so its candidates aim at the plan's 5 mV at the largest of 40 samples, and the
+other rows by 20 %. The first search, seed 4 with 32 trials in the box before
+it was widened, started at 6afda6d's sizes with neutralisers of a fifth of the
+pair's width and found nothing feasible. Its best (trial 26) reached 5.59 mV
+on the schematic, 0.6 mV over the aim, with 728 µV of noise at slow_hot, and
+its widest pairs all pressed on the box's 20 µm. We widened the pair's bounds
+to 32 µm and 1.6 µm and searched again from that best. Three of the second
+search's 24 trials were feasible, the first after 860 simulator runs. The first
+search started at d05ab35, whose bench differs from the committed one only in
+the sample form's first step (16 mV and 10 steps, where the committed one
+takes 32 mV and 11). The ledger in `runs/optimise.csv` names the commit at
+which each run wrote its best, not the one it started at.
 
 | Block | Run | Trials | Simulator runs | Best at its worst corner | Gate area |
 |---|---|---|---|---|---|
-| `comparator` | `--problem comparator --trials 48 --seed 3 --workers 8 --write-best` at 6afda6d | 48, none feasible | 2,064 | `comparator_trip_change` 0.417 LSB at fast_cold, margin -0.042 against the guarded 0.4 | 48.72 µm² |
+| `comparator` | `--trials 32 --seed 4 --batch 4 --workers 6 --write-best` from d05ab35 | 32, none feasible | 1,376 | `comparator_noise` 728 µV at slow_hot, margin -0.137 against the guarded 640 µV, and the offset at 5.59 mV against 5 mV | 64.35 µm² |
+| `comparator` | `--trials 24 --seed 5 --batch 4 --workers 5 --write-best` from 027443f | 24, 3 feasible | 1,032 | `comparator_offset` 4.16 mV at typical, margin +0.169 against the guarded 5 mV | 108.70 µm² |
 
-The search traded the pair's area between the offset row at typical and the
-trip change at fast_cold. A larger pair lowers the offset and couples more
-charge onto VR's 5 pF hold as it evaluates, and that charge is what moves the
-trip between the two VX loads. Long latch devices did not lower the offset,
-and they raised the noise at slow_hot.
+The written best has a pair of 29.84/1.28 µm a side, 38 µm² against 15.6 µm²
+before, neutralisers of 3.88 µm at the pair's length, and latch devices of
+3.17 and 2.96 µm at 0.72 µm. A larger pair lowers the offset and the noise
+together, and the neutralisers keep the charge it draws from moving the trip
+between the loads, so the search was free to grow it. Its cost is gate area
+and the delay, which rose from 1.7 ns to 2.5 ns at slow_hot against 30 ns.
 
-`signoff run signoff/cdc.toml` on a64dd5c, on 8 cores, gave these figures on
+`signoff run signoff/cdc.toml` on 1c04d3e, on 8 cores, gave these figures on
 the extracted comparator. Its 40 mismatch samples at typical have trip points
-on the 9.4 pF load of -2.05 mV on average with a sigma of 3.01 mV, and sample
-13 is the worst at -9.88 mV, against the next at 6.00 mV.
+on the 9.4 pF load of -0.68 mV on average with a sigma of 1.51 mV, and sample
+14 is the worst at -3.28 mV. The trip points after a high and after a low
+decision agree to the last step of the search at every corner.
 
 | Row | typical | slow_hot | fast_cold | Limit |
 |---|---|---|---|---|
-| `comparator_offset` | 9.879 mV (sample 13), 1.996 mV without mismatch | 1.996 mV | 1.996 mV | 10 mV |
-| `comparator_noise` | 610 µV | 653 µV | 458 µV | 800 µV |
-| `comparator_delay` | 1.166 ns | 1.704 ns | 0.809 ns | 30 ns |
-| `comparator_trip_change` | 0.394 LSB | 0.481 LSB | 0.401 LSB | 0.5 LSB |
-| `kickback` | 0.00012 LSB | 0.00020 LSB | 0.00040 LSB | 0.1 LSB |
+| `comparator_offset` | 3.281 mV (sample 14), 0.664 mV without mismatch | 0.570 mV | 0.773 mV | 10 mV |
+| `comparator_noise` | 403 µV | 432 µV | 440 µV | 800 µV |
+| `comparator_delay` | 1.74 ns | 2.48 ns | 1.21 ns | 30 ns |
+| `comparator_trip_change` | 0.184 LSB | 0.171 LSB | 0.200 LSB | 0.5 LSB |
+| `comparator_memory` | 0 LSB | 0 LSB | 0 LSB | 0.05 LSB |
+| `comparator_current` | 3.31 µA | 2.80 µA | 3.89 µA | 8 µA |
+| `kickback` | 0.0023 LSB | 0.0007 LSB | 0.0012 LSB | 0.1 LSB |
 
-The cell is 571.7 µm² with 60.7 fF of wiring, and the `comparator_mismatch`
-fault raised the offset to 31.0 mV to 41.0 mV over all 40 samples.
-
-The trip points that the searches end on sit at or just inside multiples of
-1/8 mV, such as -1.996 mV and -0.996 mV, which a search of a comparator
-without memory would not do. On the extracted cell at typical, the comparator
-decided high at -0.9 mV and -0.6 mV after a decision at -20 mV, and low after
-one at +20 mV, while at -1.2 mV and -0.4 mV it decided the same way after
-either. The schematic gave the same decision after either at -0.6 mV and
--0.3 mV. So the extracted cell remembers its last decision over a band of a
-few tenths of a millivolt, each search ends at that band's edge, and the noise
-trials see it too. We ran this probe by hand, and it stands on the pending
-list as `kokon-tune:miss:comparator_memory`.
+The cell is 716.9 µm² with 96.5 fF of wiring, over the 600 µm² that the plan's
+area budget gives the comparator, which the `area` row on `cdc_core` will
+judge. The `comparator_mismatch` fault raised the offset to 20.3 mV to
+26.5 mV over all 40 samples. The same run on a32a68c, with the first search's
+best, gave 7.41 mV at the largest of 40 samples, a sigma of 2.72 mV and
+517 µV of noise at slow_hot.
 
 `kokon-tune calculations --block comparator --workers 3` at 5aa824c, the
 command of `make calculations-comparator` on three workers, held the
@@ -1082,16 +1086,17 @@ for the whole fall, so we read the ratio as the latch's share and the
 model's roughness together.
 
 `kokon-tune mc --bench comparator --samples 200 --seed 1001 --workers 3` at
-06157ac, the comparator part of `make mc`, ran the sample form on the
-extracted comparator with its neutralisers drawn, at typical, in 267 s of wall
-time and 757 s of ngspice CPU. Every sample is in `runs/mc_comparator.csv`.
+1c04d3e, the comparator part of `make mc`, ran the sample form on the
+extracted comparator at the written sizes, at typical, in 380 s of wall time
+and 1,096 s of ngspice CPU. Every sample is in `runs/mc_comparator.csv`.
 
-| Samples | Largest offset (seed) | Next (seed) | Mean trip on 9.4 pF | Sigma |
-|---|---|---|---|---|
-| 200, seeds 1001 to 1200 | 9.219 mV (1016) | 8.531 mV (1072) | -0.988 mV | 2.683 mV |
+| Samples | Largest offset (seed) | Mean trip on 9.4 pF | Sigma |
+|---|---|---|---|
+| 200, seeds 1001 to 1200 | 5.156 mV (1009) | -0.560 mV | 1.864 mV |
 
 Every sample lies inside the 10 mV of `comparator_offset`, the largest by
-0.78 mV. Both of the largest trips are negative, on the side of the mean.
+4.8 mV. The same command at 06157ac, on the start sizes with the
+neutralisers, gave 9.219 mV at seed 1016 with a sigma of 2.683 mV.
 
 `doc/engine_study.rst` compares worst-corner TPE, typical-only TPE, random
 search and NSGA-II on the array problem's derived form over ten seeds, from
