@@ -98,17 +98,54 @@ bench at typical, the ramp of VCM on the switches and six small device decks.
 Comparator and kickback benches
 -------------------------------
 
-``signoff`` runs the comparator bench once at each locked corner and once for
-each of the 40 mismatch samples of ``comparator_offset`` at typical, all on
-the extracted cell, and the ``comparator_mismatch`` fault runs the offset row
-again, corners and samples, with two jobs. Each run is one transient of noise
-trials with steps of at most 50 ps and one of the bit-cycle searches and delay
-trials. The kickback bench runs once at each corner.
+``signoff`` runs the comparator bench as a command. At each of the three
+locked corners it runs the whole deck, and for each of the 40 mismatch samples
+of ``comparator_offset`` at typical only the sample form. The
+``comparator_mismatch`` fault runs the offset row again, so the sample form
+40 more times. The kickback bench runs once at each corner. Its cost is set by
+the comparator's decisions, each a transient of about 0.4 CPU-seconds, so we
+count the decisions first.
 
-The deck times come from running the decks that ``signoff run`` wrote for
-a64dd5c again with ``ngspice -b``, four at a time on an 8-core machine that was
-also running ``make calculations-comparator``, with the kit's ``.spiceinit``
-held to one thread, and reading each run's CPU time from the operating system.
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Decisions
+     - Runs
+     - Decisions in all
+   * - Corner: noise trials, a lead decision, a centring search of 12 and 392 trials
+     - 405
+     - 3
+     - 1,215
+   * - Corner: a lead decision, four searches of 12 steps, each step after a history decision, and 3 delay trials
+     - 100
+     - 3
+     - 300
+   * - Mismatch sample: a lead decision and one search of 11 steps
+     - 12
+     - 40
+     - 480
+   * - The fault's samples
+     - 12
+     - 40
+     - 480
+   * - Kickback: two groups of a lead cycle and 16 cycles
+     - 34
+     - 3
+     - 102
+   * - All
+     -
+     -
+     - 2,577
+
+At 0.38 CPU-seconds a decision that is 16.3 CPU-minutes, over the 15 that we
+set aside. The deck times below come from running again the decks that
+``signoff run`` on 1c04d3e wrote, with ``ngspice -b`` and signoff's own
+``.spiceinit``, seven at a time on an 8-core machine with nothing else
+running, and reading each run's user CPU time. A first pass of the same decks
+while the crossings and the second calculations shared the machine gave 216 s
+to 236 s a corner, 5.1 s to 6.3 s a sample and 9.7 s for the kickback deck,
+so these figures scatter by about a tenth from one pass to the next.
 
 .. list-table::
    :header-rows: 1
@@ -116,19 +153,25 @@ held to one thread, and reading each run's CPU time from the operating system.
    * - Run
      - Deck CPU (s)
    * - typical
-     - 41.1
+     - 259.8
    * - slow_hot
-     - 39.1
+     - 256.0
    * - fast_cold
-     - 43.1
-   * - mismatch sample 1
-     - 40.8
+     - 264.1
+   * - mismatch samples 1, 2 and 3
+     - 5.2, 5.0 and 5.9
+   * - kickback at typical
+     - 16.6
 
-The comparator thus costs about 43 × 41 s, or 29 CPU-minutes, in the
-``spec`` group and as much again in its fault. The fault's run in that
-``signoff run``, with two jobs, took 890 s of wall time. The noise trials take
-most of each run. Signoff runs the same deck for the mismatch samples, so they
-pay for the noise trials too, though their row needs only the searches.
+On the extracted cell a decision costs about 0.5 CPU-seconds, more than the
+0.38 of the earlier cell, whose pair and wiring were smaller. The three
+corners take 780 s, the 80 sample runs of the row and the fault about 430 s
+and the kickback bench about 40 s, so the comparator's share is about
+21 CPU-minutes against the 15 set aside. Nearly two thirds of it are the
+1,176 noise decisions at the corners, which the fit's scatter needs. The miss
+stands on the pending list as ``kokon-tune:miss:comparator_ci_share``. The
+``spec`` group of that run took 290 s of wall time and its faults 156 s, on
+8 cores.
 
 Whole run
 ---------

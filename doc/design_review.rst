@@ -476,11 +476,11 @@ drivers are built, so T1 and the area part of T2 are covered now.
        bench's calculated codes taking the measured trip points, and the
        comparator's problem trading the pair's area between offset and this
        shift.
-     - The row ``comparator_trip_change`` in ``signoff run`` on a64dd5c, met
-       on the extracted cell with 0.481 LSB at slow_hot. The crossing
-       slow_light_passives gives 0.586 LSB, held by
-       ``kokon-tune:miss:crossing_comparator_slow_light_passives``, and the
-       ``convert`` bench's part by ``kokon-tune:bench:convert``.
+     - The row ``comparator_trip_change`` in ``signoff run`` on 1c04d3e, met
+       on the extracted cell with 0.200 LSB at fast_cold, on the worse pairing
+       of histories, now that the neutralisers cancel the pair's kick. The
+       crossings at fa4809d give at most 0.214 LSB, at slow_cold. The
+       ``convert`` bench's part is held by ``kokon-tune:bench:convert``.
    * - T5
      - 1 MS/s does not fit a 50 MHz master clock
      - A 1 µs frame is 50 clocks. 26 sampling clocks and eight bits of three
@@ -695,7 +695,7 @@ on the extracted comparator and found four faults in it and its bench, F2 to
 F5, and three of the fixes it first proposed were corrected in a later review
 of the plan, R2, R3 and R5. Those decks are not part of the project, so each
 case names the project's own test or run. The figures after each fix are from
-``signoff run`` on @SIGNOFF@, on the extracted cells, unless the entry says
+``signoff run`` on 1c04d3e, on the extracted cells, unless the entry says
 otherwise. F1 belongs to the references and F6, F7 and R4 to the engine, and
 their own work items cover them.
 
@@ -721,7 +721,8 @@ their own work items cover them.
      - ``make check-coupling`` in CI holds each output's coupling to both
        latch nodes and to both drains equal within 10 %, or both under
        0.01 fF, with its cases in ``tests/test_coupling.py``.
-       ``comparator_memory`` is @MEMORY@.
+       ``comparator_memory`` is 0 LSB at every corner, the trips after
+       either history agreeing to the search's last step.
    * - F3
      - The bench's trips were the edges of that band
      - A binary search ends wherever it entered the band, so the figures
@@ -735,7 +736,7 @@ their own work items cover them.
        ``test_trip_change_takes_the_worse_pairing_of_histories`` and
        ``test_every_corner_search_step_follows_a_decision_of_its_history`` in
        ``tests/test_bench_comparator.py``. ``comparator_trip_change`` is
-       @TRIP@.
+       0.200 LSB at fast_cold.
    * - F4
      - The offset's margin was 2.3 to 2.7 sigma
      - Mean -2.05 mV and sigma 3.01 mV over the 40 samples put the 10 mV row
@@ -748,7 +749,9 @@ their own work items cover them.
        largest of 40 samples.
      - ``kokon-tune calculations --block comparator`` prints the trip with and
        without the neutralisers at each corner. ``comparator_offset`` is
-       @OFFSET@, and ``make mc``'s comparator part @MC@. The 200 DC
+       3.28 mV at the largest of 40 samples, with a sigma of 1.51 mV, and
+       ``make mc``'s comparator part at 1c04d3e 5.16 mV at the largest of
+       200. The 200 DC
        samples of the pair give 2.691 mV against Pelgrom's 2.717 mV
        (calculations at 5aa824c).
    * - F5
@@ -770,7 +773,7 @@ their own work items cover them.
      - No precharge. The neutralisers lower the offset instead, and the
        comparator's current is an own row, ``comparator_current``, 8 µA, its
        share of the budget at fast_cold.
-     - ``comparator_current`` is @CURRENT@.
+     - ``comparator_current`` is 3.89 µA at fast_cold.
    * - R3
      - The VR hold cannot grow to VX's load
      - The blocks leave room for about 6 pF of hold within the area budget.
@@ -786,4 +789,7 @@ their own work items cover them.
        The samples search once, on the large load after a lead decision,
        and the fault re-runs only those searches.
      - ``doc/ci_budget.rst``, with the decision count and the measured CPU
-       time.
+       time. On the extracted cells at 1c04d3e the share is about
+       21 CPU-minutes, since a decision costs about 0.5 CPU-seconds there,
+       and it stands on the pending list as
+       ``kokon-tune:miss:comparator_ci_share``.

@@ -130,12 +130,18 @@ an even count of fingers.
 Under each input stands a neutraliser, an n device with its gate on VX or VR
 and its drain and source on CLK. When CLK rises the tail pulls the pair's
 sources down and their channels form, which draws the same charge from VX and
-from VR. On VX's 9.4 pF and VR's 5 pF that charge moved VR further, and
-without the neutralisers the trip sat 1.5 mV below zero on the schematic at
-typical. As CLK rises the neutralisers' channels empty and return charge to
-both inputs. A channel of the pair's length and a fifth of its width cancels
-the kick at every corner, since both charges follow the same oxide and
-threshold. The optimiser sizes it as a share of the pair's width.
+from VR. On VX's 9.4 pF and VR's 5 pF that charge moves VR further. As CLK
+rises the neutralisers' channels empty and return charge to both inputs, and
+since both charges follow the same oxide and threshold, one share of the
+pair's width cancels the kick at every corner. The optimiser sizes that share.
+At the written sizes, 0.13 of the pair's width, `kokon-tune calculations
+--block comparator` at b11d1be gives these trips of the sample form on the
+schematic without mismatch, VX on 9.4 pF.
+
+| Trip, mV | typical | slow_hot | fast_cold |
+|---|---|---|---|
+| With the neutralisers | -0.469 | -0.469 | -0.469 |
+| Without them | -2.844 | -2.406 | -3.219 |
 
 | Port | Meaning |
 |---|---|
@@ -1011,6 +1017,24 @@ judge. The `comparator_mismatch` fault raised the offset to 20.3 mV to
 26.5 mV over all 40 samples. The same run on a32a68c, with the first search's
 best, gave 7.41 mV at the largest of 40 samples, a sigma of 2.72 mV and
 517 µV of noise at slow_hot.
+
+`kokon-tune calculations --block comparator --workers 4` at b11d1be held the
+written comparator against its second calculations at typical on the
+schematic, with every check passed. The pair is 29.84/1.28 µm in 8 fingers a
+side, with Id/gm of 0.174 V.
+
+| Figure | Bench or samples | Second calculation | Ratio | Tolerance |
+|---|---|---|---|---|
+| Rms of one input device's drain, transient against `.noise` | 1.354 mV | 1.454 mV | 0.932 | 20 % |
+| Offset sigma of the pair alone as drawn, 200 DC samples | 1.625 mV | 1.714 mV from Pelgrom's law | 0.948 | 15 % |
+| Offset sigma of the pair alone with a finger an instance, 200 DC samples | 1.518 mV | 1.629 mV from Pelgrom's law | 0.932 | 15 % |
+| Fitted noise with 600 µV of Gaussian input noise added, mean of eight seeds | 776.7 µV | 799.5 µV, root sum of squares | 0.971 | 20 % |
+| Offset sigma of the bench, mismatch on every device, 40 samples | 1.891 mV | 1.714 mV, the pair as drawn | 1.103 | no limit |
+| Input-referred noise, mean of eight seeds | 528.4 µV fitted, spread 5.7 % | 235.5 µV, the static estimate | 2.244 | no limit |
+
+The larger pair brought the devices other than the pair down to a small share
+of the offset, 1.891 mV with every device against 1.625 mV for the pair alone.
+The same command on the start sizes follows.
 
 `kokon-tune calculations --block comparator --workers 3` at 5aa824c, the
 command of `make calculations-comparator` on three workers, held the
