@@ -45,12 +45,11 @@ class Bench:
 
 
 def _bench(module):
-    return Bench(module.NAME, module.CELLS, module.context, module.names(), module.figures)
+    sample = (module.names(False), module.sample_figures) if hasattr(module, "sample_figures") else ()
+    return Bench(module.NAME, module.CELLS, module.context, module.names(), module.figures, *sample)
 
 
-BENCHES = {bench.name: bench for bench in map(_bench, (linearity, switches, drivers, kickback))}
-BENCHES["comparator"] = Bench(comparator.NAME, comparator.CELLS, comparator.context, comparator.names(),
-                              comparator.figures, comparator.names(False), comparator.sample_figures)
+BENCHES = {bench.name: bench for bench in map(_bench, (linearity, switches, drivers, comparator, kickback))}
 
 # decks of another form of a bench, each built beside the bench's own deck
 FORMS = {"comparator_sample": ("comparator", {"trials": False})}

@@ -91,10 +91,7 @@ def command(argv, bench, decks):
         names = bench.names if corner else bench.sample_names
         found = spice.run(f"{title}\n{included}{body}", Path(os.environ["SIGNOFF_DIR"]) / "ngspice", names)
         values = bench.figures(found) if corner else bench.sample_figures(found)
-    except OSError as error:
-        print(f"{script}: {deck}: cannot be read: {error.strerror}", file=sys.stderr)
-        return 1
-    except (ValueError, spice.SimulationError) as error:
+    except (OSError, ValueError, spice.SimulationError) as error:
         print(f"{script}: {error}", file=sys.stderr)
         return 1
     for name, value in values.items():
