@@ -176,6 +176,14 @@ stands on the pending list as ``kokon-tune:miss:comparator_ci_share``. The
 Whole run
 ---------
 
+The clean-clone run of ``.ci/run`` on 7922a56, pinned to two cores with an
+empty HOME and nothing else running on the machine, took 1,356 s of wall
+time, 22.6 minutes against the 40 that a run is held to until the core's
+benches are in. Of that, the 626 tests took 435 s, and signoff reported 551 s
+for the ``spec`` group, 10 s for ``drc`` and 282 s for its four faults. The
+comparator's noise trials and samples are most of the ``spec`` group and of
+the ``comparator_mismatch`` fault.
+
 The clean-clone run of ``.ci/run`` on c82f232, pinned to two cores with an
 empty HOME, took 3,358 s of wall time, while a whole ``signoff run`` shared
 the machine's other six cores. Of that, the 517 tests took 421 s, and signoff
