@@ -86,30 +86,34 @@ def simulate(sizing, corners, extracted, samples, seed, folder=FOLDER, workers=N
             jobs.append(BENCHES["linearity"].job(sizing, corner, Path(folder) / corner.name / f"sample_{index:03d}",
                                                  extracted, seed=seed + index, mismatch=True))
             plan.append((corner.name, index, seed + index))
-    outcomes = spice.run_jobs(jobs, workers, kit=sizing.kit)
+    found = _reduce(sizing, plan, jobs, BENCHES["linearity"].figures, "mismatch", workers)
+    out = {corner.name: [sample for sample in found if sample.corner == corner.name] for corner in corners}
+    for name, samples_at in out.items():
+        _refuse_alike(samples_at, f"samples at {name}")
+    return out
 
-    # any failed run fails the whole set
+
+def _reduce(sizing, plan, jobs, figures, what, workers):
+    """Run every job of `plan`, (corner, index, seed) each; any failed run or unreadable figure fails the set."""
+    outcomes = spice.run_jobs(jobs, workers, kit=sizing.kit)
     failed = [(where, outcome) for where, outcome in zip(plan, outcomes) if outcome.failed]
     if failed:
         (name, _, first_seed), outcome = failed[0]
-        raise MonteCarloError(f"{len(failed)} of {len(jobs)} mismatch runs failed, the first at {name} "
+        raise MonteCarloError(f"{len(failed)} of {len(jobs)} {what} runs failed, the first at {name} "
                               f"with seed {first_seed}: {outcome.error}")
-
-    # figures of every sample
-    out = {corner.name: [] for corner in corners}
+    out = []
     for (name, index, sample_seed), outcome in zip(plan, outcomes):
         try:
-            figures = BENCHES["linearity"].figures(outcome.figures)
+            out.append(Sample(name, index, sample_seed, figures(outcome.figures)))
         except BenchError as error:
-            raise MonteCarloError(f"{name} with seed {sample_seed}: {error}") from None
-        out[name].append(Sample(name, index, sample_seed, figures))
-
-    # Refuse a set in which every sample read the same, since then the mismatch models did not act.
-    for name, found in out.items():
-        if len(found) > 1 and len({tuple(sorted(s.figures.items())) for s in found}) == 1:
-            raise MonteCarloError(f"all {len(found)} samples at {name} gave the same figures, "
-                                  f"so the mismatch models did not act")
+            raise MonteCarloError(f"{what} at {name} with seed {sample_seed}: {error}") from None
     return out
+
+
+def _refuse_alike(samples, what):
+    """Refuse a set in which every sample read the same, since then the mismatch models did not act."""
+    if len(samples) > 1 and len({tuple(sorted(s.figures.items())) for s in samples}) == 1:
+        raise MonteCarloError(f"all {len(samples)} {what} gave the same figures, so the mismatch models did not act")
 
 
 def spread(samples, figure):
@@ -173,26 +177,11 @@ def comparator_job(sizing, corner, folder, cell, seed):
 def simulate_comparator(sizing, corner, cell, samples, seed, folder=COMPARATOR_FOLDER, workers=None):
     """Every sample of the comparator at one corner on the netlist `cell`, sample i with seed + i."""
     check_counts(samples, workers)
-    seeds = [seed + index for index in range(samples)]
+    plan = [(corner.name, index, seed + index) for index in range(samples)]
     jobs = [comparator_job(sizing, corner, Path(folder) / f"sample_{index:03d}", cell, sample_seed)
-            for index, sample_seed in enumerate(seeds)]
-    outcomes = spice.run_jobs(jobs, workers, kit=sizing.kit)
-
-    failed = [(sample_seed, outcome) for sample_seed, outcome in zip(seeds, outcomes) if outcome.failed]
-    if failed:
-        first_seed, outcome = failed[0]
-        raise MonteCarloError(f"{len(failed)} of {len(jobs)} comparator runs failed, the first with seed "
-                              f"{first_seed}: {outcome.error}")
-    out = []
-    for index, (sample_seed, outcome) in enumerate(zip(seeds, outcomes)):
-        try:
-            figures = BENCHES["comparator"].sample_figures(outcome.figures)
-        except BenchError as error:
-            raise MonteCarloError(f"comparator with seed {sample_seed}: {error}") from None
-        out.append(Sample(corner.name, index, sample_seed, figures))
-    if len(out) > 1 and len({tuple(sorted(s.figures.items())) for s in out}) == 1:
-        raise MonteCarloError(f"all {len(out)} comparator samples gave the same figures, "
-                              f"so the mismatch models did not act")
+            for _, index, sample_seed in plan]
+    out = _reduce(sizing, plan, jobs, BENCHES["comparator"].sample_figures, "comparator", workers)
+    _refuse_alike(out, "comparator samples")
     return out
 
 
